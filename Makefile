@@ -1,0 +1,54 @@
+# bowgm flow (architecture 3 and 4). `make` builds the OTA from source and signs it off;
+# `make check` is the test command. Virtual environments are made here unless given as
+# PY= and PYHDL= (CI builds them once, outside the tree: design review DR-12).
+PY ?= .venv/bin/python
+PYHDL ?= .venv-hdl/bin/python
+PYTHON311 ?= python3.11
+MAGIC ?= magic
+B := build/ota
+
+.PHONY: all check venvs netlist layout signoff pending pytest clean
+.DELETE_ON_ERROR:
+
+all: venvs netlist layout signoff
+
+# Until the sizer lands (architecture 3), the committed hand sizing is the sizing.
+$(B)/ota.sizing.json: designs/ota/ota.sizing.json
+	mkdir -p $(B)
+	cp $< $@
+
+netlist: $(B)/ota.spice
+$(B)/ota.spice: $(B)/ota.sizing.json netlist/ota.py
+	$(PYHDL) netlist/ota.py $< $@
+
+layout: $(B)/ota.gds
+$(B)/ota.gds: $(B)/ota.sizing.json $(wildcard layout/*.py)
+	$(PY) layout/ota.py $< $(B)
+
+signoff: netlist layout
+	@t=$$(date +%s); signoff run signoff/ota.toml; s=$$?; \
+	  echo "make: signoff run took $$(( $$(date +%s) - t )) s"; exit $$s
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+pytest: netlist
+	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m pytest -q tests; s=$$?; \
+	  echo "make: pytest took $$(( $$(date +%s) - t )) s"; exit $$s
+
+check: venvs netlist layout pytest signoff pending
+
+# The venvs are built only when PY and PYHDL are the defaults.
+venvs: $(if $(filter .venv/bin/python,$(PY)),.venv/done) $(if $(filter .venv-hdl/bin/python,$(PYHDL)),.venv-hdl/done)
+.venv/done: requirements.txt
+	rm -rf .venv && $(PYTHON311) -m venv .venv
+	.venv/bin/pip install -q --no-deps -r requirements.txt
+	touch $@
+.venv-hdl/done: netlist/requirements.txt
+	rm -rf .venv-hdl && $(PYTHON311) -m venv .venv-hdl
+	.venv-hdl/bin/pip install -q --no-deps -r netlist/requirements.txt
+	touch $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+"""One bench run through `signoff sim`, and the reading of its "name = value" lines.
+
+Standalone runs go through signoff (architecture 5.5): it supplies the corner, models,
+parameters and netlist, so the project composes none of them a second time. The figures are
+read from the bench's own ngspice log, where each deck echoes "name = value".
+"""
+import re
+import subprocess
+from pathlib import Path
+
+RESULT = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class SimError(Exception):
+    """A run that gave no usable figure: the message names the run or the log."""
+
+
+def parse_results(text, where="log"):
+    """The "name = value" lines of a bench log, as floats.
+
+    A result line whose value is not a number, and a name printed twice with different
+    values, are errors: a figure that can't be read is never a pass or a zero."""
+    found = {}
+    for line in text.splitlines():
+        m = RESULT.match(line.strip())
+        if not m:
+            continue
+        name, value = m.group(1), m.group(2).strip()
+        if not NUMBER.match(value):
+            raise SimError(f"{where}: unparsed result line: {line.strip()!r}")
+        number = float(value)
+        if name in found and found[name] != number:
+            raise SimError(f"{where}: {name} printed twice with different values")
+        found[name] = number
+    return found
+
+
+def require(found, names, where="log"):
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SimError(f"{where}: no value for {', '.join(missing)}")
+    return {n: found[n] for n in names}
+
+
+def sim(bench, corner, names, config="signoff/ota.toml", schematic=True, root="."):
+    """Run BENCH at CORNER with `signoff sim` and return the named figures."""
+    cmd = ["signoff", "sim", config, bench, "--corner", corner]
+    if schematic:
+        cmd.append("--schematic")
+    try:
+        done = subprocess.run(cmd, cwd=root, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimError("signoff is not on PATH") from None
+    name = Path(config).stem
+    log = Path(root) / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner / "run.log"
+    if done.returncode != 0:
+        raise SimError(f"{' '.join(cmd)} exited {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
+    if not log.is_file():
+        raise SimError(f"{log}: no log of the run")
+    return require(parse_results(log.read_text(), str(log)), names, str(log))

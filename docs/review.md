@@ -1,0 +1,30 @@
+# Design review table
+
+One row a finding of the plan's design reviews: the test or run that covers it now, or the
+part of the plan (and its signoff/pending row) that will bring it. Round 1 is the plan's own
+review (findings DR-1 to DR-12); round 2 holds the cases filed as issue 6 (a second review of
+the plan, by reading; nothing was simulated there).
+
+## Round 1
+
+| finding | what covers it | state |
+|---|---|---|
+| DR-1 input pins swapped, every follower latches | topology in netlist/ota.py (M1 gate inn on the diode side, M2 gate inp on n1); tests/test_ota_tt.py::test_input_polarity runs benches/dc.sp at tt on the schematic: slope from inp > 0, slope from inn < 0 | covered |
+| DR-2 corners composed two ways | signoff composes every corner the project simulates (signoff sim and signoff run); the project's own composition comes with bowgm/spice.py and its test (ss_hot header names res high and cap high, one figure against `signoff sim --corner ss_hot`) | open: bowgm:char |
+| DR-3 the enable bench passes a dead OTA | the enable bench's crossing and final-value rules, its dead-output and floating-output cases, and fault enable_open | open: bowgm:bench:enable, fault:enable_open |
+| DR-4 gm_half never reaches the agreement test | gm_from_veff with its derive(), the proof, and fault gm_half | open: bowgm:equations, bowgm:proof, fault:gm_half |
+| DR-5 square-law Veff negative in weak inversion | Veff = 2/(gm/ID) from the tables in every equation; the sizer case at gm/ID = 24 | open: bowgm:equations, bowgm:size |
+| DR-6 committed sizing lets CI sign off stale sizes | today CI copies designs/ota/ota.sizing.json to build/ota/ and both generators read that copy through one reader (bowgm/sizing.py), which refuses a garbled file, a missing key and a non-positive or non-numeric size, naming it (tests/test_sizing.py); the sizer into build/ and the [[rebuilt]] entry come with the sizer | partly: bowgm:size |
+| DR-7 the project cannot mark a row out of reach | the lead's step; nothing in the project | no test (none possible in the project) |
+| DR-8 pfet_01v8 loads cap the CMIR; crossings | hand sizing uses pfet_01v8_lvt for M3, M4, M5 and nfet_01v8_lvt for the pair (designs/ota/hand-sizing.md, section 1); the CMIR printed at five corners comes with the sizer; the follower at vlo and vhi with the step bench | open: bowgm:size, bowgm:bench:step |
+| DR-9 ngspice's two default threads stall | signoff's own run folders carry `set num_threads=1` (seen in build/signoff/ota.sim.loop/spice/.spiceinit); the project's own ngspice runs and the CPU-time test come with bowgm/spice.py | open: bowgm:char |
+| DR-10 CI budget for four configurations | .ci/run prints each step's elapsed time and make prints pytest's and signoff run's; each issue's closing note gives the timed CI run | covered for ota; the other configurations are not built |
+| DR-11 unpinned packages | requirements.txt and netlist/requirements.txt pin every package exactly, transitive ones included; the table comparison and its tests come with the tables | partly: bowgm:char |
+| DR-12 fault copies import the unpatched tree | .ci/run builds both venvs once outside the clone and passes PY= and PYHDL= to make; bowgm is never installed; the faults check itself comes with the first [[fault]] | partly: fault rows |
+
+## Round 2 (issue 6)
+
+| case | what covers it | state |
+|---|---|---|
+| R2-1 a guard ring or ground strap joined to vss only through the substrate passes every check | rule for the own layout checks (make check-layout): trace vss through metal, contacts and vias only, excluding the substrate; the pair's ring and every NMOS source strap must reach the vss pin; a closed but unconnected ring is a failing case. The v0 layout wires every tap and source to vss in metal, but no check of the project proves it yet | open: bowgm:check-layout |
+| R2-2 the Verilog-A model can ignore enable and still pass | rule for the model bench: an en 1-0-1 run side by side with the transistors, comparing the power-down output voltage and the enable-to-settle time, and also phase margin and output limits, each with a stated tolerance | open: view:verilog-a |

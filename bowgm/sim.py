@@ -17,10 +17,11 @@ class SimError(Exception):
 
 
 def parse_results(text, where="log"):
-    """The "name = value" lines of a bench log, as floats.
+    """The "name = value" lines of a bench log: each name with the list of its values, in
+    the order printed (the step bench prints slew_vus once an edge).
 
-    A result line whose value is not a number, and a name printed twice with different
-    values, are errors: a figure that can't be read is never a pass or a zero."""
+    A result line whose value is not a number is an error: a figure that can't be read is
+    never a pass or a zero."""
     found = {}
     for line in text.splitlines():
         m = RESULT.match(line.strip())
@@ -29,22 +30,27 @@ def parse_results(text, where="log"):
         name, value = m.group(1), m.group(2).strip()
         if not NUMBER.match(value):
             raise SimError(f"{where}: unparsed result line: {line.strip()!r}")
-        number = float(value)
-        if name in found and found[name] != number:
-            raise SimError(f"{where}: {name} printed twice with different values")
-        found[name] = number
+        found.setdefault(name, []).append(float(value))
     return found
 
 
 def require(found, names, where="log"):
+    """One value for each name. A missing name is an error; so is a name printed more than
+    once with different values, where one value is expected."""
     missing = [n for n in names if n not in found]
     if missing:
         raise SimError(f"{where}: no value for {', '.join(missing)}")
-    return {n: found[n] for n in names}
+    out = {}
+    for n in names:
+        if len(set(found[n])) > 1:
+            raise SimError(f"{where}: {n} printed twice with different values")
+        out[n] = found[n][0]
+    return out
 
 
-def sim(bench, corner, names, config="signoff/ota.toml", schematic=True, root="."):
-    """Run BENCH at CORNER with `signoff sim` and return the named figures."""
+def sim(bench, corner, names, config="signoff/ota.toml", schematic=True, root=".", every=False):
+    """Run BENCH at CORNER with `signoff sim` and return the named figures: one value each,
+    or with every=True each name's list of values."""
     cmd = ["signoff", "sim", config, bench, "--corner", corner]
     if schematic:
         cmd.append("--schematic")
@@ -58,4 +64,8 @@ def sim(bench, corner, names, config="signoff/ota.toml", schematic=True, root=".
         raise SimError(f"{' '.join(cmd)} exited {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
     if not log.is_file():
         raise SimError(f"{log}: no log of the run")
-    return require(parse_results(log.read_text(), str(log)), names, str(log))
+    found = parse_results(log.read_text(), str(log))
+    if every:
+        require({n: v[:1] for n, v in found.items()}, names, str(log))
+        return {n: found[n] for n in names}
+    return require(found, names, str(log))

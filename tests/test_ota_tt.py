@@ -6,9 +6,14 @@ must exist: `make netlist`).
 - loop gain_db (probe) within 2 dB of gain_dc_db (steepest slope of the static characteristic);
 - loop ugf_mhz within 30% of gm1/(2 pi Cc) from the operating point (Operational Amplifier,
   section III: unity-gain frequency gm1/Cc);
-- supply idd_ua positive and within 10% of the sum of the three mirror legs I6 + I7 + I8.
+- supply idd_ua positive and within 10% of the sum of the three mirror legs I6 + I7 + I8;
+- step: the rising edge's slew within 30% of I7/Cc, the falling edge's within 30% of the
+  lesser of I7/Cc and I8/(CL + Cc) (Operational Amplifier, section IV);
+- enable: settle_us of the same order (within a factor 3) as the slew time from 0 V plus
+  ln(100)/(2 pi UGF), and about zero (under 0.05 us) with en held high.
 """
 import math
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,7 +28,14 @@ BENCHES = {
     "dc": ["gain_dc_db", "slope_inp_vv", "slope_inn_vv"],
     "op": ["gm1_us", "cc_pf", "i6_ua", "i7_ua", "i8_ua"],
     "supply": ["idd_ua", "ipd_na"],
+    "step": ["slew_rise_vus", "slew_fall_vus"],
+    "enable": ["settle_us", "settle_held_us"],
 }
+
+
+def corner(name):
+    limits = tomllib.loads((ROOT / "signoff" / "ota.limits.toml").read_text())
+    return next(c for c in limits["corner"] if c["name"] == name)
 
 
 @pytest.fixture(scope="module")
@@ -59,3 +71,24 @@ def test_idd_against_branch_sum(tt):
     legs = op["i6_ua"] + op["i7_ua"] + op["i8_ua"]
     ok, text = within_rel(idd, legs, 0.10, "idd_ua against I6 + I7 + I8")
     assert ok, text
+
+
+def test_slew_against_currents_over_capacitances(tt):
+    op, cl_pf = tt["op"], corner("tt")["params"]["cload"] * 1e12
+    first = op["i7_ua"] / op["cc_pf"]
+    second = op["i8_ua"] / (cl_pf + op["cc_pf"])
+    ok, text = within_rel(tt["step"]["slew_rise_vus"], first, 0.30, "rising slew_vus against I7/Cc")
+    assert ok, text
+    ok, text = within_rel(tt["step"]["slew_fall_vus"], min(first, second), 0.30,
+                          "falling slew_vus against min(I7/Cc, I8/(CL + Cc))")
+    assert ok, text
+
+
+def test_settle_same_order_as_slewing_plus_settling(tt):
+    params = corner("tt")["params"]
+    slewing_us = params["vcm"] / tt["step"]["slew_rise_vus"]
+    settling_us = math.log(100) / (2 * math.pi * tt["loop"]["ugf_mhz"])
+    hand = slewing_us + settling_us
+    ratio = tt["enable"]["settle_us"] / hand
+    assert 1 / 3 <= ratio <= 3, f"settle_us {tt['enable']['settle_us']:.3g} against hand {hand:.3g} us"
+    assert tt["enable"]["settle_held_us"] < 0.05

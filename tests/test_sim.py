@@ -19,9 +19,11 @@ def test_garbled_value_fails():
         parse_results((CASES / "bench-garbled.log").read_text())
 
 
-def test_name_twice_fails():
+def test_name_twice_fails_where_one_is_expected():
+    found = parse_results((CASES / "bench-twice.log").read_text())
+    assert found["idd_ua"] == [57.281, 12.0]
     with pytest.raises(SimError, match="idd_ua printed twice"):
-        parse_results((CASES / "bench-twice.log").read_text())
+        require(found, ["idd_ua"])
 
 
 def test_missing_value_fails():

@@ -8,4 +8,9 @@
 | sizing-garbled.json | the first half of the hand sizing file (cut JSON) | fail, saying garbled |
 | bench-good.log | an ngspice log with three echoed results among ngspice chatter | parse all three |
 | bench-garbled.log | a log whose result line holds "nan(ind)" for a value | fail, naming the line |
-| bench-twice.log | a log printing one name twice with different values | fail, naming it |
+| bench-twice.log | a log printing one name twice with different values | keep both values in order; fail where one value is required, naming it |
+| ota-dead.sp | stand-in OTA whose output is held at vss | enable bench prints the window, 10 us |
+| ota-floating.sp | stand-in OTA whose output floats (1 GOhm leak) | enable bench prints the window, 10 us |
+| ota-rc.sp | stand-in OTA: after en, out = v(inp) through 100 kOhm into 2 pF | settle_us = 0.2 us x ln(100) = 0.921 us (hand) |
+| ota-final-off-1p1.sp | as ota-rc.sp with out = 0.989 v(inp): final 1.1% off | enable bench prints the window, 10 us |
+| ota-final-off-0p9.sp | as ota-rc.sp with out = 0.991 v(inp): final 0.9% off | settle_us measured, 0.921 us |

@@ -5,7 +5,8 @@
 * slope from inn negative.
 * A coarse sweep finds where the output crosses vcm; a fine sweep of +-1 mV around it gives
 * the steepest slope. Prints gain_dc_db, slope_inp_vv (steepest slope against inp, signed)
-* and slope_inn_vv (steepest slope against inn, signed).
+* slope_inn_vv (steepest slope against inn, signed) and vx_inp_mv (V+ - V- where the output
+* crosses vcm: the open-loop input offset).
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vcm cm 0 {vcm}
@@ -19,6 +20,7 @@ cload out 0 {cload}
 * new plot, and the vectors of this one are no longer current)
 dc vdp -20m 20m 10u
 meas dc vx_inp when v(out)=$&vcm cross=1
+set vx_inp_mv = "$&vx_inp"
 let lo = vx_inp - 1m
 let hi = vx_inp + 1m
 dc vdp $&lo $&hi 0.5u
@@ -28,8 +30,10 @@ if abs(vecmin(slope)) > slope_inp_vv
   let slope_inp_vv = vecmin(slope)
 end
 let gain_dc_db = db(abs(slope_inp_vv))
+let vx_inp_mv = $vx_inp_mv*1e3
 echo "gain_dc_db = $&gain_dc_db"
 echo "slope_inp_vv = $&slope_inp_vv"
+echo "vx_inp_mv = $&vx_inp_mv"
 * inn swept, inp held at vcm
 dc vdn -20m 20m 10u
 meas dc vx_inn when v(out)=$&vcm cross=1

@@ -2,7 +2,8 @@
 * Prints the small-signal figures and branch currents that the hand checks use: gm1_us and
 * gm5_us (input pair and second stage), cc_pf (the Miller capacitor's value at this corner),
 * i6_ua, i7_ua, i8_ua (the three mirror legs: reference, tail, second stage), idd_ua, the output
-* conductances gds2_us, gds4_us, gds5_us, gds8_us of the two gain stages, and vtail_v.
+* conductances gds2_us, gds4_us, gds5_us, gds8_us of the two gain stages, gm3_us (the load,
+* for noise and CMRR), gds7_us (the tail, for CMRR), and vtail_v.
 * Device readouts name schematic instances: run with --schematic only.
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -25,6 +26,8 @@ let gds4_us = @m.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[gds]*1e6
 let gds5_us = @m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[gds]*1e6
 let gds8_us = @m.xota.xm8.msky130_fd_pr__nfet_01v8[gds]*1e6
 let vtail_v = v(xota.tail)
+let gm3_us = @m.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
+let gds7_us = @m.xota.xm7.msky130_fd_pr__nfet_01v8[gds]*1e6
 echo "gm1_us = $&gm1_us"
 echo "gm2_us = $&gm2_us"
 echo "gm5_us = $&gm5_us"
@@ -38,5 +41,7 @@ echo "gds4_us = $&gds4_us"
 echo "gds5_us = $&gds5_us"
 echo "gds8_us = $&gds8_us"
 echo "vtail_v = $&vtail_v"
+echo "gm3_us = $&gm3_us"
+echo "gds7_us = $&gds7_us"
 .endc
 .end

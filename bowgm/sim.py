@@ -48,12 +48,15 @@ def require(found, names, where="log"):
     return out
 
 
-def sim(bench, corner, names, config="signoff/ota.toml", schematic=True, root=".", every=False):
+def sim(bench, corner, names, config="signoff/ota.toml", schematic=True, root=".", every=False,
+        samples=None):
     """Run BENCH at CORNER with `signoff sim` and return the named figures: one value each,
     or with every=True each name's list of values."""
     cmd = ["signoff", "sim", config, bench, "--corner", corner]
     if schematic:
         cmd.append("--schematic")
+    if samples is not None:
+        cmd += ["--samples", str(samples)]
     try:
         done = subprocess.run(cmd, cwd=root, capture_output=True, text=True)
     except FileNotFoundError:

@@ -10,7 +10,15 @@ must exist: `make netlist`).
 - step: the rising edge's slew within 30% of I7/Cc, the falling edge's within 30% of the
   lesser of I7/Cc and I8/(CL + Cc) (Operational Amplifier, section IV);
 - enable: settle_us of the same order (within a factor 3) as the slew time from 0 V plus
-  ln(100)/(2 pi UGF), and about zero (under 0.05 us) with en held high.
+  ln(100)/(2 pi UGF), and about zero (under 0.05 us) with en held high;
+- offset: the follower's vos_mv without mismatch against the open-loop input offset of the
+  dc bench (vout - vinp = -vx_inp_mv), within 10 uV: a sign error shows;
+- cmrr: adm_db within 2 dB of gain_dc_db, and cmrr_db within 3 dB of the first stage's
+  2 gm1 gm3 / ((gds2 + gds4) gds7) (Operational Amplifier, section VI; M7 is the tail here);
+- noise: vn_nv between the input stage's thermal term 4kT (4/3)/gm1 (1 + gm3/gm1)
+  (Operational Amplifier, section VIII), a lower bound, and twice it. At 100 kHz, past the
+  dominant pole, the first stage's gain is only about 2, so the second stage and Rz add noise
+  that the lecture's formula leaves out: the bracket, not the formula, is the check.
 """
 import math
 import tomllib
@@ -25,12 +33,15 @@ from bowgm.sim import sim
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = {
     "loop": ["gain_db", "ugf_mhz", "pm_deg"],
-    "dc": ["gain_dc_db", "slope_inp_vv", "slope_inn_vv"],
-    "op": ["gm1_us", "cc_pf", "i6_ua", "i7_ua", "i8_ua"],
+    "dc": ["gain_dc_db", "slope_inp_vv", "slope_inn_vv", "vx_inp_mv"],
+    "op": ["gm1_us", "cc_pf", "i6_ua", "i7_ua", "i8_ua", "gm3_us", "gds2_us", "gds4_us", "gds7_us"],
     "supply": ["idd_ua", "ipd_na"],
     "step": ["slew_rise_vus", "slew_fall_vus"],
     "enable": ["settle_us", "settle_held_us"],
+    "cmrr": ["cmrr_db", "adm_db"],
+    "noise": ["vn_nv"],
 }
+BOLTZMANN = 1.380649e-23
 
 
 def corner(name):
@@ -44,6 +55,7 @@ def tt():
         pytest.fail("build/ota/ota.spice is missing: run `make netlist` first")
     with ThreadPoolExecutor(len(BENCHES)) as pool:
         runs = {b: pool.submit(sim, b, "tt", names, root=ROOT) for b, names in BENCHES.items()}
+        runs["offset"] = pool.submit(sim, "offset", "tt", ["vos_mv"], root=ROOT, samples=0)
         return {b: r.result() for b, r in runs.items()}
 
 
@@ -92,3 +104,26 @@ def test_settle_same_order_as_slewing_plus_settling(tt):
     ratio = tt["enable"]["settle_us"] / hand
     assert 1 / 3 <= ratio <= 3, f"settle_us {tt['enable']['settle_us']:.3g} against hand {hand:.3g} us"
     assert tt["enable"]["settle_held_us"] < 0.05
+
+
+def test_offset_against_static_characteristic(tt):
+    vos_mv = tt["offset"]["vos_mv"]
+    static_mv = -tt["dc"]["vx_inp_mv"]
+    assert abs(vos_mv - static_mv) <= 0.010, f"vos_mv {vos_mv:.4g} against -vx_inp_mv {static_mv:.4g} mV"
+
+
+def test_cmrr_against_first_stage(tt):
+    op = tt["op"]
+    ok, text = within_db(tt["cmrr"]["adm_db"], tt["dc"]["gain_dc_db"], 2.0, "adm_db against gain_dc_db")
+    assert ok, text
+    hand_db = 20 * math.log10(2 * op["gm1_us"] * op["gm3_us"] / ((op["gds2_us"] + op["gds4_us"]) * op["gds7_us"]))
+    ok, text = within_db(tt["cmrr"]["cmrr_db"], hand_db, 3.0, "cmrr_db against 2 gm1 gm3/((gds2+gds4) gds7)")
+    assert ok, text
+
+
+def test_noise_bracketed_by_input_stage_thermal(tt):
+    op, temp_k = tt["op"], corner("tt")["temp"] + 273.15
+    gm1, gm3 = op["gm1_us"] * 1e-6, op["gm3_us"] * 1e-6
+    thermal_nv = math.sqrt(4 * BOLTZMANN * temp_k * (4 / 3) / gm1 * (1 + gm3 / gm1)) * 1e9
+    vn = tt["noise"]["vn_nv"]
+    assert thermal_nv <= vn <= 2 * thermal_nv, f"vn_nv {vn:.3g} against thermal {thermal_nv:.3g} nV/rtHz"

@@ -1,0 +1,775 @@
+"""Layout of the two-stage Miller OTA, v0 (architecture 5.6).
+
+    python3 layout/ota.py designs/ota/ota.sizing.json build/ota
+
+Writes OUT/devices.tcl and OUT/ota.tcl (Magic Tcl) and runs Magic on both from the
+current folder (the project root):
+  1. devices.tcl draws every device once with Magic's sky130 generators and saves the
+     cells under OUT/devices/, so that this script can read where each finger, gate
+     contact, guard ring and resistor head lies;
+  2. ota.tcl draws the devices again with the same generators (same cells), places them,
+     paints the wires and labels and writes OUT/ota.gds (top cell ota) and OUT/ota.mag.
+
+Every size comes from the sizing file; the connections (drain, gate, source, bulk) are
+read from the dicts MOS_NETS, RES_NETS and CAP_NETS of netlist/ota.py, without importing
+it (it needs Hdl21). This file holds the floorplan and the wiring only.
+
+Floorplan, bottom to top: vss rail, nmos row (MENN MPDB MPDO M6 M7 M8), channel 1, vss
+rail, pair row (M1 M2, room left for the common-centroid pair with its dummies and guard
+ring, then Rz), channel 2, pmos row (MENP MENS MPDN M3 M4 M5), vdd rail. RB stands at
+the left edge, then a vss bar and the trunks of the nets that use both channels; Cc
+stands at the right edge. Wiring: met1 inside devices and for the rails, met2 busses
+over the fingers and met2 tracks in the channels, met3 stubs from a device to its
+channel, met4 from Rz to the top plate of Cc.
+"""
+import ast
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+NETLIST = HERE.parent / "netlist" / "ota.py"
+RCFILE = "sky130A/libs.tech/magic/sky130A.magicrc"   # under $PDK_ROOT
+
+UM = 200          # Magic internal units per um in sky130A (magscale 1 2: 5 nm)
+
+# Design rules used here, in internal units (Magic's sky130A.tech, variants full)
+V1 = 26           # half a via1 as Magic draws it (0.15 cut + 0.055 metal each side)
+V1_EXT = 6        # via.5a / met2.5: 0.03 more metal in one direction
+V2 = 28           # half a via2 (0.2 cut + 0.04 met2)
+V2_EXT = 9        # via2.4a: 0.045 more met2 in one direction
+V2_M3 = 33        # met3.4: met3 0.025 round a via2
+V3 = 32           # half a via3 (0.2 cut + 0.06 met3)
+M2_HALF = 28      # met2 bus and track half-width (0.28 um wide)
+M3_HALF = 34      # met3 stub half-width (0.34 um wide)
+M3_PITCH = 136    # stub to stub: 0.34 wide + 0.34 apart (met3.2 is 0.3)
+TRACK_PITCH = 100 # channel tracks: 0.28 wide + 0.22 apart (met2.2 is 0.14)
+GAP = 100         # between devices' drawn extents in a row
+RAIL = 120        # rail width below or above the ring's own metal1
+MARGIN = 80       # a row's extent to its channel's first track
+CAP_CLEAR = 400   # other met3 to the MIM's capm: met3 spacing to capm is 1.34 um
+
+GENERATOR = {
+    "sky130_fd_pr__nfet_01v8": "nmos",
+    "sky130_fd_pr__nfet_01v8_lvt": "nmos",
+    "sky130_fd_pr__pfet_01v8": "pmos",
+    "sky130_fd_pr__pfet_01v8_lvt": "pmos",
+    "sky130_fd_pr__res_xhigh_po_0p35": "res",
+    "sky130_fd_pr__cap_mim_m3_1": "cap",
+}
+
+# Rows, bottom to top, each left to right: nmos mirror row (rail vss below), pair row
+# (rail vss below, Rz at its right end), pmos row (rail vdd above)
+ROW_A = ["MENN", "MPDB", "MPDO", "M6", "M7", "M8"]
+ROW_B = ["M1", "M2"]
+ROW_C = ["MENP", "MENS", "MPDN", "M3", "M4", "M5"]
+PAIR_ROOM = 1600  # 8 um of free pair row after M2, for the dummies and guard ring to come
+
+
+class LayoutError(Exception):
+    pass
+
+
+def um(v):
+    """Internal units to a Magic length string."""
+    return f"{v / UM:.3f}um"
+
+
+def topology():
+    """MOS_NETS, RES_NETS, CAP_NETS and PORTS as netlist/ota.py defines them."""
+    tree = ast.parse(NETLIST.read_text())
+    found = {}
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and len(node.targets) == 1 and isinstance(node.targets[0], ast.Name):
+            name = node.targets[0].id
+            if name in ("MOS_NETS", "RES_NETS", "CAP_NETS", "PORTS"):
+                found[name] = ast.literal_eval(node.value)
+    missing = {"MOS_NETS", "RES_NETS", "CAP_NETS", "PORTS"} - set(found)
+    if missing:
+        raise LayoutError(f"{NETLIST}: no {', '.join(sorted(missing))}")
+    return found
+
+
+# ---------------------------------------------------------------- geometry
+
+
+class Rect:
+    __slots__ = ("x1", "y1", "x2", "y2")
+
+    def __init__(self, x1, y1, x2, y2):
+        self.x1, self.y1, self.x2, self.y2 = min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
+
+    def touches(self, o):
+        return self.x1 <= o.x2 and o.x1 <= self.x2 and self.y1 <= o.y2 and o.y1 <= self.y2
+
+    def overlaps(self, o):
+        return self.x1 < o.x2 and o.x1 < self.x2 and self.y1 < o.y2 and o.y1 < self.y2
+
+    def union(self, o):
+        return Rect(min(self.x1, o.x1), min(self.y1, o.y1), max(self.x2, o.x2), max(self.y2, o.y2))
+
+    def moved(self, dx, dy):
+        return Rect(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) // 2
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) // 2
+
+
+def bbox(rects):
+    out = rects[0]
+    for r in rects[1:]:
+        out = out.union(r)
+    return out
+
+
+def components(rects):
+    """Connected groups of rectangles (touching counts), each as its bounding box."""
+    groups = []
+    for r in rects:
+        joined = [g for g in groups if any(r.touches(x) for x in g)]
+        merged = [r]
+        for g in joined:
+            merged.extend(g)
+            groups.remove(g)
+        groups.append(merged)
+    return [bbox(g) for g in groups]
+
+
+def read_mag(path):
+    """Layers (name -> [Rect]) and properties of a Magic cell."""
+    layers, props, layer = {}, {}, None
+    for line in Path(path).read_text().splitlines():
+        m = re.match(r"<< (\S+) >>", line)
+        if m:
+            layer = m.group(1)
+            continue
+        if line.startswith("rect ") and layer:
+            x1, y1, x2, y2 = map(int, line.split()[1:5])
+            layers.setdefault(layer, []).append(Rect(x1, y1, x2, y2))
+        elif line.startswith("string "):
+            key, _, value = line[7:].partition(" ")
+            props[key] = value
+    return layers, props
+
+
+# ---------------------------------------------------------------- devices
+
+
+class Device:
+    """One generated device: its generator parameters, and once drawn, its cell's shapes."""
+
+    def __init__(self, name, spec, kind, nets):
+        self.name, self.spec, self.kind, self.nets = name, spec, kind, nets
+        self.params = {}
+        self.cell = None
+        self.ox = self.oy = 0
+
+    def read(self, path):
+        layers, props = read_mag(path)
+        fb = list(map(int, props["FIXED_BBOX"].split()))
+        self.fixed = Rect(*fb)
+        drawn = [r for name, rs in layers.items() if name not in ("checkpaint", "pwell", "nwell") for r in rs]
+        self.extent = bbox(drawn)
+        self.nwell = bbox(layers["nwell"]) if "nwell" in layers else None
+        m1 = components(layers.get("metal1", []) + layers.get("viali", []))
+
+        def over(kinds):
+            rs = [r for k in kinds for r in layers.get(k, [])]
+            return sorted((c for c in m1 if any(c.touches(r) for r in rs)), key=lambda c: (c.cx, c.cy))
+
+        if self.kind in ("nmos", "pmos"):
+            self.strips = over(("ndiffc", "pdiffc"))
+            self.gates = over(("polycont",))
+            self.ring = over(("psubdiffcont", "nsubdiffcont"))
+            if len(self.strips) != int(self.spec["nf"]) + 1:
+                raise LayoutError(f"{self.name}: {len(self.strips)} finger contacts for nf = {self.spec['nf']}")
+        elif self.kind == "res":
+            self.heads = sorted(over(("xpolycontact",)), key=lambda c: c.cy)
+            self.ring = over(("psubdiffcont",))
+            if len(self.heads) != 2:
+                raise LayoutError(f"{self.name}: {len(self.heads)} resistor heads")
+        elif self.kind == "cap":
+            self.plate = bbox(layers["metal3"] + layers.get("via3", []))
+            self.capm = bbox(layers["mimcap"] + layers["mimcapcontact"])
+            m4 = components(layers["metal4"] + layers["mimcapcontact"])
+            self.top = [c for c in m4 if c.overlaps(self.capm)][0]
+
+    def at(self, r):
+        """A cell rectangle in the top cell's coordinates."""
+        return r.moved(self.ox, self.oy)
+
+    def place(self, fx, fy):
+        """Put the cell's FIXED_BBOX lower left at (fx, fy)."""
+        self.ox, self.oy = fx - self.fixed.x1, fy - self.fixed.y1
+
+    @property
+    def box(self):
+        return self.at(self.extent)
+
+
+def make_devices(sizing, topo):
+    devices = {}
+    for name, spec in sizing["devices"].items():
+        kind = GENERATOR.get(spec.get("model"))
+        if kind is None:
+            raise LayoutError(f"{name}: no generator for model {spec.get('model')}")
+        if kind in ("nmos", "pmos"):
+            nets = dict(zip(("d", "g", "s", "b"), topo["MOS_NETS"][name]))
+        elif kind == "res":
+            nets = dict(zip(("a", "z", "b"), topo["RES_NETS"][name]))
+        else:
+            nets = dict(zip(("top", "bottom"), topo["CAP_NETS"][name]))
+        devices[name] = Device(name, spec, kind, nets)
+    want = set(topo["MOS_NETS"]) | set(topo["RES_NETS"]) | set(topo["CAP_NETS"])
+    if set(devices) != want:
+        raise LayoutError(f"sizing devices {sorted(devices)} differ from netlist/ota.py's {sorted(want)}")
+    placed = set(ROW_A + ROW_B + ROW_C) | set(topo["RES_NETS"]) | set(topo["CAP_NETS"])
+    if placed != want:
+        raise LayoutError(f"floorplan places {sorted(placed)}, the schematic has {sorted(want)}")
+    for name in ROW_A + ROW_B:
+        if devices[name].kind != "nmos":
+            raise LayoutError(f"{name} stands in an nmos row but is {devices[name].spec['model']}")
+    for name in ROW_C:
+        if devices[name].kind != "pmos":
+            raise LayoutError(f"{name} stands in the pmos row but is {devices[name].spec['model']}")
+
+    for d in devices.values():
+        s = d.spec
+        if d.kind in ("nmos", "pmos"):
+            # w per finger, as Magic's generator takes it; the gate contacts face the
+            # channel, the guard ring's metal1 faces the rail (nmos rows: rail below)
+            up = d.kind == "nmos"
+            if abs(s["w_finger_um"] * s["nf"] - s["w_um"]) > 1e-6:
+                raise LayoutError(f"{d.name}: w_finger_um * nf differs from w_um")
+            d.params = {"w": s["w_finger_um"], "l": s["l_um"], "nf": int(s["nf"]),
+                        "topc": int(up), "botc": int(not up),
+                        "viagb": 100 if up else 0, "viagt": 0 if up else 100}
+        elif d.kind == "res":
+            d.params = {"l": s["l_um"], "w": s["w_um"]}
+            # RB's ring is tied on its right side (the vss bar), Rz's at its foot (rail)
+            d.params.update({"viagr": 100} if d.name == "RB" else {"viagb": 100})
+        else:
+            d.params = {"w": s["w_um"], "l": s["l_um"]}
+    return devices
+
+
+def gencell_tcl(d):
+    lines = [f"set p [sky130::{d.spec['model']}_defaults]"]
+    for key, value in d.params.items():
+        lines.append(f"dict set p {key} {value:g}" if isinstance(value, float) else f"dict set p {key} {value}")
+    lines.append(f"magic::gencell sky130::{d.spec['model']} {d.name} {{*}}$p")
+    return lines
+
+
+def tcl_file(title, lines):
+    """A Magic script that leaves Magic with exit status 1 on any Tcl error."""
+    body = "\n".join("    " + line for line in lines)
+    return (f"# {title}\n# Run from the project root: magic -dnull -noconsole -rcfile "
+            f"$PDK_ROOT/{RCFILE} SCRIPT\n"
+            f"if {{[catch {{\n{body}\n}} problem]}} {{\n    puts stderr \"Error: $problem\"\n    exit 1\n}}\nquit -noprompt\n")
+
+
+def run_magic(script, log):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise LayoutError("PDK_ROOT is not set")
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(Path(pdk) / RCFILE), script]
+    with open(log, "w") as f:
+        done = subprocess.run(cmd, stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT, timeout=900)
+    if done.returncode != 0:
+        raise LayoutError(f"magic {script} failed (exit status {done.returncode}); see {log}")
+
+
+def draw_devices(devices, out):
+    """Pass 1: draw each device once and read its cell."""
+    folder = out / "devices"
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.mag"):
+        old.unlink()
+    lines = ["drc off", "snap internal", "load ota_devices", "box 0um 0um 0um 0um"]
+    for d in devices.values():
+        lines += gencell_tcl(d)
+    lines += [f"cd {folder.as_posix()}", "writeall force", f"cd {os.path.relpath('.', folder)}"]
+    script = out / "devices.tcl"
+    script.write_text(tcl_file("Pass 1 of layout/ota.py: every device once, so that its cell can be read", lines))
+    run_magic(script.as_posix(), (out / "devices.log").as_posix())
+    uses = re.findall(r"^use (\S+)\s+(\S+)", (folder / "ota_devices.mag").read_text(), re.M)
+    cells = {inst: cell for cell, inst in uses}
+    for d in devices.values():
+        if d.name not in cells:
+            raise LayoutError(f"Magic drew no cell for {d.name}; see {out / 'devices.log'}")
+        d.cell = cells[d.name]
+        d.read(folder / f"{d.cell}.mag")
+
+
+# ---------------------------------------------------------------- wiring
+
+
+class Layout:
+    def __init__(self):
+        self.shapes = []     # (layer, Rect)
+        self.labels = []     # (text, layer, Rect)
+
+    def paint(self, layer, r):
+        self.shapes.append((layer, r))
+
+    def via1(self, x, y):
+        """A via1 with its metal1 and met2 0.03 um longer up and down (along a finger)."""
+        self.paint("via1", Rect(x - V1, y - V1, x + V1, y + V1))
+        e = V1 + V1_EXT
+        self.paint("metal1", Rect(x - V1, y - e, x + V1, y + e))
+        self.paint("metal2", Rect(x - V1, y - e, x + V1, y + e))
+
+    def via2(self, x, y):
+        self.paint("via2", Rect(x - V2, y - V2, x + V2, y + V2))
+        self.paint("metal3", Rect(x - V2_M3, y - V2_M3, x + V2_M3, y + V2_M3))
+
+    def via3(self, x, y):
+        self.paint("via3", Rect(x - V3, y - V3, x + V3, y + V3))
+        self.paint("metal3", Rect(x - 50, y - 50, x + 50, y + 50))   # 0.25 um^2 for met3.6
+        self.paint("metal4", Rect(x - V3 - 5, y - V3 - 5, x + V3 + 5, y + V3 + 5))
+
+
+class Pin:
+    """A place where a stub may land: a met2 line (x range, y) on one net."""
+
+    def __init__(self, dev, term, net, x_lo, x_hi, y, side, row, grow=None):
+        self.dev, self.term, self.net, self.x_lo, self.x_hi, self.y = dev, term, net, x_lo, x_hi, y
+        self.side, self.row = side, row   # side: +1 the channel above, -1 below
+        self.grow = grow                  # (lo, hi) the line may be lengthened to, or None
+        self.via = None                   # x of the gate's via1, where a stub is wanted
+
+
+def stub_x(pin, taken, want):
+    """An x on the pin's line for its met3 stub, nearest to `want`: a met3 pitch from every
+    stub taken (x, net), or on the very x of a stub of the same net, which it then joins."""
+    lo, hi = (pin.grow if pin.grow else (pin.x_lo, pin.x_hi))
+    lo, hi = lo + V2 + V2_EXT, hi - V2 - V2_EXT
+    if lo > hi:
+        lo = hi = (pin.x_lo + pin.x_hi) // 2
+
+    def free(x):
+        return lo <= x <= hi and all(abs(x - t) >= M3_PITCH or (x == t and n == pin.net) for t, n in taken)
+
+    shared = sorted((t for t, n in taken if n == pin.net and free(t)), key=lambda t: abs(t - want))
+    if shared:
+        return shared[0]
+    for step in range(0, 4000, 2):
+        for x in ((want + step, want - step) if step else (want,)):
+            if free(x):
+                return x
+    raise LayoutError(f"{pin.dev.name}: no room for the stub of {pin.net}")
+
+
+def mos_pins(d, lay, row, rail_net, rail_y):
+    """Busses, gate line and rail drops of one MOS; returns its channel pins."""
+    up = d.kind == "nmos"                 # nmos rows: rail below, gates above
+    side = 1 if up else -1
+    strips = [d.at(s) for s in d.strips]
+    nf = len(strips) - 1
+    y_lo, y_hi = min(s.y1 for s in strips), max(s.y2 for s in strips)
+    groups = {"s": strips[0::2], "d": strips[1::2]}
+    pins = []
+    if nf == 1:
+        # one finger: a via stack on each contact, side by side at mid height
+        y = (y_lo + y_hi) // 2
+        ys = {"s": y, "d": y}
+    else:
+        near_rail = y_lo + 4 + 32 if up else y_hi - 4 - 32
+        far = y_hi - 4 - 32 if up else y_lo + 4 + 32
+        if abs(far - near_rail) < 64 + 28 + 2 * 4:
+            raise LayoutError(f"{d.name}: fingers too short for two busses")
+        ys = {"s": near_rail, "d": far}
+    for term in ("s", "d"):
+        net, y = d.nets[term], ys[term]
+        xs = [s.cx for s in groups[term]]
+        for x in xs:
+            lay.via1(x, y)
+        if nf == 1:
+            line = Rect(xs[0] - M2_HALF, y - M2_HALF - V2_EXT, xs[0] + M2_HALF, y + M2_HALF + V2_EXT)
+        else:
+            # long enough for a via2 with its 0.045 um of met2 beyond, even over one finger
+            line = Rect(xs[0] - V2 - V2_EXT - 4, y - M2_HALF, xs[-1] + V2 + V2_EXT + 4, y + M2_HALF)
+        lay.paint("metal2", line)
+        if net == rail_net:
+            for x in xs:   # drops to the rail
+                lay.paint("metal2", Rect(x - M2_HALF, y, x + M2_HALF, rail_y - side * (V1 + V1_EXT)))
+                lay.via1(x, rail_y)
+        else:
+            # the rail-side bus of a pair transistor goes to the channel behind the rail
+            toward = -side if (term == "s" and nf > 1) else side
+            if nf == 1:
+                pins.append(Pin(d, term, net, xs[0], xs[0], y, toward, row))
+            else:
+                pins.append(Pin(d, term, net, line.x1, line.x2, y, toward, row))
+    # gate: metal1 strap over the gate contacts, via1 at the one nearest the middle, met2 line
+    gates = [d.at(g) for g in d.gates]
+    strap = bbox(gates)
+    lay.paint("metal1", strap)
+    gy = strap.y1 + V1 if up else strap.y2 - V1
+    mid = min(gates, key=lambda g: abs(g.cx - strap.cx)).cx
+    lay.paint("via1", Rect(mid - V1, gy - V1, mid + V1, gy + V1))
+    lay.paint("metal1", Rect(mid - V1 - V1_EXT, gy - V1, mid + V1 + V1_EXT, gy + V1))
+    # the gate line may run to the device's drawn edge: a neighbour's met2 stays GAP away
+    pin = Pin(d, "g", d.nets["g"], min(strap.x1, mid - V1 - V1_EXT), max(strap.x2, mid + V1 + V1_EXT), gy, side, row,
+              grow=(d.box.x1, d.box.x2))
+    pin.via = mid
+    pins.append(pin)
+    return pins
+
+
+def build(devices, topo):
+    lay = Layout()
+    A = [devices[n] for n in ROW_A]
+    B = [devices[n] for n in ROW_B]
+    C = [devices[n] for n in ROW_C]
+    RB, Rz, Cc = devices["RB"], devices["Rz"], devices["Cc"]
+    # the rails are the bulk nets: one for every nfet and resistor, one for every pfet
+    vss, vdd = A[0].nets["b"], C[0].nets["b"]
+    for d in A + B + [RB, Rz]:
+        if d.nets["b"] != vss:
+            raise LayoutError(f"{d.name}'s bulk is {d.nets['b']}, not the nmos rows' rail {vss}")
+    for d in C:
+        if d.nets["b"] != vdd:
+            raise LayoutError(f"{d.name}'s bulk is {d.nets['b']}, not the pmos row's rail {vdd}")
+
+    # ---- horizontal placement: RB, the vss bar over RB's ring metal1, trunks, rows, Cc
+    RB.place(0, 0)
+    if len(RB.ring) != 1:
+        raise LayoutError("RB's ring should have metal1 on its right side only")
+    bar_x1 = RB.at(RB.ring[0]).x1
+    bar_x2 = RB.at(RB.ring[0]).x2 + 120
+
+    def row_x(devs, x0):
+        x = x0
+        for d in devs:
+            d.place(x + (d.fixed.x1 - d.extent.x1), 0)
+            x = d.box.x2 + GAP
+        return x - GAP
+
+    # nets in both channels (by a dry count over the rows)
+    ch_nets = {1: set(), 2: set()}
+    for d in A:
+        ch_nets[1].update(n for k, n in d.nets.items() if k != "b")
+    for d in C:
+        ch_nets[2].update(n for k, n in d.nets.items() if k != "b")
+    for d in B:
+        ch_nets[1].add(d.nets["s"])
+        ch_nets[2].update((d.nets["d"], d.nets["g"]))
+    ch_nets[1].add(RB.nets["z"])
+    ch_nets[2].update((RB.nets["a"], Rz.nets["a"]))
+    rails = {vss, vdd}
+    out_net = Cc.nets["bottom"]
+    trunks = sorted((ch_nets[1] & ch_nets[2]) - rails - {out_net})
+    trunk_x = {}
+    x = bar_x2 + 100 + M3_HALF
+    for net in trunks:
+        trunk_x[net] = x
+        x += M3_PITCH
+    rows_x0 = x - M3_PITCH + M3_HALF + 200
+    a_end = row_x(A, rows_x0)
+    c_end = row_x(C, rows_x0)
+    b_end = row_x(B, rows_x0) + PAIR_ROOM
+    rows_end = max(a_end, c_end, b_end + GAP + Rz.extent.x2 - Rz.extent.x1)
+    Rz.place(rows_end - (Rz.extent.x2 - Rz.fixed.x2) - (Rz.fixed.x2 - Rz.fixed.x1), 0)
+
+    # ---- stubs. A channel holds two groups of tracks: "lo" for stubs from the row below,
+    # "hi" for stubs from the row above, two track pitches apart, so that a stub from
+    # below and one from above may share an x. A net in both groups of a channel gets a
+    # met3 link; en and enb, in both channels, get a trunk left of the rows.
+    GROUPS = ("1lo", "1hi", "2lo", "2hi")
+    taken = {g: [] for g in GROUPS + ("A", "B", "C")}
+    for net, x in trunk_x.items():
+        for g in GROUPS:
+            taken[g].append((x, net))
+
+    # Vertical placement depends on track counts, which depend on the stubs' x only.
+    # Pins are built twice: once at a trial height for x, then in place.
+    def place_rows(y_a, y_b, y_c):
+        for d in A:
+            d.place(d.ox + d.fixed.x1, y_a)
+        for d in B + [Rz]:
+            d.place(d.ox + d.fixed.x1, y_b)
+        for d in C:
+            d.place(d.ox + d.fixed.x1, y_c - (d.fixed.y2 - d.fixed.y1))
+
+    def row_pins(scratch, ys):
+        y_a, y_b, y_c = ys
+        result = []
+        for d in A:
+            result += [(p, "A") for p in mos_pins(d, scratch, "A", vss, y_a - RAIL // 2)]
+        for d in B:
+            result += [(p, "B") for p in mos_pins(d, scratch, "B", vss, y_b - RAIL // 2)]
+        for d in C:
+            result += [(p, "C") for p in mos_pins(d, scratch, "C", vdd, y_c + RAIL // 2)]
+        return result
+
+    def group_of(p, row):
+        if row == "B":
+            return "1hi" if p.side < 0 else "2lo"
+        if p.side != (1 if row == "A" else -1):
+            raise LayoutError(f"{p.dev.name}: its source {p.net} is not on the rail, and row {row} has one channel")
+        return "1lo" if row == "A" else "2hi"
+
+    # resistor heads: RB foot up into channel 1, RB head down into channel 2, Rz head up
+    rb_foot, rb_head = RB.at(RB.heads[0]).cx, RB.at(RB.heads[1]).cx
+    rz_head = Rz.at(Rz.heads[1]).cx
+    heads = [("1lo", rb_foot, RB.nets["z"]), ("2hi", rb_head, RB.nets["a"]), ("2lo", rz_head, Rz.nets["a"])]
+    for g, x, net in heads:
+        taken[g].append((x, net))
+    taken["B"].append((rz_head, Rz.nets["a"]))
+
+    place_rows(0, 4000, 8000)
+    trial = row_pins(Layout(), (0, 4000, 8000))
+    chosen = {}
+    for p, row in sorted(trial, key=lambda pr: pr[0].x_hi - pr[0].x_lo):   # short pins choose first
+        g = group_of(p, row)
+        want = p.via if p.via is not None else (p.x_lo + p.x_hi) // 2
+        x = stub_x(p, taken[g] + taken[row], want)
+        taken[g].append((x, p.net))
+        taken[row].append((x, p.net))
+        chosen[(p.dev.name, p.term)] = (x, g)
+
+    # ---- tracks: per group, per net, the x range of its stubs and other ends
+    ends = {g: {} for g in GROUPS}
+    for p, row in trial:
+        x, g = chosen[(p.dev.name, p.term)]
+        ends[g].setdefault(p.net, []).append(x)
+    for g, x, net in heads:
+        ends[g].setdefault(net, []).append(x)
+    for net, x in trunk_x.items():
+        for g in GROUPS:
+            if net in ends[g]:
+                ends[g][net].append(x)
+    # the out bar on the left edge of Cc's bottom plate joins every out track
+    cap_x1 = rows_end + CAP_CLEAR + 200
+    Cc.place(cap_x1 + (Cc.fixed.x1 - Cc.plate.x1), 0)
+    bar_cx = Cc.at(Cc.plate).x1 - 60
+    for g in GROUPS:
+        if out_net in ends[g]:
+            ends[g][out_net].append(bar_cx)
+    # links between the two groups of a channel
+    links = []
+    for ch in ("1", "2"):
+        lo, hi = ends[ch + "lo"], ends[ch + "hi"]
+        for net in sorted(set(lo) & set(hi) - set(trunk_x) - {out_net}):
+            span = lo[net] + hi[net]
+            both = taken[ch + "lo"] + taken[ch + "hi"]
+            probe = Pin(None, "link", net, rows_x0, rows_end, 0, 0, None)
+            x = None
+            for t in sorted(set(span), key=lambda t: abs(t - (min(span) + max(span)) // 2)):
+                try:
+                    x = stub_x(probe, both, t)
+                    break
+                except LayoutError:
+                    pass
+            if x is None:
+                raise LayoutError(f"no room for a link of {net} in channel {ch}")
+            for g in (ch + "lo", ch + "hi"):
+                taken[g].append((x, net))
+                ends[g][net].append(x)
+            links.append((ch, net, x))
+    tracks, lanes_of = {g: {} for g in GROUPS}, {}
+    for g in GROUPS:
+        lanes = []   # right end of the last span on each lane
+        for net, xs in sorted(ends[g].items(), key=lambda kv: min(kv[1])):
+            lo, hi = min(xs), max(xs)
+            for i, right in enumerate(lanes):
+                if right + 2 * (V2 + V2_EXT) + 60 < lo:
+                    lanes[i] = hi
+                    tracks[g][net] = (i, lo, hi)
+                    break
+            else:
+                lanes.append(hi)
+                tracks[g][net] = (len(lanes) - 1, lo, hi)
+        lanes_of[g] = len(lanes)
+
+    # ---- vertical placement: in a channel, the lo lanes, one lane left empty, the hi lanes
+    def channel(ch, y0):
+        first_hi = lanes_of[ch + "lo"] + 1
+        ys = {}
+        for net, (lane, lo, hi) in tracks[ch + "lo"].items():
+            ys.setdefault(ch + "lo", {})[net] = y0 + lane * TRACK_PITCH
+        for net, (lane, lo, hi) in tracks[ch + "hi"].items():
+            ys.setdefault(ch + "hi", {})[net] = y0 + (first_hi + lane) * TRACK_PITCH
+        top = y0 + (first_hi + lanes_of[ch + "hi"] - 1) * TRACK_PITCH + M2_HALF + MARGIN
+        return ys, top
+
+    y_a = RAIL + 200
+    place_rows(y_a, 0, 0)
+    track_y = {g: {} for g in GROUPS}
+    ys, ch1_top = channel("1", max(d.box.y2 for d in A) + MARGIN + M2_HALF)
+    track_y.update(ys)
+    y_b = ch1_top + RAIL + 60
+    place_rows(y_a, y_b, 0)
+    ys, ch2_top = channel("2", max(d.box.y2 for d in B + [Rz]) + MARGIN + M2_HALF)
+    track_y.update(ys)
+    # the pmos row's lowest drawn shape sits on ch2_top
+    y_c = ch2_top + max(d.fixed.y2 - d.extent.y1 for d in C)
+    place_rows(y_a, y_b, y_c)
+    Cc.place(Cc.ox + Cc.fixed.x1, (y_a + y_c) // 2 - (Cc.fixed.y2 - Cc.fixed.y1) // 2)
+
+    # ---- rails (met1), drawn over the rings' own metal1
+    ring_a_top = max(d.at(r).y2 for d in A for r in d.ring)
+    ring_b_top = max(d.at(r).y2 for d in B + [Rz] for r in d.ring)
+    ring_c_bot = min(d.at(r).y1 for d in C for r in d.ring)
+    rail_a = Rect(bar_x1, y_a - RAIL, rows_end, ring_a_top)
+    rail_b = Rect(bar_x1, y_b - RAIL, rows_end, ring_b_top)
+    rail_c = Rect(bar_x2 + 100, ring_c_bot, rows_end, y_c + RAIL)
+    for r in (rail_a, rail_b, rail_c):
+        lay.paint("metal1", r)
+    # pmos row: one n-well over all of it
+    lay.paint("nwell", bbox([d.at(d.nwell) for d in C]))
+
+    # ---- RB in the middle of the height, the vss bar over its right ring metal
+    bottom, top = rail_a.y1, rail_c.y2
+    RB.place(RB.ox + RB.fixed.x1, (bottom + top) // 2 - (RB.fixed.y2 - RB.fixed.y1) // 2)
+    ring = RB.at(RB.ring[0])
+    if ring.y1 > rail_b.y2 or ring.y2 < rail_a.y1:
+        raise LayoutError("RB's ring lies beside the vss rails")
+    vss_bar = Rect(bar_x1, min(rail_a.y1, ring.y1), bar_x2, max(rail_b.y2, ring.y2))
+    lay.paint("metal1", vss_bar)
+
+    # ---- the device pins in place, stubs, links, trunks and tracks
+    final = row_pins(lay, (y_a, y_b, y_c))
+    for p, row in final:
+        x, g = chosen[(p.dev.name, p.term)]
+        if p.grow:   # the gate line, as long as its stub needs
+            lay.paint("metal2", Rect(min(p.x_lo, x - V2 - V2_EXT), p.y - M2_HALF, max(p.x_hi, x + V2 + V2_EXT), p.y + M2_HALF))
+        stub(lay, x, p.y, track_y[g][p.net])
+
+    def head_stack(dev, head, ty=None):
+        r = dev.at(head)
+        x, y = r.cx, r.cy
+        lay.via1(x, y)
+        lay.paint("metal2", Rect(x - M2_HALF, y - M2_HALF - V2_EXT, x + M2_HALF, y + M2_HALF + V2_EXT))
+        if ty is not None:
+            stub(lay, x, y, ty)
+        return x, y
+
+    head_stack(RB, RB.heads[0], track_y["1lo"][RB.nets["z"]])
+    head_stack(RB, RB.heads[1], track_y["2hi"][RB.nets["a"]])
+    head_stack(Rz, Rz.heads[1], track_y["2lo"][Rz.nets["a"]])
+    # Rz foot (nz) -> via2, via3 -> met4 -> Cc's top plate
+    zx, zy = head_stack(Rz, Rz.heads[0])
+    lay.via2(zx, zy)
+    lay.via3(zx, zy)
+    top_plate = Cc.at(Cc.top)
+    if not (top_plate.y1 + 100 <= zy <= top_plate.y2 - 100):
+        raise LayoutError("Rz's foot lies beside Cc's top plate, not level with it")
+    lay.paint("metal4", Rect(zx - 50, zy - 50, top_plate.x1 + 400, zy + 50))
+
+    for ch, net, x in links:
+        stub(lay, x, track_y[ch + "lo"][net], track_y[ch + "hi"][net])
+    for net, x in trunk_x.items():
+        ys = [track_y[g][net] for g in GROUPS if net in track_y[g]]
+        for y in ys:
+            lay.via2(x, y)
+        lay.paint("metal3", Rect(x - M3_HALF, min(ys) - V2_M3, x + M3_HALF, max(ys) + V2_M3))
+
+    for g in GROUPS:
+        for net, (lane, lo, hi) in tracks[g].items():
+            y = track_y[g][net]
+            lay.paint("metal2", Rect(lo - V2 - V2_EXT - 4, y - M2_HALF, hi + V2 + V2_EXT + 4, y + M2_HALF))
+
+    # out: a met3 bar on the left edge of the bottom plate, via2 to each out track
+    plate = Cc.at(Cc.plate)
+    ys = [track_y[g][out_net] for g in GROUPS if out_net in track_y[g]]
+    lay.paint("metal3", Rect(bar_cx - 60, min(ys + [plate.y1 + 200]) - 60, plate.x1 + 20, max(ys + [plate.y1 + 200]) + 60))
+    for y in ys:
+        lay.via2(bar_cx, y)
+
+    # ---- labels on drawn metal of the top cell
+    label_at = {
+        vdd: ("metal1", rail_c), vss: ("metal1", rail_a),
+    }
+    for port in topo["PORTS"]:
+        if port in label_at:
+            continue
+        for g in GROUPS:
+            if port in tracks[g]:
+                lane, lo, hi = tracks[g][port]
+                y = track_y[g][port]
+                label_at[port] = ("metal2", Rect(lo - V2, y - M2_HALF, hi + V2, y + M2_HALF))
+                break
+        else:
+            raise LayoutError(f"port {port} has no track to be labelled on")
+    for port in topo["PORTS"]:
+        layer, r = label_at[port]
+        lay.labels.append((port, layer, r))
+    return lay
+
+
+def stub(lay, x, y_pin, y_track):
+    lay.via2(x, y_pin)
+    lay.via2(x, y_track)
+    lay.paint("metal3", Rect(x - M3_HALF, min(y_pin, y_track) - V2_M3, x + M3_HALF, max(y_pin, y_track) + V2_M3))
+
+
+# ---------------------------------------------------------------- output
+
+
+def write_ota(devices, lay, out):
+    gds = out / "ota.gds"
+    lines = ["drc off", "snap internal", "load ota"]
+    for d in devices.values():
+        lines.append(f"box {um(d.ox + d.fixed.x1)} {um(d.oy + d.fixed.y1)} {um(d.ox + d.fixed.x1)} {um(d.oy + d.fixed.y1)}")
+        lines += gencell_tcl(d)
+    lines.append("select clear")
+    for layer, r in lay.shapes:
+        lines.append(f"box {um(r.x1)} {um(r.y1)} {um(r.x2)} {um(r.y2)}")
+        lines.append(f"paint {layer}")
+    for text, layer, r in lay.labels:
+        lines.append(f"box {um(r.x1)} {um(r.y1)} {um(r.x2)} {um(r.y2)}")
+        lines.append(f"label {text} c {layer}")
+    lines += ["select top cell", f"gds write {gds.as_posix()}",
+              f"cd {out.as_posix()}", "writeall force", f"cd {os.path.relpath('.', out)}"]
+    script = out / "ota.tcl"
+    script.write_text(tcl_file("Two-stage Miller OTA, v0 (architecture 5.6): written by layout/ota.py", lines))
+    for old in (gds, out / "ota.mag"):
+        if old.exists():
+            old.unlink()
+    run_magic(script.as_posix(), (out / "ota.log").as_posix())
+    if not gds.exists() or gds.stat().st_size == 0:
+        raise LayoutError(f"Magic wrote no {gds}; see {out / 'ota.log'}")
+    # the generators placed each cell where this script meant
+    text = (out / "ota.mag").read_text()
+    placed = set(re.findall(r"^use \S+\s+(\S+)", text, re.M))
+    if placed != set(devices):
+        raise LayoutError(f"ota.mag holds {sorted(placed)}, not every device; see {out / 'ota.log'}")
+    for cell, inst, a, b, c, dd, e, f in re.findall(
+            r"^use (\S+)\s+(\S+)\n(?:timestamp \S+\n)?transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)", text, re.M):
+        d = devices.get(inst)
+        if d is None or (int(c), int(f)) != (d.ox, d.oy) or cell != d.cell:
+            raise LayoutError(f"{inst} landed at {c} {f}, meant {d.ox if d else '?'} {d.oy if d else '?'}")
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 layout/ota.py SIZING.json OUTDIR", file=sys.stderr)
+        return 2
+    try:
+        sizing = json.loads(Path(argv[1]).read_text())
+        out = Path(os.path.relpath(argv[2]))
+        out.mkdir(parents=True, exist_ok=True)
+        topo = topology()
+        devices = make_devices(sizing, topo)
+        draw_devices(devices, out)
+        lay = build(devices, topo)
+        write_ota(devices, lay, out)
+    except (OSError, ValueError, KeyError, LayoutError, subprocess.TimeoutExpired) as err:
+        print(f"layout: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

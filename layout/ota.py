@@ -23,7 +23,6 @@ over the fingers and met2 tracks in the channels, met3 stubs from a device to it
 channel, met4 from Rz to the top plate of Cc.
 """
 import ast
-import json
 import os
 import re
 import subprocess
@@ -31,6 +30,9 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+from bowgm.sizing import SizingError, load_sizing  # noqa: E402  (one reader for both generators)
+
 NETLIST = HERE.parent / "netlist" / "ota.py"
 RCFILE = "sky130A/libs.tech/magic/sky130A.magicrc"   # under $PDK_ROOT
 
@@ -283,7 +285,7 @@ def run_magic(script, log):
         raise LayoutError("PDK_ROOT is not set")
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(Path(pdk) / RCFILE), script]
     with open(log, "w") as f:
-        done = subprocess.run(cmd, stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT, timeout=900)
+        done = subprocess.run(cmd, stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise LayoutError(f"magic {script} failed (exit status {done.returncode}); see {log}")
 
@@ -757,7 +759,7 @@ def main(argv):
         print("usage: python3 layout/ota.py SIZING.json OUTDIR", file=sys.stderr)
         return 2
     try:
-        sizing = json.loads(Path(argv[1]).read_text())
+        sizing = load_sizing(argv[1])
         out = Path(os.path.relpath(argv[2]))
         out.mkdir(parents=True, exist_ok=True)
         topo = topology()
@@ -765,7 +767,7 @@ def main(argv):
         draw_devices(devices, out)
         lay = build(devices, topo)
         write_ota(devices, lay, out)
-    except (OSError, ValueError, KeyError, LayoutError, subprocess.TimeoutExpired) as err:
+    except (OSError, ValueError, KeyError, LayoutError, SizingError) as err:
         print(f"layout: {err}", file=sys.stderr)
         return 1
     return 0

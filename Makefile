@@ -18,11 +18,12 @@ $(B)/ota.sizing.json: designs/ota/ota.sizing.json
 	cp $< $@
 
 netlist: $(B)/ota.spice
-$(B)/ota.spice: $(B)/ota.sizing.json netlist/ota.py
+$(B)/ota.spice: $(B)/ota.sizing.json netlist/ota.py bowgm/sizing.py
 	$(PYHDL) netlist/ota.py $< $@
 
 layout: $(B)/ota.gds
-$(B)/ota.gds: $(B)/ota.sizing.json $(wildcard layout/*.py)
+# The layout reads its connections from netlist/ota.py (MOS_NETS, RES_NETS, CAP_NETS).
+$(B)/ota.gds: $(B)/ota.sizing.json $(wildcard layout/*.py) netlist/ota.py bowgm/sizing.py
 	$(PY) layout/ota.py $< $(B)
 
 signoff: netlist layout

@@ -18,9 +18,9 @@ the plan, by reading; nothing was simulated there).
 | DR-7 the project cannot mark a row out of reach | the lead's step; nothing in the project | no test (none possible in the project) |
 | DR-8 pfet_01v8 loads cap the CMIR; crossings | hand sizing uses pfet_01v8_lvt for M3, M4, M5 and nfet_01v8_lvt for the pair (designs/ota/hand-sizing.md, section 1); benches/step.sp runs the follower between vlo and vhi at the three corners of the specification; the CMIR printed at five corners comes with the sizer | partly: bowgm:size |
 | DR-9 ngspice's two default threads stall | signoff's own run folders carry `set num_threads=1` (seen in build/signoff/ota.sim.loop/spice/.spiceinit); the project's own ngspice runs and the CPU-time test come with bowgm/spice.py | open: bowgm:char |
-| DR-10 CI budget for four configurations | .ci/run prints each step's elapsed time and make prints pytest's and signoff run's; each issue's closing note gives the timed CI run | covered for ota; the other configurations are not built |
+| DR-10 CI budget for four configurations | .ci/run prints each step's elapsed time and make prints pytest's and signoff run's; each issue's closing note gives the CI run timed under `taskset -c 0,1` | covered for ota; the other configurations are not built |
 | DR-11 unpinned packages | requirements.txt and netlist/requirements.txt pin every package exactly, transitive ones included; the table comparison and its tests come with the tables | partly: bowgm:char |
-| DR-12 fault copies import the unpatched tree | .ci/run builds both venvs once outside the clone and passes PY= and PYHDL= to make; bowgm is never installed; the faults check itself comes with the first [[fault]] | partly: fault rows |
+| DR-12 fault copies import the unpatched tree | .ci/run builds both venvs once outside the clone and exports PY and PYHDL, so make and the faults' builds in signoff's copies use them; bowgm is never installed (it runs from the copy's root); signoff run's faults check plants cc_third and enable_open in copies and both are caught in CI | covered for the faults listed; gm_half comes with the proof |
 
 ## Round 2 (issue 6)
 

@@ -7,7 +7,7 @@ PYTHON311 ?= python3.11
 MAGIC ?= magic
 B := build/ota
 
-.PHONY: all check venvs netlist layout signoff pending pytest clean
+.PHONY: all check venvs netlist layout signoff pending pytest clean char check-tables
 .DELETE_ON_ERROR:
 
 all: venvs netlist layout signoff
@@ -30,6 +30,15 @@ signoff: netlist layout
 	@t=$$(date +%s); signoff run signoff/ota.toml; s=$$?; \
 	  echo "make: signoff run took $$(( $$(date +%s) - t )) s"; exit $$s
 
+# Device tables (architecture 5.1): make char writes tables/ and docs/reports/devices.md;
+# make check-tables regenerates them in build/tables, compares, and runs the second simulation.
+char:
+	$(PY) -m bowgm char
+
+check-tables:
+	@t=$$(date +%s); $(PY) -m bowgm check-tables; s=$$?; \
+	  echo "make: check-tables took $$(( $$(date +%s) - t )) s"; exit $$s
+
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
@@ -38,7 +47,7 @@ pytest: netlist
 	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m pytest -q tests; s=$$?; \
 	  echo "make: pytest took $$(( $$(date +%s) - t )) s"; exit $$s
 
-check: venvs netlist layout pytest signoff pending
+check: venvs netlist layout pytest check-tables signoff pending
 
 # The venvs are built only when PY and PYHDL are the defaults.
 venvs: $(if $(filter .venv/bin/python,$(PY)),.venv/done) $(if $(filter .venv-hdl/bin/python,$(PYHDL)),.venv-hdl/done)

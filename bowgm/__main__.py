@@ -1,0 +1,53 @@
+"""python -m bowgm char | check-tables (run from the project root)."""
+import shutil
+import sys
+from pathlib import Path
+
+from bowgm import char
+from bowgm.spice import SpiceError
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("char", "check-tables"):
+        print("usage: python -m bowgm char|check-tables", file=sys.stderr)
+        return 2
+    try:
+        if argv[1] == "char":
+            shutil.rmtree("build/char", ignore_errors=True)
+            char.make_tables("tables", "build/char/runs")
+            char.report("tables", "docs/reports/devices.md", "docs/img/gmid.png")
+            print("char: tables/ and docs/reports/devices.md written")
+            return 0
+        return check_tables()
+    except (SpiceError, char.TableError) as err:
+        print(f"{argv[1]}: {err}", file=sys.stderr)
+        return 1
+
+
+def check_tables():
+    """Regenerate the tables in build/tables and compare them with the committed ones
+    (headers exactly, numbers within 1e-4 relative: design review DR-11), then the one-point
+    second simulation of each device against the committed tables."""
+    shutil.rmtree("build/tables", ignore_errors=True)
+    fresh = Path("build/tables")
+    char.make_tables(fresh, "build/tables/runs")
+    committed = sorted(Path("tables").glob("*.csv"))
+    names = {p.name for p in committed}
+    made = {p.name for p in fresh.glob("*.csv")}
+    misses = [f"tables/{n}: committed, but not made by bowgm char" for n in sorted(names - made)]
+    misses += [f"tables/{n}: made by bowgm char, but not committed" for n in sorted(made - names)]
+    for path in committed:
+        if path.name in made:
+            misses += char.compare_tables(path, fresh / path.name)
+    lines, cross = char.cross_check("tables", "build/tables/ops")
+    print("\n".join(f"check-tables: {line}" for line in lines))
+    misses += cross
+    for m in misses:
+        print(f"check-tables: MISS {m}")
+    print(f"check-tables: {len(committed)} tables compared, {len(lines)} second-simulation figures, "
+          f"{len(misses)} misses")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

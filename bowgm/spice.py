@@ -1,0 +1,139 @@
+"""One ngspice run of the project's own (characterisation): its own run folder with a
+one-thread .spiceinit, a corner header composed from a [[corner]] of the locked
+specification as signoff composes it, and "name = value" results.
+
+Corner composition (design review DR-2): the kit's `.lib ss` and `.lib ff` sections carry
+nominal resistors and capacitors, so a corner is composed from the kit's
+continuous/parameters_fet_<process>, parameters_res_<res> and parameters_cap_<cap> files with
+models_global and the model files, in the order signoff writes them (seen in the run.sp of
+`signoff sim`). ngspice's two default OpenMP threads stall on shared cores (design review
+DR-9): every run folder holds `set num_threads=1`.
+"""
+import os
+import resource
+import subprocess
+import time
+import tomllib
+from pathlib import Path
+
+from bowgm.sim import SimError, parse_results, require
+
+# Kits of the specification's `kit` key that this module can compose, and their folder
+# under $PDK_ROOT.
+KITS = {"sky130": "sky130A"}
+LEVELS = {None: ("nom", "typical"), "nom": ("nom", "typical"),
+          "high": ("high", "high"), "low": ("low", "low")}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+
+
+class SpiceError(Exception):
+    """A run that cannot serve: the message names the run folder or the input."""
+
+
+def load_limits(path):
+    """The specification's kit and corners, from a limits file."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as err:
+        raise SpiceError(f"{path}: cannot read ({err.strerror})") from None
+    except tomllib.TOMLDecodeError as err:
+        raise SpiceError(f"{path}: garbled: {err}") from None
+    if "kit" not in data or not data.get("corner"):
+        raise SpiceError(f"{path}: no kit or no [[corner]]")
+    return data
+
+
+def corner_of(limits, name):
+    for c in limits["corner"]:
+        if c.get("name") == name:
+            return c
+    raise SpiceError(f"no corner named {name}")
+
+
+def combined(kit):
+    """The kit's combined model folder, or an error naming the kit."""
+    if kit not in KITS:
+        raise SpiceError(f"kit {kit} is not a kit this project can simulate (known: {', '.join(KITS)})")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / KITS[kit] / "libs.tech" / "combined"
+    if not path.is_dir():
+        raise SpiceError(f"kit {kit}: no folder {path}")
+    return path
+
+
+def header(kit, corner):
+    """The corner header: parameters, model files, temperature and vdd."""
+    process = corner.get("process")
+    if process not in PROCESSES:
+        raise SpiceError(f"corner {corner.get('name')}: unknown process {process!r}")
+    try:
+        res_par, res_lib = LEVELS[corner.get("res")]
+        cap_par, cap_lib = LEVELS[corner.get("cap")]
+    except KeyError:
+        raise SpiceError(f"corner {corner.get('name')}: res and cap must be high, low or absent") from None
+    for key in ("vdd", "temp"):
+        if not isinstance(corner.get(key), (int, float)):
+            raise SpiceError(f"corner {corner.get('name')}: no number for {key}")
+    k = combined(kit)
+    c = k / "continuous"
+    files = [c / f"parameters_fet_{process}.spice", c / f"parameters_res_{res_par}.spice",
+             c / f"parameters_cap_{cap_par}.spice"]
+    files += [c / f"models_{m}.spice" for m in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [k / "corners" / f"{process}.spice", k / "corners" / process / "specialized_cells.spice",
+              k / "rescap" / f"res_{res_lib}__cap_{cap_lib}.spice",
+              k / "rescap" / f"res_{res_lib}__cap_{cap_lib}__lin.spice"]
+    for f in files:
+        if not f.is_file():
+            raise SpiceError(f"corner {corner['name']}: no kit file {f}")
+    lines = [f"* corner {corner['name']}: process {process}, {corner['vdd']} V, {corner['temp']} C, "
+             f"res {corner.get('res', 'nom')}, cap {corner.get('cap', 'nom')}"]
+    lines += [f".param {p}" for p in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
+                                       "process_mc_factor=1", "mismatch_factor=1")]
+    lines += [f".include {f}" for f in files]
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    for key, value in sorted(corner.get("params", {}).items()):
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, title, head, body, names=(), files=()):
+    """Write FOLDER/run.sp (title line, header, body) with its one-thread .spiceinit, run
+    ngspice in FOLDER, and return the named results, the output files' texts, and the
+    run's CPU and wall seconds. Any failure names the folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(f"* {title}\n{head}{body}")
+    for f in files:
+        (folder / f).unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    try:
+        with open(folder / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                                  stdout=log, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise SpiceError(f"{folder}: ngspice is not on PATH") from None
+    wall = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise SpiceError(f"{folder}: ngspice exited {done.returncode}; see {folder / 'run.log'}")
+    errors = [line for line in text.splitlines() if "error" in line.lower() and "gmin" not in line.lower()]
+    if errors:
+        raise SpiceError(f"{folder}: ngspice error: {errors[0].strip()}")
+    try:
+        results = require(parse_results(text, str(folder / "run.log")), list(names), str(folder / "run.log"))
+    except SimError as err:
+        raise SpiceError(str(err)) from None
+    out = {}
+    for f in files:
+        path = folder / f
+        if not path.is_file():
+            raise SpiceError(f"{folder}: the run wrote no {f}")
+        out[f] = path.read_text()
+    return {"results": results, "files": out, "cpu_s": cpu, "wall_s": wall}

@@ -429,6 +429,7 @@ def cross_check(tables, runs, limits_path=LIMITS, corner_name="tt", l_um=L_UM[0]
     lines, misses = [], []
     for model in DEVICES:
         path = Path(tables) / f"{short(model)}_{lname(l_um)}_{corner_name}.csv"
+        check_corner_header(path, corner_name)
         t = lookup(path)
         ia = int(np.argmin(np.abs(t["gm_id_per_v"] - GMID_FIT[1])))
         ib = int(np.argmin(np.abs(t["gm_id_per_v"] - GMID_FIT[0])))

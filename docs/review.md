@@ -10,16 +10,16 @@ the plan, by reading; nothing was simulated there).
 | finding | what covers it | state |
 |---|---|---|
 | DR-1 input pins swapped, every follower latches | topology in netlist/ota.py (M1 gate inn on the diode side, M2 gate inp on n1); tests/test_ota_tt.py::test_input_polarity runs benches/dc.sp at tt on the schematic: slope from inp > 0, slope from inn < 0 | covered |
-| DR-2 corners composed two ways | signoff composes every corner the project simulates (signoff sim and signoff run); the project's own composition comes with bowgm/spice.py and its test (ss_hot header names res high and cap high, one figure against `signoff sim --corner ss_hot`) | open: bowgm:char |
+| DR-2 corners composed two ways | corners come only from signoff/ota.limits.toml; bowgm/spice.py composes each from the kit's continuous/parameters_fet/res/cap files with models_global, in signoff's order; tests/test_char.py: the ss_hot header and table name res high and cap high, and benches/op.sp at ss_hot through the project's own header gives gm1, I6 (RB) and Cc within 1e-3 of `signoff sim --corner ss_hot`; tables/passives.csv holds RB's sheet resistance and the MIM per area and perimeter per corner | covered |
 | DR-3 the enable bench passes a dead OTA | benches/enable.sp counts the time only if out reached vcm/2 after the edge and final lies within 1% of v(inp), else prints the 10 us window; tests/test_enable_measure.py runs it on stand-ins: a dead output, a floating output and a final 1.1% off each print 10 us, an RC output gives tau ln(100); fault enable_open comes next | partly: fault:enable_open |
 | DR-4 gm_half never reaches the agreement test | gm_from_veff with its derive(), the proof, and fault gm_half | open: bowgm:equations, bowgm:proof, fault:gm_half |
 | DR-5 square-law Veff negative in weak inversion | Veff = 2/(gm/ID) from the tables in every equation; the sizer case at gm/ID = 24 | open: bowgm:equations, bowgm:size |
 | DR-6 committed sizing lets CI sign off stale sizes | today CI copies designs/ota/ota.sizing.json to build/ota/ and both generators read that copy through one reader (bowgm/sizing.py), which refuses a garbled file, a missing key and a non-positive or non-numeric size, naming it (tests/test_sizing.py); the sizer into build/ and the [[rebuilt]] entry come with the sizer | partly: bowgm:size |
 | DR-7 the project cannot mark a row out of reach | the lead's step; nothing in the project | no test (none possible in the project) |
 | DR-8 pfet_01v8 loads cap the CMIR; crossings | hand sizing uses pfet_01v8_lvt for M3, M4, M5 and nfet_01v8_lvt for the pair (designs/ota/hand-sizing.md, section 1); benches/step.sp runs the follower between vlo and vhi at the three corners of the specification; the CMIR printed at five corners comes with the sizer | partly: bowgm:size |
-| DR-9 ngspice's two default threads stall | signoff's own run folders carry `set num_threads=1` (seen in build/signoff/ota.sim.loop/spice/.spiceinit); the project's own ngspice runs and the CPU-time test come with bowgm/spice.py | open: bowgm:char |
+| DR-9 ngspice's two default threads stall | signoff's run folders carry `set num_threads=1` (seen in build/signoff/ota.sim.loop/spice/.spiceinit); every run of bowgm/spice.py writes its own folder's .spiceinit with it; tests/test_char.py::test_one_thread_cpu_within_wall: a run of over 0.5 s uses at most 1.05 times its wall time in CPU | covered |
 | DR-10 CI budget for four configurations | .ci/run prints each step's elapsed time and make prints pytest's and signoff run's; each issue's closing note gives the CI run timed under `taskset -c 0,1` | covered for ota; the other configurations are not built |
-| DR-11 unpinned packages | requirements.txt and netlist/requirements.txt pin every package exactly, transitive ones included; the table comparison and its tests come with the tables | partly: bowgm:char |
+| DR-11 unpinned packages | requirements.txt and netlist/requirements.txt pin every package exactly, transitive ones included; make check-tables compares headers exactly and numbers within 1e-4 relative, and tests/test_char.py shows 2e-4 failing and 5e-5 passing in both orders | covered |
 | DR-12 fault copies import the unpatched tree | .ci/run builds both venvs once outside the clone and exports PY and PYHDL, so make and the faults' builds in signoff's copies use them; bowgm is never installed (it runs from the copy's root); signoff run's faults check plants cc_third and enable_open in copies and both are caught in CI | covered for the faults listed; gm_half comes with the proof |
 
 ## Round 2 (issue 6)

@@ -14,3 +14,6 @@
 | ota-rc.sp | stand-in OTA: after en, out = v(inp) through 100 kOhm into 2 pF | settle_us = 0.2 us x ln(100) = 0.921 us (hand) |
 | ota-final-off-1p1.sp | as ota-rc.sp with out = 0.989 v(inp): final 1.1% off | enable bench prints the window, 10 us |
 | ota-final-off-0p9.sp | as ota-rc.sp with out = 0.991 v(inp): final 0.9% off | settle_us measured, 0.921 us |
+| table-base.csv | a small device summary table (two rows), the base that tests/test_char.py varies in tmp_path | read and compare clean with itself |
+| table-garbled.csv | the base with a row cut short | fail, naming the file and row |
+| table-other-corner.csv | a lookup table whose header names ff_cold | fail when read as tt, naming the file |

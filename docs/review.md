@@ -15,7 +15,7 @@ the plan, by reading; nothing was simulated there).
 | DR-4 gm_half never reaches the agreement test | gm_from_veff with its derive(), the proof, and fault gm_half | open: bowgm:equations, bowgm:proof, fault:gm_half |
 | DR-5 square-law Veff negative in weak inversion | Veff = 2/(gm/ID) from the tables in every equation; the sizer case at gm/ID = 24 | open: bowgm:equations, bowgm:size |
 | DR-6 committed sizing lets CI sign off stale sizes | today CI copies designs/ota/ota.sizing.json to build/ota/ and both generators read that copy through one reader (bowgm/sizing.py), which refuses a garbled file, a missing key and a non-positive or non-numeric size, naming it (tests/test_sizing.py); the sizer into build/ and the [[rebuilt]] entry come with the sizer | partly: bowgm:size |
-| DR-7 the project cannot mark a row out of reach | the lead's step; nothing in the project | no test (none possible in the project) |
+| DR-7 the project cannot mark a row out of reach | `out_of_reach` goes on the locked row, outside the project, once three recorded attempts stand in a closing note; release runs `signoff run --release` | no test (the locked file is not the project's to change) |
 | DR-8 pfet_01v8 loads cap the CMIR; crossings | hand sizing uses pfet_01v8_lvt for M3, M4, M5 and nfet_01v8_lvt for the pair (designs/ota/hand-sizing.md, section 1); benches/step.sp runs the follower between vlo and vhi at the three corners of the specification; the CMIR printed at five corners comes with the sizer | partly: bowgm:size |
 | DR-9 ngspice's two default threads stall | signoff's run folders carry `set num_threads=1` (seen in build/signoff/ota.sim.loop/spice/.spiceinit); every run of bowgm/spice.py writes its own folder's .spiceinit with it; tests/test_char.py::test_one_thread_cpu_within_wall: a run of over 0.5 s uses at most 1.05 times its wall time in CPU | covered |
 | DR-10 CI budget for four configurations | .ci/run prints each step's elapsed time and make prints pytest's and signoff run's; each issue's closing note gives the CI run timed under `taskset -c 0,1` | covered for ota; the other configurations are not built |

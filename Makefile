@@ -30,6 +30,11 @@ signoff: netlist layout
 	@t=$$(date +%s); signoff run signoff/ota.toml; s=$$?; \
 	  echo "make: signoff run took $$(( $$(date +%s) - t )) s"; exit $$s
 
+# docs/reports/equations.md, written from the docstrings of bowgm/equations/ (a test holds it current).
+.PHONY: equations-report
+equations-report:
+	$(PY) -m bowgm.equations.report docs/reports/equations.md
+
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

@@ -1,0 +1,214 @@
+"""Two-stage Miller OTA, small signal: poles, zero, nulling resistor, unity-gain frequency.
+
+The lecture's simplified AC model (Operational Amplifier, section III, quantitative
+description): the first stage is gm1 vin into R1 // C1 at node 1 (bowgm's n1), the second
+stage gm2 v1 into R2 // C2 at the output, Cc from node 1 to the output. Its gm1 is bowgm's
+gm_in (M1, M2) and its gm2 the second stage's gm, bowgm's gm_out = gm5 (M5). R1 = 1/(gds2 +
+gds4), R2 = 1/(gds5 + gds8); C1 the capacitance on n1, C2 the one on out, CL included.
+Poles and zeros are returned as their place on the s plane in rad/s: a negative value is in
+the left half plane.
+"""
+import functools
+
+import sympy as sp
+
+from .core import args, formula, symbols
+
+
+@functools.lru_cache(maxsize=None)
+def miller_network(with_rz=False):
+    """vout/vin of the lecture's model, solved from the nodal equations; with_rz adds Rz in
+    series with Cc (node x between Rz and Cc). Returns (H(s), s)."""
+    gm_in, gm_out, r1, r2, c1, c2, cc, rz = symbols("gm_in gm_out r1 r2 c1 c2 cc rz")
+    s = sp.Symbol("s")
+    vin, v1, vo, vx = sp.symbols("vin v1 vo vx")
+    if not with_rz:
+        eqs = [gm_in * vin + v1 / r1 + s * c1 * v1 + s * cc * (v1 - vo),
+               gm_out * v1 + vo / r2 + s * c2 * vo + s * cc * (vo - v1)]
+        sol = sp.solve(eqs, [v1, vo], dict=True)[0]
+    else:
+        eqs = [gm_in * vin + v1 / r1 + s * c1 * v1 + (v1 - vx) / rz,
+               (vx - v1) / rz + s * cc * (vx - vo),
+               gm_out * v1 + vo / r2 + s * c2 * vo + s * cc * (vo - vx)]
+        sol = sp.solve(eqs, [v1, vx, vo], dict=True)[0]
+    return sp.factor(sp.together(sol[vo] / vin)), s
+
+
+def _poles():
+    """Both poles of the model, in the lecture's P1 << P2 limit (R1, R2 large).
+
+    The exact roots of the denominator are taken with R1 -> R1/eps, R2 -> R2/eps: one root
+    shrinks as eps^2 (P1, kept as its eps^2 coefficient), the other stays finite (P2).
+    """
+    h, s = miller_network()
+    r1, r2 = symbols("r1 r2")
+    eps = sp.Symbol("eps", positive=True)
+    p1 = p2 = None
+    for root in sp.solve(sp.fraction(h)[1], s):
+        scaled = root.subs({r1: r1 / eps, r2: r2 / eps}, simultaneous=True)
+        far = sp.limit(scaled, eps, 0)
+        if far == 0:
+            p1 = sp.simplify(sp.limit(scaled / eps ** 2, eps, 0))
+        else:
+            p2 = sp.simplify(far)
+    return p1, p2
+
+
+def derive_miller_p1():
+    return _poles()[0]
+
+
+@formula(derive_miller_p1, [
+    {"gm_out": 331e-6, "r1": 826e3, "r2": 170e3, "cc": 1.37e-12},
+    {"gm_out": 100e-6, "r1": 1e6, "r2": 1e6, "cc": 1e-12},
+    {"gm_out": 1e-3, "r1": 50e3, "r2": 20e3, "cc": 5e-12},
+])
+def miller_p1(gm_out, r1, r2, cc):
+    """Dominant pole of the Miller OTA, in rad/s (negative: left half plane).
+
+    Formula: P1 = -1/(gm2 R1 R2 Cc)
+    Seed: Operational Amplifier, section III (AC small-signal design: pole-splitting
+        compensation, quantitative description: the poles).
+    Names: the slides' gm2 (second stage) is bowgm's gm_out = gm5; R1 = 1/(gds2 + gds4) on
+        n1, R2 = 1/(gds5 + gds8) on out.
+    Derive: nodal equations of the slide's AC model solved for vout/vin; the smaller root of
+        the denominator at leading order when R1, R2 grow (the slide's P1 << P2, then
+        gm2 R1 R2 Cc dominating the s coefficient: the Miller multiplication).
+    """
+    args("miller_p1", gm_out=gm_out, r1=r1, r2=r2, cc=cc)
+    return -1 / (gm_out * r1 * r2 * cc)
+
+
+def derive_miller_p2():
+    return _poles()[1]
+
+
+MILLER_C_POINTS = [
+    {"gm_out": 331e-6, "c1": 0.1e-12, "c2": 2.1e-12, "cc": 1.37e-12},
+    {"gm_out": 100e-6, "c1": 0.05e-12, "c2": 5e-12, "cc": 2e-12},
+    {"gm_out": 1e-3, "c1": 1e-12, "c2": 1e-12, "cc": 1e-12},
+]
+
+
+@formula(derive_miller_p2, MILLER_C_POINTS)
+def miller_p2(gm_out, c1, c2, cc):
+    """Non-dominant pole of the Miller OTA, in rad/s (negative: left half plane).
+
+    Formula: P2 = -gm2 Cc/(C1 C2 + Cc C1 + Cc C2)
+    Seed: Operational Amplifier, section III (pole-splitting compensation, quantitative
+        description: the poles; effect of the capacitive load).
+    Names: the slides' gm2 is bowgm's gm_out = gm5; C1 the capacitance on n1, C2 the one on
+        out (CL, Cdb5, Cdb8).
+    Derive: the same nodal solution; the larger root of the denominator at leading order
+        when R1, R2 grow (the slide divides P1 P2 = 1/(R1 R2 (C1 C2 + Cc C1 + Cc C2)) by
+        P1 = -1/(gm2 R1 R2 Cc)).
+    """
+    args("miller_p2", gm_out=gm_out, c1=c1, c2=c2, cc=cc)
+    return -gm_out * cc / (c1 * c2 + cc * c1 + cc * c2)
+
+
+def derive_miller_p2_approx():
+    c1 = symbols("c1")
+    return sp.limit(derive_miller_p2(), c1, 0)
+
+
+@formula(derive_miller_p2_approx, [
+    {"gm_out": 331e-6, "c2": 2.1e-12},
+    {"gm_out": 100e-6, "c2": 5e-12},
+    {"gm_out": 1e-3, "c2": 1e-12},
+])
+def miller_p2_approx(gm_out, c2):
+    """Non-dominant pole with Cc, C2 >> C1, in rad/s (negative: left half plane).
+
+    Formula: P2 ~ -gm2/C2
+    Seed: Operational Amplifier, section III (effect of the capacitive load C2: P2 ~ gm2/C2
+        for Cc, C2 >> C1; the slide writes the magnitude, its sign dropped).
+    Names: the slides' gm2 is bowgm's gm_out = gm5; C2 the capacitance on out, CL included.
+    Derive: miller_p2's derivation in the limit C1 -> 0.
+    """
+    args("miller_p2_approx", gm_out=gm_out, c2=c2)
+    return -gm_out / c2
+
+
+def derive_miller_zero():
+    h, s = miller_network()
+    roots = sp.solve(sp.fraction(h)[0], s)
+    return roots[0]
+
+
+@formula(derive_miller_zero, [
+    {"gm_out": 331e-6, "cc": 1.37e-12},
+    {"gm_out": 100e-6, "cc": 2e-12},
+    {"gm_out": 1e-3, "cc": 1e-12},
+])
+def miller_zero(gm_out, cc):
+    """Zero of the Miller OTA without a nulling resistor, in rad/s (positive: right half plane).
+
+    Formula: z = +gm2/Cc
+    Seed: Operational Amplifier, section III (the zero, z = gm2/Cc: at high frequency Cc is a
+        short and M5 a diode 1/gm2).
+    Names: the slides' gm2 is bowgm's gm_out = gm5; their "M5" on that slide is the second
+        stage, bowgm's M5 too.
+    Derive: the root of the numerator of the nodal solution, (1 - s Cc/gm2).
+    """
+    args("miller_zero", gm_out=gm_out, cc=cc)
+    return gm_out / cc
+
+
+def derive_miller_zero_rz():
+    h, s = miller_network(with_rz=True)
+    roots = sp.solve(sp.fraction(h)[0], s)
+    return sp.simplify(roots[0])
+
+
+@formula(derive_miller_zero_rz, [
+    {"gm_out": 331e-6, "cc": 1.37e-12, "rz": 9.4e3},
+    {"gm_out": 100e-6, "cc": 2e-12, "rz": 0.0},
+    {"gm_out": 1e-3, "cc": 1e-12, "rz": 400.0},
+])
+def miller_zero_rz(gm_out, cc, rz):
+    """Zero of the Miller OTA with a nulling resistor Rz in series with Cc, in rad/s
+    (positive: right half plane; negative once Rz > 1/gm_out; infinite at Rz = 1/gm_out).
+
+    Formula: z = 1/(Cc (1/gm2 - Rz))
+    Seed: Operational Amplifier, section III names the zero and its cancellation (the zero
+        near the unity-gain frequency for MOS; cancellation by a follower). The series
+        resistor form is a textbook result beyond the lecture's text.
+    Names: the slides' gm2 is bowgm's gm_out = gm5; Rz is bowgm's Rz between n1 and Cc's top
+        plate (node nz, architecture 2.2). Rz = 0 gives miller_zero.
+    Derive: the slide's AC model with Rz in series with Cc (one more node), solved for
+        vout/vin; the root of the numerator.
+    """
+    args("miller_zero_rz", gm_out=gm_out, cc=cc, rz=rz)
+    den = cc * (1 / gm_out - rz)
+    if den == 0:
+        return float("inf")
+    return 1 / den
+
+
+def derive_gbw():
+    h, s = miller_network()
+    a0 = sp.simplify(h.subs(s, 0))
+    # the slide's "DC gain x P1": the single-pole roll-off crosses unity at A0 |P1|
+    return sp.simplify(a0 * -derive_miller_p1())
+
+
+@formula(derive_gbw, [
+    {"gm_in": 102e-6, "cc": 1.37e-12},
+    {"gm_in": 100e-6, "cc": 2e-12},
+    {"gm_in": 1e-3, "cc": 1e-12},
+])
+def gbw(gm_in, cc):
+    """Gain-bandwidth product, the unity-gain frequency of the dominant-pole roll-off, in rad/s
+    (divide by 2 pi for Hz).
+
+    Formula: GBW = gm1/Cc
+    Seed: Operational Amplifier, section III (zero cancellation: DC gain x P1 ~ gm1/Cc;
+        effect of the load: the unity gain is gm1/Cc) and section V (unity-gain frequency
+        gm1/Cc).
+    Names: the slides' gm1 is bowgm's gm_in = gm1 = gm2.
+    Derive: A0 = vout/vin at s = 0 from the nodal solution, times |P1| from miller_p1's
+        derivation (R1, R2 and gm2 cancel).
+    """
+    args("gbw", gm_in=gm_in, cc=cc)
+    return gm_in / cc

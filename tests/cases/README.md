@@ -14,3 +14,6 @@
 | ota-rc.sp | stand-in OTA: after en, out = v(inp) through 100 kOhm into 2 pF | settle_us = 0.2 us x ln(100) = 0.921 us (hand) |
 | ota-final-off-1p1.sp | as ota-rc.sp with out = 0.989 v(inp): final 1.1% off | enable bench prints the window, 10 us |
 | ota-final-off-0p9.sp | as ota-rc.sp with out = 0.991 v(inp): final 0.9% off | settle_us measured, 0.921 us |
+| eq-gm-closed-alone.patch | patch for a copy of bowgm/: gm_from_veff's closed form 2 ID/Veff made ID/Veff, its derive() untouched | check() fails naming gm_from_veff and pair_gain_veff; every other formula passes (DR-4) |
+| eq-zero-closed-alone.patch | patch for a copy of bowgm/: miller_zero's closed form gm_out/Cc made gm_out/(2 Cc), its derive() untouched | check('miller_zero') raises CheckError naming miller_zero |
+| eq-gm-closed-and-derive.patch | patch for a copy of bowgm/: gm_from_veff's closed form and derive() both made ID/Veff (the self-consistent error of the fault gm_half) | check() passes every formula; the copy predicts half the gm (only the proof can catch it, DR-4) |

@@ -12,8 +12,8 @@ the plan, by reading; nothing was simulated there).
 | DR-1 input pins swapped, every follower latches | topology in netlist/ota.py (M1 gate inn on the diode side, M2 gate inp on n1); tests/test_ota_tt.py::test_input_polarity runs benches/dc.sp at tt on the schematic: slope from inp > 0, slope from inn < 0 | covered |
 | DR-2 corners composed two ways | signoff composes every corner the project simulates (signoff sim and signoff run); the project's own composition comes with bowgm/spice.py and its test (ss_hot header names res high and cap high, one figure against `signoff sim --corner ss_hot`) | open: bowgm:char |
 | DR-3 the enable bench passes a dead OTA | benches/enable.sp counts the time only if out reached vcm/2 after the edge and final lies within 1% of v(inp), else prints the 10 us window; tests/test_enable_measure.py runs it on stand-ins: a dead output, a floating output and a final 1.1% off each print 10 us, an RC output gives tau ln(100); fault enable_open comes next | partly: fault:enable_open |
-| DR-4 gm_half never reaches the agreement test | gm_from_veff with its derive(), the proof, and fault gm_half | open: bowgm:equations, bowgm:proof, fault:gm_half |
-| DR-5 square-law Veff negative in weak inversion | Veff = 2/(gm/ID) from the tables in every equation; the sizer case at gm/ID = 24 | open: bowgm:equations, bowgm:size |
+| DR-4 gm_half never reaches the agreement test | bowgm/equations: the one gm the package computes from a current (in pair_gain_veff) goes through gm_from_veff, and its derivation takes gm from gm_from_veff's derive(); tests/test_equations_check.py: in a copy of the package, gm_from_veff's closed form edited alone stops check() naming gm_from_veff and pair_gain_veff, miller_zero's edited alone stops check() naming it, and the closed form and derive() edited together pass check() (so the sizer reaches the proof). The sizer's gm through gm_from_veff comes with bowgm:size; the proof and the fault gm_half are not built | partly; open: bowgm:size, bowgm:proof, fault:gm_half |
+| DR-5 square-law Veff negative in weak inversion | bowgm/equations/device.py: veff_from_gm_id gives Veff = 2/(gm/ID) (83.3 mV at 24 /V, tests/test_equations.py::test_device_relations); the equations take Veff as an argument and pair_gain_veff gives a positive gain from it; the square-law veff_square_law is kept for the lecture's W/L arithmetic only. The sizer reading gm/ID and VGS from the tables and its case at gm/ID = 24 against ngspice are not built | partly; open: bowgm:size |
 | DR-6 committed sizing lets CI sign off stale sizes | today CI copies designs/ota/ota.sizing.json to build/ota/ and both generators read that copy through one reader (bowgm/sizing.py), which refuses a garbled file, a missing key and a non-positive or non-numeric size, naming it (tests/test_sizing.py); the sizer into build/ and the [[rebuilt]] entry come with the sizer | partly: bowgm:size |
 | DR-7 the project cannot mark a row out of reach | the lead's step; nothing in the project | no test (none possible in the project) |
 | DR-8 pfet_01v8 loads cap the CMIR; crossings | hand sizing uses pfet_01v8_lvt for M3, M4, M5 and nfet_01v8_lvt for the pair (designs/ota/hand-sizing.md, section 1); benches/step.sp runs the follower between vlo and vhi at the three corners of the specification; the CMIR printed at five corners comes with the sizer | partly: bowgm:size |

@@ -7,7 +7,7 @@ PYTHON311 ?= python3.11
 MAGIC ?= magic
 B := build/ota
 
-.PHONY: all check venvs netlist layout signoff pending pytest clean char check-tables
+.PHONY: all check venvs netlist layout signoff pending pytest clean char check-tables equations-report
 .DELETE_ON_ERROR:
 
 all: venvs netlist layout signoff
@@ -38,6 +38,10 @@ char:
 check-tables:
 	@t=$$(date +%s); $(PY) -m bowgm check-tables; s=$$?; \
 	  echo "make: check-tables took $$(( $$(date +%s) - t )) s"; exit $$s
+
+# docs/reports/equations.md, written from the docstrings of bowgm/equations/ (a test holds it current).
+equations-report:
+	$(PY) -m bowgm.equations.report docs/reports/equations.md
 
 pending:
 	@echo "---- signoff/pending ----"

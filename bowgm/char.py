@@ -232,6 +232,7 @@ def lookup_text(kit, corner, model, l_um, s0, s3):
 def summary_text(kit, limits, rows):
     head = RULES + [f"kit: {kit}; corners of signoff/ota.limits.toml: " + ", ".join(c["name"] for c in limits["corner"]),
                     f"devices at W = {W_UM:g} um, nf = {NF}"]
+    head += [d for c in limits["corner"] for d in describe(kit, c)]
     buf = io.StringIO()
     buf.write("".join(f"# {h}\n" for h in head))
     w = csv.writer(buf, lineterminator="\n")
@@ -248,7 +249,7 @@ def passives_text(kit, limits, rows):
             f"width {RES_W_UM} um (ohm per drawn square); r_ends: the intercept at L = 0",
             "cmim: cap_mim_m3_1 squares of " + ", ".join(f"{s:g}" for s in MIM_SIDES_UM)
             + f" um, AC at {MIM_HZ:g} Hz; C = c_area A + c_perim P + c_0"]
-    head += [d for c in limits["corner"] for d in describe(kit, c)[:1]]
+    head += [d for c in limits["corner"] for d in describe(kit, c)]
     buf = io.StringIO()
     buf.write("".join(f"# {h}\n" for h in head))
     w = csv.writer(buf, lineterminator="\n")

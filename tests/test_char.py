@@ -80,6 +80,11 @@ def test_ss_hot_is_res_high_cap_high():
     assert "continuous/parameters_fet_ss.spice" in head
 
 
+def test_tables_of_a_nokit_corner_fail(tmp_path):
+    with pytest.raises(spice.SpiceError, match="kit nokit"):
+        char.make_tables(tmp_path / "t", tmp_path / "runs", limits_path=CASES / "limits-nokit.toml")
+
+
 def test_nokit_fails():
     limits = spice.load_limits(LIMITS)
     with pytest.raises(spice.SpiceError, match="nokit"):

@@ -20,3 +20,4 @@
 | eq-gm-closed-alone.patch | patch for a copy of bowgm/: gm_from_veff's closed form 2 ID/Veff made ID/Veff, its derive() untouched | check() fails naming gm_from_veff and pair_gain_veff; every other formula passes (DR-4) |
 | eq-zero-closed-alone.patch | patch for a copy of bowgm/: miller_zero's closed form gm_out/Cc made gm_out/(2 Cc), its derive() untouched | check('miller_zero') raises CheckError naming miller_zero |
 | eq-gm-closed-and-derive.patch | patch for a copy of bowgm/: gm_from_veff's closed form and derive() both made ID/Veff (the self-consistent error of the fault gm_half) | check() passes every formula; the copy predicts half the gm (only the proof can catch it, DR-4) |
+| limits-nokit.toml | a limits file whose kit is nokit (not on this machine) | make_tables fails, naming nokit |

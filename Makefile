@@ -7,15 +7,26 @@ PYTHON311 ?= python3.11
 MAGIC ?= magic
 B := build/ota
 
-.PHONY: all check venvs netlist layout signoff pending pytest clean char check-tables equations-report
+.PHONY: all check venvs netlist layout signoff pending pytest clean char check-tables equations-report size proof
 .DELETE_ON_ERROR:
 
-all: venvs netlist layout signoff
+all: venvs netlist layout proof signoff
 
-# Until the sizer lands (architecture 3), the committed hand sizing is the sizing.
-$(B)/ota.sizing.json: designs/ota/ota.sizing.json
-	mkdir -p $(B)
-	cp $< $@
+# The sizer always sizes into build/ (design review DR-6); both generators read that file, and
+# signoff's [[rebuilt]] holds the committed designs/ota/ota.sizing.json equal to it.
+SIZER_IN := specs/ota.toml signoff/ota.limits.toml $(wildcard tables/*.csv) bowgm/size.py $(wildcard bowgm/equations/*.py)
+$(B)/ota.sizing.json: $(SIZER_IN)
+	$(PY) -m bowgm size $@
+
+# make size writes the committed copy (commit it with the change that moved it).
+size:
+	$(PY) -m bowgm size designs/ota/ota.sizing.json
+
+# The proof (architecture 5.3): predictions from the equations and the committed sizes against
+# signoff sim on the schematic; fails on a miss not listed in signoff/pending.
+proof:
+	@t=$$(date +%s); $(PY) -m bowgm proof; s=$$?; \
+	  echo "make: proof took $$(( $$(date +%s) - t )) s"; exit $$s
 
 netlist: $(B)/ota.spice
 $(B)/ota.spice: $(B)/ota.sizing.json netlist/ota.py bowgm/sizing.py
@@ -51,7 +62,7 @@ pytest: netlist
 	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m pytest -q tests; s=$$?; \
 	  echo "make: pytest took $$(( $$(date +%s) - t )) s"; exit $$s
 
-check: venvs netlist layout pytest check-tables signoff pending
+check: venvs netlist layout pytest check-tables proof signoff pending
 
 # The venvs are built only when PY and PYHDL are the defaults.
 venvs: $(if $(filter .venv/bin/python,$(PY)),.venv/done) $(if $(filter .venv-hdl/bin/python,$(PYHDL)),.venv-hdl/done)

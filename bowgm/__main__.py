@@ -1,4 +1,4 @@
-"""python -m bowgm char | check-tables (run from the project root)."""
+"""python -m bowgm char | check-tables | size OUT.json | proof (run from the project root)."""
 import shutil
 import sys
 from pathlib import Path
@@ -8,8 +8,14 @@ from bowgm.spice import SpiceError
 
 
 def main(argv):
+    if len(argv) >= 2 and argv[1] == "size":
+        from bowgm import size
+        return size.main(argv[1:])
+    if len(argv) == 2 and argv[1] == "proof":
+        from bowgm import proof
+        return proof.main(argv[1:])
     if len(argv) != 2 or argv[1] not in ("char", "check-tables"):
-        print("usage: python -m bowgm char|check-tables", file=sys.stderr)
+        print("usage: python -m bowgm char|check-tables|size OUT.json|proof", file=sys.stderr)
         return 2
     try:
         if argv[1] == "char":

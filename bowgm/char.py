@@ -5,13 +5,14 @@ bowgm's own; each run composes its corner as signoff does (bowgm.spice).
 
 Per device, L and corner, one ngspice run sweeps VGS from 0 to 1.8 V in 10 mV at VDS = 0.9 V,
 at VSB = 0 and at VSB = 0.3 V (magnitudes for the pfets: source at 0, drain, gate and bulk
-mirrored), reading ID, gm and gds of the device. Extraction, defined here once and written
+mirrored), reading ID, gm, gds and cgg of the device. Extraction, defined here once and written
 in every table's header:
 - Vt and muCox from a line fit of sqrt(2 ID L/W) against VGS over the points where gm/ID
   lies in [5, 10] /V (square law, One- and Two-Transistor Amplifiers: common source);
 - lambda = gds/ID at VDS = 0.9 V and Veff = 2 ID/gm = 0.2 V (interpolated in VGS);
 - gamma = (Vt(VSB = 0.3 V) - Vt(0)) / (sqrt(2 phiF + 0.3) - sqrt(2 phiF)), 2 phiF = 0.8 V;
-- the lookup table: VGS, ID, gm, gds, gm/ID and ID/(W/L) at each VGS, at both VSB.
+- the lookup table: VGS, ID, gm, gds, gm/ID, ID/(W/L) and cgg at each VGS (ID and gm also
+  at VSB = 0.3 V).
 Per corner, one run more gives the passives: res_xhigh_po_0p35 at L = 10 and 20 um (DC),
 whose slope times the drawn width 0.35 um is the sheet resistance per drawn square and whose
 intercept is the two ends; cap_mim_m3_1 squares of 5, 10 and 20 um (AC at 1 MHz), fitted as
@@ -31,7 +32,7 @@ from bowgm.spice import SpiceError, combined, corner_of, header, load_limits, ru
 LIMITS = "signoff/ota.limits.toml"
 DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
            "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
-L_UM = (1.0, 2.0)
+L_UM = (1.0, 1.5, 2.0)
 W_UM = 10.0
 NF = 2
 VDS = 0.9
@@ -48,7 +49,7 @@ SUMMARY_COLUMNS = ("device", "l_um", "corner", "vt_v", "mucox_ua_v2", "lambda_pe
                    "vt_vsb03_v")
 PASSIVE_COLUMNS = ("corner", "rsh_ohm_sq", "r_ends_ohm", "cmim_area_ff_um2", "cmim_perim_ff_um", "cmim_0_ff")
 LOOKUP_COLUMNS = ("vgs_v", "id_a", "gm_s", "gds_s", "gm_id_per_v", "id_wl_a",
-                  "id_vsb03_a", "gm_vsb03_s")
+                  "id_vsb03_a", "gm_vsb03_s", "cgg_f")
 
 
 class TableError(Exception):
@@ -74,7 +75,7 @@ def mos_body(model, l_um):
     """The sweep deck's body: VGS at VSB = 0, then at VSB = 0.3 V, each written to a file."""
     sign = -1 if is_p(model) else 1
     dev = f"@m.x1.m{model}"
-    vecs = " ".join(f"{dev}[{p}]" for p in ("id", "gm", "gds"))
+    vecs = " ".join(f"{dev}[{p}]" for p in ("id", "gm", "gds", "cgg"))
     return f"""vd d 0 {sign * VDS}
 vg g 0 0
 vb b 0 0
@@ -94,7 +95,7 @@ wrdata vsb03.txt {vecs}
 
 
 def read_sweep(text, where):
-    """Columns of a wrdata file: |VGS|, |ID|, gm, gds; a garbled line names the run."""
+    """Columns of a wrdata file: |VGS|, |ID|, gm, gds, cgg; a garbled line names the run."""
     rows = []
     lines = text.strip().splitlines()
     for line in lines[1:]:
@@ -102,7 +103,7 @@ def read_sweep(text, where):
             rows.append([abs(float(x)) for x in line.split()])
         except ValueError:
             raise SpiceError(f"{where}: unparsed sweep line {line.strip()!r}") from None
-        if len(rows[-1]) != 4:
+        if len(rows[-1]) != 5:
             raise SpiceError(f"{where}: sweep line with {len(rows[-1])} columns")
     want = round(1.8 / STEP) + 1
     if len(rows) != want:
@@ -145,7 +146,7 @@ def at_veff(vgs, idd, gm, values, veff=VEFF_LAMBDA):
 
 
 def extract(s0, s3, l_um):
-    vgs, idd, gm, gds = s0.T
+    vgs, idd, gm, gds, _ = s0.T
     vt, mucox = fit_vt(vgs, idd, gm, l_um)
     lam, _ = at_veff(vgs, idd, gm, gds / np.maximum(idd, 1e-30))
     vt3, _ = fit_vt(s3[:, 0], s3[:, 1], s3[:, 2], l_um)
@@ -223,9 +224,9 @@ def lookup_text(kit, corner, model, l_um, s0, s3):
     buf.write("".join(f"# {h}\n" for h in head))
     w = csv.writer(buf, lineterminator="\n")
     w.writerow(LOOKUP_COLUMNS)
-    for (vgs, idd, gm, gds), (_, id3, gm3, _) in zip(s0, s3):
+    for (vgs, idd, gm, gds, cgg), (_, id3, gm3, _, _) in zip(s0, s3):
         gmid = gm / idd if idd > 0 else 0.0
-        w.writerow([f"{vgs:.3f}"] + [fmt(x) for x in (idd, gm, gds, gmid, idd / (W_UM / l_um), id3, gm3)])
+        w.writerow([f"{vgs:.3f}"] + [fmt(x) for x in (idd, gm, gds, gmid, idd / (W_UM / l_um), id3, gm3, cgg)])
     return buf.getvalue()
 
 

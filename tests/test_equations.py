@@ -12,7 +12,7 @@ from pytest import approx
 from bowgm.equations import (FORMULAS, InvertedRange, cg_gain, cg_rin, cg_rin_full, cmir,
                              cmir_high, cmir_low, cmrr_first_stage, cs_mirror_gain,
                              gbw, gds_from_lambda, gm_from_veff, miller_p1, miller_p2,
-                             miller_p2_approx, miller_zero, miller_zero_rz, pair_gain,
+                             miller_p2_approx, miller_p3_rz, miller_zero, miller_zero_rz, pair_gain,
                              pair_gain_veff, sf_gain, sf_rout, slew_first, slew_limit,
                              slew_limiter, slew_out, thermal_noise, veff_from_gm_id,
                              veff_square_law, zero_offset_ratio)
@@ -146,6 +146,14 @@ def test_miller_zero_with_rz():
     assert miller_zero_rz(330e-6, 1.37e-12, 2.9e3) > 0        # Rz < 1/gm5 = 3.03 kOhm: right half plane
     assert miller_zero_rz(330e-6, 1.37e-12, 3.1e3) < 0        # Rz > 1/gm5: left half plane
     assert miller_zero_rz(1e-3, 1e-12, 1e3) == math.inf       # Rz = 1/gm5: at infinity
+
+
+def test_miller_p3_with_rz():
+    # textbook form beyond the lecture: p3 = -(1/Rz)(1/C1 + 1/C2 + 1/Cc). Rz = 1 kOhm,
+    # C1 = 0.1 pF, C2 = 5 pF, Cc = 1 pF: -(1e13 + 2e11 + 1e12)/1e3 = -1.12e10 rad/s
+    assert miller_p3_rz(1e3, 0.1e-12, 5e-12, 1e-12) == approx(-1.12e10, rel=1e-12)
+    with pytest.raises(ValueError, match="rz must be positive"):
+        miller_p3_rz(0.0, 0.1e-12, 5e-12, 1e-12)
 
 
 def test_slew_first_and_out():

@@ -186,6 +186,41 @@ def miller_zero_rz(gm_out, cc, rz):
     return 1 / den
 
 
+def derive_miller_p3_rz():
+    """The third pole of the model with Rz: the sum of the three roots of the cubic
+    denominator a3 s^3 + a2 s^2 + a1 s + 1 is -a2/a3; with R1, R2 -> oo the other two poles
+    fall far below it (P1 ~ 1/R1 R2, P2 finite), so the sum is the third pole."""
+    h, s = miller_network(with_rz=True)
+    r1, r2 = symbols("r1 r2")
+    a = sp.Poly(sp.expand(sp.fraction(h)[1]), s).all_coeffs()
+    total = -a[1] / a[0]
+    return sp.simplify(sp.limit(sp.limit(total, r1, sp.oo), r2, sp.oo))
+
+
+@formula(derive_miller_p3_rz, [
+    {"rz": 9.4e3, "c1": 0.4e-12, "c2": 2e-12, "cc": 1.37e-12},
+    {"rz": 1e3, "c1": 1e-13, "c2": 5e-12, "cc": 1e-12},
+    {"rz": 50e3, "c1": 1e-12, "c2": 1e-12, "cc": 3e-12},
+])
+def miller_p3_rz(rz, c1, c2, cc):
+    """Third pole of the Miller OTA with a nulling resistor Rz in series with Cc, in rad/s
+    (negative: left half plane); about -1/(Rz C1) when C1 is the smallest capacitance.
+
+    Formula: p3 = -(1/Rz) (1/C1 + 1/C2 + 1/Cc)
+    Seed: Operational Amplifier, section III gives the model (R1 // C1 at node 1, R2 // C2 at
+        the output, Cc between them); Rz and its pole are a textbook result beyond the
+        lecture's text, as in miller_zero_rz.
+    Names: C1 the capacitance on bowgm's n1 (mostly M5's gate), C2 the output's with CL,
+        Cc the Miller capacitor; Rz between n1 and Cc's top plate (node nz).
+    Derive: the model with Rz solved for vout/vin; minus the ratio of the s^2 and s^3
+        coefficients of the denominator (the sum of the roots) with R1, R2 -> oo.
+    """
+    args("miller_p3_rz", rz=rz, c1=c1, c2=c2, cc=cc)
+    if rz <= 0:
+        raise ValueError("miller_p3_rz: rz must be positive (no Rz, no third pole)")
+    return -(1 / c1 + 1 / c2 + 1 / cc) / rz
+
+
 def derive_gbw():
     h, s = miller_network()
     a0 = sp.simplify(h.subs(s, 0))

@@ -12,11 +12,11 @@ the plan, by reading; nothing was simulated there).
 | DR-1 input pins swapped, every follower latches | topology in netlist/ota.py (M1 gate inn on the diode side, M2 gate inp on n1); tests/test_ota_tt.py::test_input_polarity runs benches/dc.sp at tt on the schematic: slope from inp > 0, slope from inn < 0 | covered |
 | DR-2 corners composed two ways | corners come only from signoff/ota.limits.toml; bowgm/spice.py composes each from the kit's continuous/parameters_fet/res/cap files with models_global, in signoff's order; tests/test_char.py: the ss_hot header and table name res high and cap high, and benches/op.sp at ss_hot through the project's own header gives gm1, I6 (RB) and Cc within 1e-3 of `signoff sim --corner ss_hot`; tables/passives.csv holds RB's sheet resistance and the MIM per area and perimeter per corner | covered |
 | DR-3 the enable bench passes a dead OTA | benches/enable.sp counts the time only if out reached vcm/2 after the edge and final lies within 1% of v(inp), else prints the 10 us window; tests/test_enable_measure.py runs it on stand-ins: a dead output, a floating output and a final 1.1% off each print 10 us, an RC output gives tau ln(100); fault enable_open comes next | partly: fault:enable_open |
-| DR-4 gm_half never reaches the agreement test | bowgm/equations: the one gm the package computes from a current (in pair_gain_veff) goes through gm_from_veff, and its derivation takes gm from gm_from_veff's derive(); tests/test_equations_check.py: in a copy of the package, gm_from_veff's closed form edited alone stops check() naming gm_from_veff and pair_gain_veff, miller_zero's edited alone stops check() naming it, and the closed form and derive() edited together pass check() (so the sizer reaches the proof). The sizer's gm through gm_from_veff comes with bowgm:size; the proof and the fault gm_half are not built | partly; open: bowgm:size, bowgm:proof, fault:gm_half |
-| DR-5 square-law Veff negative in weak inversion | bowgm/equations/device.py: veff_from_gm_id gives Veff = 2/(gm/ID) (83.3 mV at 24 /V, tests/test_equations.py::test_device_relations); the equations take Veff as an argument and pair_gain_veff gives a positive gain from it; the square-law veff_square_law is kept for the lecture's W/L arithmetic only. The sizer reading gm/ID and VGS from the tables and its case at gm/ID = 24 against ngspice are not built | partly; open: bowgm:size |
-| DR-6 committed sizing lets CI sign off stale sizes | today CI copies designs/ota/ota.sizing.json to build/ota/ and both generators read that copy through one reader (bowgm/sizing.py), which refuses a garbled file, a missing key and a non-positive or non-numeric size, naming it (tests/test_sizing.py); the sizer into build/ and the [[rebuilt]] entry come with the sizer | partly: bowgm:size |
+| DR-4 gm_half never reaches the agreement test | every gm the sizer predicts (bowgm/size.py device_point) goes through gm_from_veff with Veff = veff_from_gm_id(gm/ID from the table); tests/test_equations_check.py: in a copy of the package, gm_from_veff's closed form edited alone stops check() naming it, and the closed form and derive() edited together pass check(); the [[fault]] gm_half plants that self-consistent edit and `make proof` prints `MISS proof:ota:` for the gain and the UGF at every corner (6 misses in a run on a copy); signoff's faults check runs it in every CI run | covered |
+| DR-5 square-law Veff negative in weak inversion | Veff = 2/(gm/ID) from the tables in every prediction (bowgm/size.py), VGS for the CMIR bounds read from the tables (at VSB between the 0 and 0.3 V sweeps); tests/test_size.py::test_weak_inversion_pair_gain_against_ngspice sizes a pair at gm/ID = 24 /V and finds the predicted gain positive and within 3 dB of the loop bench at tt | covered |
+| DR-6 committed sizing lets CI sign off stale sizes | the Makefile sizes into build/ota/ota.sizing.json on every run (bowgm size), both generators read that file through one reader (bowgm/sizing.py), and signoff's [[rebuilt]] holds designs/ota/ota.sizing.json equal to it; tests/test_size.py: a garbled, unit-less, negative, unknown-key or infeasible spec exits 1 naming the key or the binding row and writes nothing, and the committed spec sizes to the committed file | covered |
 | DR-7 the project cannot mark a row out of reach | `out_of_reach` goes on the locked row, outside the project, once three recorded attempts stand in a closing note; release runs `signoff run --release` | no test (the locked file is not the project's to change) |
-| DR-8 pfet_01v8 loads cap the CMIR; crossings | hand sizing uses pfet_01v8_lvt for M3, M4, M5 and nfet_01v8_lvt for the pair (designs/ota/hand-sizing.md, section 1); benches/step.sp runs the follower between vlo and vhi at the three corners of the specification; the CMIR printed at five corners comes with the sizer | partly: bowgm:size |
+| DR-8 pfet_01v8 loads cap the CMIR; crossings | specs/ota.toml chooses pfet_01v8_lvt loads and an nfet_01v8_lvt pair; the sizer computes both CMIR bounds at every corner of the specification from the tables and stops unless [vlo, vhi] lies inside with 50 mV to spare (predicted bounds in designs/ota/ota.sizing.json); benches/step.sp runs the follower between vlo and vhi at the three corners; the study at the crossings (ss 1.62 V -40 C, ff 1.62 V 125 C) is not built: it needs tables at corners the specification does not name | partly: bowgm:size:crossings |
 | DR-9 ngspice's two default threads stall | signoff's run folders carry `set num_threads=1` (seen in build/signoff/ota.sim.loop/spice/.spiceinit); every run of bowgm/spice.py writes its own folder's .spiceinit with it; tests/test_char.py::test_one_thread_cpu_within_wall: a run of over 0.5 s uses at most 1.05 times its wall time in CPU | covered |
 | DR-10 CI budget for four configurations | .ci/run prints each step's elapsed time and make prints pytest's and signoff run's; each issue's closing note gives the CI run timed under `taskset -c 0,1` | covered for ota; the other configurations are not built |
 | DR-11 unpinned packages | requirements.txt and netlist/requirements.txt pin every package exactly, transitive ones included; make check-tables compares headers exactly and numbers within 1e-4 relative, and tests/test_char.py shows 2e-4 failing and 5e-5 passing in both orders | covered |

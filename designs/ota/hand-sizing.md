@@ -1,7 +1,10 @@
 # Hand sizing of the OTA (v0)
 
-The sizes in designs/ota/ota.sizing.json come from the arithmetic below, with the lecture
-equations, until the sizer (architecture 5.3) writes that file. Limits are the
+The first sizes of the OTA came from the arithmetic below, with the lecture equations. The
+sizer (bowgm size, architecture 5.3) now writes designs/ota/ota.sizing.json; it follows the
+same steps, and with the choices of specs/ota.toml it returns the same transistors, a 25.7 um
+Cc, a 1.18 um Rz and a 34.3 um RB (a little less bias current than section 7's 5 uA). This
+page stays as the hand arithmetic that the sizer's procedure follows. Limits are the
 specification's (signoff/ota.limits.toml): gain >= 60 dB, UGF >= 5 MHz, PM >= 55 deg,
 slew >= 3 V/us each edge, enable-to-settle <= 2 us, idd <= 100 uA, all with 2 pF on the
 output, at tt 1.8 V 27 C, ss_hot 1.62 V 125 C and ff_cold 1.98 V -40 C.

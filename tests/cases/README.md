@@ -21,3 +21,9 @@
 | eq-zero-closed-alone.patch | patch for a copy of bowgm/: miller_zero's closed form gm_out/Cc made gm_out/(2 Cc), its derive() untouched | check('miller_zero') raises CheckError naming miller_zero |
 | eq-gm-closed-and-derive.patch | patch for a copy of bowgm/: gm_from_veff's closed form and derive() both made ID/Veff (the self-consistent error of the fault gm_half) | check() passes every formula; the copy predicts half the gm (only the proof can catch it, DR-4) |
 | limits-nokit.toml | a limits file whose kit is nokit (not on this machine) | make_tables fails, naming nokit |
+| spec-unitless.toml | the sizer's spec with choices.gm_id_pair = 20 (no unit) | fail naming choices.gm_id_pair, write nothing |
+| spec-negative.toml | the sizer's spec with choices.l_pair = "-2 um" | fail naming choices.l_pair, write nothing |
+| spec-unknown-key.toml | the sizer's spec with an unknown key choices.rz_kohm | fail naming choices.rz_kohm, write nothing |
+| spec-infeasible-idd.toml | the sizer's spec asking 65% margin on the supply current (35 uA at the worst corner) | fail naming supply_current, write nothing |
+| spec-gmid24.toml | the sizer's spec with the pair at gm/ID = 24 /V (weak inversion, VGS - Vt < 0: DR-5) | size; predicted gain positive and within 3 dB of ngspice at tt |
+| spec-garbled.toml | the sizer's spec cut short, with an unclosed section header | fail saying garbled, write nothing |

@@ -133,3 +133,12 @@ def test_missing_result_names_its_folder(tmp_path):
     with pytest.raises(spice.SpiceError, match="no value for v_v"):
         spice.run(tmp_path / "r", "a run without the named result", spice.header(limits["kit"], spice.corner_of(limits, "tt")),
                   body, names=["i_a", "v_v"])
+
+
+def test_lambda_swap_patch_is_current():
+    """The fault's patch must apply to the committed table: it equals what its generator
+    writes from tables/devices.csv now."""
+    import runpy
+    gen = runpy.run_path(str(ROOT / "tests" / "faults" / "lambda_swap.py"))
+    assert (ROOT / "tests" / "faults" / "lambda_swap.patch").read_text() == gen["patch_text"](), \
+        "run python tests/faults/lambda_swap.py and commit the patch"

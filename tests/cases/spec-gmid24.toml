@@ -5,8 +5,10 @@
 
 [margins]
 # The worst corner must reach each limit with this much to spare, on the equations'
-# predictions (extraction and the equations' own error take part of it).
-unity_gain_freq = "30 %"
+# predictions (extraction and the equations' own error take part of it). The UGF's is 40%:
+# with 30%, the proof found gm1/Cc 7 to 11% above the schematic's UGF and the signed-off run
+# lost another 6% to extraction, leaving 5.7 MHz at ss_hot.
+unity_gain_freq = "40 %"
 slew_rate = "30 %"
 phase_margin = "10 deg"
 dc_gain = "6 dB"

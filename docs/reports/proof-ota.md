@@ -7,18 +7,18 @@ supply) on build/ota/ota.spice. Made by `make proof`, which every CI run calls.
 
 | figure | corner | predicted | simulated | deviation | agrees |
 |---|---|---|---|---|---|
-| gain_db | tt | 73.17 | 73.46 | -0.28 dB (limit 3 dB) | yes |
-| ugf_mhz | tt | 11.01 | 10.13 | +8.7% (limit 30%) | yes |
-| slew_rise_vus | tt | 6.858 | 6.281 | +9.2% (limit 30%) | yes |
-| slew_fall_vus | tt | 6.858 | 5.758 | +19.1% (limit 30%) | yes |
-| idd_ua | tt | 50.55 | 50.6 | -0.1% (limit 10%) | yes |
-| gain_db | ss_hot | 73.49 | 72.32 | +1.17 dB (limit 3 dB) | yes |
-| ugf_mhz | ss_hot | 6.521 | 6.069 | +7.4% (limit 30%) | yes |
-| slew_rise_vus | ss_hot | 4.743 | 4.283 | +10.7% (limit 30%) | yes |
-| slew_fall_vus | ss_hot | 4.743 | 3.967 | +19.6% (limit 30%) | yes |
-| idd_ua | ss_hot | 39.26 | 39.6 | -0.8% (limit 10%) | yes |
-| gain_db | ff_cold | 72.74 | 73.49 | -0.75 dB (limit 3 dB) | yes |
-| ugf_mhz | ff_cold | 18.06 | 16.33 | +10.6% (limit 30%) | yes |
-| slew_rise_vus | ff_cold | 10.24 | 9.388 | +9.1% (limit 30%) | yes |
-| slew_fall_vus | ff_cold | 10.24 | 8.462 | +21.0% (limit 30%) | yes |
-| idd_ua | ff_cold | 66.68 | 66.15 | +0.8% (limit 10%) | yes |
+| gain_db | tt | 73.23 | 73.5 | -0.27 dB (limit 3 dB) | yes |
+| ugf_mhz | tt | 11.82 | 10.74 | +10.0% (limit 30%) | yes |
+| slew_rise_vus | tt | 7.472 | 6.818 | +9.6% (limit 30%) | yes |
+| slew_fall_vus | tt | 7.472 | 6.246 | +19.6% (limit 30%) | yes |
+| idd_ua | tt | 55.07 | 55.05 | +0.0% (limit 10%) | yes |
+| gain_db | ss_hot | 73.55 | 72.33 | +1.22 dB (limit 3 dB) | yes |
+| ugf_mhz | ss_hot | 7.016 | 6.471 | +8.4% (limit 30%) | yes |
+| slew_rise_vus | ss_hot | 5.161 | 4.644 | +11.1% (limit 30%) | yes |
+| slew_fall_vus | ss_hot | 5.161 | 4.3 | +20.0% (limit 30%) | yes |
+| idd_ua | ss_hot | 42.72 | 43.01 | -0.7% (limit 10%) | yes |
+| gain_db | ff_cold | 72.8 | 73.55 | -0.75 dB (limit 3 dB) | yes |
+| ugf_mhz | ff_cold | 19.37 | 17.24 | +12.4% (limit 30%) | yes |
+| slew_rise_vus | ff_cold | 11.17 | 10.19 | +9.6% (limit 30%) | yes |
+| slew_fall_vus | ff_cold | 11.17 | 9.171 | +21.7% (limit 30%) | yes |
+| idd_ua | ff_cold | 72.71 | 72.03 | +0.9% (limit 10%) | yes |

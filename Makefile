@@ -7,7 +7,7 @@ PYTHON311 ?= python3.11
 MAGIC ?= magic
 B := build/ota
 
-.PHONY: all check venvs netlist layout signoff pending pytest clean char check-tables equations-report size proof
+.PHONY: all check venvs netlist layout signoff pending pytest clean char check-tables equations-report size proof mc
 .DELETE_ON_ERROR:
 
 all: venvs netlist layout proof signoff
@@ -54,6 +54,11 @@ check-tables:
 equations-report:
 	$(PY) -m bowgm.equations.report docs/reports/equations.md
 
+# make mc: 300 mismatch samples of the offset on the extracted layout against Pelgrom's estimate.
+mc: netlist layout
+	@t=$$(date +%s); $(PY) -m bowgm mc; s=$$?; \
+	  echo "make: mc took $$(( $$(date +%s) - t )) s"; exit $$s
+
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
@@ -62,7 +67,7 @@ pytest: netlist
 	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m pytest -q tests; s=$$?; \
 	  echo "make: pytest took $$(( $$(date +%s) - t )) s"; exit $$s
 
-check: venvs netlist layout pytest check-tables proof signoff pending
+check: venvs netlist layout pytest check-tables proof mc signoff pending
 
 # The venvs are built only when PY and PYHDL are the defaults.
 venvs: $(if $(filter .venv/bin/python,$(PY)),.venv/done) $(if $(filter .venv-hdl/bin/python,$(PYHDL)),.venv-hdl/done)

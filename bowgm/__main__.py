@@ -1,4 +1,4 @@
-"""python -m bowgm char | check-tables | size OUT.json | proof (run from the project root)."""
+"""python -m bowgm char | check-tables | size OUT.json | proof | mc (run from the project root)."""
 import shutil
 import sys
 from pathlib import Path
@@ -14,8 +14,11 @@ def main(argv):
     if len(argv) == 2 and argv[1] == "proof":
         from bowgm import proof
         return proof.main(argv[1:])
+    if len(argv) == 2 and argv[1] == "mc":
+        from bowgm import mc
+        return mc.main(argv[1:])
     if len(argv) != 2 or argv[1] not in ("char", "check-tables"):
-        print("usage: python -m bowgm char|check-tables|size OUT.json|proof", file=sys.stderr)
+        print("usage: python -m bowgm char|check-tables|size OUT.json|proof|mc", file=sys.stderr)
         return 2
     try:
         if argv[1] == "char":

@@ -298,7 +298,7 @@ def evaluate(sizing, corner, tables_root, cload):
     noise = eq.thermal_noise(m1["gm"], m4["gm"], corner["temp"] + 273.15)
     return {
         "i6_ua": i6 * 1e6, "i7_ua": i7 * 1e6, "i8_ua": i8 * 1e6, "idd_ua": (i6 + i7 + i8) * 1e6,
-        "gm1_us": m1["gm"] * 1e6, "gm5_us": m5["gm"] * 1e6, "cc_pf": cc * 1e12, "rz_kohm": rz / 1e3,
+        "gm1_us": m1["gm"] * 1e6, "gm3_us": m4["gm"] * 1e6, "gm5_us": m5["gm"] * 1e6, "cc_pf": cc * 1e12, "rz_kohm": rz / 1e3,
         "rb_kohm": tab.resistor(dev["RB"]["l_um"]) / 1e3,
         "gain_db": 20 * math.log10(a1 * a2), "ugf_mhz": ugf / 1e6, "pm_est_deg": pm,
         "p2_mhz": p2 / 1e6, "p3_mhz": p3 / 1e6, "zero_mhz": z / 1e6, "c1_pf": c1 * 1e12,

@@ -156,6 +156,13 @@ def test_miller_p3_with_rz():
         miller_p3_rz(0.0, 0.1e-12, 5e-12, 1e-12)
 
 
+def test_random_offset_sigma():
+    # section II: Vos = dVT(1-2) + dVT(3-4) gm3/gm1. sigma_Vt1 = 1 mV, sigma_Vt3 = 4 mV,
+    # gm3/gm1 = 0.5: sqrt(2 (1 mV)^2 + 0.25 x 2 (4 mV)^2) = sqrt(2 + 8) mV = 3.1623 mV
+    from bowgm.equations import random_offset_sigma
+    assert random_offset_sigma(1e-3, 4e-3, 100e-6, 50e-6) == approx(math.sqrt(10) * 1e-3, rel=1e-12)
+
+
 def test_slew_first_and_out():
     # section IV: dVo/dt = ISS/Cc; ISS = I7 = 10 uA, Cc = 2 pF: 5 V/us
     assert slew_first(10e-6, 2e-12) == approx(5e6, rel=1e-12)

@@ -28,7 +28,7 @@ UNITS = {
     "r1": "Ohm", "r2": "Ohm", "rz": "Ohm",
     "lam": "1/V", "lambda_n": "1/V", "lambda_p": "1/V",
     "gm_id": "1/V", "mu_cox": "A/V^2", "w_over_l": "1", "wl7": "1", "wl8": "1",
-    "temp_k": "K",
+    "temp_k": "K", "sigma_vt1": "V", "sigma_vt3": "V",
 }
 # Threshold voltages take any finite value (the lecture writes |Vtp| where it means the
 # magnitude, and the functions take abs() there). Rz = 0 is the plain Miller capacitor.

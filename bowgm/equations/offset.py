@@ -45,3 +45,35 @@ def zero_offset_ratio(wl7, wl8):
     """
     args("zero_offset_ratio", wl7=wl7, wl8=wl8)
     return 2 * wl8 / wl7
+
+
+def derive_random_offset_sigma():
+    """Currents into n1 with the pair's and the loads' threshold differences as sources:
+    gm1 (vin - dvt12) - gm3 dvt34 = 0 solved for vin; the two differences are independent,
+    each with the variance of two devices, so the variance is the sum of the squared
+    coefficients times 2 sigma^2."""
+    sigma_vt1, sigma_vt3, gm_in, gm3 = symbols("sigma_vt1 sigma_vt3 gm_in gm3")
+    vin, dvt12, dvt34 = sp.symbols("vin dvt12 dvt34")
+    vos = sp.solve(sp.Eq(gm_in * (vin - dvt12) - gm3 * dvt34, 0), vin)[0]
+    c12, c34 = sp.diff(vos, dvt12), sp.diff(vos, dvt34)
+    return sp.sqrt(c12 ** 2 * 2 * sigma_vt1 ** 2 + c34 ** 2 * 2 * sigma_vt3 ** 2)
+
+
+@formula(derive_random_offset_sigma, [
+    {"sigma_vt1": 0.86e-3, "sigma_vt3": 3.6e-3, "gm_in": 100e-6, "gm3": 40e-6},
+    {"sigma_vt1": 1e-3, "sigma_vt3": 1e-3, "gm_in": 1e-4, "gm3": 1e-4},
+    {"sigma_vt1": 2e-3, "sigma_vt3": 5e-3, "gm_in": 50e-6, "gm3": 10e-6},
+])
+def random_offset_sigma(sigma_vt1, sigma_vt3, gm_in, gm3):
+    """Standard deviation of the input offset from threshold mismatch alone, in V.
+
+    Formula: sigma(Vos) = sqrt(2 sigma_Vt1^2 + (gm3/gm1)^2 2 sigma_Vt3^2)
+    Seed: Operational Amplifier, section II (random offset: Vos = dVT(1-2) + dVT(3-4) gm3/gm1
+        + the W/L terms, which this form leaves out).
+    Names: sigma_vt1 is one pair device's threshold sigma (M1 or M2), sigma_vt3 one load's
+        (M3 or M4); for Pelgrom's law each is A_VT/sqrt(W L). gm_in = gm1, gm3 the load's.
+    Derive: the current into n1 with the two threshold differences as sources, solved for the
+        input that nulls it; independent differences of two devices each.
+    """
+    args("random_offset_sigma", sigma_vt1=sigma_vt1, sigma_vt3=sigma_vt3, gm_in=gm_in, gm3=gm3)
+    return (2 * sigma_vt1 ** 2 + (gm3 / gm_in) ** 2 * 2 * sigma_vt3 ** 2) ** 0.5

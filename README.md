@@ -20,8 +20,9 @@ last line `SIGNOFF PASS` from `signoff run` is signed off; SIGNOFF OPEN means ev
 item is on signoff/pending, and is not a sign-off.
 
     make          # the main job: venvs, netlist and layout from source, signoff run
-    make check    # the test command: pytest, netlist and layout from source,
-                  # signoff run signoff/ota.toml, and signoff/pending printed
+    make check    # the test command: pytest, sizing, netlist and layout from source,
+                  # make check-tables, make proof, make mc, signoff run signoff/ota.toml,
+                  # and signoff/pending printed
 
 `make` builds the virtual environments .venv and .venv-hdl from the exact pins in
 requirements.txt and netlist/requirements.txt, unless they are given as `PY=` and `PYHDL=`
@@ -33,7 +34,8 @@ Other targets: `make netlist` (build/ota/ota.spice, from netlist/ota.py), `make 
 `make size` (the sizer: specs/ota.toml and the tables in, designs/ota/ota.sizing.json out;
 CI always sizes into build/ and signoff holds the committed copy equal to it), `make proof`
 (the sizer's predictions against ngspice at every corner, docs/reports/proof-ota.md),
-`make char` (device tables in tables/ and docs/reports/devices.md, from ngspice runs at the
+`make mc` (300 mismatch samples of the offset on the extracted layout against Pelgrom's
+estimate, docs/reports/mc-ota.md; part of `make check`), `make char` (device tables in tables/ and docs/reports/devices.md, from ngspice runs at the
 specification's corners) and `make check-tables` (regenerates the tables in build/tables,
 compares them with the committed ones, and checks one point of each device with a fresh .op;
 part of `make check`).

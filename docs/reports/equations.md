@@ -40,6 +40,7 @@ Role names: gm_in = gm1 = gm2 (the input pair), gm_out = gm5 (the second stage);
 | slew_out | slew | SR = I8/(CL + Cc) | Slew rate set by the output stage's sink current, in V/s. | Operational Amplifier, section IV (slew rate) gives only ISS/Cc; the output-stage limit I8/(CL + Cc) is a textbook result beyond the lecture's text (architecture 5.2). |
 | slew_limit | slew | SR = min(I7/Cc, I8/(CL + Cc)) | Slew rate of the OTA, the lesser of slew_first and slew_out, in V/s. | Operational Amplifier, section IV (slew rate); the output-stage term as slew_out. |
 | zero_offset_ratio | offset | (W/L)5/(W/L)4 = 2 (W/L)8/(W/L)7 | The (W/L)5/(W/L)4 that zeroes the systematic offset, given M7's and M8's W/L (V/V, a ratio). | Operational Amplifier, section II (DC design: systematic offset). |
+| random_offset_sigma | offset | sigma(Vos) = sqrt(2 sigma_Vt1^2 + (gm3/gm1)^2 2 sigma_Vt3^2) | Standard deviation of the input offset from threshold mismatch alone, in V. | Operational Amplifier, section II (random offset: Vos = dVT(1-2) + dVT(3-4) gm3/gm1 + the W/L terms, which this form leaves out). |
 | thermal_noise | noise | veqT^2 = 4kT (4/3)/gm1 (1 + gm3/gm1) | Input-referred thermal noise density of the first stage, in V^2/Hz (its square root times 1e9 is nV/rtHz, the unit of noise.vn_nv). | Operational Amplifier, section VIII (noise in CMOS op amps: thermal noise). |
 
 ## Names: the lectures' numbering and bowgm's
@@ -72,6 +73,7 @@ Role names: gm_in = gm1 = gm2 (the input pair), gm_out = gm5 (the second stage);
 | slew_out | i8 (A), cl (F), cc (F) | I8 is the current of bowgm's second-stage sink M8; CL the load (2 pF in the specification), Cc the Miller capacitor. |
 | slew_limit | i7 (A), i8 (A), cc (F), cl (F) | bowgm's I7 (tail M7), I8 (sink M8), Cc and the load CL. |
 | zero_offset_ratio | wl7 (1), wl8 (1) | the offset slide numbers the devices as bowgm does (architecture 2.2): M4 the mirror load on n1, M5 the second stage, M7 the tail, M8 the second-stage sink. With equal L and W4 = W5 it gives W8 = W7/2, as the slide says. |
+| random_offset_sigma | sigma_vt1 (V), sigma_vt3 (V), gm_in (S), gm3 (S) | sigma_vt1 is one pair device's threshold sigma (M1 or M2), sigma_vt3 one load's (M3 or M4); for Pelgrom's law each is A_VT/sqrt(W L). gm_in = gm1, gm3 the load's. |
 | thermal_noise | gm_in (S), gm3 (S), temp_k (K) | the slide's gm1 is bowgm's gm_in = gm1 = gm2, its gm3 bowgm's gm3 = gm4 (mirror load M3, M4); temp_k in kelvin (27 C is 300.15 K); k the Boltzmann constant. |
 
 ## derive() and the points check() compares
@@ -108,4 +110,5 @@ three points (SI units) and stops, naming the formula, if they differ by more th
 | slew_out | KCL at out with M5 off and n1 at a fixed rail: CL and Cc in parallel discharged by I8, integrated (dsolve) and differentiated. | i8 = 4.2e-05, cl = 2e-12, cc = 1.37e-12 | i8 = 1e-05, cl = 5e-12, cc = 2e-12 | i8 = 0.0002, cl = 1e-12, cc = 1e-12 |
 | slew_limit | the minimum of the two derivations. | i7 = 1e-05, i8 = 4.2e-05, cc = 1.37e-12, cl = 2e-12 | i7 = 4e-05, i8 = 1e-05, cc = 1e-12, cl = 5e-12 | i7 = 2e-05, i8 = 8e-05, cc = 2e-12, cl = 6e-12 |
 | zero_offset_ratio | the square law at VGS4 = VGS5 and at M7's and M8's common gate, with ID4 = ID7/2 and ID5 = ID8, solved for (W/L)5; it holds for any law ID = (W/L) f(VGS), not only the square law, as muCox and Veff cancel. | wl7 = 8, wl8 = 32 | wl7 = 10, wl8 = 5 | wl7 = 3, wl8 = 7 |
+| random_offset_sigma | the current into n1 with the two threshold differences as sources, solved for the input that nulls it; independent differences of two devices each. | sigma_vt1 = 0.00086, sigma_vt3 = 0.0036, gm_in = 0.0001, gm3 = 4e-05 | sigma_vt1 = 0.001, sigma_vt3 = 0.001, gm_in = 0.0001, gm3 = 0.0001 | sigma_vt1 = 0.002, sigma_vt3 = 0.005, gm_in = 5e-05, gm3 = 1e-05 |
 | thermal_noise | each device's 4kT (2/3)/gm, the four summed at the output with gains gm1 and gm3 as the slide's io^2, referred back to the input through gm1. | gm_in = 0.000102, gm3 = 6e-05, temp_k = 300.15 | gm_in = 0.0001, gm3 = 0.0001, temp_k = 398.15 | gm_in = 0.001, gm3 = 0.0003, temp_k = 233.15 |

@@ -7,7 +7,7 @@ PYTHON311 ?= python3.11
 MAGIC ?= magic
 B := build/ota
 
-.PHONY: all check venvs netlist layout signoff pending pytest clean char check-tables equations-report
+.PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report
 .DELETE_ON_ERROR:
 
 all: venvs netlist layout signoff
@@ -26,7 +26,17 @@ layout: $(B)/ota.gds
 $(B)/ota.gds: $(B)/ota.sizing.json $(wildcard layout/*.py) netlist/ota.py bowgm/sizing.py
 	$(PY) layout/ota.py $< $(B)
 
-signoff: netlist layout
+# Views (architecture 5.8): the xschem symbol from the port list of the schematic, and the
+# Verilog-A model fitted to the tt figures of the extracted layout (signoff sim) and compiled
+# by openvaf. signoff's [[rebuilt]] holds the committed views/ota.sym and views/ota.va equal
+# to these; after a change, `make views` and copy build/views/ota.sym and ota.va to views/.
+views: build/views/ota.osdi
+build/views/ota.osdi: $(B)/ota.spice $(B)/ota.gds bowgm/views.py bowgm/sim.py bowgm/spice.py \
+		$(wildcard benches/*.sp) signoff/ota.toml signoff/ota.limits.toml
+	@t=$$(date +%s); $(PY) -m bowgm views build/views; s=$$?; \
+	  echo "make: views took $$(( $$(date +%s) - t )) s"; exit $$s
+
+signoff: netlist layout views
 	@t=$$(date +%s); signoff run signoff/ota.toml; s=$$?; \
 	  echo "make: signoff run took $$(( $$(date +%s) - t )) s"; exit $$s
 

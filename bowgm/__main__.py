@@ -1,4 +1,4 @@
-"""python -m bowgm char | check-tables (run from the project root)."""
+"""python -m bowgm char | check-tables | views [OUTDIR] (run from the project root)."""
 import shutil
 import sys
 from pathlib import Path
@@ -8,8 +8,10 @@ from bowgm.spice import SpiceError
 
 
 def main(argv):
+    if len(argv) >= 2 and argv[1] == "views":
+        return views_command(argv[2:])
     if len(argv) != 2 or argv[1] not in ("char", "check-tables"):
-        print("usage: python -m bowgm char|check-tables", file=sys.stderr)
+        print("usage: python -m bowgm char|check-tables|views [OUTDIR]", file=sys.stderr)
         return 2
     try:
         if argv[1] == "char":
@@ -47,6 +49,19 @@ def check_tables():
     print(f"check-tables: {len(committed)} tables compared, {len(lines)} second-simulation figures, "
           f"{len(misses)} misses")
     return 1 if misses else 0
+
+
+def views_command(args):
+    """The xschem symbol and the Verilog-A model in OUTDIR (default build/views): bowgm/views.py."""
+    from bowgm import views
+    if len(args) > 1:
+        print("usage: python -m bowgm views [OUTDIR]", file=sys.stderr)
+        return 2
+    try:
+        return views.main(*args)
+    except (SpiceError, views.ViewError) as err:
+        print(f"views: {err}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

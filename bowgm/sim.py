@@ -72,3 +72,11 @@ def sim(bench, corner, names, config="signoff/ota.toml", schematic=True, root=".
         require({n: v[:1] for n, v in found.items()}, names, str(log))
         return {n: found[n] for n in names}
     return require(found, names, str(log))
+
+
+def netlist(bench, config="signoff/ota.toml", root=".", cell="ota"):
+    """The netlist of CELL that the last `signoff sim CONFIG BENCH` simulated: Magic's
+    extraction without --schematic, the schematic with it (signoff keeps it in the run's
+    netlists/ folder)."""
+    name = Path(config).stem
+    return Path(root) / "build" / "signoff" / f"{name}.sim.{bench}" / "netlists" / f"{cell}.spice"

@@ -33,6 +33,7 @@ Other targets: `make netlist` (build/ota/ota.spice, from netlist/ota.py), `make 
 specification's corners) and `make check-tables` (regenerates the tables in build/tables,
 compares them with the committed ones, and checks one point of each device with a fresh .op;
 part of `make check`).
+`make views` writes build/views/ota.sym (xschem) and ota.va (Verilog-A, fitted to the extracted tt figures, compiled to ota.osdi by openvaf); views/ holds equal copies (signoff's [[rebuilt]]).
 
 ## Layout of the repository
 

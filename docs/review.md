@@ -27,4 +27,4 @@ the plan, by reading; nothing was simulated there).
 | case | what covers it | state |
 |---|---|---|
 | R2-1 a guard ring or ground strap joined to vss only through the substrate passes every check | the case holds: a probe on a scratch copy of the v0 layout kept M8's guard-ring metal off the vss rail (a metal-only trace in KLayout put the ring on its own net) and `signoff run --only drc,lvs,pex` still passed, as did `--only spec`, because extraction joins every tap through the one substrate node. Rule for the own layout checks (make check-layout): trace vss through metal, contacts and vias only, excluding the substrate; the pair's ring and every NMOS ring and source strap must reach the vss pin (and every n-well tap the vdd pin); a closed but unconnected ring is a failing case. The v0 layout ties every ring to its rail in metal, which a scratch metal-only trace showed for all 32 p-tap and 25 n-tap pieces; no committed check proves it yet | open: bowgm:check-layout |
-| R2-2 the Verilog-A model can ignore enable and still pass | rule for the model bench: an en 1-0-1 run side by side with the transistors, comparing the power-down output voltage and the enable-to-settle time, and also phase margin and output limits, each with a stated tolerance | open: view:verilog-a |
+| R2-2 the Verilog-A model can ignore enable and still pass | tests/test_views_model.py runs the committed views/ota.va (compiled by openvaf in tmp_path) and the extracted layout at tt in the same decks: benches/loop.sp (gain within 1 dB, UGF within 10%, phase margin within 5 degrees), benches/step.sp (slew within 10%, each edge), benches/model_enable.sp, an en 1-0-1 run (power-down output voltage within 50 mV, enable-to-settle time within 25%), and benches/model_swing.sp (open-loop output high and low limits within 50 mV each), each tolerance with its reason in the test's docstring; a copy of the model with the enable factor made 1 passes gain, UGF, phase margin, slew and limits and fails the power-down voltage (0.9 V against 0.7 uV) and the settle time (0 against 0.32 us) | covered |

@@ -27,3 +27,4 @@
 | spec-infeasible-idd.toml | the sizer's spec asking 65% margin on the supply current (35 uA at the worst corner) | fail naming supply_current, write nothing |
 | spec-gmid24.toml | the sizer's spec with the pair at gm/ID = 24 /V (weak inversion, VGS - Vt < 0: DR-5) | size; predicted gain positive and within 3 dB of ngspice at tt |
 | spec-garbled.toml | the sizer's spec cut short, with an unclosed section header | fail saying garbled, write nothing |
+| views-ota-top.sch | an xschem schematic: one instance of views/ota.sym with a labelled pin (VDDA, GND, INP, INN, OUT, EN) on each of its pins | netlist to `x1 VDDA GND INP INN OUT EN ota` |

@@ -16,6 +16,8 @@ signoff supplies them (`signoff sim signoff/ota.toml BENCH [--schematic] [--corn
 | cmrr.sp | ac twice at 10 Hz | cmrr_db, adm_db | open loop; DC point held by 1 GH from out to inn and 1 F from inn to an AC source; AC on inp (Adm), then on inp and inn (Acm) |
 | psrr.sp | ac twice at 1 kHz | psrr_db, avdd_db | as cmrr.sp; AC on inp (Adm), then on vdd only (Avdd) |
 | noise.sp | noise at 100 kHz | vn_nv | follower, input-referred density |
+| model_enable.sp | tran | von_v, vpd_v, settle_us, final_v, reached, final_ok | follower at vcm, en 1 -> 0 at 1 us -> 1 at 6 us: the power-down output voltage and the enable-to-settle time (measured as enable.sp does); used by the Verilog-A model's side-by-side test (tests/test_views_model.py), judged by no row |
+| model_swing.sp | op twice | vout_low_v, vout_high_v | open loop, inp 100 mV below and above inn at vcm: the output limits; used by the model's fit and side-by-side test, judged by no row |
 | op.sp | op | gm1_us, gm2_us, gm5_us, cc_pf, i6_ua, i7_ua, i8_ua, idd_ua, gds2_us, gds4_us, gds5_us, gds8_us, vtail_v, gm3_us, gds7_us | follower at vcm; device readouts of schematic instances, so --schematic only; used by the tests' second computations, judged by no row |
 
 In a prototype run at tt (a variant with a 2 um Rz) ngspice's .op converged to a false point

@@ -7,10 +7,10 @@ PYTHON311 ?= python3.11
 MAGIC ?= magic
 B := build/ota
 
-.PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report size proof mc
+.PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report size proof mc datasheet
 .DELETE_ON_ERROR:
 
-all: venvs netlist layout proof signoff
+all: venvs netlist layout proof signoff datasheet
 
 # The sizer always sizes into build/ (design review DR-6); both generators read that file, and
 # signoff's [[rebuilt]] holds the committed designs/ota/ota.sizing.json equal to it.
@@ -68,6 +68,11 @@ equations-report:
 mc: netlist layout
 	@t=$$(date +%s); $(PY) -m bowgm mc; s=$$?; \
 	  echo "make: mc took $$(( $$(date +%s) - t )) s"; exit $$s
+
+# The datasheet (architecture 5.8): docs/ota-datasheet.md and docs/img/*.png from the last
+# signoff run; commit them with the run that made them.
+datasheet:
+	$(PY) -m bowgm datasheet
 
 pending:
 	@echo "---- signoff/pending ----"

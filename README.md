@@ -19,7 +19,8 @@ make, patch and **signoff**, the sign-off command of this machine (`signoff help
 last line `SIGNOFF PASS` from `signoff run` is signed off; SIGNOFF OPEN means every open
 item is on signoff/pending, and is not a sign-off.
 
-    make          # the main job: venvs, netlist and layout from source, signoff run
+    make          # the main job: venvs, sizing, netlist and layout from source, proof,
+                  # signoff run and datasheet
     make check    # the test command: pytest, sizing, netlist and layout from source,
                   # make check-tables, make proof, make mc, signoff run signoff/ota.toml,
                   # and signoff/pending printed
@@ -34,7 +35,8 @@ Other targets: `make netlist` (build/ota/ota.spice, from netlist/ota.py), `make 
 `make size` (the sizer: specs/ota.toml and the tables in, designs/ota/ota.sizing.json out;
 CI always sizes into build/ and signoff holds the committed copy equal to it), `make proof`
 (the sizer's predictions against ngspice at every corner, docs/reports/proof-ota.md),
-`make mc` (300 mismatch samples of the offset on the extracted layout against Pelgrom's
+`make datasheet` (docs/ota-datasheet.md and its plots, from the last signoff run; part of
+`make`), `make mc` (300 mismatch samples of the offset on the extracted layout against Pelgrom's
 estimate, docs/reports/mc-ota.md; part of `make check`), `make char` (device tables in tables/ and docs/reports/devices.md, from ngspice runs at the
 specification's corners) and `make check-tables` (regenerates the tables in build/tables,
 compares them with the committed ones, and checks one point of each device with a fresh .op;

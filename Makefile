@@ -7,7 +7,8 @@ PYTHON311 ?= python3.11
 MAGIC ?= magic
 B := build/ota
 
-.PHONY: all check venvs netlist layout signoff pending pytest clean char check-tables equations-report
+.PHONY: all check venvs netlist layout signoff pending pytest clean char check-tables equations-report \
+	check-layout lef
 .DELETE_ON_ERROR:
 
 all: venvs netlist layout signoff
@@ -26,7 +27,20 @@ layout: $(B)/ota.gds
 $(B)/ota.gds: $(B)/ota.sizing.json $(wildcard layout/*.py) netlist/ota.py bowgm/sizing.py
 	$(PY) layout/ota.py $< $(B)
 
-signoff: netlist layout
+# Own layout checks (architecture 5.6, design review case R2-1): KLayout Python on the GDS;
+# a line per check, 'MISS ...' for each miss, and a non-zero exit on any.
+check-layout: $(B)/ota.gds
+	$(PY) layout/check.py $(B)/ota.gds
+
+# LEF view (architecture 5.8): Magic's lef write of the layout; lef/ota.lef is the committed
+# copy, which signoff's [[rebuilt]] holds equal to this one.
+lef: build/lef/ota.lef
+build/lef/ota.lef: $(B)/ota.gds layout/lef.tcl
+	mkdir -p build/lef
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl \
+	  > build/lef/lef.log 2>&1 || { cat build/lef/lef.log; exit 1; }
+
+signoff: netlist layout lef
 	@t=$$(date +%s); signoff run signoff/ota.toml; s=$$?; \
 	  echo "make: signoff run took $$(( $$(date +%s) - t )) s"; exit $$s
 
@@ -51,7 +65,7 @@ pytest: netlist
 	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m pytest -q tests; s=$$?; \
 	  echo "make: pytest took $$(( $$(date +%s) - t )) s"; exit $$s
 
-check: venvs netlist layout pytest check-tables signoff pending
+check: venvs netlist layout pytest check-tables check-layout signoff pending
 
 # The venvs are built only when PY and PYHDL are the defaults.
 venvs: $(if $(filter .venv/bin/python,$(PY)),.venv/done) $(if $(filter .venv-hdl/bin/python,$(PYHDL)),.venv-hdl/done)

@@ -1,25 +1,30 @@
-"""Layout of the two-stage Miller OTA, v0 (architecture 5.6).
+"""Layout of the two-stage Miller OTA (architecture 5.6).
 
     python3 layout/ota.py designs/ota/ota.sizing.json build/ota
 
 Writes OUT/devices.tcl and OUT/ota.tcl (Magic Tcl) and runs Magic on both from the
 current folder (the project root):
-  1. devices.tcl draws every device once with Magic's sky130 generators and saves the
-     cells under OUT/devices/, so that this script can read where each finger, gate
-     contact, guard ring and resistor head lies;
-  2. ota.tcl draws the devices again with the same generators (same cells), places them,
-     paints the wires and labels and writes OUT/ota.gds (top cell ota) and OUT/ota.mag.
+  1. devices.tcl draws every device, and the piece cell of every matched group, once with
+     Magic's sky130 generators and saves the cells under OUT/devices/, so that this script
+     can read where each finger, gate contact, guard ring and resistor head lies;
+  2. ota.tcl draws the devices and pieces again with the same generators (same cells),
+     places them, paints the rings, wires and labels and writes OUT/ota.gds (top cell ota)
+     and OUT/ota.mag.
 
 Every size comes from the sizing file; the connections (drain, gate, source, bulk) are
 read from the dicts MOS_NETS, RES_NETS and CAP_NETS of netlist/ota.py, without importing
-it (it needs Hdl21). This file holds the floorplan and the wiring only.
+it (it needs Hdl21). This file holds the floorplan and the wiring only; place.py draws
+the matched groups (pieces, orders, dummies, busses), guard.py their tap rings, geom.py
+holds the shared geometry.
 
-Floorplan, bottom to top: vss rail, nmos row (MENN MPDB MPDO M6 M7 M8), channel 1, vss
-rail, pair row (M1 M2, room left for the common-centroid pair with its dummies and guard
-ring, then Rz), channel 2, pmos row (MENP MENS MPDN M3 M4 M5), vdd rail. RB stands at
-the left edge, then a vss bar and the trunks of the nets that use both channels; Cc
-stands at the right edge. Wiring: met1 inside devices and for the rails, met2 busses
-over the fingers and met2 tracks in the channels, met3 stubs from a device to its
+Floorplan, bottom to top: vss rail; nmos row: MENN MPDB MPDO, then the mirror group (M6 M7
+M8 interdigitated, a dummy at both ends, in a p+ ring); channel 1; vss rail; pair row: the
+input pair M1 M2 common-centroid in two rows (ABBA over BAAB, a dummy at both ends of each
+row) inside a closed p+ guard ring tied to vss by metal, then Rz; channel 2; pmos row: MENP
+MENS MPDN, the load group (M3 M4 interdigitated with dummies, in an n+ ring), M5; vdd rail.
+RB stands at the left edge, then a vss bar and the trunks of the nets that use both
+channels; Cc stands at the right edge. Wiring: met1 inside devices and for the rails, met2
+busses over the fingers and met2 tracks in the channels, met3 stubs from a device to its
 channel, met4 from Rz to the top plate of Cc.
 """
 import ast
@@ -33,26 +38,14 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 from bowgm.sizing import SizingError, load_sizing  # noqa: E402  (one reader for both generators)
 
+import guard  # noqa: E402  (layout/, this script's folder, is on sys.path)
+from geom import (CAP_CLEAR, GAP, M2_HALF, M3_HALF, M3_PITCH, MARGIN, RAIL, TRACK_PITCH,  # noqa: E402
+                  V1, V1_EXT, V2, V2_EXT, V2_M3, Layout, LayoutError, Pin, Rect, bbox, components,
+                  read_mag, stub, um)
+from place import Group  # noqa: E402
+
 NETLIST = HERE.parent / "netlist" / "ota.py"
 RCFILE = "sky130A/libs.tech/magic/sky130A.magicrc"   # under $PDK_ROOT
-
-UM = 200          # Magic internal units per um in sky130A (magscale 1 2: 5 nm)
-
-# Design rules used here, in internal units (Magic's sky130A.tech, variants full)
-V1 = 26           # half a via1 as Magic draws it (0.15 cut + 0.055 metal each side)
-V1_EXT = 6        # via.5a / met2.5: 0.03 more metal in one direction
-V2 = 28           # half a via2 (0.2 cut + 0.04 met2)
-V2_EXT = 9        # via2.4a: 0.045 more met2 in one direction
-V2_M3 = 33        # met3.4: met3 0.025 round a via2
-V3 = 32           # half a via3 (0.2 cut + 0.06 met3)
-M2_HALF = 28      # met2 bus and track half-width (0.28 um wide)
-M3_HALF = 34      # met3 stub half-width (0.34 um wide)
-M3_PITCH = 136    # stub to stub: 0.34 wide + 0.34 apart (met3.2 is 0.3)
-TRACK_PITCH = 100 # channel tracks: 0.28 wide + 0.22 apart (met2.2 is 0.14)
-GAP = 100         # between devices' drawn extents in a row
-RAIL = 120        # rail width below or above the ring's own metal1
-MARGIN = 80       # a row's extent to its channel's first track
-CAP_CLEAR = 400   # other met3 to the MIM's capm: met3 spacing to capm is 1.34 um
 
 GENERATOR = {
     "sky130_fd_pr__nfet_01v8": "nmos",
@@ -63,21 +56,21 @@ GENERATOR = {
     "sky130_fd_pr__cap_mim_m3_1": "cap",
 }
 
+# Matched groups (place.Group): name, members, rows of pieces
+MIRROR = ("mirror", ("M6", "M7", "M8"), 1)
+PAIR = ("pair", ("M1", "M2"), 2)
+LOAD = ("load", ("M3", "M4"), 1)
+
 # Rows, bottom to top, each left to right: nmos mirror row (rail vss below), pair row
 # (rail vss below, Rz at its right end), pmos row (rail vdd above)
-ROW_A = ["MENN", "MPDB", "MPDO", "M6", "M7", "M8"]
-ROW_B = ["M1", "M2"]
-ROW_C = ["MENP", "MENS", "MPDN", "M3", "M4", "M5"]
-PAIR_ROOM = 1600  # 8 um of free pair row after M2, for the dummies and guard ring to come
+ROW_A = ["MENN", "MPDB", "MPDO", MIRROR]
+ROW_B = [PAIR]
+ROW_C = ["MENP", "MENS", "MPDN", LOAD, "M5"]
 
 
-class LayoutError(Exception):
-    pass
-
-
-def um(v):
-    """Internal units to a Magic length string."""
-    return f"{v / UM:.3f}um"
+def names(row):
+    """The device names of a row, groups opened."""
+    return [n for item in row for n in (item[1] if isinstance(item, tuple) else (item,))]
 
 
 def topology():
@@ -94,72 +87,6 @@ def topology():
         raise LayoutError(f"{NETLIST}: no {', '.join(sorted(missing))}")
     return found
 
-
-# ---------------------------------------------------------------- geometry
-
-
-class Rect:
-    __slots__ = ("x1", "y1", "x2", "y2")
-
-    def __init__(self, x1, y1, x2, y2):
-        self.x1, self.y1, self.x2, self.y2 = min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
-
-    def touches(self, o):
-        return self.x1 <= o.x2 and o.x1 <= self.x2 and self.y1 <= o.y2 and o.y1 <= self.y2
-
-    def overlaps(self, o):
-        return self.x1 < o.x2 and o.x1 < self.x2 and self.y1 < o.y2 and o.y1 < self.y2
-
-    def union(self, o):
-        return Rect(min(self.x1, o.x1), min(self.y1, o.y1), max(self.x2, o.x2), max(self.y2, o.y2))
-
-    def moved(self, dx, dy):
-        return Rect(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
-
-    @property
-    def cx(self):
-        return (self.x1 + self.x2) // 2
-
-    @property
-    def cy(self):
-        return (self.y1 + self.y2) // 2
-
-
-def bbox(rects):
-    out = rects[0]
-    for r in rects[1:]:
-        out = out.union(r)
-    return out
-
-
-def components(rects):
-    """Connected groups of rectangles (touching counts), each as its bounding box."""
-    groups = []
-    for r in rects:
-        joined = [g for g in groups if any(r.touches(x) for x in g)]
-        merged = [r]
-        for g in joined:
-            merged.extend(g)
-            groups.remove(g)
-        groups.append(merged)
-    return [bbox(g) for g in groups]
-
-
-def read_mag(path):
-    """Layers (name -> [Rect]) and properties of a Magic cell."""
-    layers, props, layer = {}, {}, None
-    for line in Path(path).read_text().splitlines():
-        m = re.match(r"<< (\S+) >>", line)
-        if m:
-            layer = m.group(1)
-            continue
-        if line.startswith("rect ") and layer:
-            x1, y1, x2, y2 = map(int, line.split()[1:5])
-            layers.setdefault(layer, []).append(Rect(x1, y1, x2, y2))
-        elif line.startswith("string "):
-            key, _, value = line[7:].partition(" ")
-            props[key] = value
-    return layers, props
 
 
 # ---------------------------------------------------------------- devices
@@ -233,13 +160,13 @@ def make_devices(sizing, topo):
     want = set(topo["MOS_NETS"]) | set(topo["RES_NETS"]) | set(topo["CAP_NETS"])
     if set(devices) != want:
         raise LayoutError(f"sizing devices {sorted(devices)} differ from netlist/ota.py's {sorted(want)}")
-    placed = set(ROW_A + ROW_B + ROW_C) | set(topo["RES_NETS"]) | set(topo["CAP_NETS"])
+    placed = set(names(ROW_A + ROW_B + ROW_C)) | set(topo["RES_NETS"]) | set(topo["CAP_NETS"])
     if placed != want:
         raise LayoutError(f"floorplan places {sorted(placed)}, the schematic has {sorted(want)}")
-    for name in ROW_A + ROW_B:
+    for name in names(ROW_A + ROW_B):
         if devices[name].kind != "nmos":
             raise LayoutError(f"{name} stands in an nmos row but is {devices[name].spec['model']}")
-    for name in ROW_C:
+    for name in names(ROW_C):
         if devices[name].kind != "pmos":
             raise LayoutError(f"{name} stands in the pmos row but is {devices[name].spec['model']}")
 
@@ -263,12 +190,32 @@ def make_devices(sizing, topo):
     return devices
 
 
-def gencell_tcl(d):
-    lines = [f"set p [sky130::{d.spec['model']}_defaults]"]
-    for key, value in d.params.items():
+def make_groups(devices):
+    """The matched groups of the floorplan, each keyed by its tuple in the rows."""
+    groups = {}
+    for item in (MIRROR, PAIR, LOAD):
+        name, members, rows = item
+        devs = [devices[n] for n in members]
+        rail = devs[0].nets["b"]
+        groups[item] = Group(name, devs, rows, rail)
+    return groups
+
+
+def in_groups(groups):
+    return {d.name for g in groups.values() for d in g.members}
+
+
+def gencell_tcl(d, model=None, params=None, name=None):
+    model, params, name = model or d.spec["model"], params or d.params, name or d.name
+    lines = [f"set p [sky130::{model}_defaults]"]
+    for key, value in params.items():
         lines.append(f"dict set p {key} {value:g}" if isinstance(value, float) else f"dict set p {key} {value}")
-    lines.append(f"magic::gencell sky130::{d.spec['model']} {d.name} {{*}}$p")
+    lines.append(f"magic::gencell sky130::{model} {name} {{*}}$p")
     return lines
+
+
+def group_tcl(g, up, name):
+    return gencell_tcl(None, g.members[0].spec["model"], g.params[up], name)
 
 
 def tcl_file(title, lines):
@@ -290,15 +237,21 @@ def run_magic(script, log):
         raise LayoutError(f"magic {script} failed (exit status {done.returncode}); see {log}")
 
 
-def draw_devices(devices, out):
-    """Pass 1: draw each device once and read its cell."""
+def draw_devices(devices, groups, out):
+    """Pass 1: draw each device outside the groups and each group's piece cells once, and
+    read the cells."""
     folder = out / "devices"
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.mag"):
         old.unlink()
     lines = ["drc off", "snap internal", "load ota_devices", "box 0um 0um 0um 0um"]
+    grouped = in_groups(groups)
     for d in devices.values():
-        lines += gencell_tcl(d)
+        if d.name not in grouped:
+            lines += gencell_tcl(d)
+    for g in groups.values():
+        for up in g.params:
+            lines += group_tcl(g, up, g.cell_name(up))
     lines += [f"cd {folder.as_posix()}", "writeall force", f"cd {os.path.relpath('.', folder)}"]
     script = out / "devices.tcl"
     script.write_text(tcl_file("Pass 1 of layout/ota.py: every device once, so that its cell can be read", lines))
@@ -306,48 +259,23 @@ def draw_devices(devices, out):
     uses = re.findall(r"^use (\S+)\s+(\S+)", (folder / "ota_devices.mag").read_text(), re.M)
     cells = {inst: cell for cell, inst in uses}
     for d in devices.values():
+        if d.name in grouped:
+            continue
         if d.name not in cells:
             raise LayoutError(f"Magic drew no cell for {d.name}; see {out / 'devices.log'}")
         d.cell = cells[d.name]
         d.read(folder / f"{d.cell}.mag")
+    for g in groups.values():
+        for up in g.params:
+            if g.cell_name(up) not in cells:
+                raise LayoutError(f"Magic drew no cell for {g.cell_name(up)}; see {out / 'devices.log'}")
+        g.cell = {up: cells[g.cell_name(up)] for up in g.params}
+        g.read({up: folder / f"{g.cell[up]}.mag" for up in g.params})
 
 
 # ---------------------------------------------------------------- wiring
 
 
-class Layout:
-    def __init__(self):
-        self.shapes = []     # (layer, Rect)
-        self.labels = []     # (text, layer, Rect)
-
-    def paint(self, layer, r):
-        self.shapes.append((layer, r))
-
-    def via1(self, x, y):
-        """A via1 with its metal1 and met2 0.03 um longer up and down (along a finger)."""
-        self.paint("via1", Rect(x - V1, y - V1, x + V1, y + V1))
-        e = V1 + V1_EXT
-        self.paint("metal1", Rect(x - V1, y - e, x + V1, y + e))
-        self.paint("metal2", Rect(x - V1, y - e, x + V1, y + e))
-
-    def via2(self, x, y):
-        self.paint("via2", Rect(x - V2, y - V2, x + V2, y + V2))
-        self.paint("metal3", Rect(x - V2_M3, y - V2_M3, x + V2_M3, y + V2_M3))
-
-    def via3(self, x, y):
-        self.paint("via3", Rect(x - V3, y - V3, x + V3, y + V3))
-        self.paint("metal3", Rect(x - 50, y - 50, x + 50, y + 50))   # 0.25 um^2 for met3.6
-        self.paint("metal4", Rect(x - V3 - 5, y - V3 - 5, x + V3 + 5, y + V3 + 5))
-
-
-class Pin:
-    """A place where a stub may land: a met2 line (x range, y) on one net."""
-
-    def __init__(self, dev, term, net, x_lo, x_hi, y, side, row, grow=None):
-        self.dev, self.term, self.net, self.x_lo, self.x_hi, self.y = dev, term, net, x_lo, x_hi, y
-        self.side, self.row = side, row   # side: +1 the channel above, -1 below
-        self.grow = grow                  # (lo, hi) the line may be lengthened to, or None
-        self.via = None                   # x of the gate's via1, where a stub is wanted
 
 
 def stub_x(pin, taken, want):
@@ -428,18 +356,23 @@ def mos_pins(d, lay, row, rail_net, rail_y):
     return pins
 
 
-def build(devices, topo):
+def build(devices, groups, topo):
     lay = Layout()
-    A = [devices[n] for n in ROW_A]
-    B = [devices[n] for n in ROW_B]
-    C = [devices[n] for n in ROW_C]
+
+    def item(n):
+        return groups[n] if isinstance(n, tuple) else devices[n]
+
+    A = [item(n) for n in ROW_A]
+    B = [item(n) for n in ROW_B]
+    C = [item(n) for n in ROW_C]
+    dA, dB, dC = ([devices[n] for n in names(row)] for row in (ROW_A, ROW_B, ROW_C))
     RB, Rz, Cc = devices["RB"], devices["Rz"], devices["Cc"]
     # the rails are the bulk nets: one for every nfet and resistor, one for every pfet
-    vss, vdd = A[0].nets["b"], C[0].nets["b"]
-    for d in A + B + [RB, Rz]:
+    vss, vdd = dA[0].nets["b"], dC[0].nets["b"]
+    for d in dA + dB + [RB, Rz]:
         if d.nets["b"] != vss:
             raise LayoutError(f"{d.name}'s bulk is {d.nets['b']}, not the nmos rows' rail {vss}")
-    for d in C:
+    for d in dC:
         if d.nets["b"] != vdd:
             raise LayoutError(f"{d.name}'s bulk is {d.nets['b']}, not the pmos row's rail {vdd}")
 
@@ -459,11 +392,11 @@ def build(devices, topo):
 
     # nets in both channels (by a dry count over the rows)
     ch_nets = {1: set(), 2: set()}
-    for d in A:
+    for d in dA:
         ch_nets[1].update(n for k, n in d.nets.items() if k != "b")
-    for d in C:
+    for d in dC:
         ch_nets[2].update(n for k, n in d.nets.items() if k != "b")
-    for d in B:
+    for d in dB:
         ch_nets[1].add(d.nets["s"])
         ch_nets[2].update((d.nets["d"], d.nets["g"]))
     ch_nets[1].add(RB.nets["z"])
@@ -479,7 +412,7 @@ def build(devices, topo):
     rows_x0 = x - M3_PITCH + M3_HALF + 200
     a_end = row_x(A, rows_x0)
     c_end = row_x(C, rows_x0)
-    b_end = row_x(B, rows_x0) + PAIR_ROOM
+    b_end = row_x(B, rows_x0)
     rows_end = max(a_end, c_end, b_end + GAP + Rz.extent.x2 - Rz.extent.x1)
     Rz.place(rows_end - (Rz.extent.x2 - Rz.fixed.x2) - (Rz.fixed.x2 - Rz.fixed.x1), 0)
 
@@ -506,12 +439,24 @@ def build(devices, topo):
     def row_pins(scratch, ys):
         y_a, y_b, y_c = ys
         result = []
+        # a group's nets leave toward the row's one channel; the pair's sources go down to
+        # channel 1 (the tail), its drains and gates up to channel 2
         for d in A:
-            result += [(p, "A") for p in mos_pins(d, scratch, "A", vss, y_a - RAIL // 2)]
+            if isinstance(d, Group):
+                result += [(p, "A") for p in d.pins(scratch, "A", lambda net: 1)]
+            else:
+                result += [(p, "A") for p in mos_pins(d, scratch, "A", vss, y_a - RAIL // 2)]
         for d in B:
-            result += [(p, "B") for p in mos_pins(d, scratch, "B", vss, y_b - RAIL // 2)]
+            if isinstance(d, Group):
+                sources = {m.nets["s"] for m in d.members}
+                result += [(p, "B") for p in d.pins(scratch, "B", lambda net: -1 if net in sources else 1)]
+            else:
+                result += [(p, "B") for p in mos_pins(d, scratch, "B", vss, y_b - RAIL // 2)]
         for d in C:
-            result += [(p, "C") for p in mos_pins(d, scratch, "C", vdd, y_c + RAIL // 2)]
+            if isinstance(d, Group):
+                result += [(p, "C") for p in d.pins(scratch, "C", lambda net: -1)]
+            else:
+                result += [(p, "C") for p in mos_pins(d, scratch, "C", vdd, y_c + RAIL // 2)]
         return result
 
     def group_of(p, row):
@@ -631,6 +576,13 @@ def build(devices, topo):
     # pmos row: one n-well over all of it
     lay.paint("nwell", bbox([d.at(d.nwell) for d in C]))
 
+    # ---- tap rings of the matched groups, each with metal1 on all four sides: the mirror's
+    # and the load's on their rows' rails, then the input pair's closed p+ guard ring, tied
+    # to vss by its metal1 on the pair row's rail (architecture 5.6)
+    for g in (groups[MIRROR], groups[LOAD]):
+        guard.ring(lay, g.at(g.ring_line), g.tap)
+    guard.ring(lay, groups[PAIR].at(groups[PAIR].ring_line), "p")
+
     # ---- RB in the middle of the height, the vss bar over its right ring metal
     bottom, top = rail_a.y1, rail_c.y2
     RB.place(RB.ox + RB.fixed.x1, (bottom + top) // 2 - (RB.fixed.y2 - RB.fixed.y1) // 2)
@@ -642,11 +594,13 @@ def build(devices, topo):
 
     # ---- the device pins in place, stubs, links, trunks and tracks
     final = row_pins(lay, (y_a, y_b, y_c))
+    stubs = {}   # net: [(x, y of its via2s)] of the devices' met3 stubs
     for p, row in final:
         x, g = chosen[(p.dev.name, p.term)]
         if p.grow:   # the gate line, as long as its stub needs
             lay.paint("metal2", Rect(min(p.x_lo, x - V2 - V2_EXT), p.y - M2_HALF, max(p.x_hi, x + V2 + V2_EXT), p.y + M2_HALF))
-        stub(lay, x, p.y, track_y[g][p.net])
+        stub(lay, x, p.y, track_y[g][p.net], p.also)
+        stubs.setdefault(p.net, []).append((x, sorted([p.y, track_y[g][p.net], *p.also])))
 
     def head_stack(dev, head, ty=None):
         r = dev.at(head)
@@ -698,9 +652,18 @@ def build(devices, topo):
             continue
         for g in GROUPS:
             if port in tracks[g]:
-                lane, lo, hi = tracks[g][port]
+                # on plain met2, midway in the widest gap between the track's via2s; a track
+                # that is only a stub's end (an input) gets its label on plain met3 of the stub
+                xs = sorted(set(ends[g][port]))
+                gap, x = max(((b - a, (a + b) // 2) for a, b in zip(xs, xs[1:])), default=(0, None))
                 y = track_y[g][port]
-                label_at[port] = ("metal2", Rect(lo - V2, y - M2_HALF, hi + V2, y + M2_HALF))
+                if gap >= 4 * V2:
+                    label_at[port] = ("metal2", Rect(x - V2, y - M2_HALF // 2, x + V2, y + M2_HALF // 2))
+                    break
+                gap, x, y = max((b - a, sx, (a + b) // 2) for sx, ys in stubs.get(port, []) for a, b in zip(ys, ys[1:]))
+                if gap < 4 * V2:
+                    raise LayoutError(f"port {port}: no plain met2 or met3 for a label")
+                label_at[port] = ("metal3", Rect(x - V2, y - V2, x + V2, y + V2))
                 break
         else:
             raise LayoutError(f"port {port} has no track to be labelled on")
@@ -710,32 +673,42 @@ def build(devices, topo):
     return lay
 
 
-def stub(lay, x, y_pin, y_track):
-    lay.via2(x, y_pin)
-    lay.via2(x, y_track)
-    lay.paint("metal3", Rect(x - M3_HALF, min(y_pin, y_track) - V2_M3, x + M3_HALF, max(y_pin, y_track) + V2_M3))
-
 
 # ---------------------------------------------------------------- output
 
 
-def write_ota(devices, lay, out):
+def write_ota(devices, groups, lay, out):
     gds = out / "ota.gds"
     lines = ["drc off", "snap internal", "load ota"]
+    grouped = in_groups(groups)
+    # where each instance's cell origin must land, and in which cell: (x, y, cell)
+    meant = {}
     for d in devices.values():
+        if d.name in grouped:
+            continue
         lines.append(f"box {um(d.ox + d.fixed.x1)} {um(d.oy + d.fixed.y1)} {um(d.ox + d.fixed.x1)} {um(d.oy + d.fixed.y1)}")
         lines += gencell_tcl(d)
+        meant[d.name] = (d.ox, d.oy, d.cell)
+    for g in groups.values():
+        # a cell without a guard ring has no FIXED_BBOX: the box sets its bbox's lower left
+        for name, up, x, y, ox, oy in g.instances():
+            lines.append(f"box {um(x)} {um(y)} {um(x)} {um(y)}")
+            lines += group_tcl(g, up, name)
+            meant[name] = (ox, oy, g.cell[up])
     lines.append("select clear")
     for layer, r in lay.shapes:
         lines.append(f"box {um(r.x1)} {um(r.y1)} {um(r.x2)} {um(r.y2)}")
         lines.append(f"paint {layer}")
-    for text, layer, r in lay.labels:
+    # every port a label on drawn metal, made a port in the subcircuit's order, so that
+    # Magic's lef write gives each its PIN (architecture 2.1 and 5.8)
+    for index, (text, layer, r) in enumerate(lay.labels, start=1):
         lines.append(f"box {um(r.x1)} {um(r.y1)} {um(r.x2)} {um(r.y2)}")
         lines.append(f"label {text} c {layer}")
+        lines.append(f"port make {index}")
     lines += ["select top cell", f"gds write {gds.as_posix()}",
               f"cd {out.as_posix()}", "writeall force", f"cd {os.path.relpath('.', out)}"]
     script = out / "ota.tcl"
-    script.write_text(tcl_file("Two-stage Miller OTA, v0 (architecture 5.6): written by layout/ota.py", lines))
+    script.write_text(tcl_file("Two-stage Miller OTA (architecture 5.6): written by layout/ota.py", lines))
     for old in (gds, out / "ota.mag"):
         if old.exists():
             old.unlink()
@@ -745,13 +718,13 @@ def write_ota(devices, lay, out):
     # the generators placed each cell where this script meant
     text = (out / "ota.mag").read_text()
     placed = set(re.findall(r"^use \S+\s+(\S+)", text, re.M))
-    if placed != set(devices):
-        raise LayoutError(f"ota.mag holds {sorted(placed)}, not every device; see {out / 'ota.log'}")
+    if placed != set(meant):
+        raise LayoutError(f"ota.mag holds {sorted(placed)}, not every device and piece; see {out / 'ota.log'}")
     for cell, inst, a, b, c, dd, e, f in re.findall(
             r"^use (\S+)\s+(\S+)\n(?:timestamp \S+\n)?transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)", text, re.M):
-        d = devices.get(inst)
-        if d is None or (int(c), int(f)) != (d.ox, d.oy) or cell != d.cell:
-            raise LayoutError(f"{inst} landed at {c} {f}, meant {d.ox if d else '?'} {d.oy if d else '?'}")
+        m = meant.get(inst)
+        if m is None or (int(c), int(f), cell) != m:
+            raise LayoutError(f"{inst} landed at {c} {f} in {cell}, meant {m}")
 
 
 def main(argv):
@@ -764,9 +737,10 @@ def main(argv):
         out.mkdir(parents=True, exist_ok=True)
         topo = topology()
         devices = make_devices(sizing, topo)
-        draw_devices(devices, out)
-        lay = build(devices, topo)
-        write_ota(devices, lay, out)
+        groups = make_groups(devices)
+        draw_devices(devices, groups, out)
+        lay = build(devices, groups, topo)
+        write_ota(devices, groups, lay, out)
     except (OSError, ValueError, KeyError, LayoutError, SizingError) as err:
         print(f"layout: {err}", file=sys.stderr)
         return 1

@@ -33,6 +33,8 @@ Other targets: `make netlist` (build/ota/ota.spice, from netlist/ota.py), `make 
 specification's corners) and `make check-tables` (regenerates the tables in build/tables,
 compares them with the committed ones, and checks one point of each device with a fresh .op;
 part of `make check`).
+`make check-layout`: layout/check.py's own checks on build/ota/ota.gds (pair guard ring closed, M1 and M2 centroids, end dummies, vss and vdd traced through metal only); part of `make check`.
+`make lef`: build/lef/ota.lef by Magic's `lef write`; lef/ota.lef is its committed copy, which signoff holds equal.
 
 ## Layout of the repository
 

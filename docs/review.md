@@ -26,5 +26,5 @@ the plan, by reading; nothing was simulated there).
 
 | case | what covers it | state |
 |---|---|---|
-| R2-1 a guard ring or ground strap joined to vss only through the substrate passes every check | the case holds: a probe on a scratch copy of the v0 layout kept M8's guard-ring metal off the vss rail (a metal-only trace in KLayout put the ring on its own net) and `signoff run --only drc,lvs,pex` still passed, as did `--only spec`, because extraction joins every tap through the one substrate node. Rule for the own layout checks (make check-layout): trace vss through metal, contacts and vias only, excluding the substrate; the pair's ring and every NMOS ring and source strap must reach the vss pin (and every n-well tap the vdd pin); a closed but unconnected ring is a failing case. The v0 layout ties every ring to its rail in metal, which a scratch metal-only trace showed for all 32 p-tap and 25 n-tap pieces; no committed check proves it yet | open: bowgm:check-layout |
+| R2-1 a guard ring or ground strap joined to vss only through the substrate passes every check | the case holds: a probe on a scratch copy of the v0 layout kept M8's guard-ring metal off the vss rail and `signoff run --only drc,lvs,pex` still passed, as did `--only spec`, because extraction joins every tap through the one substrate node. Now `make check-layout` (layout/check.py, part of `make check`) traces vss and vdd in the GDS through li, metal, contacts and vias only (no diffusion, well or substrate joins): every p+ tap (the pair's guard ring and every nmos tap ring) and every nmos source strap joined to a p+ tap must reach the vss label, every n-well tap the vdd label. tests/test_layout_check.py::test_closed_unconnected_ring_fails_the_vss_trace draws a closed guard ring whose metal stops short of the vss rail and sees the check fail naming it; on the current layout the trace passes for 7 p+ taps, 5 n-well taps and 39 nmos source straps | covered |
 | R2-2 the Verilog-A model can ignore enable and still pass | rule for the model bench: an en 1-0-1 run side by side with the transistors, comparing the power-down output voltage and the enable-to-settle time, and also phase margin and output limits, each with a stated tolerance | open: view:verilog-a |

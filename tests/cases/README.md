@@ -21,3 +21,4 @@
 | eq-zero-closed-alone.patch | patch for a copy of bowgm/: miller_zero's closed form gm_out/Cc made gm_out/(2 Cc), its derive() untouched | check('miller_zero') raises CheckError naming miller_zero |
 | eq-gm-closed-and-derive.patch | patch for a copy of bowgm/: gm_from_veff's closed form and derive() both made ID/Veff (the self-consistent error of the fault gm_half) | check() passes every formula; the copy predicts half the gm (only the proof can catch it, DR-4) |
 | limits-nokit.toml | a limits file whose kit is nokit (not on this machine) | make_tables fails, naming nokit |
+| draw_layout_cases.py | script that draws small GDS cases for layout/check.py into a folder at test time: clean, ring_gap, swapped_finger, ring_unconnected, no_end_dummy (no GDS is committed) | clean passes; the others fail naming the guard ring, the centroid, the vss trace and the missing end dummy |

@@ -42,6 +42,8 @@ specification's corners) and `make check-tables` (regenerates the tables in buil
 compares them with the committed ones, and checks one point of each device with a fresh .op;
 part of `make check`).
 `make views` writes build/views/ota.sym (xschem) and ota.va (Verilog-A, fitted to the extracted tt figures, compiled to ota.osdi by openvaf); views/ holds equal copies (signoff's [[rebuilt]]).
+`make check-layout`: layout/check.py's own checks on build/ota/ota.gds (pair guard ring closed, M1 and M2 centroids, end dummies, vss and vdd traced through metal only); part of `make check`.
+`make lef`: build/lef/ota.lef by Magic's `lef write`; lef/ota.lef is its committed copy, which signoff holds equal.
 
 ## Layout of the repository
 

@@ -28,3 +28,4 @@
 | spec-gmid24.toml | the sizer's spec with the pair at gm/ID = 24 /V (weak inversion, VGS - Vt < 0: DR-5) | size; predicted gain positive and within 3 dB of ngspice at tt |
 | spec-garbled.toml | the sizer's spec cut short, with an unclosed section header | fail saying garbled, write nothing |
 | views-ota-top.sch | an xschem schematic: one instance of views/ota.sym with a labelled pin (VDDA, GND, INP, INN, OUT, EN) on each of its pins | netlist to `x1 VDDA GND INP INN OUT EN ota` |
+| draw_layout_cases.py | script that draws small GDS cases for layout/check.py into a folder at test time: clean, ring_gap, swapped_finger, ring_unconnected, no_end_dummy (no GDS is committed) | clean passes; the others fail naming the guard ring, the centroid, the vss trace and the missing end dummy |

@@ -44,6 +44,39 @@ def load_limits(path):
     return data
 
 
+def load_study(path):
+    """Study corners of the sizer's input (the [[study]] entries of specs/ota.toml): corners
+    the specification does not name, at which the sizer prints figures and judges nothing
+    (architecture 2.4). Each has name, process, vdd "N V" and temp "N C"; res and cap stay
+    nominal. A missing or garbled entry names its key."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as err:
+        raise SpiceError(f"{path}: cannot read ({err.strerror})") from None
+    except tomllib.TOMLDecodeError as err:
+        raise SpiceError(f"{path}: garbled: {err}") from None
+    out = []
+    for i, entry in enumerate(data.get("study", [])):
+        where = f"{path}: study[{i}]"
+        if set(entry) != {"name", "process", "vdd", "temp"}:
+            raise SpiceError(f"{where} must hold exactly name, process, vdd and temp")
+        if entry["process"] not in PROCESSES:
+            raise SpiceError(f"{where}: unknown process {entry['process']!r}")
+        values = {}
+        for key, unit in (("vdd", "V"), ("temp", "C")):
+            parts = str(entry[key]).split()
+            if len(parts) != 2 or parts[1] != unit:
+                raise SpiceError(f"{where}: {key} = {entry[key]!r} must read \"N {unit}\"")
+            try:
+                values[key] = float(parts[0])
+            except ValueError:
+                raise SpiceError(f"{where}: {key} = {entry[key]!r} is not a number") from None
+        if values["vdd"] <= 0:
+            raise SpiceError(f"{where}: vdd must be positive")
+        out.append({"name": str(entry["name"]), "process": entry["process"], "study": True, **values})
+    return out
+
+
 def corner_of(limits, name):
     for c in limits["corner"]:
         if c.get("name") == name:

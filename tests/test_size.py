@@ -36,6 +36,7 @@ def run_size(tmp_path, spec):
     ("spec-garbled.toml", "garbled"),
     ("spec-infeasible-idd.toml", "supply_current:"),
     ("no-such-spec.toml", "cannot read"),
+    ("spec-study-garbled.toml", "study[0]: temp = -40 must read"),
 ])
 def test_bad_spec_fails_and_writes_nothing(tmp_path, case, words):
     done, out = run_size(tmp_path, CASES / case)
@@ -105,3 +106,14 @@ def test_proof_judgement():
     assert status == 1 and any(line.startswith("AGREES proof:ota:gain_db:tt") for line in lines)
     lines, status = proof.judge([fine], {"proof:ota:noise:tt": "..."})
     assert status == 1 and any(line.startswith("UNKNOWN") for line in lines)
+
+
+def test_study_corners_printed_not_judged():
+    """The crossings (architecture 2.4): both CMIR bounds are in the sizing file's study
+    section, at the study corners of specs/ota.toml, with their distance to vlo and vhi."""
+    sizing = json.loads((ROOT / "designs" / "ota" / "ota.sizing.json").read_text())
+    assert set(sizing["study"]) == {"ss_cold", "ff_hot"}
+    for name, p in sizing["study"].items():
+        assert p["vdd_v"] == 1.62
+        assert p["cmir_low_v"] < p["cmir_high_v"]
+        assert p["vlo_above_low_v"] == pytest.approx(0.7 - p["cmir_low_v"], abs=2e-4)

@@ -48,3 +48,18 @@ MENN = "nfet_01v8 0.5 um / 0.15 um"
 MPDB = "nfet_01v8 0.5 um / 0.15 um"
 MPDN = "pfet_01v8 0.5 um / 0.15 um"
 MPDO = "nfet_01v8 0.5 um / 0.15 um"
+
+# Study corners (architecture 2.4, design review DR-8): the crossings of supply and temperature
+# that the specification does not name. make char makes their tables; the sizer prints both
+# CMIR bounds there and judges nothing. Resistors and capacitors stay nominal.
+[[study]]
+name = "ss_cold"
+process = "ss"
+vdd = "1.62 V"
+temp = "-40 C"
+
+[[study]]
+name = "ff_hot"
+process = "ff"
+vdd = "1.62 V"
+temp = "125 C"

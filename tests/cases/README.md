@@ -29,3 +29,4 @@
 | spec-garbled.toml | the sizer's spec cut short, with an unclosed section header | fail saying garbled, write nothing |
 | views-ota-top.sch | an xschem schematic: one instance of views/ota.sym with a labelled pin (VDDA, GND, INP, INN, OUT, EN) on each of its pins | netlist to `x1 VDDA GND INP INN OUT EN ota` |
 | draw_layout_cases.py | script that draws small GDS cases for layout/check.py into a folder at test time: clean, ring_gap, swapped_finger, ring_unconnected, no_end_dummy (no GDS is committed) | clean passes; the others fail naming the guard ring, the centroid, the vss trace and the missing end dummy |
+| spec-study-garbled.toml | the sizer's spec with study ss_cold's temp = -40 (no unit) | fail naming study[0] and temp, write nothing |

@@ -28,14 +28,13 @@ import os
 import re
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from bowgm import char
 from bowgm import equations as eq
-from bowgm.spice import SpiceError, load_limits, load_study
+from bowgm.spice import SpiceError, load_limits, load_study, read_toml
 
 FORMULAS = ("gm_from_veff", "veff_from_gm_id", "pair_gain", "cs_mirror_gain", "gbw", "slew_first",
             "slew_limit", "miller_p2", "miller_p3_rz", "miller_zero_rz", "zero_offset_ratio", "cmir_low",
@@ -67,14 +66,7 @@ class SizeError(Exception):
 
 
 def read_spec(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as err:
-        raise SizeError(f"{path}: cannot read the sizer's specification ({err.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as err:
-        raise SizeError(f"{path}: garbled: {err}") from None
+    data = read_toml(path, SizeError)
     known = set(UNITS) | {"switches", "study"}
     for section in data:
         if section not in known:

@@ -31,14 +31,21 @@ class SpiceError(Exception):
     """A run that cannot serve: the message names the run folder or the input."""
 
 
+def read_toml(path, error=None):
+    """A TOML file's contents; a missing or garbled file raises error (SpiceError by
+    default) naming the file."""
+    error = error or SpiceError
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as err:
+        raise error(f"{path}: cannot read ({err.strerror})") from None
+    except tomllib.TOMLDecodeError as err:
+        raise error(f"{path}: garbled: {err}") from None
+
+
 def load_limits(path):
     """The specification's kit and corners, from a limits file."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as err:
-        raise SpiceError(f"{path}: cannot read ({err.strerror})") from None
-    except tomllib.TOMLDecodeError as err:
-        raise SpiceError(f"{path}: garbled: {err}") from None
+    data = read_toml(path)
     if "kit" not in data or not data.get("corner"):
         raise SpiceError(f"{path}: no kit or no [[corner]]")
     return data
@@ -49,12 +56,7 @@ def load_study(path):
     the specification does not name, at which the sizer prints figures and judges nothing
     (architecture 2.4). Each has name, process, vdd "N V" and temp "N C"; res and cap stay
     nominal. A missing or garbled entry names its key."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as err:
-        raise SpiceError(f"{path}: cannot read ({err.strerror})") from None
-    except tomllib.TOMLDecodeError as err:
-        raise SpiceError(f"{path}: garbled: {err}") from None
+    data = read_toml(path)
     out = []
     for i, entry in enumerate(data.get("study", [])):
         where = f"{path}: study[{i}]"

@@ -98,6 +98,23 @@ def read_mag(path):
     return layers, props
 
 
+class Placed:
+    """Placement of a drawn cell (a device, or a group of pieces): its FIXED_BBOX lower left
+    goes to (fx, fy); self.fixed and self.extent are in the cell's own coordinates."""
+
+    def at(self, r):
+        """A cell rectangle in the top cell's coordinates."""
+        return r.moved(self.ox, self.oy)
+
+    def place(self, fx, fy):
+        """Put the cell's FIXED_BBOX lower left at (fx, fy)."""
+        self.ox, self.oy = fx - self.fixed.x1, fy - self.fixed.y1
+
+    @property
+    def box(self):
+        return self.at(self.extent)
+
+
 class Layout:
     def __init__(self):
         self.shapes = []     # (layer, Rect)

@@ -39,7 +39,7 @@ sys.path.insert(0, str(HERE.parent))
 from bowgm.sizing import SizingError, load_sizing  # noqa: E402  (one reader for both generators)
 
 import guard  # noqa: E402  (layout/, this script's folder, is on sys.path)
-from geom import (CAP_CLEAR, GAP, M2_HALF, M3_HALF, M3_PITCH, MARGIN, RAIL, TRACK_PITCH,  # noqa: E402
+from geom import (Placed, CAP_CLEAR, GAP, M2_HALF, M3_HALF, M3_PITCH, MARGIN, RAIL, TRACK_PITCH,  # noqa: E402
                   V1, V1_EXT, V2, V2_EXT, V2_M3, Layout, LayoutError, Pin, Rect, bbox, components,
                   read_mag, stub, um)
 from place import Group  # noqa: E402
@@ -92,7 +92,7 @@ def topology():
 # ---------------------------------------------------------------- devices
 
 
-class Device:
+class Device(Placed):
     """One generated device: its generator parameters, and once drawn, its cell's shapes."""
 
     def __init__(self, name, spec, kind, nets):
@@ -131,17 +131,6 @@ class Device:
             m4 = components(layers["metal4"] + layers["mimcapcontact"])
             self.top = [c for c in m4 if c.overlaps(self.capm)][0]
 
-    def at(self, r):
-        """A cell rectangle in the top cell's coordinates."""
-        return r.moved(self.ox, self.oy)
-
-    def place(self, fx, fy):
-        """Put the cell's FIXED_BBOX lower left at (fx, fy)."""
-        self.ox, self.oy = fx - self.fixed.x1, fy - self.fixed.y1
-
-    @property
-    def box(self):
-        return self.at(self.extent)
 
 
 def make_devices(sizing, topo):

@@ -26,7 +26,7 @@ line farthest from the channel it goes to, joining its other lines by via2 on th
 from math import gcd
 
 import guard
-from geom import M2_HALF, V2, V2_EXT, LayoutError, Pin, Rect, bbox, components, read_mag
+from geom import M2_HALF, V2, V2_EXT, LayoutError, Pin, Placed, Rect, bbox, components, read_mag
 
 PIECE_GAP = 60    # between pieces' diffusions: 0.30 um (difftap.3 is 0.27)
 ROW_GAP = 60      # between the gate poly of the pair's two rows: 0.30 um (poly.2 is 0.21)
@@ -113,7 +113,7 @@ class Piece:
         self.nets = nets                                        # strip nets left to right, then the gate net
 
 
-class Group:
+class Group(Placed):
     """A matched group: rows of pieces inside a closed tap ring. Placed like a Device: its
     `fixed` box is the ring's centre line, its `extent` the ring's drawn extent."""
 
@@ -236,17 +236,6 @@ class Group:
         """A rectangle of piece p's cell in group coordinates."""
         return r.moved(p.x, p.y)
 
-    # ---- placement (as Device)
-
-    def at(self, r):
-        return r.moved(self.ox, self.oy)
-
-    def place(self, fx, fy):
-        self.ox, self.oy = fx - self.fixed.x1, fy - self.fixed.y1
-
-    @property
-    def box(self):
-        return self.at(self.extent)
 
     def instances(self):
         """(instance name, cell key, lower-left of its Magic bbox, origin) of every piece, placed."""

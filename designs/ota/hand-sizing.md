@@ -2,9 +2,10 @@
 
 The first sizes of the OTA came from the arithmetic below, with the lecture equations. The
 sizer (bowgm size, architecture 5.3) now writes designs/ota/ota.sizing.json; it follows the
-same steps, and with the choices of specs/ota.toml it returns the same transistors, a 25.7 um
-Cc, a 1.18 um Rz and a 34.3 um RB (a little less bias current than section 7's 5 uA). This
-page stays as the hand arithmetic that the sizer's procedure follows. Limits are the
+same steps, and with the choices of specs/ota.toml (its commit of this page) it returns the
+same transistors, a 25.735 um Cc, a 1.085 um Rz (Rz = (1 + CL/Cc)/gm5 in place of section
+5's 1.3 um) and a 31.305 um RB (I6 = 5.0 uA at tt). This page stays as the hand arithmetic
+that the sizer's procedure follows; section 8's figures are those of the hand sizes. Limits are the
 specification's (signoff/ota.limits.toml): gain >= 60 dB, UGF >= 5 MHz, PM >= 55 deg,
 slew >= 3 V/us each edge, enable-to-settle <= 2 us, idd <= 100 uA, all with 2 pF on the
 output, at tt 1.8 V 27 C, ss_hot 1.62 V 125 C and ff_cold 1.98 V -40 C.

@@ -8,9 +8,9 @@ parameters (bowgm/mc.py). Made by `make mc`.
 | figure | value |
 |---|---|
 | samples | 300 |
-| mean vos (mV) | -0.107 |
-| sigma vos (mV) | 2.202 |
-| least, greatest (mV) | -5.549, 4.798 |
+| mean vos (mV) | -0.099 |
+| sigma vos (mV) | 2.094 |
+| least, greatest (mV) | -5.901, 6.143 |
 | Pelgrom sigma (mV) | 2.440 |
 | avt_pair_mv_um | 5.456 |
 | avt_load_mv_um | 10.89 |
@@ -19,4 +19,4 @@ parameters (bowgm/mc.py). Made by `make mc`.
 | gm1_us | 99.5 |
 | gm3_us | 40.96 |
 
-Agreement: sigma of the samples 2.202 mV against Pelgrom 2.440 mV: -9.8% (limit 30%).
+Agreement: sigma of the samples 2.094 mV against Pelgrom 2.440 mV: -14.2% (limit 30%).

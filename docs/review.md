@@ -3,7 +3,7 @@
 One row a finding of the plan's design reviews: the test or run that covers it now, or the
 part of the plan (and its signoff/pending row) that will bring it. Round 1 is the plan's own
 review (findings DR-1 to DR-12); round 2 holds the cases filed as issue 6 (a second review of
-the plan, by reading; nothing was simulated there).
+the plan, by reading; the project's own runs for them are named in each row).
 
 ## Round 1
 
@@ -11,7 +11,7 @@ the plan, by reading; nothing was simulated there).
 |---|---|---|
 | DR-1 input pins swapped, every follower latches | topology in netlist/ota.py (M1 gate inn on the diode side, M2 gate inp on n1); tests/test_ota_tt.py::test_input_polarity runs benches/dc.sp at tt on the schematic: slope from inp > 0, slope from inn < 0 | covered |
 | DR-2 corners composed two ways | corners come only from signoff/ota.limits.toml; bowgm/spice.py composes each from the kit's continuous/parameters_fet/res/cap files with models_global, in signoff's order; tests/test_char.py: the ss_hot header and table name res high and cap high, and benches/op.sp at ss_hot through the project's own header gives gm1, I6 (RB) and Cc within 1e-3 of `signoff sim --corner ss_hot`; tables/passives.csv holds RB's sheet resistance and the MIM per area and perimeter per corner | covered |
-| DR-3 the enable bench passes a dead OTA | benches/enable.sp counts the time only if out reached vcm/2 after the edge and final lies within 1% of v(inp), else prints the 10 us window; tests/test_enable_measure.py runs it on stand-ins: a dead output, a floating output and a final 1.1% off each print 10 us, an RC output gives tau ln(100); fault enable_open comes next | partly: fault:enable_open |
+| DR-3 the enable bench passes a dead OTA | benches/enable.sp counts the time only if out reached vcm/2 after the edge and final lies within 1% of v(inp), else prints the 10 us window; tests/test_enable_measure.py runs it on stand-ins: a dead output, a floating output and a final 1.1% off each print 10 us, an RC output gives tau ln(100); the [[fault]] enable_open (the enable switch's gate on vdd, in the schematic and the layout) fails spec:enable_settle in signoff's faults check | covered |
 | DR-4 gm_half never reaches the agreement test | every gm the sizer predicts (bowgm/size.py device_point) goes through gm_from_veff with Veff = veff_from_gm_id(gm/ID from the table); tests/test_equations_check.py: in a copy of the package, gm_from_veff's closed form edited alone stops check() naming it, and the closed form and derive() edited together pass check(); the [[fault]] gm_half plants that self-consistent edit and `make proof` prints `MISS proof:ota:` for the gain and the UGF at every corner (6 misses in a run on a copy); signoff's faults check runs it in every CI run | covered |
 | DR-5 square-law Veff negative in weak inversion | Veff = 2/(gm/ID) from the tables in every prediction (bowgm/size.py), VGS for the CMIR bounds read from the tables (at VSB between the 0 and 0.3 V sweeps); tests/test_size.py::test_weak_inversion_pair_gain_against_ngspice sizes a pair at gm/ID = 24 /V and finds the predicted gain positive and within 3 dB of the loop bench at tt | covered |
 | DR-6 committed sizing lets CI sign off stale sizes | the Makefile sizes into build/ota/ota.sizing.json on every run (bowgm size), both generators read that file through one reader (bowgm/sizing.py), and signoff's [[rebuilt]] holds designs/ota/ota.sizing.json equal to it; tests/test_size.py: a garbled, unit-less, negative, unknown-key or infeasible spec exits 1 naming the key or the binding row and writes nothing, and the committed spec sizes to the committed file | covered |
@@ -20,7 +20,7 @@ the plan, by reading; nothing was simulated there).
 | DR-9 ngspice's two default threads stall | signoff's run folders carry `set num_threads=1` (seen in build/signoff/ota.sim.loop/spice/.spiceinit); every run of bowgm/spice.py writes its own folder's .spiceinit with it; tests/test_char.py::test_one_thread_cpu_within_wall: a run of over 0.5 s uses at most 1.05 times its wall time in CPU | covered |
 | DR-10 CI budget for four configurations | .ci/run prints each step's elapsed time and make prints pytest's and signoff run's; each issue's closing note gives the CI run timed under `taskset -c 0,1` | covered for ota; the other configurations are not built |
 | DR-11 unpinned packages | requirements.txt and netlist/requirements.txt pin every package exactly, transitive ones included; make check-tables compares headers exactly and numbers within 1e-4 relative, and tests/test_char.py shows 2e-4 failing and 5e-5 passing in both orders | covered |
-| DR-12 fault copies import the unpatched tree | .ci/run builds both venvs once outside the clone and exports PY and PYHDL, so make and the faults' builds in signoff's copies use them; bowgm is never installed (it runs from the copy's root); signoff run's faults check plants cc_third and enable_open in copies and both are caught in CI | covered for the faults listed; gm_half comes with the proof |
+| DR-12 fault copies import the unpatched tree | .ci/run builds both venvs once outside the clone and exports PY and PYHDL, so make and the faults' builds in signoff's copies use them; bowgm is never installed (it runs from the copy's root); signoff run's faults check plants all five faults of the plan (gm_half, cc_third, enable_open, guard_ring_removed, lambda_swap) in copies and each is caught in CI | covered |
 
 ## Round 2 (issue 6)
 

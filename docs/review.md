@@ -3,7 +3,8 @@
 One row a finding of the plan's design reviews: the test or run that covers it now, or the
 part of the plan (and its signoff/pending row) that will bring it. Round 1 is the plan's own
 review (findings DR-1 to DR-12); round 2 holds the cases filed as issue 6 (a second review of
-the plan, by reading; the project's own runs for them are named in each row).
+the plan, by reading; the project's own runs for them are named in each row). The cases that held are written up
+in doc/design_review.rst, as issue 6 asks.
 
 ## Round 1
 

@@ -8,7 +8,7 @@ MAGIC ?= magic
 B := build/ota
 
 .PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report \
-	size proof mc datasheet check-layout lef
+	size proof mc study datasheet check-layout lef
 .DELETE_ON_ERROR:
 
 all: venvs netlist layout proof signoff datasheet
@@ -83,6 +83,13 @@ mc: netlist layout
 	@t=$$(date +%s); $(PY) -m bowgm mc; s=$$?; \
 	  echo "make: mc took $$(( $$(date +%s) - t )) s"; exit $$s
 
+# make study: the benches loop, step, enable and supply on the extracted layout at the study
+# corners of specs/ota.toml (ss_cold, ff_hot), after a tt run that must reproduce signoff's
+# figures; writes docs/reports/study-ota.md and judges nothing against the specification.
+study: netlist layout
+	@t=$$(date +%s); $(PY) -m bowgm study; s=$$?; \
+	  echo "make: study took $$(( $$(date +%s) - t )) s"; exit $$s
+
 # The datasheet (architecture 5.8): docs/ota-datasheet.md and docs/img/*.png from the last
 # signoff run; commit them with the run that made them.
 datasheet:
@@ -96,7 +103,7 @@ pytest: netlist
 	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m pytest -q tests; s=$$?; \
 	  echo "make: pytest took $$(( $$(date +%s) - t )) s"; exit $$s
 
-check: venvs netlist layout pytest check-tables check-layout proof mc signoff pending
+check: venvs netlist layout pytest check-tables check-layout proof mc study signoff pending
 
 # The venvs are built only when PY and PYHDL are the defaults.
 venvs: $(if $(filter .venv/bin/python,$(PY)),.venv/done) $(if $(filter .venv-hdl/bin/python,$(PYHDL)),.venv-hdl/done)

@@ -1,0 +1,230 @@
+"""Benches at the study corners (architecture 2.4, design review DR-8).
+
+    python -m bowgm study        (run from the project root; make study)
+
+The specification names tt, ss_hot and ff_cold; the crossings ss 1.62 V -40 C (ss_cold) and
+ff 1.62 V 125 C (ff_hot) of specs/ota.toml are outside it. The sizer prints both CMIR bounds
+there; this runs the benches loop, step, enable and supply there too, on the extracted layout,
+so that the follower's step between vlo = 0.7 V and vhi = 1.1 V is simulated where the pair's
+headroom is least. It judges nothing against the specification: each figure is printed with
+the specification's limit and whether it lies inside, for information.
+
+The extracted netlist is the one `signoff sim signoff/ota.toml loop --corner tt` (without
+--schematic) simulated. The corner header is bowgm.spice's composition, with the operating
+conditions (cload, vcm, vlo, vhi) of the specification, which are the same at every corner.
+The same benches also run at tt with that composition on the same netlist, and loop and
+supply there must agree with signoff's own tt figures (COMPOSITION): a header composed
+differently from signoff's fails the study and writes no report. One run folder a worker,
+one thread a run (bowgm.spice).
+"""
+import shutil
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from bowgm import spice
+from bowgm.compare import within_db, within_rel
+from bowgm.char import workers
+from bowgm.sim import SimError, netlist, sim
+
+LIMITS = "signoff/ota.limits.toml"
+SPECS = "specs/ota.toml"
+CONFIG = "signoff/ota.toml"
+CELL = "ota"
+RUNS = Path("build/study")
+REPORT = "docs/reports/study-ota.md"
+
+# Bench deck and the figures it prints (step prints slew_vus twice: the named edges are used).
+BENCHES = {
+    "loop": ["gain_db", "ugf_mhz", "pm_deg"],
+    "step": ["slew_rise_vus", "slew_fall_vus", "overshoot_pct"],
+    "enable": ["settle_us", "final_v"],
+    "supply": ["idd_ua", "ipd_na"],
+}
+# Figure of a study run -> the specification row's figure whose limit is shown beside it.
+ROW_FIGURE = {
+    "loop.gain_db": "loop.gain_db", "loop.ugf_mhz": "loop.ugf_mhz", "loop.pm_deg": "loop.pm_deg",
+    "step.slew_rise_vus": "step.slew_vus", "step.slew_fall_vus": "step.slew_vus",
+    "enable.settle_us": "enable.settle_us", "supply.idd_ua": "supply.idd_ua",
+    "supply.ipd_na": "supply.ipd_na",
+}
+# Own composition against signoff's at tt, same netlist: (figure, kind, tolerance).
+COMPOSITION = [("loop.gain_db", "db", 0.05), ("loop.ugf_mhz", "rel", 0.005),
+               ("loop.pm_deg", "rel", 0.005), ("supply.idd_ua", "rel", 0.005)]
+
+
+class StudyError(Exception):
+    """A study that cannot run: the message names the input or the run."""
+
+
+def operating_params(limits):
+    """The operating conditions shared by every corner of the specification; corners that
+    differ in them make the study ask which to use, so that is an error."""
+    seen = [c.get("params") for c in limits["corner"]]
+    if not seen or any(p is None for p in seen):
+        raise StudyError(f"{LIMITS}: a [[corner]] has no params")
+    if any(p != seen[0] for p in seen):
+        raise StudyError(f"{LIMITS}: the corners' params differ; the study corners cannot take one set")
+    return dict(seen[0])
+
+
+def study_corners(limits, study):
+    """tt, then the study corners, each as a corner that bowgm.spice.header composes."""
+    params = operating_params(limits)
+    out = [spice.corner_of(limits, "tt")]
+    for s in study:
+        out.append({"name": s["name"], "process": s["process"], "vdd": s["vdd"], "temp": s["temp"],
+                    "params": params})
+    return out
+
+
+def spec_limits(limits):
+    """{figure: (min, max)} of the specification's rows (None where a side is not given)."""
+    out = {}
+    for row in limits.get("spec", []):
+        if "figure" not in row:
+            raise StudyError(f"{LIMITS}: spec row {row.get('name')!r} names no figure")
+        out[row["figure"]] = (row.get("min"), row.get("max"))
+    return out
+
+
+def inside(value, bounds):
+    """'yes' or 'no' for VALUE against (min, max); '-' where the specification sets no limit."""
+    if bounds is None:
+        return "-"
+    lo, hi = bounds
+    if lo is None and hi is None:
+        raise StudyError("a specification row with neither min nor max")
+    ok = (lo is None or value >= lo) and (hi is None or value <= hi)
+    return "yes" if ok else "no"
+
+
+def limit_text(bounds):
+    if bounds is None:
+        return "-"
+    lo, hi = bounds
+    return " ".join(t for t in ((f">= {lo:g}" if lo is not None else ""), (f"<= {hi:g}" if hi is not None else "")) if t)
+
+
+def deck_body(deck):
+    """A bench deck less its title line (bowgm.spice.run writes its own)."""
+    path = Path(deck)
+    if not path.is_file():
+        raise StudyError(f"{deck}: no such bench deck")
+    return path.read_text().split("\n", 1)[1]
+
+
+def run_bench(job):
+    """One bench at one corner on the netlist CELL (copied into the run folder): (job, figures)."""
+    kit, corner, bench, cell, folder = job
+    run = Path(folder)
+    run.mkdir(parents=True, exist_ok=True)
+    shutil.copy(cell, run / "ota.spice")
+    head = spice.header(kit, corner) + ".include ota.spice\n"
+    got = spice.run(run, f"{bench} at {corner['name']} (study)", head,
+                    deck_body(f"benches/{bench}.sp"), BENCHES[bench])["results"]
+    return job, {f"{bench}.{k}": v for k, v in got.items()}
+
+
+def run_all(kit, corners, cell, folder):
+    """Every bench of BENCHES at every corner, one run folder a worker, the longest transients
+    first: {corner: {bench.name: value}}."""
+    order = ["enable", "step", "loop", "supply"]
+    jobs = [(kit, c, b, str(cell), str(Path(folder) / c["name"] / b)) for b in order for c in corners]
+    out = {c["name"]: {} for c in corners}
+    with ProcessPoolExecutor(workers()) as pool:
+        for job, got in pool.map(run_bench, jobs):
+            out[job[1]["name"]].update(got)
+    return out
+
+
+def composition_check(own, theirs):
+    """(ok, text) for each COMPOSITION figure: own tt run against signoff's tt run."""
+    out = []
+    for name, kind, tol in COMPOSITION:
+        if name not in own or name not in theirs:
+            raise StudyError(f"composition check: no {name} in {'own' if name not in own else 'signoff'} run")
+        what = f"{name} own header against signoff's at tt"
+        if kind == "db":
+            out.append(within_db(own[name], theirs[name], tol, what))
+        else:
+            out.append(within_rel(own[name], theirs[name], tol, what))
+    return out
+
+
+def signoff_tt():
+    """signoff's tt figures for loop and supply (extracted layout), and a copy of the
+    extracted netlist that the loop run simulated."""
+    theirs = {}
+    for bench in ("loop", "supply"):
+        names = [n for n in BENCHES[bench]]
+        try:
+            got = sim(bench, "tt", names, config=CONFIG, schematic=False)
+        except SimError as err:
+            raise StudyError(f"signoff sim {bench} --corner tt: {err}") from None
+        theirs.update({f"{bench}.{k}": v for k, v in got.items()})
+        if bench == "loop":
+            src = netlist("loop", config=CONFIG, cell=CELL)
+            if not src.is_file() or "extracted by Magic" not in src.read_text()[:200]:
+                raise StudyError(f"{src}: no extracted netlist from signoff sim loop")
+            RUNS.mkdir(parents=True, exist_ok=True)
+            cell = RUNS / "ota.extracted.spice"
+            shutil.copy(src, cell)
+    return theirs, cell
+
+
+def report(corners, figures, bounds, checks):
+    names = [f"{b}.{n}" for b, ns in BENCHES.items() for n in ns]
+    out = ["<!-- generated by make study (python -m bowgm study); do not edit -->",
+           "# Study corners: the benches at the crossings", "",
+           "Benches loop, step, enable and supply on the extracted layout (the netlist of",
+           "`signoff sim signoff/ota.toml loop --corner tt`), with the corner header of bowgm/spice.py",
+           "and the specification's operating conditions. ss_cold and ff_hot are the study corners",
+           "of specs/ota.toml, outside the specification: the limit and 'inside' columns are for",
+           "information and judge nothing. Made by `make study`, which every CI run calls.", "",
+           "| corner | process | vdd (V) | temp (C) |", "|---|---|---|---|"]
+    for c in corners:
+        out.append(f"| {c['name']} | {c['process']} | {c['vdd']:g} | {c['temp']:g} |")
+    out += ["", "| figure | " + " | ".join(c["name"] for c in corners) + " | specification | inside at " +
+            ", ".join(c["name"] for c in corners[1:]) + " |",
+            "|---|" + "---|" * (len(corners) + 2)]
+    for n in names:
+        b = bounds.get(ROW_FIGURE.get(n)) if n in ROW_FIGURE else None
+        vals = " | ".join(f"{figures[c['name']][n]:.4g}" for c in corners)
+        ins = ", ".join(inside(figures[c["name"]][n], b) for c in corners[1:])
+        out.append(f"| {n} | {vals} | {limit_text(b)} | {ins} |")
+    out += ["", "Own header against signoff's at tt, on the same netlist:", ""]
+    out += [f"- {'agrees' if ok else 'MISS'}: {text}" for ok, text in checks]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    try:
+        limits = spice.load_limits(LIMITS)
+        study = spice.load_study(SPECS)
+        if not study:
+            raise StudyError(f"{SPECS}: no [[study]] corner")
+        corners = study_corners(limits, study)
+        bounds = spec_limits(limits)
+        shutil.rmtree(RUNS, ignore_errors=True)
+        theirs, cell = signoff_tt()
+        figures = run_all(limits["kit"], corners, cell, RUNS)
+        checks = composition_check(figures["tt"], theirs)
+        for ok, text in checks:
+            print(f"study: {'agrees' if ok else 'MISS'} {text}")
+        if not all(ok for ok, _ in checks):
+            print("study: the own corner header does not reproduce signoff's tt figures; no report written")
+            return 1
+        for c in corners:
+            for k, v in figures[c["name"]].items():
+                print(f"study: {c['name']} {k} = {v:.6g}")
+        Path(REPORT).write_text(report(corners, figures, bounds, checks))
+        print(f"study: {REPORT} written")
+        return 0
+    except (StudyError, spice.SpiceError) as err:
+        print(f"study: {err}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

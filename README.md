@@ -22,7 +22,8 @@ item is on signoff/pending, and is not a sign-off.
     make          # the main job: venvs, sizing, netlist and layout from source, proof,
                   # signoff run and datasheet
     make check    # the test command: pytest, sizing, netlist and layout from source,
-                  # make check-tables, make proof, make mc, signoff run signoff/ota.toml,
+                  # make check-tables, make proof, make mc, make study,
+                  # signoff run signoff/ota.toml,
                   # and signoff/pending printed
 
 `make` builds the virtual environments .venv and .venv-hdl from the exact pins in
@@ -42,6 +43,10 @@ specification's corners) and `make check-tables` (regenerates the tables in buil
 compares them with the committed ones, and checks one point of each device with a fresh .op;
 part of `make check`).
 `make views` writes build/views/ota.sym (xschem) and ota.va (Verilog-A, fitted to the extracted tt figures, compiled to ota.osdi by openvaf); views/ holds equal copies (signoff's [[rebuilt]]).
+`make study`: the benches loop, step, enable and supply on the extracted layout at the study
+corners of specs/ota.toml (ss 1.62 V -40 C and ff 1.62 V 125 C, outside the specification),
+after a tt run that must reproduce signoff's figures; docs/reports/study-ota.md, which judges
+nothing; part of `make check`.
 `make check-layout`: layout/check.py's own checks on build/ota/ota.gds (pair guard ring closed, M1 and M2 centroids, end dummies, vss and vdd traced through metal only); part of `make check`.
 `make lef`: build/lef/ota.lef by Magic's `lef write`; lef/ota.lef is its committed copy, which signoff holds equal.
 

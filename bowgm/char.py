@@ -241,14 +241,9 @@ def corners_line(kit, limits):
 
 def summary_text(kit, limits, rows):
     head = RULES + [corners_line(kit, limits), f"devices at W = {W_UM:g} um, nf = {NF}"]
-    head += [d for c in limits["corner"] + limits.get("study", []) for d in describe(kit, c)]
-    buf = io.StringIO()
-    buf.write("".join(f"# {h}\n" for h in head))
-    w = csv.writer(buf, lineterminator="\n")
-    w.writerow(SUMMARY_COLUMNS)
-    for r in rows:
-        w.writerow([r["device"], f"{r['l_um']:g}", r["corner"]] + [fmt(r[k]) for k in SUMMARY_COLUMNS[3:]])
-    return buf.getvalue()
+    return table_text(kit, limits, head, SUMMARY_COLUMNS,
+                      [[r["device"], f"{r['l_um']:g}", r["corner"]] + [fmt(r[k]) for k in SUMMARY_COLUMNS[3:]]
+                       for r in rows])
 
 
 def passives_text(kit, limits, rows):
@@ -258,13 +253,18 @@ def passives_text(kit, limits, rows):
             f"width {RES_W_UM} um (ohm per drawn square); r_ends: the intercept at L = 0",
             "cmim: cap_mim_m3_1 squares of " + ", ".join(f"{s:g}" for s in MIM_SIDES_UM)
             + f" um, AC at {MIM_HZ:g} Hz; C = c_area A + c_perim P + c_0"]
-    head += [d for c in limits["corner"] + limits.get("study", []) for d in describe(kit, c)]
+    return table_text(kit, limits, head, PASSIVE_COLUMNS,
+                      [[r["corner"]] + [fmt(r[k]) for k in PASSIVE_COLUMNS[1:]] for r in rows])
+
+
+def table_text(kit, limits, head, columns, rows):
+    """A summary table: HEAD and each corner's description as '# ' lines, then the CSV."""
+    head = head + [d for c in limits["corner"] + limits.get("study", []) for d in describe(kit, c)]
     buf = io.StringIO()
     buf.write("".join(f"# {h}\n" for h in head))
     w = csv.writer(buf, lineterminator="\n")
-    w.writerow(PASSIVE_COLUMNS)
-    for r in rows:
-        w.writerow([r["corner"]] + [fmt(r[k]) for k in PASSIVE_COLUMNS[1:]])
+    w.writerow(columns)
+    w.writerows(rows)
     return buf.getvalue()
 
 

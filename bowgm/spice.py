@@ -11,6 +11,7 @@ DR-9): every run folder holds `set num_threads=1`.
 """
 import os
 import resource
+import shutil
 import subprocess
 import time
 import tomllib
@@ -172,3 +173,21 @@ def run(folder, title, head, body, names=(), files=()):
             raise SpiceError(f"{folder}: the run wrote no {f}")
         out[f] = path.read_text()
     return {"results": results, "files": out, "cpu_s": cpu, "wall_s": wall}
+
+
+def deck_body(deck):
+    """A bench deck less its title line (run() writes its own); a missing deck names it."""
+    path = Path(deck)
+    if not path.is_file():
+        raise SpiceError(f"{deck}: no such bench deck")
+    return path.read_text().split("\n", 1)[1]
+
+
+def run_deck(deck, cell_netlist, folder, names, kit, corner, title):
+    """Run the bench DECK at CORNER (a [[corner]] dict) on the transistor netlist CELL_NETLIST,
+    copied into FOLDER as ota.spice; return the named results."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(cell_netlist, folder / "ota.spice")
+    head = header(kit, corner) + ".include ota.spice\n"
+    return run(folder, title, head, deck_body(deck), names)["results"]

@@ -25,12 +25,12 @@ from pathlib import Path
 from bowgm import spice
 from bowgm.compare import within_db, within_rel
 from bowgm.char import workers
-from bowgm.sim import SimError, netlist, sim
+from bowgm.sim import SimError, sim
+from bowgm.views import ViewError, extracted_copy
 
 LIMITS = "signoff/ota.limits.toml"
 SPECS = "specs/ota.toml"
 CONFIG = "signoff/ota.toml"
-CELL = "ota"
 RUNS = Path("build/study")
 REPORT = "docs/reports/study-ota.md"
 
@@ -106,23 +106,11 @@ def limit_text(bounds):
     return " ".join(t for t in ((f">= {lo:g}" if lo is not None else ""), (f"<= {hi:g}" if hi is not None else "")) if t)
 
 
-def deck_body(deck):
-    """A bench deck less its title line (bowgm.spice.run writes its own)."""
-    path = Path(deck)
-    if not path.is_file():
-        raise StudyError(f"{deck}: no such bench deck")
-    return path.read_text().split("\n", 1)[1]
-
-
 def run_bench(job):
-    """One bench at one corner on the netlist CELL (copied into the run folder): (job, figures)."""
+    """One bench at one corner on the netlist CELL: (job, figures)."""
     kit, corner, bench, cell, folder = job
-    run = Path(folder)
-    run.mkdir(parents=True, exist_ok=True)
-    shutil.copy(cell, run / "ota.spice")
-    head = spice.header(kit, corner) + ".include ota.spice\n"
-    got = spice.run(run, f"{bench} at {corner['name']} (study)", head,
-                    deck_body(f"benches/{bench}.sp"), BENCHES[bench])["results"]
+    got = spice.run_deck(f"benches/{bench}.sp", cell, folder, BENCHES[bench], kit, corner,
+                         f"{bench} at {corner['name']} (study)")
     return job, {f"{bench}.{k}": v for k, v in got.items()}
 
 
@@ -157,19 +145,16 @@ def signoff_tt():
     extracted netlist that the loop run simulated."""
     theirs = {}
     for bench in ("loop", "supply"):
-        names = [n for n in BENCHES[bench]]
         try:
-            got = sim(bench, "tt", names, config=CONFIG, schematic=False)
+            got = sim(bench, "tt", BENCHES[bench], config=CONFIG, schematic=False)
         except SimError as err:
             raise StudyError(f"signoff sim {bench} --corner tt: {err}") from None
         theirs.update({f"{bench}.{k}": v for k, v in got.items()})
         if bench == "loop":
-            src = netlist("loop", config=CONFIG, cell=CELL)
-            if not src.is_file() or "extracted by Magic" not in src.read_text()[:200]:
-                raise StudyError(f"{src}: no extracted netlist from signoff sim loop")
-            RUNS.mkdir(parents=True, exist_ok=True)
-            cell = RUNS / "ota.extracted.spice"
-            shutil.copy(src, cell)
+            try:
+                cell = extracted_copy(Path("."), RUNS / "ota.extracted.spice")
+            except ViewError as err:
+                raise StudyError(str(err)) from None
     return theirs, cell
 
 

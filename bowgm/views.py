@@ -156,17 +156,15 @@ def params_header(corner=CORNER, limits=LIMITS):
 
 
 def deck_body(deck):
-    """A bench deck less its title line (bowgm.spice.run writes its own)."""
-    return (ROOT / deck).read_text().split("\n", 1)[1]
+    """A bench deck of the project less its title line."""
+    return spice.deck_body(ROOT / deck)
 
 
 def run_transistors(deck, cell_netlist, folder, names, corner=CORNER):
     """Run DECK on the transistor netlist CELL_NETLIST (copied into the run folder)."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(cell_netlist, folder / "ota.spice")
-    head = corner_header(corner) + ".include ota.spice\n"
-    return spice.run(folder, f"{Path(deck).stem} on the transistors", head, deck_body(deck), names)["results"]
+    lim = spice.load_limits(ROOT / LIMITS)
+    return spice.run_deck(ROOT / deck, cell_netlist, folder, names, lim["kit"], spice.corner_of(lim, corner),
+                          f"{Path(deck).stem} on the transistors")
 
 
 def model_cell(params=None):

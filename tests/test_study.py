@@ -101,5 +101,5 @@ def test_composition_with_a_missing_figure_fails():
 
 
 def test_a_missing_bench_deck_fails_naming_it(tmp_path):
-    with pytest.raises(StudyError, match="nosuch.sp"):
-        study.deck_body(tmp_path / "nosuch.sp")
+    with pytest.raises(spice.SpiceError, match="nosuch.sp"):
+        spice.deck_body(tmp_path / "nosuch.sp")

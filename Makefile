@@ -65,7 +65,7 @@ signoff: netlist layout views lef
 	@t=$$(date +%s); signoff run signoff/ota.toml; s=$$?; \
 	  echo "make: signoff run took $$(( $$(date +%s) - t )) s"; exit $$s
 
-# Device tables (architecture 5.1): make char writes tables/ and docs/reports/devices.md;
+# Device tables (architecture 5.1): make char writes tables/ and doc/reports/devices.md;
 # make check-tables regenerates them in build/tables, compares, and runs the second simulation.
 char:
 	$(PY) -m bowgm char
@@ -74,9 +74,9 @@ check-tables:
 	@t=$$(date +%s); $(PY) -m bowgm check-tables; s=$$?; \
 	  echo "make: check-tables took $$(( $$(date +%s) - t )) s"; exit $$s
 
-# docs/reports/equations.md, written from the docstrings of bowgm/equations/ (a test holds it current).
+# doc/reports/equations.md, written from the docstrings of bowgm/equations/ (a test holds it current).
 equations-report:
-	$(PY) -m bowgm.equations.report docs/reports/equations.md
+	$(PY) -m bowgm.equations.report doc/reports/equations.md
 
 # make mc: 300 mismatch samples of the offset on the extracted layout against Pelgrom's estimate.
 mc: netlist layout
@@ -85,12 +85,12 @@ mc: netlist layout
 
 # make study: the benches loop, step, enable and supply on the extracted layout at the study
 # corners of specs/ota.toml (ss_cold, ff_hot), after a tt run that must reproduce signoff's
-# figures; writes docs/reports/study-ota.md and judges nothing against the specification.
+# figures; writes doc/reports/study-ota.md and judges nothing against the specification.
 study: netlist layout
 	@t=$$(date +%s); $(PY) -m bowgm study; s=$$?; \
 	  echo "make: study took $$(( $$(date +%s) - t )) s"; exit $$s
 
-# The datasheet (architecture 5.8): docs/ota-datasheet.md and docs/img/*.png from the last
+# The datasheet (architecture 5.8): doc/ota-datasheet.md and doc/img/*.png from the last
 # signoff run; commit them with the run that made them.
 datasheet:
 	$(PY) -m bowgm datasheet

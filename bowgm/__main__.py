@@ -32,8 +32,8 @@ def main(argv):
         if argv[1] == "char":
             shutil.rmtree("build/char", ignore_errors=True)
             char.make_tables("tables", "build/char/runs")
-            char.report("tables", "docs/reports/devices.md", "docs/img/gmid.png")
-            print("char: tables/ and docs/reports/devices.md written")
+            char.report("tables", "doc/reports/devices.md", "doc/img/gmid.png")
+            print("char: tables/ and doc/reports/devices.md written")
             return 0
         return check_tables()
     except (SpiceError, char.TableError) as err:

@@ -472,7 +472,7 @@ def agree(fresh, table, tol, what):
 
 
 def report(tables, md, png):
-    """docs/reports/devices.md (per-corner figures) and the gm/ID plot, from the tables."""
+    """doc/reports/devices.md (per-corner figures) and the gm/ID plot, from the tables."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

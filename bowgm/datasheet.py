@@ -1,4 +1,4 @@
-"""The OTA's datasheet (architecture 5.8): docs/ota-datasheet.md and its plots in docs/img/.
+"""The OTA's datasheet (architecture 5.8): doc/ota-datasheet.md and its plots in doc/img/.
 
 Written by `make datasheet` (python -m bowgm datasheet) after `signoff run signoff/ota.toml`:
 the specification's rows with every corner's figure from that run (build/signoff/ota/
@@ -23,9 +23,9 @@ REPORT = Path("build/signoff/ota/report.json")
 VALUES = Path("build/signoff/ota/spec/values.csv")
 LIMITS = Path("signoff/ota.limits.toml")
 SIZING = Path("designs/ota/ota.sizing.json")
-PROOF = Path("docs/reports/proof-ota.md")
-OUT = Path("docs/ota-datasheet.md")
-IMG = Path("docs/img")
+PROOF = Path("doc/reports/proof-ota.md")
+OUT = Path("doc/ota-datasheet.md")
+IMG = Path("doc/img")
 PINS = [("vdd", "supply", "1.8 V nominal (1.62 to 1.98 V over the corners)"),
         ("vss", "supply", "ground; substrate"),
         ("inp", "input", "non-inverting input"),
@@ -163,8 +163,8 @@ def write(report, rows, sizing, made_by):
             "| device | model | W (um) | L (um) | fingers |", "|---|---|---|---|---|"]
     for name, d in dev.items():
         out.append(f"| {name} | {d['model'].replace('sky130_fd_pr__', '')} | {d['w_um']:g} | {d['l_um']:g} | {d.get('nf', '')} |")
-    out += ["", "## Proof", "", "The sizer's predictions against ngspice on the schematic: docs/reports/proof-ota.md "
-            "(make proof); offset over 300 mismatch samples: docs/reports/mc-ota.md (make mc).", "",
+    out += ["", "## Proof", "", "The sizer's predictions against ngspice on the schematic: doc/reports/proof-ota.md "
+            "(make proof); offset over 300 mismatch samples: doc/reports/mc-ota.md (make mc).", "",
             "## Plots", "", "![loop gain](img/bode.png)", "", "![step](img/step.png)", "", "![wake-up](img/enable.png)", ""]
     OUT.write_text("\n".join(out))
 
@@ -183,7 +183,7 @@ def main(argv):
     except (DatasheetError, SizingError, spice.SpiceError, OSError, ValueError) as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1
-    print(f"datasheet: {OUT} and docs/img/bode.png, step.png, enable.png written")
+    print(f"datasheet: {OUT} and doc/img/bode.png, step.png, enable.png written")
     return 0
 
 

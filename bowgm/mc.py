@@ -8,7 +8,7 @@ sw_mm_vth0_<device>/sqrt(W L) in the kit's continuous/models_global.spice (W and
 the total over the fingers: the model's delvto term), and combines the pair's and the loads'
 with random_offset_sigma at the tt operating point of bowgm size's evaluation. Agreement: the
 300-sample sigma within 30% of the estimate, which leaves out the W/L terms and the second
-stage. Report: docs/reports/mc-ota.md.
+stage. Report: doc/reports/mc-ota.md.
 """
 import math
 import re
@@ -24,7 +24,7 @@ from bowgm.spice import SpiceError, combined, corner_of, load_limits
 
 SAMPLES = 300
 TOLERANCE = 0.30
-REPORT = "docs/reports/mc-ota.md"
+REPORT = "doc/reports/mc-ota.md"
 
 
 class McError(Exception):

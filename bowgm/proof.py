@@ -9,7 +9,7 @@ probe's unity-gain frequency within 30%, each slew edge against its own predicti
 30%, the supply current within 10%.
 
 A miss that signoff/pending lists as `proof:ota:FIGURE:CORNER` is printed and allowed; an
-unlisted miss, and a listed row that now agrees, fail the run. Report: docs/reports/proof-ota.md.
+unlisted miss, and a listed row that now agrees, fail the run. Report: doc/reports/proof-ota.md.
 """
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -24,7 +24,7 @@ SIZING = "designs/ota/ota.sizing.json"
 BUILT = "build/ota/ota.sizing.json"
 LIMITS = "signoff/ota.limits.toml"
 PENDING = "signoff/pending"
-REPORT = "docs/reports/proof-ota.md"
+REPORT = "doc/reports/proof-ota.md"
 # figure: (bench, simulated name, predicted name, kind, tolerance)
 FIGURES = {
     "gain_db": ("loop", "gain_db", "gain_db", "db", 3.0),

@@ -32,7 +32,7 @@ LIMITS = "signoff/ota.limits.toml"
 SPECS = "specs/ota.toml"
 CONFIG = "signoff/ota.toml"
 RUNS = Path("build/study")
-REPORT = "docs/reports/study-ota.md"
+REPORT = "doc/reports/study-ota.md"
 
 # Bench deck and the figures it prints (step prints slew_vus twice: the named edges are used).
 BENCHES = {

@@ -3,7 +3,7 @@ Design review cases that held
 
 Cases from the second review of the plan (issue 6) that a run of this project
 showed to hold. The table of every review finding, with the test or run that
-covers it now, is docs/review.md (rows R2-1 and R2-2 for these two).
+covers it now, is doc/review.md (rows R2-1 and R2-2 for these two).
 
 R2-1 A tap ring joined to vss only through the substrate
 --------------------------------------------------------

@@ -1,11 +1,11 @@
-"""docs/reports/equations.md is what its generator writes now, from the docstrings."""
+"""doc/reports/equations.md is what its generator writes now, from the docstrings."""
 from pathlib import Path
 
 from bowgm.equations import FORMULAS
 from bowgm.equations.report import COMMAND, render
 
 ROOT = Path(__file__).resolve().parent.parent
-REPORT = ROOT / "docs" / "reports" / "equations.md"
+REPORT = ROOT / "doc" / "reports" / "equations.md"
 
 
 def test_committed_report_is_current():

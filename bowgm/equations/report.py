@@ -1,6 +1,6 @@
 """python -m bowgm.equations.report OUT.md: the table of the sizing equations, written from
 the docstrings of bowgm.equations (fields Formula, Seed, Names, Derive) and the registry
-(arguments, units, the three fixed points of check()). docs/reports/equations.md is this
+(arguments, units, the three fixed points of check()). doc/reports/equations.md is this
 output; a test holds the committed file equal to what render() writes now.
 """
 import inspect
@@ -12,7 +12,7 @@ from . import __doc__ as PACKAGE_DOC
 from .core import UNITS
 
 FIELDS = ("Formula", "Seed", "Names", "Derive")
-COMMAND = "python -m bowgm.equations.report docs/reports/equations.md"
+COMMAND = "python -m bowgm.equations.report doc/reports/equations.md"
 
 
 def fields(func):

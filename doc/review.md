@@ -17,7 +17,7 @@ in doc/design_review.rst, as issue 6 asks.
 | DR-5 square-law Veff negative in weak inversion | Veff = 2/(gm/ID) from the tables in every prediction (bowgm/size.py), VGS for the CMIR bounds read from the tables (at VSB between the 0 and 0.3 V sweeps); tests/test_size.py::test_weak_inversion_pair_gain_against_ngspice sizes a pair at gm/ID = 24 /V and finds the predicted gain positive and within 3 dB of the loop bench at tt | covered |
 | DR-6 committed sizing lets CI sign off stale sizes | the Makefile sizes into build/ota/ota.sizing.json on every run (bowgm size), both generators read that file through one reader (bowgm/sizing.py), and signoff's [[rebuilt]] holds designs/ota/ota.sizing.json equal to it; tests/test_size.py: a garbled, unit-less, negative, unknown-key or infeasible spec exits 1 naming the key or the binding row and writes nothing, and the committed spec sizes to the committed file | covered |
 | DR-7 the project cannot mark a row out of reach | `out_of_reach` goes on the locked row, outside the project, once three recorded attempts stand in a closing note; release runs `signoff run --release` | no test (the locked file is not the project's to change) |
-| DR-8 pfet_01v8 loads cap the CMIR; crossings | specs/ota.toml chooses pfet_01v8_lvt loads and an nfet_01v8_lvt pair; the sizer computes both CMIR bounds at every corner of the specification from the tables and stops unless [vlo, vhi] lies inside with 50 mV to spare; benches/step.sp runs the follower between vlo and vhi at the three corners; the study corners ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.62 V, 125 C) of specs/ota.toml get their own tables from make char, and the sizer prints both bounds there (designs/ota/ota.sizing.json, section study; tests/test_size.py::test_study_corners_printed_not_judged); make study (bowgm/study.py, tests/test_study.py) runs benches loop, step, enable and supply on the extracted layout at ss_cold and ff_hot, after a tt run that must reproduce signoff's figures, into docs/reports/study-ota.md | covered: the equations at every corner, the benches at the crossings (make study; figures for information, judged against nothing). Find of make study: at ff_hot the power-down current ipd_na is 377.7, over the 100 nA that the specification holds at its own three corners (all other study figures inside its limits) |
+| DR-8 pfet_01v8 loads cap the CMIR; crossings | specs/ota.toml chooses pfet_01v8_lvt loads and an nfet_01v8_lvt pair; the sizer computes both CMIR bounds at every corner of the specification from the tables and stops unless [vlo, vhi] lies inside with 50 mV to spare; benches/step.sp runs the follower between vlo and vhi at the three corners; the study corners ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.62 V, 125 C) of specs/ota.toml get their own tables from make char, and the sizer prints both bounds there (designs/ota/ota.sizing.json, section study; tests/test_size.py::test_study_corners_printed_not_judged); make study (bowgm/study.py, tests/test_study.py) runs benches loop, step, enable and supply on the extracted layout at ss_cold and ff_hot, after a tt run that must reproduce signoff's figures, into doc/reports/study-ota.md | covered: the equations at every corner, the benches at the crossings (make study; figures for information, judged against nothing). Find of make study: at ff_hot the power-down current ipd_na is 377.7, over the 100 nA that the specification holds at its own three corners (all other study figures inside its limits) |
 | DR-9 ngspice's two default threads stall | signoff's run folders carry `set num_threads=1` (seen in build/signoff/ota.sim.loop/spice/.spiceinit); every run of bowgm/spice.py writes its own folder's .spiceinit with it; tests/test_char.py::test_one_thread_cpu_within_wall: a run of over 0.5 s uses at most 1.05 times its wall time in CPU | covered |
 | DR-10 CI budget for four configurations | .ci/run prints each step's elapsed time and make prints pytest's and signoff run's; each issue's closing note gives the CI run timed under `taskset -c 0,1` | covered for ota; the other configurations are not built |
 | DR-11 unpinned packages | requirements.txt and netlist/requirements.txt pin every package exactly, transitive ones included; make check-tables compares headers exactly and numbers within 1e-4 relative, and tests/test_char.py shows 2e-4 failing and 5e-5 passing in both orders | covered |

@@ -71,7 +71,7 @@ From designs/ota/ota.sizing.json (bowgm size):
 
 ## Proof
 
-The sizer's predictions against ngspice on the schematic: docs/reports/proof-ota.md (make proof); offset over 300 mismatch samples: docs/reports/mc-ota.md (make mc).
+The sizer's predictions against ngspice on the schematic: doc/reports/proof-ota.md (make proof); offset over 300 mismatch samples: doc/reports/mc-ota.md (make mc).
 
 ## Plots
 

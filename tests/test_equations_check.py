@@ -19,7 +19,7 @@ from bowgm.equations.core import leading_order, symbols
 from bowgm.equations.pair import pair_network
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"  # holds the deliberate test bugs eq-*.patch, planted in copies
 
 
 @pytest.mark.parametrize("name", list(FORMULAS))
@@ -56,7 +56,7 @@ def _copy_with_patch(tmp_path, patch_name):
     root = tmp_path / "copy"
     root.mkdir()
     shutil.copytree(ROOT / "bowgm", root / "bowgm", ignore=shutil.ignore_patterns("__pycache__"))
-    done = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(CASES / patch_name)],
+    done = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(FAULTS / patch_name)],
                           cwd=root, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return root

@@ -17,9 +17,6 @@
 | table-base.csv | a small device summary table (two rows), the base that tests/test_char.py varies in tmp_path | read and compare clean with itself |
 | table-garbled.csv | the base with a row cut short | fail, naming the file and row |
 | table-other-corner.csv | a lookup table whose header names ff_cold | fail when read as tt, naming the file |
-| eq-gm-closed-alone.patch | patch for a copy of bowgm/: gm_from_veff's closed form 2 ID/Veff made ID/Veff, its derive() untouched | check() fails naming gm_from_veff and pair_gain_veff; every other formula passes (DR-4) |
-| eq-zero-closed-alone.patch | patch for a copy of bowgm/: miller_zero's closed form gm_out/Cc made gm_out/(2 Cc), its derive() untouched | check('miller_zero') raises CheckError naming miller_zero |
-| eq-gm-closed-and-derive.patch | patch for a copy of bowgm/: gm_from_veff's closed form and derive() both made ID/Veff (the self-consistent error of the fault gm_half) | check() passes every formula; the copy predicts half the gm (only the proof can catch it, DR-4) |
 | limits-nokit.toml | a limits file whose kit is nokit (not on this machine) | make_tables fails, naming nokit |
 | spec-unitless.toml | the sizer's spec with choices.gm_id_pair = 20 (no unit) | fail naming choices.gm_id_pair, write nothing |
 | spec-negative.toml | the sizer's spec with choices.l_pair = "-2 um" | fail naming choices.l_pair, write nothing |

@@ -11,6 +11,7 @@ probe's unity-gain frequency within 30%, each slew edge against its own predicti
 A miss that signoff/pending lists as `proof:ota:FIGURE:CORNER` is printed and allowed; an
 unlisted miss, and a listed row that now agrees, fail the run. Report: doc/reports/proof-ota.md.
 """
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -40,10 +41,21 @@ class ProofError(Exception):
 
 
 def agrees(kind, predicted, simulated, tol):
-    """(ok, deviation text): dB figures by difference, others relative to the simulation."""
+    """(ok, deviation text): kind "db" by difference, "rel" relative to the simulation.
+    A value that is not a finite number, a negative limit, a zero simulation for "rel" and
+    any other kind raise ProofError: a garbled figure never agrees."""
+    for what, value in (("predicted", predicted), ("simulated", simulated), ("limit", tol)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise ProofError(f"{what} {value!r} is not a finite number")
+    if tol < 0:
+        raise ProofError(f"limit {tol!r} is negative")
     if kind == "db":
         diff = predicted - simulated
         return abs(diff) <= tol, f"{diff:+.2f} dB (limit {tol:g} dB)"
+    if kind != "rel":
+        raise ProofError(f"kind {kind!r} is neither db nor rel")
+    if simulated == 0:
+        raise ProofError("simulated 0: no deviation relative to it")
     rel = (predicted - simulated) / simulated
     return abs(rel) <= tol, f"{100 * rel:+.1f}% (limit {100 * tol:g}%)"
 
@@ -78,7 +90,10 @@ def run_proof(root="."):
             runs = {b: pool.submit(sim, b, corner["name"], names, root=root) for b, names in benches.items()}
             got = {b: r.result() for b, r in runs.items()}
             for fig, (bench, name, pname, kind, tol) in FIGURES.items():
-                ok, text = agrees(kind, pred[pname], got[bench][name], tol)
+                try:
+                    ok, text = agrees(kind, pred[pname], got[bench][name], tol)
+                except ProofError as err:
+                    raise ProofError(f"proof:ota:{fig}:{corner['name']}: {err}") from None
                 rows.append({"key": f"proof:ota:{fig}:{corner['name']}", "figure": fig, "corner": corner["name"],
                              "predicted": pred[pname], "simulated": got[bench][name], "ok": ok, "text": text})
     return rows

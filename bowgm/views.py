@@ -33,7 +33,7 @@ import subprocess
 from pathlib import Path
 
 from bowgm import spice
-from bowgm.compare import within_db, within_rel
+from bowgm.compare import within_abs, within_db, within_rel
 from bowgm.sim import SimError, netlist, sim
 
 # The project's root (bowgm runs from it and is never installed, so in a copy of the project
@@ -440,11 +440,6 @@ def run_benches(runner, folder):
         got = runner(deck, Path(folder) / stem, names)
         out.update({f"{stem}.{k}": v for k, v in got.items()})
     return out
-
-
-def within_abs(first, second, tol, what):
-    diff = abs(first - second)
-    return diff <= tol, f"{what}: {first:.4g} against {second:.4g}, {diff:.3g} apart (limit {tol:g})"
 
 
 def compare(model, transistors):

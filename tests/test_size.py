@@ -91,6 +91,33 @@ def test_proof_limits(kind, pred, sim_, tol, ok):
     assert proof.agrees(kind, pred, sim_, tol)[0] == ok
 
 
+@pytest.mark.parametrize("kind, pred, sim_, tol", [
+    ("db", None, 60.0, 3.0), ("rel", 1.0, None, 0.30),
+    ("db", "63", 60.0, 3.0), ("rel", 1.0, "1.0", 0.30),
+    ("db", math.nan, 60.0, 3.0), ("db", 60.0, math.nan, 3.0), ("rel", math.nan, 1.0, 0.30),
+    ("rel", 1.0, math.nan, 0.30), ("rel", 1.0, math.inf, 0.30), ("rel", True, 1.0, 0.30),
+    ("rel", 0.0, 0.0, 0.30), ("rel", 1.0, 0.0, 0.30),
+    ("abs", 1.0, 1.0, 0.30), ("dB", 60.0, 60.0, 3.0), (None, 1.0, 1.0, 0.30),
+    ("db", 60.0, 60.0, -3.0), ("rel", 1.0, 1.0, math.nan), ("rel", 1.0, 1.0, "0.3"),
+])
+def test_proof_garbled_input_fails(kind, pred, sim_, tol):
+    """A garbled figure, limit or kind never agrees: agrees() raises ProofError."""
+    with pytest.raises(proof.ProofError):
+        proof.agrees(kind, pred, sim_, tol)
+
+
+def test_proof_stops_on_a_garbled_simulation(tmp_path, monkeypatch):
+    """A NaN from the benches stops run_proof with the figure's key; no row is written for it."""
+    for rel in (proof.SIZING, proof.BUILT, proof.LIMITS):
+        (tmp_path / rel).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / rel).write_text((ROOT / proof.SIZING if rel == proof.BUILT else ROOT / rel).read_text())
+    (tmp_path / "build" / "ota" / "ota.spice").write_text("* stand-in: the benches are not run\n")
+    (tmp_path / "tables").symlink_to(ROOT / "tables")
+    monkeypatch.setattr(proof, "sim", lambda bench, corner, names, root: {n: math.nan for n in names})
+    with pytest.raises(proof.ProofError, match=r"proof:ota:gain_db:tt: simulated nan is not a finite number"):
+        proof.run_proof(tmp_path)
+
+
 def row(key, ok):
     return {"key": key, "figure": key.split(":")[2], "corner": key.split(":")[3], "predicted": 1.0,
             "simulated": 2.0, "ok": ok, "text": "x"}

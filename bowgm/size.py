@@ -1,113 +1,49 @@
-"""The OTA sizer (bowgm size) and the evaluation of a sizing at a corner (architecture 5.3).
+"""The sizer (bowgm size NAME): a specification and design choices in, a sizing out
+(architecture 5.3 and 12.5).
 
-Specification in (signoff/ota.limits.toml: limits, load, corners), design choices and margins
-in (specs/ota.toml), device tables in (tables/); W/L, Cc, Rz, RB and currents out, with the
-predicted figures at every corner from that corner's tables.
+    python -m bowgm size NAME [--limits FILE] [--spec FILE] [--out FILE]
 
-The procedure follows the lectures:
-1. Cc against the load from the phase margin (Operational Amplifier, section III): with Rz
-   cancelling P2, the margin comes from P2 ~ gm5/CL against GBW = gm1/Cc, so
-   Cc = tan(PM) CL gm1/gm5, where gm5/gm1 = 2 (I8/I7) (gm/ID)5/(gm/ID)1.
-2. gm1 from the unity-gain frequency, gm1 = 2 pi UGF Cc (section III), and I7 = 2 ID1 with
-   ID1 = gm1 Veff1/2 (gm = 2 ID/Veff, Veff = 2/(gm/ID) from the table: design review DR-5).
-3. I8 = (I8/I7) I7, I6 = I7/(I7/I6); W/L of each device from its table's ID/(W/L) at the
-   chosen gm/ID; (W/L)4 from the zero-offset ratio (W/L)5/(W/L)4 = 2 (W/L)8/(W/L)7
-   (section II); fingers quantised, mirror ratios kept exact.
-4. Rz = (1 + CL/Cc)/gm5 puts the left-half-plane zero 1/(Cc (1/gm5 - Rz)) on P2; RB from I6
-   and VGS6 at tt.
-5. Every corner is evaluated from its own tables (bias current from RB and VGS6, gm through
-   gm_from_veff, gds from the table at the device's current density, Cc and the resistors
-   from the passives table); the unity-gain frequency target is raised until the worst
-   corner meets it, then slew, gain, supply current and both CMIR bounds (One- and
-   Two-Transistor Amplifiers, differential input stage: CMIR) are checked at every corner.
-Every formula is check()ed (closed form against its sympy derivation) before first use.
+NAME is a block of bowgm.blocks. The limits file is any file of the locked form ([[corner]]
+with params, [[spec]] rows; default signoff/NAME.limits.toml, the locked specification);
+the spec file holds the design margins over those limits, the fixed choices and the lists
+the search runs over (default specs/NAME.toml); the sizing goes to --out (default
+build/NAME/NAME.sizing.json), written to a temporary file and renamed, so that a refusal
+writes nothing.
+
+Every row of the limits file whose figure the block's equations predict is judged at every
+corner with its margin; a refusal lists every failing row with its predicted value, the
+specification's limit, the margin and the choice that moves it. Errors (a missing, garbled
+or unit-less file, an unknown key, a negative value, a kit that is not on this machine, a
+size the kit's generators cannot draw) exit 1 with a message naming the key, row or device.
 """
+import argparse
 import json
-import math
 import os
 import re
 import sys
 import tempfile
 from pathlib import Path
 
-import numpy as np
-
-from bowgm import char
+from bowgm import blocks, char
 from bowgm import equations as eq
-from bowgm.spice import SpiceError, load_limits, load_study, read_toml
+from bowgm.kit import DrawError, check_drawable
+from bowgm.spice import KITS, PROCESSES, SpiceError, load_study, read_toml
+from bowgm.tables import TableLookupError
 
-FORMULAS = ("gm_from_veff", "veff_from_gm_id", "pair_gain", "cs_mirror_gain", "gbw", "slew_first",
-            "slew_limit", "miller_p2", "miller_p3_rz", "miller_zero_rz", "zero_offset_ratio", "cmir_low",
-            "cmir_high", "thermal_noise")
+SCALE = {"%": 0.01, "deg": 1.0, "dB": 1.0, "mV": 1e-3, "um": 1.0, "/V": 1.0, "x": 1.0, "fF": 1e-15}
+ZERO_OK = ("%", "deg", "dB", "mV", "fF")
 FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
-UNITS = {
-    "margins": {"unity_gain_freq": "%", "slew_rate": "%", "supply_current": "%", "phase_margin": "deg",
-                "dc_gain": "dB", "cmir": "mV"},
-    "choices": {"pair": None, "load": None, "mirror": None, "l_pair": "um", "l_load": "um", "l_mirror": "um",
-                "gm_id_pair": "/V", "gm_id_out": "/V", "gm_id_mirror": "/V", "i8_over_i7": "x",
-                "i7_over_i6": "x", "finger_pair": "um", "finger_load": "um", "finger_mirror": "um",
-                "pair_fingers_multiple": "x", "rz_cancels_p2": "x"},
-}
-SWITCHES = ("MENS", "MENP", "MENN", "MPDB", "MPDN", "MPDO")
-WHOLE = ("i8_over_i7", "i7_over_i6", "pair_fingers_multiple")
-SCALE = {"%": 0.01, "deg": 1.0, "dB": 1.0, "mV": 1e-3, "um": 1.0, "/V": 1.0, "x": 1.0}
-GRID_UM = 0.005
-RES_W_UM = 0.35
-MAX_ROUNDS = 40
-BOLTZMANN = 1.380649e-23
 
 
 class SizeError(Exception):
     """A specification that can't be read, or a target that can't be met: the message names
-    the key or the binding constraint."""
+    the key, the failing rows or the device."""
 
 
-# ---------------------------------------------------------------- the specification
+# ---------------------------------------------------------------- the spec file
 
 
-def read_spec(path):
-    data = read_toml(path, SizeError)
-    known = set(UNITS) | {"switches", "study"}
-    for section in data:
-        if section not in known:
-            raise SizeError(f"{path}: unknown key '{section}'")
-    spec = {}
-    for section, units in UNITS.items():
-        got = data.get(section)
-        if not isinstance(got, dict):
-            raise SizeError(f"{path}: missing section [{section}]")
-        for key in got:
-            if key not in units:
-                raise SizeError(f"{path}: unknown key '{section}.{key}'")
-        for key, unit in units.items():
-            if key not in got:
-                raise SizeError(f"{path}: missing key '{section}.{key}'")
-            spec[key] = _value(path, f"{section}.{key}", got[key], unit)
-    sw = data.get("switches")
-    if not isinstance(sw, dict):
-        raise SizeError(f"{path}: missing section [switches]")
-    for key in sw:
-        if key not in SWITCHES:
-            raise SizeError(f"{path}: unknown key 'switches.{key}'")
-    spec["switches"] = {}
-    for key in SWITCHES:
-        if key not in sw:
-            raise SizeError(f"{path}: missing key 'switches.{key}'")
-        m = re.fullmatch(r"\s*(\w+)\s+([-+0-9.eE]+)\s*um\s*/\s*([-+0-9.eE]+)\s*um\s*", str(sw[key]))
-        if not m or m.group(1) not in FLAVOURS:
-            raise SizeError(f"{path}: 'switches.{key}' must read 'FLAVOUR W um / L um', not {sw[key]!r}")
-        w, l_um = float(m.group(2)), float(m.group(3))
-        if not (w > 0 and l_um > 0):
-            raise SizeError(f"{path}: 'switches.{key}' has a size that is not positive")
-        spec["switches"][key] = (m.group(1), w, l_um)
-    return spec
-
-
-def _value(path, key, raw, unit):
-    if unit is None:
-        if raw not in FLAVOURS:
-            raise SizeError(f"{path}: '{key}' must be one of {', '.join(FLAVOURS)}, not {raw!r}")
-        return raw
+def _number(path, key, raw, unit, whole=False):
     if not isinstance(raw, str):
         raise SizeError(f"{path}: '{key}' = {raw!r} has no unit (write it as \"N {unit}\")")
     m = re.fullmatch(r"\s*([-+0-9.eE]+)\s*(\S+)\s*", raw)
@@ -119,346 +55,289 @@ def _value(path, key, raw, unit):
         raise SizeError(f"{path}: '{key}' = {raw!r} is not a number") from None
     if m.group(2) != unit:
         raise SizeError(f"{path}: '{key}' = {raw!r} is not in {unit}")
-    if not number > 0 and not (number == 0 and unit in ("%", "deg", "dB", "mV")):
+    if not number > 0 and not (number == 0 and unit in ZERO_OK):
         raise SizeError(f"{path}: '{key}' = {raw!r} is negative or zero")
-    if key.split(".")[-1] in WHOLE and number != int(number):
+    if whole and number != int(number):
         raise SizeError(f"{path}: '{key}' = {raw!r} must be a whole number")
     return number * SCALE[unit]
 
 
-# ---------------------------------------------------------------- the tables
+def read_spec(path, block):
+    """The spec file of a block, checked against the block's SCHEMA."""
+    schema = block.SCHEMA
+    data = read_toml(path, SizeError)
+    known = set(schema) | {"switches", "study"}
+    for section in data:
+        if section not in known:
+            raise SizeError(f"{path}: unknown key '{section}'")
+    spec = {"search": {}}
+    for section, units in schema.items():
+        got = data.get(section)
+        if not isinstance(got, dict):
+            raise SizeError(f"{path}: missing section [{section}]")
+        for key in got:
+            if key not in units:
+                raise SizeError(f"{path}: unknown key '{section}.{key}'")
+        for key, unit in units.items():
+            if key not in got:
+                raise SizeError(f"{path}: missing key '{section}.{key}'")
+            raw, name = got[key], f"{section}.{key}"
+            whole = key in block.WHOLE
+            if section == "search":
+                if not isinstance(raw, list) or not raw:
+                    raise SizeError(f"{path}: '{name}' must be a list of values in {unit}")
+                values = [_number(path, f"{name}[{i}]", r, unit, whole) for i, r in enumerate(raw)]
+                if len(set(values)) != len(values) or values != sorted(values):
+                    raise SizeError(f"{path}: '{name}' must list distinct values in rising order")
+                spec["search"][key] = [int(v) if whole else v for v in values]
+            elif unit == "flavour":
+                if raw not in FLAVOURS:
+                    raise SizeError(f"{path}: '{name}' must be one of {', '.join(FLAVOURS)}, not {raw!r}")
+                spec[key] = raw
+            elif unit == "param":
+                parts = str(raw).split()
+                if not isinstance(raw, str) or len(parts) != 2:
+                    raise SizeError(f"{path}: '{name}' must read \"LIMITS-FILE PARAM\", not {raw!r}")
+                spec[key] = (parts[0], parts[1])
+            else:
+                spec[key] = _number(path, name, raw, unit, whole)
+                if whole:
+                    spec[key] = int(spec[key])
+            if section == "margins":
+                spec.setdefault("margin_text", {})[key] = raw
+    spec["switches"] = read_switches(path, data.get("switches"), getattr(block, "SWITCHES", ()))
+    return spec
 
 
-class Tables:
-    """Lookup tables and passives of one corner, read from tables/ once."""
-
-    def __init__(self, root, corner):
-        self.root, self.corner = Path(root), corner
-        self._cache = {}
-        _, _, rows = char.read_table(self.root / "passives.csv")
-        row = [r for r in rows if r["corner"] == corner]
-        if len(row) != 1:
-            raise SizeError(f"{self.root / 'passives.csv'}: no row for corner {corner}")
-        path = self.root / "passives.csv"
-        self.passive = {k: char.number(path, row[0], k) for k in char.PASSIVE_COLUMNS[1:]}
-
-    def lookup(self, flavour, l_um):
-        key = (flavour, l_um)
-        if key not in self._cache:
-            path = self.root / f"{flavour}_{char.lname(l_um)}_{self.corner}.csv"
-            if not path.is_file():
-                raise SizeError(f"{path}: no table for {flavour} at L = {l_um:g} um, corner {self.corner} "
-                                f"(make char covers L = {', '.join(f'{x:g}' for x in char.L_UM)} um)")
-            char.check_corner_header(path, self.corner)
-            self._cache[key] = char.lookup(path)
-        return self._cache[key]
-
-    def at_density(self, flavour, l_um, id_wl, body=False):
-        """gm/ID, gds/ID and VGS at a current density ID/(W/L), interpolated in log density;
-        body=True reads the VSB = 0.3 V sweep for VGS (the pair's source sits above vss)."""
-        t = self.lookup(flavour, l_um)
-        vgs = t["vgs_v"]
-        if body:
-            dens = t["id_vsb03_a"] / (char.W_UM / l_um)
-            return {"vgs": _interp(id_wl, dens, vgs, f"{flavour} L={l_um:g} {self.corner}")}
-        dens = t["id_wl_a"]
-        where = f"{flavour} L={l_um:g} {self.corner}"
-        gm_id = _interp(id_wl, dens, t["gm_s"] / np.maximum(t["id_a"], 1e-30), where)
-        gds_id = _interp(id_wl, dens, t["gds_s"] / np.maximum(t["id_a"], 1e-30), where)
-        cgg_um = _interp(id_wl, dens, t["cgg_f"], where) / char.W_UM
-        return {"gm_id": gm_id, "gds_id": gds_id, "vgs": _interp(id_wl, dens, vgs, where), "cgg_per_um": cgg_um}
-
-    def density_at_gm_id(self, flavour, l_um, gm_id):
-        """ID/(W/L) where gm/ID falls to gm_id (on the side above weak inversion's plateau)."""
-        t = self.lookup(flavour, l_um)
-        g = t["gm_s"] / np.maximum(t["id_a"], 1e-30)
-        top = int(np.argmax(g))
-        g, dens = g[top:], t["id_wl_a"][top:]
-        if not (g[-1] <= gm_id <= g[0]):
-            raise SizeError(f"gm/ID = {gm_id:g} /V is outside {flavour} L = {l_um:g} um at {self.corner} "
-                            f"({g[-1]:.3g} to {g[0]:.3g} /V)")
-        i = int(np.nonzero(g <= gm_id)[0][0])
-        f = (gm_id - g[i - 1]) / (g[i] - g[i - 1])
-        return math.exp(math.log(dens[i - 1]) + f * (math.log(dens[i]) - math.log(dens[i - 1])))
-
-    def resistor(self, l_um):
-        """res_xhigh_po_0p35 of drawn length l_um: sheet resistance per drawn square and ends."""
-        return self.passive["rsh_ohm_sq"] * l_um / RES_W_UM + self.passive["r_ends_ohm"]
-
-    def mim(self, w_um, l_um):
-        p = self.passive
-        return (p["cmim_area_ff_um2"] * w_um * l_um + p["cmim_perim_ff_um"] * 2 * (w_um + l_um) + p["cmim_0_ff"]) * 1e-15
+def read_switches(path, sw, names):
+    if not names:
+        return {}
+    if not isinstance(sw, dict):
+        raise SizeError(f"{path}: missing section [switches]")
+    for key in sw:
+        if key not in names:
+            raise SizeError(f"{path}: unknown key 'switches.{key}'")
+    out = {}
+    for key in names:
+        if key not in sw:
+            raise SizeError(f"{path}: missing key 'switches.{key}'")
+        m = re.fullmatch(r"\s*(\w+)\s+([-+0-9.eE]+)\s*um\s*/\s*([-+0-9.eE]+)\s*um\s*", str(sw[key]))
+        if not m or m.group(1) not in FLAVOURS:
+            raise SizeError(f"{path}: 'switches.{key}' must read 'FLAVOUR W um / L um', not {sw[key]!r}")
+        w, l_um = float(m.group(2)), float(m.group(3))
+        if not (w > 0 and l_um > 0):
+            raise SizeError(f"{path}: 'switches.{key}' has a size that is not positive")
+        out[key] = (m.group(1), w, l_um)
+    return out
 
 
-def _interp(x, xs, ys, where):
-    if not (xs[0] < x < xs[-1]) or x <= 0:
-        raise SizeError(f"current density {x:.3g} A is outside the table of {where}")
-    lx = np.log(np.maximum(xs, 1e-30))
-    return float(np.interp(math.log(x), lx, ys))
+# ---------------------------------------------------------------- the limits file
 
 
-# ---------------------------------------------------------------- evaluation
+def read_limits(path):
+    """A limits file of the locked form: kit, [[corner]] (name, process, vdd, temp, params)
+    and [[spec]] rows (name, figure, min and/or max). Anything else the sizer needs from it
+    is named when missing."""
+    data = read_toml(path, SizeError)
+    kit = data.get("kit")
+    if kit not in KITS:
+        raise SizeError(f"{path}: kit {kit!r} is not on this machine (bowgm sizes for: {', '.join(KITS)})")
+    corners = data.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise SizeError(f"{path}: no [[corner]]")
+    for i, c in enumerate(corners):
+        for key in ("name", "process", "vdd", "temp", "params"):
+            if key not in c:
+                raise SizeError(f"{path}: corner[{i}] has no {key}")
+        if c["process"] not in PROCESSES:
+            raise SizeError(f"{path}: corner {c['name']}: unknown process {c['process']!r}")
+        for key in ("vdd", "temp"):
+            if isinstance(c[key], bool) or not isinstance(c[key], (int, float)):
+                raise SizeError(f"{path}: corner {c['name']}: {key} = {c[key]!r} is not a number")
+        if not c["vdd"] > 0:
+            raise SizeError(f"{path}: corner {c['name']}: vdd = {c['vdd']!r} is not positive")
+        for key, v in c["params"].items():
+            if isinstance(v, bool) or not isinstance(v, (int, float)):
+                raise SizeError(f"{path}: corner {c['name']}: params.{key} = {v!r} is not a number")
+    if not any(c["name"] == "tt" for c in corners):
+        raise SizeError(f"{path}: no corner tt")
+    rows = data.get("spec", [])
+    for r in rows:
+        if "name" not in r or "figure" not in r or not ("min" in r or "max" in r):
+            raise SizeError(f"{path}: a [[spec]] row needs name, figure and min or max: {r}")
+        for key in ("min", "max"):
+            if key in r and (isinstance(r[key], bool) or not isinstance(r[key], (int, float))):
+                raise SizeError(f"{path}: row {r['name']}: {key} = {r[key]!r} is not a number")
+    return data
 
 
-def phase_margin_deg(f_hz, poles_hz, zeros_hz):
-    """180 degrees plus the loop gain's phase at f_hz, for a dominant pole far below f_hz
-    (its -90 degrees) and the other poles and zeros given by their place on the s plane in
-    Hz (negative: left half plane). A left-half-plane pole lags, a left-half-plane zero
-    leads, a right-half-plane zero lags."""
-    phase = -90.0
-    for p in poles_hz:
-        if p >= 0:
-            raise ValueError(f"pole {p} Hz is not in the left half plane")
-        phase -= math.degrees(math.atan(f_hz / abs(p)))
-    for z in zeros_hz:
-        if math.isinf(z):
+def param_of(spec_path, ref):
+    """The value of a corner parameter in another limits file: ('FILE', 'PARAM') -> {corner
+    name: value}."""
+    path, name = ref
+    data = read_limits(path)
+    out = {}
+    for c in data["corner"]:
+        if name not in c["params"]:
+            raise SizeError(f"{spec_path}: {path} corner {c['name']} has no params.{name}")
+        out[c["name"]] = c["params"][name]
+    return out
+
+
+# ---------------------------------------------------------------- judging
+
+
+def needs_of(spec, rows, block):
+    """What each predicted row needs with its margin: {figure: {row, keys, kind, limit,
+    margin, need, hint}}. A min row with a % margin needs limit (1 + m), a max row limit
+    (1 - m); dB and deg margins add or subtract."""
+    out = {}
+    for r in rows:
+        fig = r["figure"]
+        if fig not in block.ROWS or r.get("stretch"):
             continue
-        phase += math.degrees(math.atan(f_hz / abs(z))) * (1 if z < 0 else -1)
-    return 180.0 + phase
+        keys, mkey, hint = block.ROWS[fig]
+        kind = "min" if "min" in r else "max"
+        limit = r[kind]
+        m = spec[mkey]
+        unit = block.SCHEMA["margins"][mkey]
+        sign = 1 if kind == "min" else -1
+        need = limit * (1 + sign * m) if unit == "%" else limit + sign * m
+        out[fig] = {"row": r["name"], "keys": keys, "kind": kind, "limit": limit, "margin": spec["margin_text"][mkey],
+                    "need": need, "hint": hint, "unit": r.get("unit", "")}
+    return out
 
 
-def wl(dev):
-    return dev["w_um"] / dev["l_um"]
+def cm_low_max(spec, corners, lowest):
+    """Per corner, the highest lower CMIR bound allowed: the least of vlo and the lowest input
+    common mode in use, minus the CMIR margin."""
+    return {c["name"]: min(c["params"]["vlo"], lowest.get(c["name"], c["params"]["vlo"])) - spec["cmir"]
+            for c in corners}
 
 
-def flavour(dev):
-    return dev["model"].replace("sky130_fd_pr__", "")
+def judge(needs, corners, pred, low_max, cmir_margin, margin_text="", hints=None):
+    """Every failing row, each at its worst corner: a list of dicts with row, key, corner,
+    predicted, limit, margin, need and hint (empty when every row holds)."""
+    fails = []
+    for fig, n in needs.items():
+        for key in n["keys"]:
+            worst = None
+            for c in corners:
+                v = pred[c["name"]][key]
+                gap = (n["need"] - v) if n["kind"] == "min" else (v - n["need"])
+                if gap > 0 and (worst is None or gap > worst[0]):
+                    worst = (gap, c["name"], v)
+            if worst:
+                bad = [c["name"] for c in corners if ((n["need"] - pred[c["name"]][key]) if n["kind"] == "min"
+                                                       else (pred[c["name"]][key] - n["need"])) > 0]
+                fails.append({"row": n["row"], "key": key, "corner": worst[1], "corners": bad,
+                              "predicted": worst[2], "limit": f"{n['kind']} {n['limit']:g}", "margin": n["margin"],
+                              "need": n["need"], "hint": n["hint"]})
+    hints = hints or {}
+    for bound in ("low", "high"):
+        worst = None
+        for c in corners:
+            p = pred[c["name"]]
+            if bound == "low":
+                gap, need = p["cmir_low_v"] - low_max[c["name"]], low_max[c["name"]]
+            else:
+                need = c["params"]["vhi"] + cmir_margin
+                gap = need - p["cmir_high_v"]
+            if gap > 0 and (worst is None or gap > worst[0]):
+                worst = (gap, c["name"], p[f"cmir_{bound}_v"], need)
+        if worst:
+            lim = "max" if bound == "low" else "min"
+            fails.append({"row": f"cmir_{bound}", "key": f"cmir_{bound}_v", "corner": worst[1], "corners": [worst[1]],
+                          "predicted": worst[2], "limit": f"{lim} {worst[3]:g} V with the margin",
+                          "margin": margin_text, "need": worst[3], "hint": hints.get(f"cmir_{bound}", "")})
+    return fails
 
 
-def bias_current(tab, devices, vdd):
-    """I6 from vdd = VGS6(I6) + I6 RB (the enable switch's drop neglected): bisection."""
-    m6, rb = devices["M6"], tab.resistor(devices["RB"]["l_um"])
-    lo, hi = 1e-9, vdd / rb
-    for _ in range(100):
-        mid = math.sqrt(lo * hi)
-        vgs = tab.at_density(flavour(m6), m6["l_um"], mid / wl(m6))["vgs"]
-        if vgs + mid * rb > vdd:
-            hi = mid
-        else:
-            lo = mid
-    return math.sqrt(lo * hi)
+def fail_text(fails):
+    lines = [f"{len(fails)} row{'s' if len(fails) != 1 else ''} not met:"]
+    for f in fails:
+        where = f"at {f['corner']}" + (f" (also {', '.join(c for c in f['corners'] if c != f['corner'])})"
+                                       if len(f["corners"]) > 1 else "")
+        lines.append(f"  {f['row']}: {f['key']} = {f['predicted']:.4g} {where}; limit {f['limit']}, margin "
+                     f"{f['margin']}, so needs {f['need']:.4g}; moves with: {f['hint']}")
+    return "\n".join(lines)
 
 
-def device_point(tab, dev, i_d):
-    """gm (through gm_from_veff), gds and VGS of a device carrying i_d."""
-    p = tab.at_density(flavour(dev), dev["l_um"], i_d / wl(dev))
-    veff = eq.veff_from_gm_id(p["gm_id"])
-    return {"i": i_d, "veff": veff, "gm": eq.gm_from_veff(i_d, veff), "gds": p["gds_id"] * i_d, "vgs": p["vgs"],
-            "cgg": p["cgg_per_um"] * dev["w_um"]}
+# ---------------------------------------------------------------- the sizer
 
 
-def vgs_at_vsb(tab, dev, i_d, vsb):
-    """VGS at a source-bulk voltage between the table's two sweeps (0 and 0.3 V), linear in VSB."""
-    v0 = tab.at_density(flavour(dev), dev["l_um"], i_d / wl(dev))["vgs"]
-    v3 = tab.at_density(flavour(dev), dev["l_um"], i_d / wl(dev), body=True)["vgs"]
-    return v0 + (v3 - v0) * vsb / char.VSB
-
-
-def evaluate(sizing, corner, tables_root, cload):
-    """The predicted figures of a sizing at one corner, from that corner's tables."""
-    for f in FORMULAS:
-        eq.check(f)
-    tab = Tables(tables_root, corner["name"])
-    dev = sizing["devices"]
-    vdd = corner["vdd"]
-    i6 = bias_current(tab, dev, vdd)
-    i7 = i6 * wl(dev["M7"]) / wl(dev["M6"])
-    i8 = i6 * wl(dev["M8"]) / wl(dev["M6"])
-    m1 = device_point(tab, dev["M1"], i7 / 2)
-    m4 = device_point(tab, dev["M4"], i7 / 2)
-    m5 = device_point(tab, dev["M5"], i8)
-    m7 = device_point(tab, dev["M7"], i7)
-    m8 = device_point(tab, dev["M8"], i8)
-    cc = tab.mim(dev["Cc"]["w_um"], dev["Cc"]["l_um"])
-    rz = tab.resistor(dev["Rz"]["l_um"])
-    a1 = eq.pair_gain(m1["gm"], m1["gds"], m4["gds"])
-    a2 = abs(eq.cs_mirror_gain(m5["gm"], m5["gds"], m8["gds"]))
-    ugf = eq.gbw(m1["gm"], cc) / (2 * math.pi)
-    # C1 on n1 is M5's gate (cgg from the table at its current density); the drains of M2 and
-    # M4 and the wiring are left out, so the phase margin is an estimate.
-    c1 = m5["cgg"]
-    p2 = eq.miller_p2(m5["gm"], c1, cload, cc) / (2 * math.pi)
-    p3 = eq.miller_p3_rz(rz, c1, cload, cc) / (2 * math.pi)
-    z = eq.miller_zero_rz(m5["gm"], cc, rz) / (2 * math.pi)
-    pm = phase_margin_deg(ugf, [p2, p3], [z])
-    # At the bottom of the CMIR the tail sits at VDSsat7 = Veff7, so M1's VSB is Veff7; its
-    # Vtn is VGS1 - Veff1 there (Veff = 2/(gm/ID): the square-law form stays true, DR-5).
-    vtn1 = vgs_at_vsb(tab, dev["M1"], i7 / 2, m7["veff"]) - m1["veff"]
-    vtp3 = m4["vgs"] - m4["veff"]
-    low = eq.cmir_low(m7["veff"], vtn1, m1["veff"])
-    high = eq.cmir_high(vdd, m4["veff"], vtp3, vtn1)
-    noise = eq.thermal_noise(m1["gm"], m4["gm"], corner["temp"] + 273.15)
-    return {
-        "i6_ua": i6 * 1e6, "i7_ua": i7 * 1e6, "i8_ua": i8 * 1e6, "idd_ua": (i6 + i7 + i8) * 1e6,
-        "gm1_us": m1["gm"] * 1e6, "gm3_us": m4["gm"] * 1e6, "gm5_us": m5["gm"] * 1e6, "cc_pf": cc * 1e12, "rz_kohm": rz / 1e3,
-        "rb_kohm": tab.resistor(dev["RB"]["l_um"]) / 1e3,
-        "gain_db": 20 * math.log10(a1 * a2), "ugf_mhz": ugf / 1e6, "pm_est_deg": pm,
-        "p2_mhz": p2 / 1e6, "p3_mhz": p3 / 1e6, "zero_mhz": z / 1e6, "c1_pf": c1 * 1e12,
-        "slew_rise_vus": eq.slew_first(i7, cc) / 1e6, "slew_fall_vus": eq.slew_limit(i7, i8, cc, cload) / 1e6,
-        "cmir_low_v": low, "cmir_high_v": high, "vn_thermal_nv": math.sqrt(noise) * 1e9,
-    }
-
-
-# ---------------------------------------------------------------- design
-
-
-def quantise(w_um, finger, multiple=1):
-    nf = max(multiple, int(round(w_um / finger / multiple)) * multiple)
-    return nf
-
-
-def mos(model, w_finger, l_um, nf):
-    w_finger = round(w_finger / GRID_UM) * GRID_UM
-    return {"model": f"sky130_fd_pr__{model}", "w_um": round(w_finger * nf, 6), "l_um": l_um, "nf": nf,
-            "w_finger_um": round(w_finger, 6), "m": 1}
-
-
-def res_length(tab, ohms):
-    l_um = (ohms - tab.passive["r_ends_ohm"]) * RES_W_UM / tab.passive["rsh_ohm_sq"]
-    return round(l_um / GRID_UM) * GRID_UM
-
-
-def mim_side(tab, farads):
-    p = tab.passive
-    a, b, c = p["cmim_area_ff_um2"], 4 * p["cmim_perim_ff_um"], p["cmim_0_ff"] - farads * 1e15
-    side = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
-    return round(side / GRID_UM) * GRID_UM
-
-
-def design_at(spec, ugf_hz, tab, typ, cload):
-    """One sizing for a unity-gain frequency target at the typical corner's tables."""
-    s = spec
-    k, r7 = int(s["i8_over_i7"]), int(s["i7_over_i6"])
-    ratio = 2 * k * s["gm_id_out"] / s["gm_id_pair"]          # gm5/gm1
-    cc = math.tan(math.radians(s["pm_target"])) * cload / ratio
-    gm1 = 2 * math.pi * ugf_hz * cc
-    veff1 = eq.veff_from_gm_id(s["gm_id_pair"])
-    i1 = gm1 * veff1 / 2                                       # gm_from_veff(i1, veff1) = gm1
-    i7, i8 = 2 * i1, 2 * i1 * k
-    dens1 = tab.density_at_gm_id(s["pair"], s["l_pair"], s["gm_id_pair"])
-    dens5 = tab.density_at_gm_id(s["load"], s["l_load"], s["gm_id_out"])
-    dens7 = tab.density_at_gm_id(s["mirror"], s["l_mirror"], s["gm_id_mirror"])
-    nf1 = quantise(i1 / dens1 * s["l_pair"], s["finger_pair"], int(s["pair_fingers_multiple"]))
-    wl5 = i8 / dens5
-    wl4 = wl5 / eq.zero_offset_ratio(1.0, float(k))            # (W/L)5/(W/L)4 = 2 (W/L)8/(W/L)7
-    nf4 = quantise(wl4 * s["l_load"], s["finger_load"])
-    nf6 = quantise(i7 / r7 / dens7 * s["l_mirror"], s["finger_mirror"])
-    dev = {
-        "M1": mos(s["pair"], s["finger_pair"], s["l_pair"], nf1),
-        "M2": mos(s["pair"], s["finger_pair"], s["l_pair"], nf1),
-        "M3": mos(s["load"], s["finger_load"], s["l_load"], nf4),
-        "M4": mos(s["load"], s["finger_load"], s["l_load"], nf4),
-        "M5": mos(s["load"], s["finger_load"], s["l_load"], nf4 * 2 * k),
-        "M6": mos(s["mirror"], s["finger_mirror"], s["l_mirror"], nf6),
-        "M7": mos(s["mirror"], s["finger_mirror"], s["l_mirror"], nf6 * r7),
-        "M8": mos(s["mirror"], s["finger_mirror"], s["l_mirror"], nf6 * r7 * k),
-    }
-    for name, (model, w, l_um) in s["switches"].items():
-        dev[name] = mos(model, w, l_um, 1)
-    side = mim_side(tab, cc)
-    dev["Cc"] = {"model": "sky130_fd_pr__cap_mim_m3_1", "w_um": side, "l_um": side, "m": 1}
-    # RB from I6 at tt with VGS6 at M6's drawn density; Rz from gm5 at tt.
-    i6 = i7 / r7
-    vgs6 = tab.at_density(s["mirror"], s["l_mirror"], i6 / wl(dev["M6"]))["vgs"]
-    dev["RB"] = {"model": "sky130_fd_pr__res_xhigh_po_0p35", "w_um": RES_W_UM,
-                 "l_um": res_length(tab, (typ["vdd"] - vgs6) / i6), "m": 1}
-    gm5 = eq.gm_from_veff(i8, eq.veff_from_gm_id(s["gm_id_out"]))
-    cc_drawn = tab.mim(side, side)
-    dev["Rz"] = {"model": "sky130_fd_pr__res_xhigh_po_0p35", "w_um": RES_W_UM,
-                 "l_um": res_length(tab, s["rz_cancels_p2"] * (1 + cload / cc_drawn) / gm5), "m": 1}
-    order = ["M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", *s["switches"], "Cc", "Rz", "RB"]
-    return {name: dev[name] for name in order}
-
-
-def size(spec_path, limits_path, tables_root):
-    spec = read_spec(spec_path)
+def size(name, spec_path, limits_path, tables_root="tables"):
+    """The sizing of block NAME, or SizeError."""
     try:
-        limits = load_limits(limits_path)
-    except SpiceError as err:
+        block = blocks.block(name)
+    except blocks.BlockError as err:
         raise SizeError(str(err)) from None
-    rows = {r["name"]: r for r in limits.get("spec", [])}
-    for need in ("dc_gain", "unity_gain_freq", "phase_margin", "slew_rate", "supply_current"):
-        if need not in rows:
-            raise SizeError(f"{limits_path}: no [[spec]] row {need}")
+    spec = read_spec(spec_path, block)
+    limits = read_limits(limits_path)
     corners = limits["corner"]
-    typ = next((c for c in corners if c["name"] == "tt"), None)
-    if typ is None:
-        raise SizeError(f"{limits_path}: no corner tt")
-    cload = typ["params"]["cload"]
-    spec["pm_target"] = rows["phase_margin"]["min"] + spec["phase_margin"]
-    ugf_need = rows["unity_gain_freq"]["min"] * 1e6 * (1 + spec["unity_gain_freq"])
-    tab = Tables(tables_root, "tt")
-    target = ugf_need
-    for _ in range(MAX_ROUNDS):
-        devices = design_at(spec, target, tab, typ, cload)
-        sizing = {"devices": devices}
-        pred = {c["name"]: evaluate(sizing, c, tables_root, c["params"]["cload"]) for c in corners}
-        worst = min(p["ugf_mhz"] for p in pred.values()) * 1e6
-        if worst >= ugf_need:
-            break
-        target *= ugf_need / worst * 1.01
-    else:
-        raise SizeError(f"unity_gain_freq: {MAX_ROUNDS} rounds did not bring the worst corner to "
-                        f"{ugf_need / 1e6:.3g} MHz (last {worst / 1e6:.3g} MHz)")
-    judge(spec, rows, corners, pred)
+    for c in corners:
+        for p in block.PARAMS:
+            if p not in c["params"]:
+                raise SizeError(f"{limits_path}: corner {c['name']} has no params.{p}")
+    needs = needs_of(spec, limits.get("spec", []), block)
+    lowest = param_of(spec_path, spec["lowest_input_cm"]) if spec.get("lowest_input_cm") else {}
+    low_max = cm_low_max(spec, corners, lowest)
+    for f in block.FORMULAS:
+        eq.check(f)
     try:
-        study = load_study(spec_path)
+        ctx = block.Context(spec, corners, tables_root, needs, low_max)
+        body, pred, summary = block.design(spec, ctx, tables_root)
+    except block.DesignError as err:
+        rec, summary = err.args
+        if "pred" not in rec:
+            raise SizeError(f"no candidate of the search could be evaluated ({summary['candidates']} tried): "
+                            f"{rec.get('error', '')}") from None
+        fails = judge(needs, corners, rec["pred"], low_max, spec["cmir"], spec["margin_text"]["cmir"], block.HINTS)
+        raise SizeError(f"no candidate of the search ({summary['candidates']} tried) meets every row; the least "
+                        f"missing one ({describe(rec['x'])}) has " + fail_text(fails)) from None
+    except (TableLookupError, char.TableError) as err:
+        raise SizeError(str(err)) from None
+    fails = judge(needs, corners, pred, low_max, spec["cmir"], spec["margin_text"]["cmir"], block.HINTS)
+    if fails:
+        raise SizeError(f"the quantised sizing ({describe(body['design'])}) has " + fail_text(fails))
+    try:
+        check_drawable(body["devices"])
+    except DrawError as err:
+        raise SizeError(f"not drawable: {err}") from None
+    try:
+        study = block.study(body, spec_path, corners, tables_root) if hasattr(block, "study") else {}
     except SpiceError as err:
         raise SizeError(str(err)) from None
-    crossings = {}
-    for c in study:
-        corner = {**c, "params": typ["params"]}
-        p = evaluate({"devices": devices}, corner, tables_root, cload)
-        crossings[c["name"]] = {
-            "vdd_v": c["vdd"], "temp_c": c["temp"], "cmir_low_v": round(p["cmir_low_v"], 4),
-            "cmir_high_v": round(p["cmir_high_v"], 4),
-            "vlo_above_low_v": round(typ["params"]["vlo"] - p["cmir_low_v"], 4),
-            "vhi_below_high_v": round(p["cmir_high_v"] - typ["params"]["vhi"], 4)}
     return {
-        "about": ("Generated by bowgm size (python -m bowgm size) from specs/ota.toml, signoff/ota.limits.toml "
-                  "and tables/; do not edit. w_um is the total width over nf fingers (the model's convention); "
+        "about": (f"Generated by bowgm size (python -m bowgm size {name}) from {spec_path}, {limits_path} and "
+                  f"{tables_root}/; do not edit. w_um is the total width over nf fingers (the model's convention); "
                   "w_finger_um is the width Magic's generator draws per finger."),
-        "cell": "ota",
-        "ports": ["vdd", "vss", "inp", "inn", "out", "en"],
-        "devices": devices,
-        "ugf_target_tt_mhz": round(target / 1e6, 4),
-        "predicted": {name: {k: round(v, 4) for k, v in p.items()} for name, p in pred.items()},
-        "study": crossings,
+        "cell": block.CELL,
+        "ports": block.PORTS,
+        "devices": body["devices"],
+        "design": body["design"],
+        "search": summary,
+        "rows": {n["row"]: {"figure": fig, "limit": f"{n['kind']} {n['limit']:g}", "margin": n["margin"],
+                            "need": round(n["need"], 6)} for fig, n in needs.items()},
+        "cmir_low_max_v": {k: round(v, 4) for k, v in low_max.items()},
+        "predicted": {c: {k: (round(v, 4) if isinstance(v, float) else v) for k, v in p.items()}
+                      for c, p in pred.items()},
+        "study": study,
     }
 
 
-def judge(spec, rows, corners, pred):
-    """Each target met at the worst corner, or an error naming the binding constraint."""
-    def worst(key, fn=min):
-        name = fn(pred, key=lambda c: pred[c][key])
-        return pred[name][key], name
-    need = rows["slew_rate"]["min"] * (1 + spec["slew_rate"])
-    for key in ("slew_rise_vus", "slew_fall_vus"):
-        got, where = worst(key)
-        if got < need:
-            raise SizeError(f"slew_rate: {key} {got:.3g} V/us at {where}, under {need:.3g} V/us; "
-                            f"lower choices.gm_id_pair (more I7 per gm1)")
-    need = rows["dc_gain"]["min"] + spec["dc_gain"]
-    got, where = worst("gain_db")
-    if got < need:
-        raise SizeError(f"dc_gain: {got:.3g} dB at {where}, under {need:.3g} dB; lengthen choices.l_pair or l_load")
-    need = rows["supply_current"]["max"] * (1 - spec["supply_current"])
-    got, where = worst("idd_ua", max)
-    if got > need:
-        raise SizeError(f"supply_current: {got:.4g} uA at {where}, over {need:.4g} uA")
-    need = rows["phase_margin"]["min"] + spec["phase_margin"]
-    got, where = worst("pm_est_deg")
-    if got < need:
-        raise SizeError(f"phase_margin: estimate {got:.3g} deg at {where}, under {need:.3g} deg")
-    for c in corners:
-        p, m = pred[c["name"]], spec["cmir"]
-        vlo, vhi = c["params"]["vlo"], c["params"]["vhi"]
-        if p["cmir_low_v"] > vlo - m:
-            raise SizeError(f"cmir: bottom bound {p['cmir_low_v']:.3f} V at {c['name']} is within "
-                            f"{m * 1e3:.0f} mV of vlo = {vlo} V; raise choices.gm_id_pair or gm_id_mirror")
-        if p["cmir_high_v"] < vhi + m:
-            raise SizeError(f"cmir: top bound {p['cmir_high_v']:.3f} V at {c['name']} is within "
-                            f"{m * 1e3:.0f} mV of vhi = {vhi} V")
+def describe(x):
+    return ", ".join(f"{k} {v:g}" for k, v in x.items() if k in ("gm_id_pair", "gm_id_out", "gm_id_mirror",
+                                                                 "i8_over_i7", "i7_over_i6", "l_pair", "l_load",
+                                                                 "l_mirror"))
+
+
+def evaluate(sizing, corner, tables_root, cload=None):
+    """The predicted figures of a sizing at one corner (the block named by its cell)."""
+    block = blocks.block(sizing.get("cell", "ota"))
+    if cload is not None:
+        corner = {**corner, "params": {**corner["params"], "cload": cload}}
+    return block.predict(sizing, corner, tables_root)
 
 
 def write_atomic(path, data):
@@ -476,22 +355,32 @@ def write_atomic(path, data):
 
 
 def main(argv):
-    """python -m bowgm size OUT.json [SPEC] [LIMITS] [TABLES]"""
-    if not 2 <= len(argv) <= 5:
-        print("usage: python -m bowgm size OUT.json [specs/ota.toml] [signoff/ota.limits.toml] [tables]", file=sys.stderr)
-        return 2
-    out = argv[1]
-    spec = argv[2] if len(argv) > 2 else "specs/ota.toml"
-    limits = argv[3] if len(argv) > 3 else "signoff/ota.limits.toml"
-    tables = argv[4] if len(argv) > 4 else "tables"
+    """python -m bowgm size NAME [--limits FILE] [--spec FILE] [--out FILE]"""
+    ap = argparse.ArgumentParser(prog="python -m bowgm size", description="size a block from a specification")
+    ap.add_argument("name")
+    ap.add_argument("--limits")
+    ap.add_argument("--spec")
+    ap.add_argument("--out")
+    ap.add_argument("--tables", default="tables")
     try:
-        data = size(spec, limits, tables)
-    except (SizeError, char.TableError, eq.CheckError) as err:
+        a = ap.parse_args(argv[1:])
+    except SystemExit as err:
+        return 2 if err.code else 0
+    limits = a.limits or f"signoff/{a.name}.limits.toml"
+    spec = a.spec or f"specs/{a.name}.toml"
+    out = a.out or f"build/{a.name}/{a.name}.sizing.json"
+    try:
+        data = size(a.name, spec, limits, a.tables)
+    except (SizeError, char.TableError, eq.CheckError, SpiceError) as err:
         print(f"size: {err}", file=sys.stderr)
         return 1
     write_atomic(out, data)
+    s = data["search"]
+    print(f"size: {a.name}: {s['candidates']} candidates searched; chosen: {describe(data['design'])}, "
+          f"Cc {data['design']['cc_target_pf']:g} pF, I7 {data['design']['i7_tt_ua']:g} uA at tt")
     for name, p in data["predicted"].items():
-        print(f"size: {name}: " + ", ".join(f"{k} = {v:.4g}" for k, v in p.items()))
+        print(f"size: {name}: " + ", ".join(f"{k} = {v:.4g}" for k, v in p.items() if isinstance(v, (int, float))))
     for name, p in data["study"].items():
         print(f"size: study {name} (not in the specification): " + ", ".join(f"{k} = {v:.4g}" for k, v in p.items()))
+    print(f"size: wrote {out}")
     return 0

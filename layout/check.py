@@ -236,8 +236,9 @@ class Checker:
         dx, dy = abs(x1 - x2), abs(y1 - y2)
         text = (f"M1 ({n1} gates, {a1:.3f} um2) at ({x1:.4f}, {y1:.4f}) um, M2 ({n2} gates, {a2:.3f} um2) at "
                 f"({x2:.4f}, {y2:.4f}) um: apart {dx:.4f} um in x, {dy:.4f} um in y (limit {CENTROID_TOL_UM} um)")
-        if dx > CENTROID_TOL_UM or dy > CENTROID_TOL_UM:
-            self.miss("centroid", text)
+        over = [axis for axis, d in (("x", dx), ("y", dy)) if d > CENTROID_TOL_UM]
+        if over:
+            self.miss("centroid", f"{text}: over the limit in {' and '.join(over)}")
         else:
             self.ok("centroid", text)
 

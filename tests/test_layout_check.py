@@ -32,6 +32,18 @@ def misses(lines):
     return [line for line in lines if line.startswith("MISS")]
 
 
+CHECKS = ("guard ring", "centroid", "dummies", "vss trace", "vdd trace")
+
+
+def others_pass(lines, failing):
+    """A case that differs from clean in one feature fails only the check `failing` (or none):
+    every other check prints its ok line and no miss."""
+    assert {line.split(":")[0] for line in misses(lines)} <= {f"MISS {failing}"}, lines
+    for name in CHECKS:
+        if name != failing:
+            assert any(line.startswith(f"ok {name}:") for line in lines), (name, lines)
+
+
 def test_clean_case_passes(cases):
     rc, lines = check(cases / "clean.gds")
     assert rc == 0, lines
@@ -40,6 +52,8 @@ def test_clean_case_passes(cases):
         assert any(line.startswith(f"ok {name}:") for line in lines), name
     # the mirror row is found from the GDS alone (a diode among the gates on one net)
     assert any("nmos mirror" in line for line in lines)
+    # the lone piece's p+ tap and its source strap are traced too
+    assert any(line.startswith("ok vss trace: 3 p+ taps") and "18 nmos source straps" in line for line in lines)
     assert lines[-1] == "check-layout: 0 misses"
 
 
@@ -56,6 +70,57 @@ def test_swapped_finger_fails_the_centroid(cases):
     assert rc == 1
     assert [line.split(":")[0] for line in misses(lines)] == ["MISS centroid"]
     assert "apart 1.5000 um in x" in misses(lines)[0]
+
+
+@pytest.mark.parametrize("case, apart, over", [
+    ("centroid_x_20nm", "apart 0.0200 um in x, 0.0000 um in y", "x"),
+    ("centroid_y_20nm", "apart 0.0000 um in x, 0.0200 um in y", "y"),
+    # just past the 10 nm limit, M1 left of and below M2 (the order the 20 nm cases reverse)
+    ("centroid_x_11nm", "apart 0.0110 um in x, 0.0000 um in y", "x"),
+    ("centroid_y_11nm", "apart 0.0000 um in x, 0.0110 um in y", "y"),
+])
+def test_centroids_apart_past_the_limit_fail_naming_the_axis(cases, case, apart, over):
+    rc, lines = check(cases / f"{case}.gds")
+    assert rc == 1
+    assert len(misses(lines)) == 1, lines
+    line = misses(lines)[0]
+    assert line.startswith("MISS centroid: ")
+    assert f"{apart} (limit 0.01 um): over the limit in {over}" in line
+    others_pass(lines, "centroid")
+    assert lines[-1] == "check-layout: 1 miss"
+
+
+def test_centroids_5nm_apart_on_both_axes_pass(cases):
+    rc, lines = check(cases / "centroid_5nm.gds")
+    assert rc == 0, lines
+    assert misses(lines) == []
+    ok = [line for line in lines if line.startswith("ok centroid:")]
+    assert len(ok) == 1 and "apart 0.0050 um in x, 0.0050 um in y (limit 0.01 um)" in ok[0]
+    others_pass(lines, "centroid")
+
+
+def test_ntap_off_the_vdd_label_fails_the_vdd_trace(cases):
+    """The n-well tap's metal1 stops short of the rail stub that holds the vdd label."""
+    rc, lines = check(cases / "ntap_off_vdd.gds")
+    assert rc == 1
+    assert misses(lines) == [
+        "MISS vdd trace: n-well tap at (2.500, 15.100) um reaches vdd only through the well: "
+        "6 of 6 contacts off the vdd metal",
+        "MISS vdd trace: no n-well tap reaches the vdd label"]
+    others_pass(lines, "vdd trace")
+
+
+def test_nmos_source_strap_off_vss_fails_the_vss_trace(cases):
+    """A source strapped in metal1 to its p+ tap, the strap's metal off the vss rail: the
+    strap and its tap are named, the guard rings and the other straps still pass."""
+    rc, lines = check(cases / "strap_off_vss.gds")
+    assert rc == 1
+    assert misses(lines) == [
+        "MISS vss trace: p+ tap at (2.100, -3.500) um reaches vss only through the substrate: "
+        "3 of 3 contacts off the vss metal",
+        "MISS vss trace: nmos source strap at (3.350, -3.500) um is joined to a p+ tap but reaches "
+        "vss only through the substrate"]
+    others_pass(lines, "vss trace")
 
 
 def test_closed_unconnected_ring_fails_the_vss_trace(cases):

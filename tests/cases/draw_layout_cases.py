@@ -4,20 +4,35 @@
 
 Writes OUTDIR/CASE.gds for each case below. The geometry is schematic, not DRC-clean: sky130
 layer numbers, rectangles in um, just what the checks read (diffusion, implants, poly,
-contacts, li and metals, labels).
+contacts, li and metals, labels). The database unit is 1 nm, so the moves of the centroid
+cases (20, 44 and 80 nm) lie on the grid and part the centroids by exactly 5, 11 and 20 nm.
 
 Every case holds an input pair M1 (gate on the label inn) and M2 (inp), four nmos pieces
 each in two rows, ABBA over BAAB, a dummy at both ends of each row, inside a closed p+
 guard ring whose metal1 sits on a vss rail; an nmos mirror row (a diode and two legs,
-sources on the vss rail, dummies at both ends, its own p+ ring on the rail); an n-well tap
-on a vdd rail.
+sources on the vss rail, dummies at both ends, its own p+ ring on the rail); a lone nmos
+piece below the vss rail whose source is strapped in metal1 to a p+ tap beside it, the
+strap's metal1 running up onto the rail; an n-well tap whose metal1 runs onto the vdd label.
+Each case but clean differs from clean in one feature only.
 
   clean              as above: every check passes
   ring_gap           the guard ring's right side is missing: the ring is not closed
-  swapped_finger     the upper pair row reads ABAB: the centroids part
+  swapped_finger     the upper pair row reads ABAB: the centroids part by 1.5 um in x
   ring_unconnected   the guard ring is closed but its metal1 stops short of the vss rail:
                      it and the dummies in it reach vss only through the substrate
   no_end_dummy       the upper pair row has no dummy at its right end
+  centroid_x_20nm    the first M1 piece of the upper row sits 80 nm right: M1's centroid
+                     (four equal gates) moves 20 nm in x, past the 10 nm limit
+  centroid_y_20nm    the same piece 80 nm up: 20 nm apart in y
+  centroid_x_11nm    the same piece 44 nm left: 11 nm apart in x, just past the limit, with
+                     M1 now left of M2 (the 20 nm cases put it right of and above M2)
+  centroid_y_11nm    the same piece 44 nm down: 11 nm apart in y, M1 below M2
+  centroid_5nm       the same piece 20 nm right and 20 nm up: 5 nm apart on each axis,
+                     inside the limit
+  ntap_off_vdd       the n-well tap's metal1 stops 0.5 um short of the vdd rail's label:
+                     the tap reaches vdd only through the well
+  strap_off_vss      the lone piece's strap metal1 stops short of the vss rail: its source
+                     strap and its p+ tap reach vss only through the substrate
 """
 import sys
 from pathlib import Path
@@ -30,7 +45,11 @@ L = {
     "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20),
 }
 LABEL = {"met1": (68, 5), "met2": (69, 5)}
-CASES = ("clean", "ring_gap", "swapped_finger", "ring_unconnected", "no_end_dummy")
+# the move (dx, dy) in um of the first M1 piece of the upper pair row
+MOVED = {"centroid_x_20nm": (0.08, 0.0), "centroid_y_20nm": (0.0, 0.08), "centroid_x_11nm": (-0.044, 0.0),
+         "centroid_y_11nm": (0.0, -0.044), "centroid_5nm": (0.02, 0.02)}
+CASES = ("clean", "ring_gap", "swapped_finger", "ring_unconnected", "no_end_dummy", *MOVED,
+         "ntap_off_vdd", "strap_off_vss")
 
 PITCH = 3.0       # piece to piece
 W, LG = 2.0, 0.6  # diffusion height (finger width) and gate length
@@ -145,9 +164,10 @@ def draw(case):
         if case == "no_end_dummy" and row == "upper":
             order = order[:-1]
         for i, dev in enumerate(order):
-            x0 = i * PITCH
+            mx, my = MOVED.get(case, (0.0, 0.0)) if (row, i) == ("upper", 1) else (0.0, 0.0)
+            x0 = i * PITCH + mx
             line = None if dev == "dummy" else lines[row][dev]
-            m1 = piece(dr, x0, y, row == "upper", line, dummy=dev == "dummy")
+            m1 = piece(dr, x0, y + my, row == "upper", line, dummy=dev == "dummy")
             if dev == "dummy":   # tie to the ring's metal1 at the row's end
                 if i == 0:
                     dr.rect("met1", -0.8, y + 0.1, m1[0], y + W - 0.1)
@@ -176,8 +196,24 @@ def draw(case):
     dr.rect("li", -0.5, yt - 0.15, 5.5, yt + 0.15)
     for x in (0.0, 1.0, 2.0, 3.0, 4.0, 5.0):
         dr.contact(x, yt, ("licon", "mcon"))
-    dr.rect("met1", -2.0, yt - 0.2, 6.0, yt + 0.2)
+    if case == "ntap_off_vdd":     # the label on a stub of the rail, the tap's metal1 apart
+        dr.rect("met1", -2.0, yt - 0.2, -1.0, yt + 0.2)
+        dr.rect("met1", -0.5, yt - 0.2, 6.0, yt + 0.2)
+    else:
+        dr.rect("met1", -2.0, yt - 0.2, 6.0, yt + 0.2)
     dr.label("vdd", "met1", -1.5, yt)
+    # ---- a lone nmos piece below the vss rail, its source strapped to a p+ tap on its left
+    xs, ys = 3.0, -4.5
+    piece(dr, xs, ys, True)
+    dr.rect("tap", 1.9, ys + 0.3, 2.3, ys + W - 0.3)
+    dr.rect("psdm", 1.8, ys + 0.2, 2.4, ys + W - 0.2)
+    dr.rect("li", 1.95, ys + 0.3, 2.25, ys + W - 0.3)
+    dr.rect("met1", 1.98, ys + 0.3, 2.22, ys + W - 0.3)
+    for y in (ys + 0.5, ys + 1.0, ys + 1.5):
+        dr.contact(2.1, y, ("licon", "mcon"))
+    dr.rect("met1", 1.98, ys + 0.9, xs + 0.37, ys + 1.1)          # the strap: tap to source
+    if case != "strap_off_vss":
+        dr.rect("met1", 1.98, ys + W - 0.3, 2.22, -0.7)            # up onto the vss rail
     return dr
 
 

@@ -18,8 +18,9 @@ The procedure follows the lectures:
 5. Every corner is evaluated from its own tables (bias current from RB and VGS6, gm through
    gm_from_veff, gds from the table at the device's current density, Cc and the resistors
    from the passives table); the unity-gain frequency target is raised until the worst
-   corner meets it, then slew, gain, supply current and both CMIR bounds (One- and
-   Two-Transistor Amplifiers, differential input stage: CMIR) are checked at every corner.
+   corner meets it, then slew, gain, supply current, the phase-margin estimate and both CMIR
+   bounds (One- and Two-Transistor Amplifiers, differential input stage: CMIR) are judged at
+   their worst corner, and every miss is listed in one refusal.
 Every formula is check()ed (closed form against its sympy derivation) before first use.
 """
 import json
@@ -427,38 +428,79 @@ def size(spec_path, limits_path, tables_root):
     }
 
 
+# The figures judge() reads at every corner; a missing or non-finite one is a refusal.
+JUDGED = ("slew_rise_vus", "slew_fall_vus", "gain_db", "idd_ua", "pm_est_deg", "cmir_low_v", "cmir_high_v")
+
+
 def judge(spec, rows, corners, pred):
-    """Each target met at the worst corner, or an error naming the binding constraint."""
-    def worst(key, fn=min):
-        name = fn(pred, key=lambda c: pred[c][key])
+    """Every row the equations predict (slew on each edge, gain, supply current, phase margin,
+    both CMIR bounds), at its worst corner, against the specification's limit with the margin
+    of the sizer's input. All misses are raised together in one SizeError, a line each naming
+    the row, the corner, the predicted figure, the limit, the margin and the choice that moves
+    the figure. The hints for supply_current, phase_margin and the top of the CMIR give the
+    direction seen when that one choice alone was changed in specs/ota.toml and the OTA re-sized."""
+    names = [c["name"] for c in corners]
+    if sorted(pred) != sorted(names):
+        raise SizeError(f"predictions for corners {sorted(pred)}, specification's corners {sorted(names)}")
+    for name in names:
+        for key in JUDGED:
+            v = pred[name].get(key)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise SizeError(f"{key} at {name}: no predicted figure ({v!r})")
+    params = {c["name"]: c["params"] for c in corners}
+    misses = []
+
+    def worst(key, fn):
+        name = fn(names, key=lambda c: pred[c][key])
         return pred[name][key], name
-    need = rows["slew_rate"]["min"] * (1 + spec["slew_rate"])
+
+    def miss(row, key, got, where, word, need, limit, unit, margin, hint):
+        misses.append(f"{row}: {key} = {got:.4g} {unit} at {where}, {word} {need:.4g} {unit} "
+                      f"(limit {limit:g} {unit}, margin {margin}); {hint}")
+
+    m = spec["slew_rate"]
+    need = rows["slew_rate"]["min"] * (1 + m)
     for key in ("slew_rise_vus", "slew_fall_vus"):
-        got, where = worst(key)
+        got, where = worst(key, min)
         if got < need:
-            raise SizeError(f"slew_rate: {key} {got:.3g} V/us at {where}, under {need:.3g} V/us; "
-                            f"lower choices.gm_id_pair (more I7 per gm1)")
-    need = rows["dc_gain"]["min"] + spec["dc_gain"]
-    got, where = worst("gain_db")
+            miss("slew_rate", key, got, where, "under", need, rows["slew_rate"]["min"], "V/us", f"{m * 100:g} %",
+                 "lower choices.gm_id_pair (more I7 per gm1)")
+    m = spec["dc_gain"]
+    need = rows["dc_gain"]["min"] + m
+    got, where = worst("gain_db", min)
     if got < need:
-        raise SizeError(f"dc_gain: {got:.3g} dB at {where}, under {need:.3g} dB; lengthen choices.l_pair or l_load")
-    need = rows["supply_current"]["max"] * (1 - spec["supply_current"])
+        miss("dc_gain", "gain_db", got, where, "under", need, rows["dc_gain"]["min"], "dB", f"{m:g} dB",
+             "lengthen choices.l_pair or l_load")
+    m = spec["supply_current"]
+    need = rows["supply_current"]["max"] * (1 - m)
     got, where = worst("idd_ua", max)
     if got > need:
-        raise SizeError(f"supply_current: {got:.4g} uA at {where}, over {need:.4g} uA")
-    need = rows["phase_margin"]["min"] + spec["phase_margin"]
-    got, where = worst("pm_est_deg")
+        miss("supply_current", "idd_ua", got, where, "over", need, rows["supply_current"]["max"], "uA", f"{m * 100:g} %",
+             "raise choices.gm_id_out or i8_over_i7 (less current for the same gm5/gm1; the phase margin falls)")
+    m = spec["phase_margin"]
+    need = rows["phase_margin"]["min"] + m
+    got, where = worst("pm_est_deg", min)
     if got < need:
-        raise SizeError(f"phase_margin: estimate {got:.3g} deg at {where}, under {need:.3g} deg")
-    for c in corners:
-        p, m = pred[c["name"]], spec["cmir"]
-        vlo, vhi = c["params"]["vlo"], c["params"]["vhi"]
-        if p["cmir_low_v"] > vlo - m:
-            raise SizeError(f"cmir: bottom bound {p['cmir_low_v']:.3f} V at {c['name']} is within "
-                            f"{m * 1e3:.0f} mV of vlo = {vlo} V; raise choices.gm_id_pair or gm_id_mirror")
-        if p["cmir_high_v"] < vhi + m:
-            raise SizeError(f"cmir: top bound {p['cmir_high_v']:.3f} V at {c['name']} is within "
-                            f"{m * 1e3:.0f} mV of vhi = {vhi} V")
+        miss("phase_margin", "pm_est_deg", got, where, "under", need, rows["phase_margin"]["min"], "deg", f"{m:g} deg",
+             "raise choices.rz_cancels_p2 (a lower zero, more lead at the UGF) or lower gm_id_out "
+             "(the supply current rises)")
+    # CMIR (One- and Two-Transistor Amplifiers, differential input stage): [vlo, vhi] of each
+    # corner inside both bounds with the margin; the worst corner is the one nearest its bound.
+    m = spec["cmir"]
+    where = max(names, key=lambda c: pred[c]["cmir_low_v"] - params[c]["vlo"])
+    low, vlo = pred[where]["cmir_low_v"], params[where]["vlo"]
+    if low > vlo - m:
+        misses.append(f"cmir: bottom bound cmir_low_v = {low:.4g} V at {where}, over {vlo - m:.4g} V "
+                      f"(vlo = {vlo:g} V, margin {m * 1e3:g} mV); raise choices.gm_id_pair or gm_id_mirror")
+    where = min(names, key=lambda c: pred[c]["cmir_high_v"] - params[c]["vhi"])
+    high, vhi = pred[where]["cmir_high_v"], params[where]["vhi"]
+    if high < vhi + m:
+        misses.append(f"cmir: top bound cmir_high_v = {high:.4g} V at {where}, under {vhi + m:.4g} V "
+                      f"(vhi = {vhi:g} V, margin {m * 1e3:g} mV); raise choices.gm_id_out "
+                      f"(M3 and M4 run at M5's current density)")
+    if misses:
+        raise SizeError(f"{len(misses)} row(s) miss the specification's limit with its margin at the worst corner:\n  "
+                        + "\n  ".join(misses))
 
 
 def write_atomic(path, data):

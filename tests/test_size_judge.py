@@ -1,0 +1,136 @@
+"""The sizer's judge (bowgm/size.py, judge) on synthetic predictions, no tables and no ngspice.
+
+Rows and corners are those of signoff/ota.limits.toml; the margins are those of specs/ota.toml,
+written here as judge() receives them. Each row the judge reads is set just past its margin at
+one corner with the others inside (it must be refused, naming the row and that corner), and
+just inside (it must pass); two corners past by unequal amounts, in both orders, must name the
+worse one, so that a worst picked with min in place of max (or the reverse) fails.
+Every case goes through missed() and row_line(), the only places that read the refusal's form.
+"""
+import copy
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from bowgm import size, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = spice.load_limits(ROOT / "signoff" / "ota.limits.toml")
+ROWS = {r["name"]: r for r in LIMITS["spec"]}
+CORNERS = LIMITS["corner"]
+NAMES = [c["name"] for c in CORNERS]
+# specs/ota.toml's margins in judge()'s units: fractions for %, V for mV.
+MARGINS = {"unity_gain_freq": 0.40, "slew_rate": 0.30, "supply_current": 0.15, "phase_margin": 10.0,
+           "dc_gain": 6.0, "cmir": 0.050}
+# Every figure inside its margin, unequal between corners (close to the committed sizing's).
+INSIDE = {
+    "tt": {"idd_ua": 55.0, "slew_rise_vus": 7.5, "slew_fall_vus": 7.4, "gain_db": 73.2, "pm_est_deg": 74.3,
+           "cmir_low_v": 0.62, "cmir_high_v": 1.52},
+    "ss_hot": {"idd_ua": 43.0, "slew_rise_vus": 5.2, "slew_fall_vus": 5.1, "gain_db": 73.5, "pm_est_deg": 75.6,
+               "cmir_low_v": 0.60, "cmir_high_v": 1.39},
+    "ff_cold": {"idd_ua": 73.0, "slew_rise_vus": 11.2, "slew_fall_vus": 11.1, "gain_db": 72.8, "pm_est_deg": 71.2,
+                "cmir_low_v": 0.64, "cmir_high_v": 1.69},
+}
+# (words that name the row in the refusal, predicted figure, just past its margin, just inside)
+JUDGED = [
+    (("supply_current",), "idd_ua", 85.01, 84.99),                        # max 100 uA less 15 %: 85 uA
+    (("slew_rate", "slew_rise_vus"), "slew_rise_vus", 3.899, 3.901),      # min 3 V/us plus 30 %: 3.9 V/us
+    (("slew_rate", "slew_fall_vus"), "slew_fall_vus", 3.899, 3.901),
+    (("dc_gain",), "gain_db", 65.99, 66.01),                              # min 60 dB plus 6 dB
+    (("phase_margin",), "pm_est_deg", 64.99, 65.01),                      # min 55 deg plus 10 deg
+    (("cmir: bottom",), "cmir_low_v", 0.6501, 0.6499),                    # vlo 0.7 V less 50 mV
+    (("cmir: top",), "cmir_high_v", 1.1499, 1.1501),                      # vhi 1.1 V plus 50 mV
+]
+IDS = [" ".join(words) for words, *_ in JUDGED]
+
+
+def missed(pred):
+    """judge() on the synthetic inputs: [] when it passes, else the lines of its refusal."""
+    try:
+        size.judge(dict(MARGINS), ROWS, CORNERS, pred)
+    except size.SizeError as err:
+        return str(err).splitlines()
+    return []
+
+
+def row_line(lines, words):
+    """The one line of a refusal that holds all of words (the row's name)."""
+    hits = [line for line in lines if all(w in line for w in words)]
+    assert len(hits) == 1, (words, lines)
+    return hits[0]
+
+
+def corners_named(line):
+    return {name for name in NAMES if re.search(rf"\b{name}\b", line)}
+
+
+def with_figure(**at):
+    """INSIDE with pred[corner][key] = value for each corner=(key, value)."""
+    pred = copy.deepcopy(INSIDE)
+    for corner, (key, value) in at.items():
+        pred[corner][key] = value
+    return pred
+
+
+def test_inputs_as_the_limits_file_holds_them():
+    assert NAMES == ["tt", "ss_hot", "ff_cold"]
+    for c in CORNERS:
+        assert (c["params"]["vlo"], c["params"]["vhi"]) == (0.7, 1.1)
+    assert missed(INSIDE) == []
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+@pytest.mark.parametrize("words, key, past, inside", JUDGED, ids=IDS)
+def test_just_past_the_margin_at_one_corner_is_refused(words, key, past, inside, corner):
+    lines = missed(with_figure(**{corner: (key, past)}))
+    assert corners_named(row_line(lines, words)) == {corner}, lines
+    assert set().union(*map(corners_named, lines)) == {corner}, lines
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+@pytest.mark.parametrize("words, key, past, inside", JUDGED, ids=IDS)
+def test_just_inside_the_margin_passes(words, key, past, inside, corner):
+    assert missed(with_figure(**{corner: (key, inside)})) == []
+
+
+@pytest.mark.parametrize("worse, other", [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")])
+@pytest.mark.parametrize("words, key, past, inside", JUDGED, ids=IDS)
+def test_the_worse_of_two_corners_past_is_named(words, key, past, inside, worse, other):
+    further = past + 5 * (past - inside)
+    lines = missed(with_figure(**{worse: (key, further), other: (key, past)}))
+    assert worse in corners_named(row_line(lines, words)), lines
+
+
+@pytest.mark.parametrize("past_at, inside_at", [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")])
+@pytest.mark.parametrize("words, key, past, inside", JUDGED, ids=IDS)
+def test_one_corner_past_one_inside_in_both_orders(words, key, past, inside, past_at, inside_at):
+    lines = missed(with_figure(**{past_at: (key, past), inside_at: (key, inside)}))
+    assert corners_named(row_line(lines, words)) == {past_at}, lines
+
+
+def test_every_row_past_is_listed():
+    """All seven rows past at once, spread over the corners: each is named with its corner."""
+    at = ["tt", "ss_hot", "ff_cold"]
+    pred = copy.deepcopy(INSIDE)
+    for i, (words, key, past, inside) in enumerate(JUDGED):
+        pred[at[i % 3]][key] = past
+    lines = missed(pred)
+    for i, (words, key, past, inside) in enumerate(JUDGED):
+        assert corners_named(row_line(lines, words)) == {at[i % 3]}, lines
+
+
+@pytest.mark.parametrize("garble", ["missing corner", "extra corner", "missing figure", "nan", "inf", "text"])
+def test_garbled_predictions_are_refused(garble):
+    pred = copy.deepcopy(INSIDE)
+    if garble == "missing corner":
+        del pred["ss_hot"]
+    elif garble == "extra corner":
+        pred["ss_cold"] = dict(INSIDE["tt"])
+    elif garble == "missing figure":
+        del pred["ff_cold"]["idd_ua"]
+    else:
+        pred["ss_hot"]["pm_est_deg"] = {"nan": math.nan, "inf": math.inf, "text": "75"}[garble]
+    with pytest.raises(size.SizeError):
+        size.judge(dict(MARGINS), ROWS, CORNERS, pred)

@@ -15,13 +15,15 @@ all: venvs netlist layout proof signoff datasheet
 
 # The sizer always sizes into build/ (design review DR-6); both generators read that file, and
 # signoff's [[rebuilt]] holds the committed designs/ota/ota.sizing.json equal to it.
-SIZER_IN := specs/ota.toml signoff/ota.limits.toml $(wildcard tables/*.csv) bowgm/size.py $(wildcard bowgm/equations/*.py)
+SIZER_IN := specs/ota.toml signoff/ota.limits.toml signoff/integrator.limits.toml $(wildcard tables/*.csv) \
+	bowgm/size.py bowgm/twostage.py bowgm/tables.py bowgm/kit.py $(wildcard bowgm/blocks/*.py) $(wildcard bowgm/equations/*.py)
 $(B)/ota.sizing.json: $(SIZER_IN)
-	$(PY) -m bowgm size $@
+	@t=$$(date +%s); $(PY) -m bowgm size ota --out $@; s=$$?; \
+	  echo "make: size took $$(( $$(date +%s) - t )) s"; exit $$s
 
 # make size writes the committed copy (commit it with the change that moved it).
 size:
-	$(PY) -m bowgm size designs/ota/ota.sizing.json
+	$(PY) -m bowgm size ota --out designs/ota/ota.sizing.json
 
 # The proof (architecture 5.3): predictions from the equations and the committed sizes against
 # signoff sim on the schematic; fails on a miss not listed in signoff/pending.

@@ -4,9 +4,11 @@ For each corner of the specification, the predictions are recomputed from the eq
 device tables and the committed sizes (designs/ota/ota.sizing.json; stored predictions are
 never read), and the schematic built from those sizes runs the loop, step and supply benches
 through `signoff sim signoff/ota.toml BENCH --schematic --corner NAME` (one source of corners,
-models and parameters). Agreement: gain within 3 dB, the predicted GBW gm1/Cc against the
-probe's unity-gain frequency within 30%, each slew edge against its own prediction within
-30%, the supply current within 10%.
+models and parameters). Agreement: gain within 3 dB, the predicted unity-gain crossover
+against the probe's unity-gain frequency within 30%, the predicted phase margin against the
+probe's within 5 deg, each slew edge against its own prediction within 30%, the supply current
+within 10%. A row that the run misses against the specification still gives its figure, which
+is compared; a run that gives no figure fails the proof.
 
 A miss that signoff/pending lists as `proof:ota:FIGURE:CORNER` is printed and allowed; an
 unlisted miss, and a listed row that now agrees, fail the run. Report: doc/reports/proof-ota.md.
@@ -30,6 +32,7 @@ REPORT = "doc/reports/proof-ota.md"
 FIGURES = {
     "gain_db": ("loop", "gain_db", "gain_db", "db", 3.0),
     "ugf_mhz": ("loop", "ugf_mhz", "ugf_mhz", "rel", 0.30),
+    "pm_deg": ("loop", "pm_deg", "pm_deg", "deg", 5.0),
     "slew_rise_vus": ("step", "slew_rise_vus", "slew_rise_vus", "rel", 0.30),
     "slew_fall_vus": ("step", "slew_fall_vus", "slew_fall_vus", "rel", 0.30),
     "idd_ua": ("supply", "idd_ua", "idd_ua", "rel", 0.10),
@@ -41,7 +44,7 @@ class ProofError(Exception):
 
 
 def agrees(kind, predicted, simulated, tol):
-    """(ok, deviation text): kind "db" by difference, "rel" relative to the simulation.
+    """(ok, deviation text): kinds "db" and "deg" by difference, "rel" relative to the simulation.
     A value that is not a finite number, a negative limit, a zero simulation for "rel" and
     any other kind raise ProofError: a garbled figure never agrees."""
     for what, value in (("predicted", predicted), ("simulated", simulated), ("limit", tol)):
@@ -49,11 +52,12 @@ def agrees(kind, predicted, simulated, tol):
             raise ProofError(f"{what} {value!r} is not a finite number")
     if tol < 0:
         raise ProofError(f"limit {tol!r} is negative")
-    if kind == "db":
+    if kind in ("db", "deg"):
         diff = predicted - simulated
-        return abs(diff) <= tol, f"{diff:+.2f} dB (limit {tol:g} dB)"
+        unit = "dB" if kind == "db" else "deg"
+        return abs(diff) <= tol, f"{diff:+.2f} {unit} (limit {tol:g} {unit})"
     if kind != "rel":
-        raise ProofError(f"kind {kind!r} is neither db nor rel")
+        raise ProofError(f"kind {kind!r} is neither db, deg nor rel")
     if simulated == 0:
         raise ProofError("simulated 0: no deviation relative to it")
     rel = (predicted - simulated) / simulated

@@ -48,10 +48,36 @@ def require(found, names, where="log"):
     return out
 
 
+ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b")
+
+
+def outcome(returncode, stdout, where="signoff sim"):
+    """What a `signoff sim` run says of itself: "met" (exit 0, every row met), "missed" (exit
+    1, every row measured and at least one missed: the figures stand and are read), or a
+    SimError for a run that gave no figure (a row not measured, an ngspice error, a missing
+    file, an exit status other than 0 or 1, or no row line at all)."""
+    rows = []
+    for line in stdout.splitlines():
+        m = ROW.match(line.strip())
+        if m:
+            rows.append((m.group(1), m.group(2)))
+        elif line.startswith("row "):
+            raise SimError(f"{where}: unparsed row line: {line.strip()!r}")
+    failed = [name for name, how in rows if how == "not measured"]
+    if failed:
+        raise SimError(f"{where}: no figure for {', '.join(failed)}: {stdout.strip()[-600:]}")
+    if returncode == 0 and rows and all(how == "met" for _, how in rows):
+        return "met"
+    if returncode == 1 and rows and any(how == "missed" for _, how in rows):
+        return "missed"
+    raise SimError(f"{where} exited {returncode}: {stdout.strip()[-600:]}")
+
+
 def sim(bench, corner, names, config="signoff/ota.toml", schematic=True, root=".", every=False,
         samples=None):
     """Run BENCH at CORNER with `signoff sim` and return the named figures: one value each,
-    or with every=True each name's list of values."""
+    or with every=True each name's list of values. A row that the run missed leaves its
+    figures standing (the proof compares them); a run that gave no figure is a SimError."""
     cmd = ["signoff", "sim", config, bench, "--corner", corner]
     if schematic:
         cmd.append("--schematic")
@@ -63,8 +89,7 @@ def sim(bench, corner, names, config="signoff/ota.toml", schematic=True, root=".
         raise SimError("signoff is not on PATH") from None
     name = Path(config).stem
     log = Path(root) / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner / "run.log"
-    if done.returncode != 0:
-        raise SimError(f"{' '.join(cmd)} exited {done.returncode}: {done.stdout[-400:]}{done.stderr[-400:]}")
+    outcome(done.returncode, done.stdout + done.stderr, " ".join(cmd))
     if not log.is_file():
         raise SimError(f"{log}: no log of the run")
     found = parse_results(log.read_text(), str(log))

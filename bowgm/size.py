@@ -18,6 +18,7 @@ size the kit's generators cannot draw) exit 1 with a message naming the key, row
 """
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -32,6 +33,9 @@ from bowgm.tables import TableLookupError
 
 SCALE = {"%": 0.01, "deg": 1.0, "dB": 1.0, "mV": 1e-3, "um": 1.0, "/V": 1.0, "x": 1.0, "fF": 1e-15}
 ZERO_OK = ("%", "deg", "dB", "mV", "fF")
+# The unit a figure's name ends with (architecture 5.5: "units in figure names").
+UNITS_OF = {"db": "dB", "mhz": "MHz", "deg": "deg", "vus": "V/us", "ua": "uA", "na": "nA", "mv": "mV", "us": "us",
+            "ns": "ns", "v": "V"}
 FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 
 
@@ -106,6 +110,10 @@ def read_spec(path, block):
             if section == "margins":
                 spec.setdefault("margin_text", {})[key] = raw
     spec["switches"] = read_switches(path, data.get("switches"), getattr(block, "SWITCHES", ()))
+    try:
+        spec["study"] = load_study(path)
+    except SpiceError as err:
+        raise SizeError(str(err)) from None
     return spec
 
 
@@ -196,6 +204,11 @@ def needs_of(spec, rows, block):
         fig = r["figure"]
         if fig not in block.ROWS or r.get("stretch"):
             continue
+        want = UNITS_OF.get(fig.rsplit("_", 1)[-1])
+        if "unit" not in r:
+            raise SizeError(f"row {r['name']}: no unit (its figure {fig} is in {want})")
+        if want and r["unit"] != want:
+            raise SizeError(f"row {r['name']}: unit {r['unit']!r} is not {want}, the unit of {fig}")
         keys, mkey, hint = block.ROWS[fig]
         kind = "min" if "min" in r else "max"
         limit = r[kind]
@@ -217,7 +230,18 @@ def cm_low_max(spec, corners, lowest):
 
 def judge(needs, corners, pred, low_max, cmir_margin, margin_text="", hints=None):
     """Every failing row, each at its worst corner: a list of dicts with row, key, corner,
-    predicted, limit, margin, need and hint (empty when every row holds)."""
+    predicted, limit, margin, need and hint (empty when every row holds). Predictions for
+    other corners than the specification's, or a judged figure that is missing or not a
+    finite number, are refused."""
+    names = [c["name"] for c in corners]
+    if sorted(pred) != sorted(names):
+        raise SizeError(f"predictions for corners {sorted(pred)}, specification's corners {sorted(names)}")
+    keys = [k for n in needs.values() for k in n["keys"]] + ["cmir_low_v", "cmir_high_v"]
+    for name in names:
+        for key in keys:
+            v = pred[name].get(key)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise SizeError(f"{key} at {name}: no predicted figure ({v!r})")
     fails = []
     for fig, n in needs.items():
         for key in n["keys"]:

@@ -19,10 +19,14 @@ gate-drain and junction parts included), as the tables give it.
 import cmath
 import math
 
+import numpy as np
+
 from bowgm import equations as eq
+from bowgm.tables import TableLookupError
 
 FORMULAS = ("gm_from_veff", "veff_from_gm_id", "pair_gain", "cs_mirror_gain", "gbw", "slew_first",
-            "slew_limit", "miller_p1", "miller_p2", "miller_p3_rz", "miller_zero", "miller_zero_rz", "cmir_low",
+            "slew_limit", "miller_p1", "miller_p2", "miller_p3_rz", "miller_zero", "miller_zero_rz", "miller_rz_s1",
+            "miller_rz_s2", "miller_rz_s3", "cmir_low",
             "cmir_high", "thermal_noise")
 
 
@@ -36,7 +40,8 @@ def point(tab, flavour, l_um, w_um, i_d):
     p = tab.at_density(flavour, l_um, i_d / (w_um / l_um))
     for key in ("cgg_per_um", "cgd_per_um", "cdd_per_um"):
         if key not in p:
-            raise KeyError(f"the table of {flavour} L = {l_um:g} um has no column {key.replace('_per_um', '_f')}")
+            raise TableLookupError(f"the table of {flavour} L = {l_um:g} um at {tab.corner} has no column "
+                                   f"{key.replace('_per_um', '_f')}")
     veff = eq.veff_from_gm_id(p["gm_id"])
     return {"i": i_d, "veff": veff, "gm": eq.gm_from_veff(i_d, veff), "gds": p["gds_id"] * i_d, "vgs": p["vgs"],
             "cgg": p["cgg_per_um"] * w_um, "cgd": p["cgd_per_um"] * w_um, "cdd": p["cdd_per_um"] * w_um}
@@ -51,18 +56,27 @@ def scaled(p, k):
 
 def angle_deg(w, poles, zeros):
     """The phase of prod(1 - s/z)/prod(1 - s/p) at s = jw, in degrees, summed factor by
-    factor (no wrapping past -180): a left-half-plane pole lags, a left-half-plane zero
-    leads, a right-half-plane zero lags."""
+    factor (no wrapping past -180). Poles must lie in the left half plane (real or in
+    conjugate pairs): each factor's phase then stays within (-90, 180) degrees. A
+    left-half-plane zero leads, a right-half-plane zero lags."""
     phase = 0.0
     for p in poles:
-        if not p < 0:
+        if not p.real < 0:
             raise ValueError(f"pole {p:g} rad/s is not in the left half plane")
-        phase -= math.degrees(math.atan(w / -p))
+        phase -= math.degrees(cmath.phase(1 - 1j * w / p))
     for z in zeros:
         if math.isinf(z):
             continue
         phase += math.degrees(math.atan(w / abs(z))) * (1 if z < 0 else -1)
     return phase
+
+
+def poles_of(s1, s2, s3):
+    """The roots of 1 + s1 s + s2 s^2 + s3 s^3 (s3 = 0: of second order), smallest first."""
+    coeffs = [s3, s2, s1, 1.0] if s3 > 0 else [s2, s1, 1.0]
+    roots = [complex(r) for r in np.roots(coeffs)]
+    roots = [r.real if abs(r.imag) <= 1e-9 * abs(r) else r for r in roots]
+    return sorted(roots, key=abs)
 
 
 def magnitude(a0, w, poles, zeros):
@@ -80,7 +94,7 @@ def crossover(a0, poles, zeros):
     """The frequency (rad/s) where |T(jw)| = 1 for T = a0 prod(1 - s/z)/prod(1 - s/p), and the
     phase margin 180 + arg T there (degrees). The dominant pole is the first; the search
     runs in log w between it and 100 a0 |p1| (past the gain-bandwidth product)."""
-    lo, hi = -poles[0], 100 * a0 * -poles[0]
+    lo, hi = abs(poles[0]), 100 * a0 * abs(poles[0])
     if magnitude(a0, lo, poles, zeros) <= 1:
         raise ValueError(f"the loop gain {a0:g} is not above 1 past the dominant pole")
     if magnitude(a0, hi, poles, zeros) >= 1:
@@ -119,19 +133,24 @@ def small_signal(m1, m2, m4, m5, m8, cc, rz, cload, c_wire_n1, c_wire_out):
     cc_eff = cc + m5["cgd"]
     c1 = (m5["cgg"] - m5["cgd"]) + m2["cdd"] + m4["cdd"] + c_wire_n1
     c2 = (m5["cdd"] - m5["cgd"]) + m8["cdd"] + cload + c_wire_out
+    # The loop gain of the lecture's model with Rz, as its transfer function: A0 (1 - s/z)
+    # over 1 + s1 s + s2 s^2 + s3 s^3 (Operational Amplifier, section III); its poles are
+    # the denominator's roots. P1, P2 and P3 by the lecture's separated-pole formulas are
+    # reported beside them.
+    s1 = eq.miller_rz_s1(m5["gm"], r1, r2, c1, c2, cc_eff, rz)
+    s2 = eq.miller_rz_s2(m5["gm"], r1, r2, c1, c2, cc_eff, rz)
+    s3 = eq.miller_rz_s3(m5["gm"], r1, r2, c1, c2, cc_eff, rz)
+    poles = poles_of(s1, s2, s3)
+    z = eq.miller_zero_rz(m5["gm"], cc_eff, rz)
+    w, pm = crossover(a1 * a2, poles, [z])
     p1 = eq.miller_p1(m5["gm"], r1, r2, cc_eff)
     p2 = eq.miller_p2(m5["gm"], c1, c2, cc_eff)
-    if rz > 0:
-        z = eq.miller_zero_rz(m5["gm"], cc_eff, rz)
-        poles = [p1, p2, eq.miller_p3_rz(rz, c1, c2, cc_eff)]
-    else:
-        z = eq.miller_zero(m5["gm"], cc_eff)
-        poles = [p1, p2]
-    w, pm = crossover(a1 * a2, poles, [z])
+    p3 = eq.miller_p3_rz(rz, c1, c2, cc_eff) if rz > 0 else None
     return {"a1": a1, "a2": a2, "gain_db": 20 * math.log10(a1 * a2), "ugf_mhz": w / (2 * math.pi) / 1e6,
             "gbw_mhz": eq.gbw(m1["gm"], cc_eff) / (2 * math.pi) / 1e6, "pm_deg": pm,
             "p1_hz": p1 / (2 * math.pi), "p2_mhz": p2 / (2 * math.pi) / 1e6,
-            "p3_mhz": (poles[2] / (2 * math.pi) / 1e6) if rz > 0 else None, "zero_mhz": z / (2 * math.pi) / 1e6,
+            "p3_mhz": (p3 / (2 * math.pi) / 1e6) if p3 else None, "zero_mhz": z / (2 * math.pi) / 1e6,
+            "poles_mhz": [round(abs(p) / (2 * math.pi) / 1e6, 6) for p in poles[1:]],
             "c1_ff": c1 * 1e15, "c2_ff": c2 * 1e15, "cc_eff_ff": cc_eff * 1e15}
 
 

@@ -35,3 +35,40 @@ def test_missing_value_fails():
 def test_unknown_bench_fails():
     with pytest.raises(SimError):
         sim("nobench", "tt", ["gain_db"])
+
+
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+
+
+def test_run_with_every_row_met():
+    from bowgm.sim import outcome
+    assert outcome(0, (FIXTURES / "signoff-sim-met.txt").read_text()) == "met"
+
+
+def test_missed_row_is_not_a_failed_run():
+    """signoff sim exits 1 when a row misses its limit; the figures stand (the proof needs them)."""
+    from bowgm.sim import outcome
+    assert outcome(1, (FIXTURES / "signoff-sim-missed.txt").read_text()) == "missed"
+
+
+@pytest.mark.parametrize("fixture, words", [
+    ("signoff-sim-failed.txt", "no figure for supply_current, powerdown_current"),
+    ("signoff-sim-no-netlist.txt", "no figure for supply_current"),
+])
+def test_run_that_gave_no_figure_fails(fixture, words):
+    from bowgm.sim import outcome
+    with pytest.raises(SimError, match=words):
+        outcome(1, (FIXTURES / fixture).read_text())
+
+
+@pytest.mark.parametrize("code, text", [
+    (1, ""), (0, ""), (2, "row supply_current, met on the schematic: 1 uA (at most 100) at tt"),
+    (0, "row supply_current, missed on the schematic: 200 uA (at most 100) at tt"),
+    (1, "row supply_current, met on the schematic: 1 uA (at most 100) at tt"),
+    (1, "row supply_current, judged somehow"),
+])
+def test_unclear_outcome_fails(code, text):
+    """No row line, an exit status the rows don't explain, or an unparsed row line: a failure."""
+    from bowgm.sim import outcome
+    with pytest.raises(SimError):
+        outcome(code, text)

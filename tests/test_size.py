@@ -1,9 +1,10 @@
-"""The sizer (bowgm size), its phase estimate, and the proof's judgement (bowgm proof).
+"""The sizer (bowgm size NAME), its phase-margin prediction, and the proof's judgement (bowgm proof).
 
-Sizer errors (architecture 5.3, design review DR-6): a missing, garbled or unit-less spec, an
-unknown key, a negative value and an infeasible target each exit 1 with a message naming the
-key or the binding constraint, and write no output. DR-5: a pair at gm/ID = 24 /V (weak
-inversion, VGS - Vt < 0) sizes with a positive predicted gain within 3 dB of ngspice at tt.
+Sizer errors (architecture 5.3, design review DR-6): a missing, garbled or unit-less spec or
+limits file, an unknown key, a negative value, a kit that is not on this machine and an
+infeasible target each exit 1 with a message naming the key or the failing rows, and write no
+output. DR-5: a pair at gm/ID = 24 /V (weak inversion, VGS - Vt < 0) sizes with a positive
+predicted gain within 3 dB of ngspice at tt.
 """
 import cmath
 import json
@@ -13,51 +14,106 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from bowgm import proof, size, spice
+from bowgm import proof, size, spice, twostage
+from bowgm.blocks import ota
 from bowgm.sim import parse_results, require
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def run_size(tmp_path, spec):
+@pytest.fixture(scope="module")
+def spec_cases(tmp_path_factory):
+    out = tmp_path_factory.mktemp("spec_cases")
+    done = subprocess.run([sys.executable, str(CASES / "spec_cases.py"), str(out)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return out
+
+
+def run_size(tmp_path, spec=None, limits=None):
     out = tmp_path / "out" / "ota.sizing.json"
-    done = subprocess.run([sys.executable, "-m", "bowgm", "size", str(out), str(spec)], cwd=ROOT,
-                          capture_output=True, text=True)
+    cmd = [sys.executable, "-m", "bowgm", "size", "ota", "--out", str(out)]
+    if spec:
+        cmd += ["--spec", str(spec)]
+    if limits:
+        cmd += ["--limits", str(limits)]
+    done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     return done, out
 
 
+def limits_case(tmp_path, name, edit):
+    """signoff/ota.limits.toml with one edit, written to tmp_path."""
+    text = (ROOT / "signoff" / "ota.limits.toml").read_text()
+    path = tmp_path / name
+    path.write_text(edit(text))
+    return path
+
+
 @pytest.mark.parametrize("case, words", [
-    ("spec-unitless.toml", "'choices.gm_id_pair' = 20 has no unit"),
-    ("spec-negative.toml", "'choices.l_pair' = '-2 um' is negative"),
+    ("spec-unitless.toml", "'choices.finger_pair' = 5 has no unit"),
+    ("spec-negative.toml", "'search.l_pair[0]' = '-2 um' is negative"),
     ("spec-unknown-key.toml", "unknown key 'choices.rz_kohm'"),
+    ("spec-unsorted-list.toml", "'search.gm_id_pair' must list distinct values in rising order"),
+    ("spec-not-a-list.toml", "'search.gm_id_out' must be a list"),
     ("spec-garbled.toml", "garbled"),
-    ("spec-infeasible-idd.toml", "supply_current:"),
+    ("spec-infeasible-idd.toml", "supply_current: idd_ua"),
     ("no-such-spec.toml", "cannot read"),
     ("spec-study-garbled.toml", "study[0]: temp = -40 must read"),
 ])
-def test_bad_spec_fails_and_writes_nothing(tmp_path, case, words):
-    done, out = run_size(tmp_path, CASES / case)
+def test_bad_spec_fails_and_writes_nothing(tmp_path, spec_cases, case, words):
+    done, out = run_size(tmp_path, spec_cases / case)
     assert done.returncode == 1, done.stdout + done.stderr
     assert words in done.stderr, done.stderr
     assert not out.exists()
     assert not any(out.parent.glob("*")) if out.parent.exists() else True
 
 
+@pytest.mark.parametrize("case, edit, words", [
+    ("limits-nokit.toml", lambda t: t.replace('kit = "sky130"', 'kit = "nokit"'), "kit 'nokit' is not on this machine"),
+    ("limits-garbled.toml", lambda t: t[:t.index("[[corner]]") + 12], "garbled"),
+    ("limits-no-corner.toml", lambda t: t.split("[[corner]]")[0], "no [[corner]]"),
+    ("limits-no-cload.toml", lambda t: t.replace("cload = 2e-12, ", "", 1), "corner tt has no params.cload"),
+    ("limits-no-unit.toml", lambda t: t.replace('unit = "MHz"\n', "", 1), "row unity_gain_freq: no unit"),
+    ("limits-wrong-unit.toml", lambda t: t.replace('unit = "MHz"', 'unit = "kHz"', 1),
+     "row unity_gain_freq: unit 'kHz' is not MHz"),
+    ("limits-text-limit.toml", lambda t: t.replace("min = 60", 'min = "60 dB"', 1), "row dc_gain: min = '60 dB' is not a number"),
+])
+def test_bad_limits_fail_and_write_nothing(tmp_path, case, edit, words):
+    done, out = run_size(tmp_path, limits=limits_case(tmp_path, case, edit))
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert words in done.stderr, done.stderr
+    assert not out.exists()
+
+
+def test_missing_limits_file_fails(tmp_path):
+    done, out = run_size(tmp_path, limits=tmp_path / "no-such.limits.toml")
+    assert done.returncode == 1 and "cannot read" in done.stderr, done.stderr
+    assert not out.exists()
+
+
+def test_unknown_block_fails(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "bowgm", "size", "nosuchblock", "--out", str(tmp_path / "x.json")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "no block named 'nosuchblock'" in done.stderr
+    assert not (tmp_path / "x.json").exists()
+
+
 def test_committed_spec_sizes_to_the_committed_sizing(tmp_path):
-    done, out = run_size(tmp_path, ROOT / "specs" / "ota.toml")
+    done, out = run_size(tmp_path)
     assert done.returncode == 0, done.stderr
     assert json.loads(out.read_text()) == json.loads((ROOT / "designs" / "ota" / "ota.sizing.json").read_text())
 
 
-def test_weak_inversion_pair_gain_against_ngspice(tmp_path):
+def test_weak_inversion_pair_gain_against_ngspice(tmp_path, spec_cases):
     """DR-5: gm/ID = 24 /V. The predicted gain is positive and within 3 dB of the loop bench on
     the schematic at tt, run with the project's own corner header."""
-    done, out = run_size(tmp_path, CASES / "spec-gmid24.toml")
+    done, out = run_size(tmp_path, spec_cases / "spec-gmid24.toml")
     assert done.returncode == 0, done.stderr
     sizing = json.loads(out.read_text())
+    assert sizing["design"]["gm_id_pair"] == 24
     predicted = sizing["predicted"]["tt"]["gain_db"]
     assert predicted > 0
     pyhdl = os.environ.get("PYHDL", str(ROOT / ".venv-hdl" / "bin" / "python"))
@@ -70,15 +126,77 @@ def test_weak_inversion_pair_gain_against_ngspice(tmp_path):
     assert abs(predicted - got["results"]["gain_db"]) <= 3.0, (predicted, got["results"]["gain_db"])
 
 
-def test_phase_margin_against_complex_evaluation():
-    """One dominant pole at 1 Hz (gain 1e5), P2 at -20 MHz, p3 at -80 MHz and a zero at -25 MHz:
-    180 + arg T at 10 MHz from the helper against T evaluated as a complex number."""
-    f = 10e6
-    t = 1e5 / (1 + 1j * f / 1.0) * (1 + 1j * f / 25e6) / ((1 + 1j * f / 20e6) * (1 + 1j * f / 80e6))
-    exact = 180 + math.degrees(cmath.phase(t))
-    assert size.phase_margin_deg(f, [-20e6, -80e6], [-25e6]) == pytest.approx(exact, abs=1e-3)
+def test_crossover_against_complex_evaluation():
+    """One dominant pole at 1 Hz (gain 1e7), P2 at -20 MHz, p3 at -80 MHz and a zero at -25 MHz
+    (all in rad/s as 2 pi f): |T| = 1 at the crossover and 180 + arg T there, both against T
+    evaluated as a complex number."""
+    w = 2 * math.pi
+    poles, zeros = [-1.0 * w, -20e6 * w, -80e6 * w], [-25e6 * w]
+    wc, pm = twostage.crossover(1e7, poles, zeros)
+    t = 1e7 * (1 - 1j * wc / zeros[0]) / np.prod([1 - 1j * wc / p for p in poles])
+    assert abs(t) == pytest.approx(1.0, abs=1e-6)
+    assert pm == pytest.approx(twostage.angle_check(1e7, poles, zeros, wc), abs=1e-6)
     # a right-half-plane zero lags instead of leading
-    assert size.phase_margin_deg(f, [-20e6], [25e6]) < size.phase_margin_deg(f, [-20e6], [-25e6])
+    assert twostage.crossover(1e7, poles, [25e6 * w])[1] < pm - 5
+
+
+def nodal_pm(gm1, gm5, r1, r2, c1, c2, cc, rz):
+    """Second computation of the phase margin: the lecture's AC model (Operational
+    Amplifier, section III) with Rz in series with Cc, solved as a 3-node admittance matrix
+    at each frequency (no poles or zeros), the crossover found on a fine logarithmic grid."""
+    def t(w):
+        s = 1j * w
+        y = np.array([[1 / r1 + s * c1 + 1 / rz, -1 / rz, 0],
+                      [-1 / rz, 1 / rz + s * cc, -s * cc],
+                      [gm5, -s * cc, 1 / r2 + s * c2 + s * cc]])
+        v = np.linalg.solve(y, np.array([-gm1, 0, 0]))
+        return v[2]
+    ws = np.logspace(4, 10, 60001)
+    mags = np.array([abs(t(w)) for w in ws])
+    i = int(np.nonzero(mags < 1)[0][0])
+    wc = ws[i]
+    return 180 + math.degrees(cmath.phase(t(wc)))
+
+
+def test_phase_margin_against_the_nodal_solution_and_c1():
+    """The predicted phase margin (twostage.small_signal: the seeds' pole and zero formulas and
+    the crossover) at one point against the nodal solution of the same network: within 2 deg.
+    Doubling C1 (the n1 capacitance that the first sizer left out) moves both by more than 3
+    deg, so a factor of 2 in C1 shows."""
+    def pt(gm, gds, cgg=0.0, cgd=0.0, cdd=0.0):
+        return {"gm": gm, "gds": gds, "cgg": cgg, "cgd": cgd, "cdd": cdd}
+    m1, m4 = pt(75e-6, 0.3e-6, cdd=20e-15), pt(38e-6, 0.6e-6, cdd=15e-15)
+    m5, m8 = pt(230e-6, 2.5e-6, cgg=150e-15, cgd=30e-15, cdd=60e-15), pt(150e-6, 2.0e-6, cdd=40e-15)
+    cc, rz, cload = 0.92e-12, 14e3, 2e-12
+    figs = {}
+    for k in (1, 2):
+        wire = 110e-15 if k == 1 else 110e-15 + (120e-15 + 20e-15 + 15e-15 + 110e-15)   # C1 doubled
+        got = twostage.small_signal(m1, m1, m4, m5, m8, cc, rz, cload, wire, 120e-15)
+        c1, c2, cce = got["c1_ff"] * 1e-15, got["c2_ff"] * 1e-15, got["cc_eff_ff"] * 1e-15
+        r1, r2 = 1 / (m1["gds"] + m4["gds"]), 1 / (m5["gds"] + m8["gds"])
+        hand = nodal_pm(m1["gm"], m5["gm"], r1, r2, c1, c2, cce, rz)
+        assert got["pm_deg"] == pytest.approx(hand, abs=2.0), (k, got["pm_deg"], hand)
+        figs[k] = (got["pm_deg"], hand)
+    assert figs[1][0] - figs[2][0] > 3 and figs[1][1] - figs[2][1] > 3, figs
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_search_keeps_the_cheaper_of_two_candidates(order):
+    """Two candidates that meet every row, of unequal cost, in both orders: rank() puts the
+    cheaper first; one that misses a row ranks after both, the smaller shortfall first."""
+    cheap, dear = (30.0, 0.0, {"n": "cheap"}), (45.0, 0.0, {"n": "dear"})
+    miss_a, miss_b = (math.inf, 0.2, {"n": "a"}), (math.inf, 0.1, {"n": "b"})
+    cands = [cheap, dear, miss_a, miss_b] if order == 0 else [miss_b, miss_a, dear, cheap]
+    got = [c[2]["n"] for c in sorted(cands, key=ota.rank)]
+    assert got == ["cheap", "dear", "b", "a"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_quantised_choice_keeps_the_cheaper(order):
+    """design() keeps the quantised sizing of least worst-corner idd, in both orders."""
+    a, b = ("body a", {}, 31.0), ("body b", {}, 29.0)
+    got = ota.cheapest([a, b] if order == 0 else [b, a])
+    assert got[0] == "body b"
 
 
 @pytest.mark.parametrize("kind, pred, sim_, tol, ok", [

@@ -1,7 +1,8 @@
-"""The sizer's judge (bowgm/size.py, judge) on synthetic predictions, no tables and no ngspice.
+"""The sizer's judge (bowgm/size.py: needs_of, cm_low_max, judge) on synthetic predictions, no
+tables and no ngspice.
 
 Rows and corners are those of signoff/ota.limits.toml; the margins are those of specs/ota.toml,
-written here as judge() receives them. Each row the judge reads is set just past its margin at
+written here as read_spec() gives them. Each row the judge reads is set just past its margin at
 one corner with the others inside (it must be refused, naming the row and that corner), and
 just inside (it must pass); two corners past by unequal amounts, in both orders, must name the
 worse one, so that a worst picked with min in place of max (or the reverse) fails.
@@ -15,23 +16,26 @@ from pathlib import Path
 import pytest
 
 from bowgm import size, spice
+from bowgm.blocks import ota
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = spice.load_limits(ROOT / "signoff" / "ota.limits.toml")
 ROWS = {r["name"]: r for r in LIMITS["spec"]}
 CORNERS = LIMITS["corner"]
 NAMES = [c["name"] for c in CORNERS]
-# specs/ota.toml's margins in judge()'s units: fractions for %, V for mV.
-MARGINS = {"unity_gain_freq": 0.40, "slew_rate": 0.30, "supply_current": 0.15, "phase_margin": 10.0,
-           "dc_gain": 6.0, "cmir": 0.050}
-# Every figure inside its margin, unequal between corners (close to the committed sizing's).
+# The margins of specs/ota.toml, as read_spec() gives them (fractions for %, V for mV).
+SPEC = {"unity_gain_freq": 0.20, "slew_rate": 0.30, "supply_current": 0.15, "phase_margin": 5.0,
+        "dc_gain": 6.0, "cmir": 0.050,
+        "margin_text": {"unity_gain_freq": "20 %", "slew_rate": "30 %", "supply_current": "15 %",
+                        "phase_margin": "5 deg", "dc_gain": "6 dB", "cmir": "50 mV"}}
+# Every figure inside its margin, unequal between corners.
 INSIDE = {
-    "tt": {"idd_ua": 55.0, "slew_rise_vus": 7.5, "slew_fall_vus": 7.4, "gain_db": 73.2, "pm_est_deg": 74.3,
-           "cmir_low_v": 0.62, "cmir_high_v": 1.52},
-    "ss_hot": {"idd_ua": 43.0, "slew_rise_vus": 5.2, "slew_fall_vus": 5.1, "gain_db": 73.5, "pm_est_deg": 75.6,
-               "cmir_low_v": 0.60, "cmir_high_v": 1.39},
-    "ff_cold": {"idd_ua": 73.0, "slew_rise_vus": 11.2, "slew_fall_vus": 11.1, "gain_db": 72.8, "pm_est_deg": 71.2,
-                "cmir_low_v": 0.64, "cmir_high_v": 1.69},
+    "tt": {"idd_ua": 55.0, "slew_rise_vus": 7.5, "slew_fall_vus": 7.4, "gain_db": 73.2, "pm_deg": 74.3,
+           "ugf_mhz": 9.9, "cmir_low_v": 0.60, "cmir_high_v": 1.52},
+    "ss_hot": {"idd_ua": 43.0, "slew_rise_vus": 5.2, "slew_fall_vus": 5.1, "gain_db": 73.5, "pm_deg": 75.6,
+               "ugf_mhz": 6.4, "cmir_low_v": 0.58, "cmir_high_v": 1.39},
+    "ff_cold": {"idd_ua": 73.0, "slew_rise_vus": 11.2, "slew_fall_vus": 11.1, "gain_db": 72.8, "pm_deg": 71.2,
+                "ugf_mhz": 15.1, "cmir_low_v": 0.62, "cmir_high_v": 1.69},
 }
 # (words that name the row in the refusal, predicted figure, just past its margin, just inside)
 JUDGED = [
@@ -39,20 +43,26 @@ JUDGED = [
     (("slew_rate", "slew_rise_vus"), "slew_rise_vus", 3.899, 3.901),      # min 3 V/us plus 30 %: 3.9 V/us
     (("slew_rate", "slew_fall_vus"), "slew_fall_vus", 3.899, 3.901),
     (("dc_gain",), "gain_db", 65.99, 66.01),                              # min 60 dB plus 6 dB
-    (("phase_margin",), "pm_est_deg", 64.99, 65.01),                      # min 55 deg plus 10 deg
-    (("cmir: bottom",), "cmir_low_v", 0.6501, 0.6499),                    # vlo 0.7 V less 50 mV
-    (("cmir: top",), "cmir_high_v", 1.1499, 1.1501),                      # vhi 1.1 V plus 50 mV
+    (("phase_margin",), "pm_deg", 59.99, 60.01),                          # min 55 deg plus 5 deg
+    (("unity_gain_freq",), "ugf_mhz", 5.999, 6.001),                      # min 5 MHz plus 20 %
+    (("cmir_low",), "cmir_low_v", 0.6501, 0.6499),                        # vlo 0.7 V less 50 mV
+    (("cmir_high",), "cmir_high_v", 1.1499, 1.1501),                      # vhi 1.1 V plus 50 mV
 ]
 IDS = [" ".join(words) for words, *_ in JUDGED]
 
 
-def missed(pred):
-    """judge() on the synthetic inputs: [] when it passes, else the lines of its refusal."""
-    try:
-        size.judge(dict(MARGINS), ROWS, CORNERS, pred)
-    except size.SizeError as err:
-        return str(err).splitlines()
-    return []
+def judged(pred, lowest=None):
+    """size.judge() on the synthetic inputs, with the needs that size.needs_of() derives from
+    the limits file's rows and SPEC's margins; lowest: the lowest input common mode in use."""
+    needs = size.needs_of(SPEC, LIMITS["spec"], ota)
+    low = size.cm_low_max(SPEC, CORNERS, lowest or {})
+    return size.judge(needs, CORNERS, pred, low, SPEC["cmir"], SPEC["margin_text"]["cmir"], ota.HINTS)
+
+
+def missed(pred, lowest=None):
+    """[] when every row holds, else the lines of the refusal's text."""
+    fails = judged(pred, lowest)
+    return size.fail_text(fails).splitlines() if fails else []
 
 
 def row_line(lines, words):
@@ -131,6 +141,25 @@ def test_garbled_predictions_are_refused(garble):
     elif garble == "missing figure":
         del pred["ff_cold"]["idd_ua"]
     else:
-        pred["ss_hot"]["pm_est_deg"] = {"nan": math.nan, "inf": math.inf, "text": "75"}[garble]
+        pred["ss_hot"]["pm_deg"] = {"nan": math.nan, "inf": math.inf, "text": "75"}[garble]
     with pytest.raises(size.SizeError):
-        size.judge(dict(MARGINS), ROWS, CORNERS, pred)
+        judged(pred)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_lowest_input_common_mode_in_use_sets_the_bottom(corner):
+    """With a lowest input common mode of 0.68 V (the integrator's vstart), the lower CMIR
+    bound must stay under 0.68 - 0.05 = 0.63 V: 0.6301 V is refused, 0.6299 V passes."""
+    lowest = {c: 0.68 for c in NAMES}
+    lines = missed(with_figure(**{corner: ("cmir_low_v", 0.6301)}), lowest)
+    assert corners_named(row_line(lines, ("cmir_low",))) == {corner}, lines
+    assert missed(with_figure(**{corner: ("cmir_low_v", 0.6299)}), lowest) == []
+
+
+def test_two_rows_past_are_both_listed_in_both_orders():
+    """Two failing rows, each the worse in one order of the corners: both are listed."""
+    for a, b in (("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")):
+        pred = with_figure(**{a: ("gain_db", 65.0), b: ("idd_ua", 90.0)})
+        lines = missed(pred)
+        assert corners_named(row_line(lines, ("dc_gain",))) == {a}
+        assert corners_named(row_line(lines, ("supply_current",))) == {b}

@@ -57,7 +57,7 @@ DIMS = tuple(SCHEMA["search"])
 ROWS = {
     "loop.gain_db": (("gain_db",), "dc_gain", "longer l_pair or l_load in [search], or a higher gm_id_pair or gm_id_out"),
     "loop.ugf_mhz": (("ugf_mhz",), "unity_gain_freq",
-                     "more current: the search finds none within supply_current; lower c_wire_* or a lower gm_id_out"),
+                     "more current (the search found no candidate that gives it within the supply limit), less wiring on n1 and out, or a lower gm_id_out"),
     "loop.pm_deg": (("pm_deg",), "phase_margin", "a larger I8/I7 (i8_over_i7), a lower gm_id_out, or shorter l_load"),
     "step.slew_vus": (("slew_rise_vus", "slew_fall_vus"), "slew_rate", "a lower gm_id_pair (more I7 per gm1), or a larger i8_over_i7"),
     "supply.idd_ua": (("idd_ua",), "supply_current", "a higher gm_id_pair, a larger i7_over_i6, or a lower UGF margin"),
@@ -450,12 +450,13 @@ def design(spec, ctx, tables_root):
                           f"(a 30 um MIM at tt), then {CC_BISECT} bisections",
                "quantised": 0}
     met = [rec for _, (cost, short, rec) in ordered if short == 0 and "pred" in rec][:QUANTISED]
-    best = None
+    drawn = []
     for rec in met:
         summary["quantised"] += 1
         got = quantised(spec, ctx, tables_root, rec)
-        if got and (best is None or got[2] < best[2]):
-            best = got
+        if got:
+            drawn.append(got)
+    best = cheapest(drawn)
     if best is None:
         _, (cost, short, rec) = ordered[0]
         if met:
@@ -465,6 +466,11 @@ def design(spec, ctx, tables_root):
             rec = {**met[0], "pred": pred, "x": met[0]["x"]}
         raise DesignError(rec, summary)
     return best[0], best[1], summary
+
+
+def cheapest(drawn):
+    """The (body, predictions, worst idd) of least worst-corner idd; None for none."""
+    return min(drawn, key=lambda d: d[2]) if drawn else None
 
 
 def quantised(spec, ctx, tables_root, rec, keep=False):

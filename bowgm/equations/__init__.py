@@ -28,7 +28,8 @@ from .cmrr import cmrr_first_stage
 from .core import FORMULAS
 from .cs import cs_mirror_gain
 from .device import gds_from_lambda, gm_from_veff, veff_from_gm_id, veff_square_law
-from .miller import gbw, miller_p1, miller_p2, miller_p2_approx, miller_p3_rz, miller_zero, miller_zero_rz
+from .miller import (gbw, miller_p1, miller_p2, miller_p2_approx, miller_p3_rz, miller_rz_s1, miller_rz_s2,
+                     miller_rz_s3, miller_zero, miller_zero_rz)
 from .noise import thermal_noise
 from .offset import random_offset_sigma, zero_offset_ratio
 from .pair import InvertedRange, cmir, cmir_high, cmir_low, pair_gain, pair_gain_veff

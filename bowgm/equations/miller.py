@@ -221,6 +221,80 @@ def miller_p3_rz(rz, c1, c2, cc):
     return -(1 / c1 + 1 / c2 + 1 / cc) / rz
 
 
+def _denominator(power):
+    """The coefficient of s^power in the denominator of the model with Rz, normalised so that
+    the s^0 coefficient is 1 (vout/vin = A0 (1 + b1 s)/(1 + s1 s + s2 s^2 + s3 s^3))."""
+    h, s = miller_network(with_rz=True)
+    num, den = sp.fraction(sp.together(h))
+    coeffs = sp.Poly(sp.expand(den), s).all_coeffs()[::-1]
+    return sp.simplify(coeffs[power] / coeffs[0])
+
+
+MILLER_RZ_POINTS = [
+    {"gm_out": 331e-6, "r1": 826e3, "r2": 170e3, "c1": 0.34e-12, "c2": 2.4e-12, "cc": 1.37e-12, "rz": 7.8e3},
+    {"gm_out": 100e-6, "r1": 1e6, "r2": 1e6, "c1": 0.05e-12, "c2": 5e-12, "cc": 2e-12, "rz": 0.0},
+    {"gm_out": 1e-3, "r1": 50e3, "r2": 20e3, "c1": 1e-12, "c2": 1e-12, "cc": 1e-12, "rz": 400.0},
+]
+
+
+def derive_miller_rz_s1():
+    return _denominator(1)
+
+
+@formula(derive_miller_rz_s1, MILLER_RZ_POINTS)
+def miller_rz_s1(gm_out, r1, r2, c1, c2, cc, rz):
+    """The s coefficient of the Miller OTA's denominator with Rz in series with Cc, in s.
+
+    Formula: s1 = C1 R1 + C2 R2 + Cc (gm2 R1 R2 + R1 + R2 + Rz)
+    Seed: Operational Amplifier, section III (the quantitative description's transfer
+        function, whose s coefficient is (C2 + Cc) R2 + (C1 + Cc) R1 + gm2 R1 R2 Cc); Rz adds
+        Cc Rz (the series resistor is a textbook result beyond the lecture's text).
+    Names: the slides' gm2 is bowgm's gm_out = gm5; R1, C1 on n1, R2, C2 on out, Rz between
+        n1 and Cc's top plate. Rz = 0 gives the slide's coefficient.
+    Derive: the model with Rz solved for vout/vin (miller_network); the s^1 coefficient of
+        the denominator over its s^0 coefficient.
+    """
+    args("miller_rz_s1", gm_out=gm_out, r1=r1, r2=r2, c1=c1, c2=c2, cc=cc, rz=rz)
+    return c1 * r1 + c2 * r2 + cc * (gm_out * r1 * r2 + r1 + r2 + rz)
+
+
+def derive_miller_rz_s2():
+    return _denominator(2)
+
+
+@formula(derive_miller_rz_s2, MILLER_RZ_POINTS)
+def miller_rz_s2(gm_out, r1, r2, c1, c2, cc, rz):
+    """The s^2 coefficient of the Miller OTA's denominator with Rz in series with Cc, in s^2.
+
+    Formula: s2 = R1 R2 (C1 C2 + Cc C1 + Cc C2) + Cc Rz (C1 R1 + C2 R2)
+    Seed: Operational Amplifier, section III (the transfer function's s^2 coefficient,
+        R1 R2 (C1 C2 + Cc C1 + Cc C2)); Rz adds Cc Rz (C1 R1 + C2 R2).
+    Names: as miller_rz_s1.
+    Derive: the s^2 coefficient of the same denominator over its s^0 coefficient.
+    """
+    args("miller_rz_s2", gm_out=gm_out, r1=r1, r2=r2, c1=c1, c2=c2, cc=cc, rz=rz)
+    return r1 * r2 * (c1 * c2 + cc * c1 + cc * c2) + cc * rz * (c1 * r1 + c2 * r2)
+
+
+def derive_miller_rz_s3():
+    return _denominator(3)
+
+
+@formula(derive_miller_rz_s3, MILLER_RZ_POINTS)
+def miller_rz_s3(gm_out, r1, r2, c1, c2, cc, rz):
+    """The s^3 coefficient of the Miller OTA's denominator with Rz in series with Cc, in s^3
+    (zero without Rz: the lecture's model is then of second order).
+
+    Formula: s3 = C1 C2 Cc R1 R2 Rz
+    Seed: Operational Amplifier, section III gives the second-order model; Rz's third pole
+        is a textbook result beyond the lecture's text, as in miller_p3_rz.
+    Names: as miller_rz_s1.
+    Derive: the s^3 coefficient of the same denominator over its s^0 coefficient.
+    """
+    args("miller_rz_s3", gm_out=gm_out, r1=r1, r2=r2, c1=c1, c2=c2, cc=cc, rz=rz)
+    return c1 * c2 * cc * r1 * r2 * rz
+
+
 def derive_gbw():
     h, s = miller_network()
     a0 = sp.simplify(h.subs(s, 0))

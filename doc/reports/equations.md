@@ -35,6 +35,9 @@ Role names: gm_in = gm1 = gm2 (the input pair), gm_out = gm5 (the second stage);
 | miller_zero | miller | z = +gm2/Cc | Zero of the Miller OTA without a nulling resistor, in rad/s (positive: right half plane). | Operational Amplifier, section III (the zero, z = gm2/Cc: at high frequency Cc is a short and M5 a diode 1/gm2). |
 | miller_zero_rz | miller | z = 1/(Cc (1/gm2 - Rz)) | Zero of the Miller OTA with a nulling resistor Rz in series with Cc, in rad/s (positive: right half plane; negative once Rz > 1/gm_out; infinite at Rz = 1/gm_out). | Operational Amplifier, section III names the zero and its cancellation (the zero near the unity-gain frequency for MOS; cancellation by a follower). The series resistor form is a textbook result beyond the lecture's text. |
 | miller_p3_rz | miller | p3 = -(1/Rz) (1/C1 + 1/C2 + 1/Cc) | Third pole of the Miller OTA with a nulling resistor Rz in series with Cc, in rad/s (negative: left half plane); about -1/(Rz C1) when C1 is the smallest capacitance. | Operational Amplifier, section III gives the model (R1 // C1 at node 1, R2 // C2 at the output, Cc between them); Rz and its pole are a textbook result beyond the lecture's text, as in miller_zero_rz. |
+| miller_rz_s1 | miller | s1 = C1 R1 + C2 R2 + Cc (gm2 R1 R2 + R1 + R2 + Rz) | The s coefficient of the Miller OTA's denominator with Rz in series with Cc, in s. | Operational Amplifier, section III (the quantitative description's transfer function, whose s coefficient is (C2 + Cc) R2 + (C1 + Cc) R1 + gm2 R1 R2 Cc); Rz adds Cc Rz (the series resistor is a textbook result beyond the lecture's text). |
+| miller_rz_s2 | miller | s2 = R1 R2 (C1 C2 + Cc C1 + Cc C2) + Cc Rz (C1 R1 + C2 R2) | The s^2 coefficient of the Miller OTA's denominator with Rz in series with Cc, in s^2. | Operational Amplifier, section III (the transfer function's s^2 coefficient, R1 R2 (C1 C2 + Cc C1 + Cc C2)); Rz adds Cc Rz (C1 R1 + C2 R2). |
+| miller_rz_s3 | miller | s3 = C1 C2 Cc R1 R2 Rz | The s^3 coefficient of the Miller OTA's denominator with Rz in series with Cc, in s^3 (zero without Rz: the lecture's model is then of second order). | Operational Amplifier, section III gives the second-order model; Rz's third pole is a textbook result beyond the lecture's text, as in miller_p3_rz. |
 | gbw | miller | GBW = gm1/Cc | Gain-bandwidth product, the unity-gain frequency of the dominant-pole roll-off, in rad/s (divide by 2 pi for Hz). | Operational Amplifier, section III (zero cancellation: DC gain x P1 ~ gm1/Cc; effect of the load: the unity gain is gm1/Cc) and section V (unity-gain frequency gm1/Cc). |
 | slew_first | slew | SR = ISS/Cc = I7/Cc | Slew rate set by the first stage, in V/s. | Operational Amplifier, section IV (AC large-signal design: slew rate, its causes: dVo/dt = ISS/Cc). |
 | slew_out | slew | SR = I8/(CL + Cc) | Slew rate set by the output stage's sink current, in V/s. | Operational Amplifier, section IV (slew rate) gives only ISS/Cc; the output-stage limit I8/(CL + Cc) is a textbook result beyond the lecture's text (architecture 5.2). |
@@ -68,6 +71,9 @@ Role names: gm_in = gm1 = gm2 (the input pair), gm_out = gm5 (the second stage);
 | miller_zero | gm_out (S), cc (F) | the slides' gm2 is bowgm's gm_out = gm5; their "M5" on that slide is the second stage, bowgm's M5 too. |
 | miller_zero_rz | gm_out (S), cc (F), rz (Ohm) | the slides' gm2 is bowgm's gm_out = gm5; Rz is bowgm's Rz between n1 and Cc's top plate (node nz, architecture 2.2). Rz = 0 gives miller_zero. |
 | miller_p3_rz | rz (Ohm), c1 (F), c2 (F), cc (F) | C1 the capacitance on bowgm's n1 (mostly M5's gate), C2 the output's with CL, Cc the Miller capacitor; Rz between n1 and Cc's top plate (node nz). |
+| miller_rz_s1 | gm_out (S), r1 (Ohm), r2 (Ohm), c1 (F), c2 (F), cc (F), rz (Ohm) | the slides' gm2 is bowgm's gm_out = gm5; R1, C1 on n1, R2, C2 on out, Rz between n1 and Cc's top plate. Rz = 0 gives the slide's coefficient. |
+| miller_rz_s2 | gm_out (S), r1 (Ohm), r2 (Ohm), c1 (F), c2 (F), cc (F), rz (Ohm) | as miller_rz_s1. |
+| miller_rz_s3 | gm_out (S), r1 (Ohm), r2 (Ohm), c1 (F), c2 (F), cc (F), rz (Ohm) | as miller_rz_s1. |
 | gbw | gm_in (S), cc (F) | the slides' gm1 is bowgm's gm_in = gm1 = gm2. |
 | slew_first | i7 (A), cc (F) | the slide's ISS, the tail current, is bowgm's I7 (M7). |
 | slew_out | i8 (A), cl (F), cc (F) | I8 is the current of bowgm's second-stage sink M8; CL the load (2 pF in the specification), Cc the Miller capacitor. |
@@ -105,6 +111,9 @@ three points (SI units) and stops, naming the formula, if they differ by more th
 | miller_zero | the root of the numerator of the nodal solution, (1 - s Cc/gm2). | gm_out = 0.000331, cc = 1.37e-12 | gm_out = 0.0001, cc = 2e-12 | gm_out = 0.001, cc = 1e-12 |
 | miller_zero_rz | the slide's AC model with Rz in series with Cc (one more node), solved for vout/vin; the root of the numerator. | gm_out = 0.000331, cc = 1.37e-12, rz = 9400 | gm_out = 0.0001, cc = 2e-12, rz = 0 | gm_out = 0.001, cc = 1e-12, rz = 400 |
 | miller_p3_rz | the model with Rz solved for vout/vin; minus the ratio of the s^2 and s^3 coefficients of the denominator (the sum of the roots) with R1, R2 -> oo. | rz = 9400, c1 = 4e-13, c2 = 2e-12, cc = 1.37e-12 | rz = 1000, c1 = 1e-13, c2 = 5e-12, cc = 1e-12 | rz = 50000, c1 = 1e-12, c2 = 1e-12, cc = 3e-12 |
+| miller_rz_s1 | the model with Rz solved for vout/vin (miller_network); the s^1 coefficient of the denominator over its s^0 coefficient. | gm_out = 0.000331, r1 = 826000, r2 = 170000, c1 = 3.4e-13, c2 = 2.4e-12, cc = 1.37e-12, rz = 7800 | gm_out = 0.0001, r1 = 1e+06, r2 = 1e+06, c1 = 5e-14, c2 = 5e-12, cc = 2e-12, rz = 0 | gm_out = 0.001, r1 = 50000, r2 = 20000, c1 = 1e-12, c2 = 1e-12, cc = 1e-12, rz = 400 |
+| miller_rz_s2 | the s^2 coefficient of the same denominator over its s^0 coefficient. | gm_out = 0.000331, r1 = 826000, r2 = 170000, c1 = 3.4e-13, c2 = 2.4e-12, cc = 1.37e-12, rz = 7800 | gm_out = 0.0001, r1 = 1e+06, r2 = 1e+06, c1 = 5e-14, c2 = 5e-12, cc = 2e-12, rz = 0 | gm_out = 0.001, r1 = 50000, r2 = 20000, c1 = 1e-12, c2 = 1e-12, cc = 1e-12, rz = 400 |
+| miller_rz_s3 | the s^3 coefficient of the same denominator over its s^0 coefficient. | gm_out = 0.000331, r1 = 826000, r2 = 170000, c1 = 3.4e-13, c2 = 2.4e-12, cc = 1.37e-12, rz = 7800 | gm_out = 0.0001, r1 = 1e+06, r2 = 1e+06, c1 = 5e-14, c2 = 5e-12, cc = 2e-12, rz = 0 | gm_out = 0.001, r1 = 50000, r2 = 20000, c1 = 1e-12, c2 = 1e-12, cc = 1e-12, rz = 400 |
 | gbw | A0 = vout/vin at s = 0 from the nodal solution, times \|P1\| from miller_p1's derivation (R1, R2 and gm2 cancel). | gm_in = 0.000102, cc = 1.37e-12 | gm_in = 0.0001, cc = 2e-12 | gm_in = 0.001, cc = 1e-12 |
 | slew_first | Cc dvo/dt = I7 with the pair fully switched, integrated (dsolve) and differentiated. | i7 = 1e-05, cc = 1.37e-12 | i7 = 4.1e-06, cc = 2e-12 | i7 = 0.0001, cc = 5e-12 |
 | slew_out | KCL at out with M5 off and n1 at a fixed rail: CL and Cc in parallel discharged by I8, integrated (dsolve) and differentiated. | i8 = 4.2e-05, cl = 2e-12, cc = 1.37e-12 | i8 = 1e-05, cl = 5e-12, cc = 2e-12 | i8 = 0.0002, cl = 1e-12, cc = 1e-12 |

@@ -19,6 +19,15 @@ class TableLookupError(Exception):
     """A density outside a table, a missing table or a missing corner: names the table."""
 
 
+def _l_of(path):
+    """L in um from a table's device line ('device: MODEL, L = 2 um, ...')."""
+    head, _, _ = char.read_table(path)
+    for h in head:
+        if h.startswith("device: "):
+            return float(h.split("L = ")[1].split()[0])
+    raise TableLookupError(f"{path}: no device line in the header")
+
+
 def _load(path, corner):
     key = (str(Path(path).resolve()), corner)
     if key not in _CACHE:
@@ -30,6 +39,8 @@ def _load(path, corner):
         t["log_dens"] = np.log(np.maximum(t["id_wl_a"], 1e-30))
         t["gm_per_id"] = t["gm_s"] / idd
         t["gds_per_id"] = t["gds_s"] / idd
+        t["body_dens"] = t["id_vsb03_a"] / (char.W_UM / _l_of(path))
+        t["log_body_dens"] = np.log(np.maximum(t["body_dens"], 1e-30))
         _CACHE[key] = t
     return _CACHE[key]
 
@@ -39,6 +50,7 @@ class Tables:
 
     def __init__(self, root, corner):
         self.root, self.corner = Path(root), corner
+        self._tables = {}
         path = self.root / "passives.csv"
         key = (str(path.resolve()), "passives", corner)
         if key not in _CACHE:
@@ -50,24 +62,28 @@ class Tables:
         self.passive = _CACHE[key]
 
     def lookup(self, flavour, l_um):
-        path = self.root / f"{flavour}_{char.lname(l_um)}_{self.corner}.csv"
-        if not path.is_file():
-            raise TableLookupError(f"{path}: no table for {flavour} at L = {l_um:g} um, corner {self.corner}")
-        return _load(path, self.corner)
+        key = (flavour, l_um)
+        got = self._tables.get(key)
+        if got is None:
+            path = self.root / f"{flavour}_{char.lname(l_um)}_{self.corner}.csv"
+            if not path.is_file():
+                raise TableLookupError(f"{path}: no table for {flavour} at L = {l_um:g} um, corner {self.corner}")
+            got = self._tables[key] = _load(path, self.corner)
+        return got
 
     def at_density(self, flavour, l_um, id_wl):
         """gm/ID, gds/ID, VGS and the capacitances per um of width at a current density
         ID/(W/L), interpolated in log density."""
         t = self.lookup(flavour, l_um)
-        where = f"{flavour} L={l_um:g} {self.corner}"
         if not (id_wl > 0 and t["id_wl_a"][0] < id_wl < t["id_wl_a"][-1]):
+            where = f"{flavour} L={l_um:g} {self.corner}"
             raise TableLookupError(f"current density {id_wl:.3g} A is outside the table of {where}")
         x = math.log(id_wl)
         ld = t["log_dens"]
         out = {"gm_id": float(np.interp(x, ld, t["gm_per_id"])),
                "gds_id": float(np.interp(x, ld, t["gds_per_id"])),
                "vgs": float(np.interp(x, ld, t["vgs_v"]))}
-        for col in ("cgg_f", "cgd_f", "cdd_f"):
+        for col in ("cgg_f", "cgg_tot_f", "cgd_f", "cdd_f"):
             if col in t:
                 out[col.replace("_f", "_per_um")] = float(np.interp(x, ld, t[col])) / char.W_UM
         return out
@@ -75,11 +91,11 @@ class Tables:
     def vgs_body(self, flavour, l_um, id_wl):
         """VGS at VSB = 0.3 V (the table's second sweep) at a current density."""
         t = self.lookup(flavour, l_um)
-        dens = t["id_vsb03_a"] / (char.W_UM / l_um)
-        where = f"{flavour} L={l_um:g} {self.corner} (VSB = {char.VSB} V)"
+        dens = t["body_dens"]
         if not (id_wl > 0 and dens[0] < id_wl < dens[-1]):
+            where = f"{flavour} L={l_um:g} {self.corner} (VSB = {char.VSB} V)"
             raise TableLookupError(f"current density {id_wl:.3g} A is outside the table of {where}")
-        return float(np.interp(math.log(id_wl), np.log(np.maximum(dens, 1e-30)), t["vgs_v"]))
+        return float(np.interp(math.log(id_wl), t["log_body_dens"], t["vgs_v"]))
 
     def density_at_gm_id(self, flavour, l_um, gm_id):
         """ID/(W/L) where gm/ID falls to gm_id (on the side above weak inversion's plateau)."""

@@ -5,8 +5,9 @@ Miller capacitor). Architecture 2.2 and 12.2; every formula comes from bowgm.equ
 Device names (architecture 2.2): M1, M2 the pair, M3, M4 the mirror load, M5 the second
 stage, M6 the bias diode, M7 the tail, M8 the sink. A "point" is one device's operating
 point: current i, gm (through gm_from_veff, design review DR-4), gds, VGS and the
-capacitances cgg, cgd and cdd in F for its drawn width (from the device tables at its
-current density).
+capacitances cgg (the gate's whole capacitance, overlaps included: the tables' cgg_tot_f),
+cgd (gate to drain with its overlap) and cdd (the drain's, with the overlap and the drain
+junction) in F for its drawn width, from the device tables at its current density.
 
 Capacitances of the lecture's AC model (Operational Amplifier, section III: C1 on node 1,
 C2 on the output, Cc between them):
@@ -38,13 +39,13 @@ def check_formulas():
 def point(tab, flavour, l_um, w_um, i_d):
     """One device's operating point from the corner's table at its current density."""
     p = tab.at_density(flavour, l_um, i_d / (w_um / l_um))
-    for key in ("cgg_per_um", "cgd_per_um", "cdd_per_um"):
+    for key in ("cgg_tot_per_um", "cgd_per_um", "cdd_per_um"):
         if key not in p:
             raise TableLookupError(f"the table of {flavour} L = {l_um:g} um at {tab.corner} has no column "
                                    f"{key.replace('_per_um', '_f')}")
     veff = eq.veff_from_gm_id(p["gm_id"])
     return {"i": i_d, "veff": veff, "gm": eq.gm_from_veff(i_d, veff), "gds": p["gds_id"] * i_d, "vgs": p["vgs"],
-            "cgg": p["cgg_per_um"] * w_um, "cgd": p["cgd_per_um"] * w_um, "cdd": p["cdd_per_um"] * w_um}
+            "cgg": p["cgg_tot_per_um"] * w_um, "cgd": p["cgd_per_um"] * w_um, "cdd": p["cdd_per_um"] * w_um}
 
 
 def scaled(p, k):

@@ -78,6 +78,8 @@ def args(func, **values):
     temperature is an error that names the function and the argument.
     """
     for name, value in values.items():
+        if type(value) is float and value > 0 and value < math.inf and name not in SIGNED:
+            continue                                   # the common case, checked first for speed
         if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
             raise ValueError(f"{func}: argument {name} must be a finite number, got {value!r}")
         if name in SIGNED:

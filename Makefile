@@ -65,8 +65,9 @@ signoff: netlist layout views lef
 	@t=$$(date +%s); signoff run signoff/ota.toml; s=$$?; \
 	  echo "make: signoff run took $$(( $$(date +%s) - t )) s"; exit $$s
 
-# Device tables (architecture 5.1): make char writes tables/ and doc/reports/devices.md;
-# make check-tables regenerates them in build/tables, compares, and runs the second simulation.
+# Device tables (architecture 5.1): make char writes tables/ and doc/reports/devices.md, at the
+# lengths of the [search] sections of the spec files (bowgm/char.py, LENGTH_SPECS); make
+# check-tables regenerates them in build/tables, compares, and runs the second simulation.
 char:
 	$(PY) -m bowgm char
 

@@ -43,8 +43,9 @@ def main(argv):
 
 def check_tables():
     """Regenerate the tables in build/tables and compare them with the committed ones
-    (headers exactly, numbers within 1e-4 relative: design review DR-11), then the one-point
-    second simulation of each device against the committed tables."""
+    (headers exactly, numbers within 1e-4 relative: design review DR-11), then the second
+    simulation (bowgm.char.cross_check: every column the sizer reads, at tt, L = 1 um and at
+    ss_hot, L = 2 um, and the passives) against the committed tables."""
     shutil.rmtree("build/tables", ignore_errors=True)
     fresh = Path("build/tables")
     char.make_tables(fresh, "build/tables/runs")

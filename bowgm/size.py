@@ -67,7 +67,9 @@ class SizeError(Exception):
 
 def read_spec(path):
     data = read_toml(path, SizeError)
-    known = set(UNITS) | {"switches", "study"}
+    # [search] holds the lengths make char characterises (bowgm.char.table_lengths); the
+    # sizer reads nothing from it yet.
+    known = set(UNITS) | {"switches", "study", "search"}
     for section in data:
         if section not in known:
             raise SizeError(f"{path}: unknown key '{section}'")
@@ -148,7 +150,7 @@ class Tables:
             path = self.root / f"{flavour}_{char.lname(l_um)}_{self.corner}.csv"
             if not path.is_file():
                 raise SizeError(f"{path}: no table for {flavour} at L = {l_um:g} um, corner {self.corner} "
-                                f"(make char covers L = {', '.join(f'{x:g}' for x in char.L_UM)} um)")
+                                f"(make char covers the l_* lists of [search] in {', '.join(char.LENGTH_SPECS)})")
             char.check_corner_header(path, self.corner)
             self._cache[key] = char.lookup(path)
         return self._cache[key]

@@ -1,8 +1,15 @@
 """Device tables (bowgm.char) and the project's own ngspice runs (bowgm.spice).
 
 Limits of the table checks, just inside and just past, in both orders of the two values:
-numbers within 1e-4 relative (DR-11), the second simulation within 2% (ID, gm, gds) and 5%
-(lambda, Vt). Missing, garbled and wrong-corner tables fail naming the file. The ss_hot
+numbers within 1e-4 relative (DR-11), the second simulation within each of its tolerances
+(2% ID, gm, gds, ID/(W/L), ID at VSB = 0.3 V; 5% lambda, Vt; 3% capacitances; 2% passives).
+The second simulation (make check-tables' cross_check) finds a table with id_wl_a halved,
+id_vsb03_a halved, cgg_f or cgg_tot_f or cgd_f doubled, cdd_f halved, and a passives row with
+rsh or the MIM's area term doubled, each naming the column; the committed tables give no miss.
+The tables' lengths are the union of the [search] l_* lists of the spec files; a spec
+without them, or a length without its unit, fails naming the file and key. Missing, garbled
+and wrong-corner tables fail naming the file, and so do, in the second simulation, a missing
+table and a table without a column it checks. The ss_hot
 corner is composed with res high and cap high (DR-2), and one figure of the project's own
 composition equals signoff's at ss_hot. A run's CPU time stays within 1.05 times its wall
 time (one thread, DR-9). A corner of the kit nokit fails.
@@ -11,6 +18,7 @@ import math
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bowgm import char, spice
@@ -53,6 +61,155 @@ def test_compare_headers_exactly(tmp_path):
 ])
 def test_second_simulation_tolerances(fresh, table, tol, ok):
     assert char.agree(fresh, table, tol, "x")[0] == ok
+
+
+TOLERANCES = {"TOL_OP": 0.02, "TOL_FIT": 0.05, "TOL_CAP": 0.03, "TOL_PASSIVE": 0.02}
+
+
+def test_tolerances_are_the_documented_ones():
+    assert {k: getattr(char, k) for k in TOLERANCES} == TOLERANCES
+
+
+@pytest.mark.parametrize("name", sorted(TOLERANCES))
+@pytest.mark.parametrize("side, ok", [(0.99, True), (1.01, False)])
+def test_each_tolerance_just_inside_and_just_past(name, side, ok):
+    """fresh above and below the table by 0.99 and 1.01 times the tolerance."""
+    tol = getattr(char, name)
+    for fresh in (2.0 * (1 + side * tol), 2.0 * (1 - side * tol)):
+        assert char.agree(fresh, 2.0, tol, name)[0] == ok, (name, fresh)
+
+
+@pytest.mark.parametrize("fresh, table", [(float("nan"), 1.0), (1.0, float("inf")), (1.0, 0.0), (None, 1.0)])
+def test_agreement_without_a_finite_figure_is_a_miss(fresh, table):
+    ok, text = char.agree(fresh, table, 0.02, "x")
+    assert not ok and "no finite figure" in text
+
+
+def test_capacitances_from_the_readouts():
+    """cgg = [cgg]; cgg_tot = [cgg] + [cgdo] + [cgso]; cgd = [cgdo] - [cgd]; cdd = [cdd] + [cgdo] + [capbd]."""
+    #                vgs  id   gm   gds  cgg   cgd   cdd  cgdo cgso capbd
+    s0 = np.array([[0.5, 1.0, 2.0, 3.0, 10.0, -1.0, 2.0, 3.0, 4.0, 5.0]])
+    assert char.capacitances(s0).tolist() == [[10.0, 17.0, 4.0, 10.0]]
+
+
+def test_sweep_with_a_missing_column_fails_naming_the_run():
+    text = "v-sweep id gm gds cgg\n" + "0.0 1 2 3 4\n" * 181
+    with pytest.raises(spice.SpiceError, match="run-x: sweep line with 5 columns, not 10"):
+        char.read_sweep(text, "run-x")
+
+
+# ---------------------------------------------------------------- the second simulation
+
+
+def scaled_copy(tmp_path, name, column, factor, corner=None):
+    """A copy of the committed tables with COLUMN of table NAME multiplied by FACTOR (in the
+    row of CORNER only, for passives.csv)."""
+    tables = tmp_path / "tables"
+    shutil.copytree(ROOT / "tables", tables)
+    path = tables / name
+    lines = path.read_text().splitlines(keepends=True)
+    cols = None
+    for n, line in enumerate(lines):
+        if line.startswith("#"):
+            continue
+        fields = line.rstrip("\n").split(",")
+        if cols is None:
+            cols = fields
+            k = cols.index(column)
+            continue
+        if corner is None or fields[0] == corner:
+            fields[k] = f"{float(fields[k]) * factor:.6e}"
+            lines[n] = ",".join(fields) + "\n"
+    path.write_text("".join(lines))
+    return tables
+
+
+def test_committed_tables_pass_the_second_simulation(tmp_path):
+    lines, misses = char.cross_check(ROOT / "tables", tmp_path / "runs")
+    assert misses == []
+    # every column the sizer reads, at both points, and both passive figures at both corners
+    for col in ("id_a", "gm_s", "gds_s", "lambda_per_v", "vt_v", "id_wl_a", "id_vsb03_a",
+                "cgg_f", "cgg_tot_f", "cgd_f", "cdd_f"):
+        for point in ("L=1 tt", "L=2 ss_hot"):
+            assert sum(f"{point} {col}:" in line for line in lines) == len(char.DEVICES), (col, point)
+    for corner in ("tt", "ss_hot"):
+        assert sum(line.startswith(f"passives {corner} ") for line in lines) == 2
+
+
+@pytest.mark.parametrize("name, column, factor, corner, says", [
+    ("pfet_01v8_lvt_l2_ss_hot.csv", "id_wl_a", 0.5, None, "pfet_01v8_lvt L=2 ss_hot id_wl_a:"),
+    ("nfet_01v8_lvt_l1_tt.csv", "id_wl_a", 0.5, None, "nfet_01v8_lvt L=1 tt id_wl_a:"),
+    ("nfet_01v8_l2_ss_hot.csv", "id_vsb03_a", 0.5, None, "nfet_01v8 L=2 ss_hot id_vsb03_a:"),
+    ("pfet_01v8_lvt_l1_tt.csv", "cgg_f", 2.0, None, "pfet_01v8_lvt L=1 tt cgg_f:"),
+    ("nfet_01v8_l2_ss_hot.csv", "cgg_tot_f", 2.0, None, "nfet_01v8 L=2 ss_hot cgg_tot_f:"),
+    ("pfet_01v8_l2_ss_hot.csv", "cgd_f", 2.0, None, "pfet_01v8 L=2 ss_hot cgd_f:"),
+    ("pfet_01v8_lvt_l2_ss_hot.csv", "cdd_f", 0.5, None, "pfet_01v8_lvt L=2 ss_hot cdd_f:"),
+    ("passives.csv", "rsh_ohm_sq", 2.0, "ss_hot", "passives ss_hot rsh_ohm_sq"),
+    ("passives.csv", "cmim_area_ff_um2", 2.0, "tt", "passives tt cmim_area_ff_um2"),
+])
+def test_second_simulation_finds_a_column_off_by_two(tmp_path, name, column, factor, corner, says):
+    """One column of one checked table off by a factor of 2: exactly one miss, naming it."""
+    tables = scaled_copy(tmp_path, name, column, factor, corner)
+    _, misses = char.cross_check(tables, tmp_path / "runs")
+    assert len(misses) == 1 and misses[0].startswith(says), misses
+
+
+def test_second_simulation_without_its_table_fails_naming_it(tmp_path):
+    tables = tmp_path / "tables"
+    shutil.copytree(ROOT / "tables", tables)
+    (tables / "nfet_01v8_l2_ss_hot.csv").unlink()
+    with pytest.raises(char.TableError, match="nfet_01v8_l2_ss_hot.csv: cannot read"):
+        char.cross_check(tables, tmp_path / "runs")
+
+
+def test_second_simulation_of_a_table_without_a_column_fails_naming_it(tmp_path):
+    """A lookup table of the earlier form (no cdd_f column) cannot be checked: an error."""
+    tables = tmp_path / "tables"
+    shutil.copytree(ROOT / "tables", tables)
+    path = tables / "pfet_01v8_l1_tt.csv"
+    lines = [line.rsplit(",", 1)[0] if not line.startswith("#") else line for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(char.TableError, match="pfet_01v8_l1_tt.csv: no column cdd_f"):
+        char.cross_check(tables, tmp_path / "runs")
+
+
+# ---------------------------------------------------------------- lengths
+
+
+def test_lengths_of_the_committed_spec():
+    lengths = char.table_lengths()
+    assert list(lengths) == [1.0, 1.5, 2.0, 3.0, 4.0]
+    assert lengths[3.0] == [("specs/ota.toml", "l_pair"), ("specs/ota.toml", "l_load"), ("specs/ota.toml", "l_mirror")]
+
+
+def test_lengths_are_the_union_of_the_spec_files():
+    a, b = str(CASES / "search-a.toml"), str(CASES / "search-b.toml")
+    lengths = char.table_lengths((a, b))
+    assert lengths == {1.0: [(a, "l_pair"), (b, "l_tail")], 2.0: [(a, "l_pair"), (a, "l_load")], 3.0: [(b, "l_tail")]}
+    assert list(char.table_lengths((b, a))) == [1.0, 2.0, 3.0]
+    assert char.length_line(1.0, lengths[1.0]) == (f"length: L = 1 um, listed by {a} [search] l_pair; "
+                                                   f"{b} [search] l_tail")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("search-none.toml", "search-none.toml: no [search] section"),
+    ("search-no-lengths.toml", "search-no-lengths.toml: [search] lists no lengths"),
+    ("search-unitless.toml", "search-unitless.toml: search.l_pair holds '2', not a positive length"),
+    ("search-zero.toml", "search-zero.toml: search.l_load holds '0 um', not a positive length"),
+    ("search-not-a-list.toml", "search-not-a-list.toml: search.l_pair must be a list"),
+    ("no-such-spec.toml", "no-such-spec.toml: cannot read"),
+])
+def test_bad_search_section_fails_naming_file_and_key(case, words):
+    with pytest.raises(spice.SpiceError) as err:
+        char.table_lengths((str(CASES / "search-a.toml"), str(CASES / case)))
+    assert words in str(err.value)
+
+
+def test_each_table_says_where_its_length_came_from():
+    head, _, _ = char.read_table(ROOT / "tables" / "nfet_01v8_l3_tt.csv")
+    assert "length: L = 3 um, listed by specs/ota.toml [search] l_pair, l_load, l_mirror" in head
+    head, _, _ = char.read_table(ROOT / "tables" / "devices.csv")
+    assert "lengths: 1, 1.5, 2, 3, 4 um, the union of the l_* lists of [search] in specs/ota.toml" in head
 
 
 def test_missing_table_fails_naming_it():

@@ -1,7 +1,7 @@
 """The sizer (bowgm size), its phase estimate, and the proof's judgement (bowgm proof).
 
 Sizer errors (architecture 5.3, design review DR-6): a missing, garbled or unit-less spec, an
-unknown key, a negative value and an infeasible target each exit 1 with a message naming the
+unknown key or section, a negative value and an infeasible target each exit 1 with a message naming the
 key or the binding constraint, and write no output. DR-5: a pair at gm/ID = 24 /V (weak
 inversion, VGS - Vt < 0) sizes with a positive predicted gain within 3 dB of ngspice at tt.
 """
@@ -33,6 +33,7 @@ def run_size(tmp_path, spec):
     ("spec-unitless.toml", "'choices.gm_id_pair' = 20 has no unit"),
     ("spec-negative.toml", "'choices.l_pair' = '-2 um' is negative"),
     ("spec-unknown-key.toml", "unknown key 'choices.rz_kohm'"),
+    ("spec-unknown-section.toml", "unknown key 'serach'"),
     ("spec-garbled.toml", "garbled"),
     ("spec-infeasible-idd.toml", "supply_current:"),
     ("no-such-spec.toml", "cannot read"),
@@ -44,6 +45,17 @@ def test_bad_spec_fails_and_writes_nothing(tmp_path, case, words):
     assert words in done.stderr, done.stderr
     assert not out.exists()
     assert not any(out.parent.glob("*")) if out.parent.exists() else True
+
+
+def test_search_section_is_read_by_make_char_not_by_the_sizer(tmp_path):
+    """specs/ota.toml's [search] (the lengths of make char) is accepted and changes nothing:
+    the spec without it reads the same."""
+    text = (ROOT / "specs" / "ota.toml").read_text()
+    assert "\n[search]\n" in text
+    head, rest = text.split("\n[search]\n")
+    without = tmp_path / "spec-without-search.toml"
+    without.write_text(head + "\n" + rest[rest.index("\n[switches]"):])
+    assert size.read_spec(without) == size.read_spec(ROOT / "specs" / "ota.toml")
 
 
 def test_committed_spec_sizes_to_the_committed_sizing(tmp_path):

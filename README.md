@@ -39,9 +39,11 @@ CI always sizes into build/ and signoff holds the committed copy equal to it), `
 `make datasheet` (doc/ota-datasheet.md and its plots, from the last signoff run; part of
 `make`), `make mc` (300 mismatch samples of the offset on the extracted layout against Pelgrom's
 estimate, doc/reports/mc-ota.md; part of `make check`), `make char` (device tables in tables/ and doc/reports/devices.md, from ngspice runs at the
-specification's corners) and `make check-tables` (regenerates the tables in build/tables,
-compares them with the committed ones, and checks one point of each device with a fresh .op;
-part of `make check`).
+specification's corners and at the lengths that the [search] sections of the spec files list;
+11 to 13 s under `taskset -c 0,1`) and `make check-tables` (regenerates the tables in build/tables,
+compares them with the committed ones, and runs a second simulation: every column the sizer
+reads, by .op and .ac decks of their own at tt, L = 1 um and ss_hot, L = 2 um, and a resistor
+and a MIM outside the passives' fit; 12 to 15 s under `taskset -c 0,1`; part of `make check`).
 `make views` writes build/views/ota.sym (xschem) and ota.va (Verilog-A, fitted to the extracted tt figures, compiled to ota.osdi by openvaf); views/ holds equal copies (signoff's [[rebuilt]]).
 `make study`: the benches loop, step, enable and supply on the extracted layout at the study
 corners of specs/ota.toml (ss 1.62 V -40 C and ff 1.62 V 125 C, outside the specification),

@@ -3,8 +3,9 @@
 
 Made by `make char` (`python -m bowgm char`): one ngspice run per device, L and corner, each
 corner composed from the locked specification as signoff composes it. `make check-tables`
-regenerates the tables in every CI run and compares them with the committed ones.
-Devices at W = 10 um, nf = 2; extraction rules in each table's header.
+regenerates the tables in every CI run and compares them with the committed ones, then runs
+the second simulation below.
+Devices at W = 10 um, nf = 2; extraction rules in each table's header; lengths: 1, 1.5, 2, 3, 4 um, the union of the l_* lists of [search] in specs/ota.toml.
 
 | device | L (um) | corner | Vt (V) | muCox (uA/V2) | lambda (1/V) | gamma (V^0.5) |
 |---|---|---|---|---|---|---|
@@ -23,6 +24,16 @@ Devices at W = 10 um, nf = 2; extraction rules in each table's header.
 | nfet_01v8 | 2 | ff_cold | 0.584 | 330.4 | 0.0578 | 0.426 |
 | nfet_01v8 | 2 | ss_cold | 0.614 | 317.8 | 0.0573 | 0.427 |
 | nfet_01v8 | 2 | ff_hot | 0.459 | 167.0 | 0.0521 | 0.420 |
+| nfet_01v8 | 3 | tt | 0.532 | 227.1 | 0.0413 | 0.432 |
+| nfet_01v8 | 3 | ss_hot | 0.478 | 156.9 | 0.0391 | 0.428 |
+| nfet_01v8 | 3 | ff_cold | 0.576 | 329.8 | 0.0436 | 0.434 |
+| nfet_01v8 | 3 | ss_cold | 0.605 | 317.8 | 0.0434 | 0.434 |
+| nfet_01v8 | 3 | ff_hot | 0.449 | 162.2 | 0.0393 | 0.428 |
+| nfet_01v8 | 4 | tt | 0.528 | 224.7 | 0.0343 | 0.436 |
+| nfet_01v8 | 4 | ss_hot | 0.473 | 154.9 | 0.0326 | 0.429 |
+| nfet_01v8 | 4 | ff_cold | 0.571 | 328.1 | 0.0362 | 0.437 |
+| nfet_01v8 | 4 | ss_cold | 0.600 | 316.6 | 0.0362 | 0.438 |
+| nfet_01v8 | 4 | ff_hot | 0.444 | 159.9 | 0.0327 | 0.429 |
 | nfet_01v8_lvt | 1 | tt | 0.454 | 233.3 | 0.1129 | 0.329 |
 | nfet_01v8_lvt | 1 | ss_hot | 0.405 | 154.6 | 0.1063 | 0.337 |
 | nfet_01v8_lvt | 1 | ff_cold | 0.488 | 340.8 | 0.1166 | 0.318 |
@@ -38,6 +49,16 @@ Devices at W = 10 um, nf = 2; extraction rules in each table's header.
 | nfet_01v8_lvt | 2 | ff_cold | 0.471 | 342.7 | 0.0774 | 0.354 |
 | nfet_01v8_lvt | 2 | ss_cold | 0.511 | 331.3 | 0.0769 | 0.356 |
 | nfet_01v8_lvt | 2 | ff_hot | 0.342 | 151.5 | 0.0698 | 0.363 |
+| nfet_01v8_lvt | 3 | tt | 0.427 | 233.6 | 0.0634 | 0.360 |
+| nfet_01v8_lvt | 3 | ss_hot | 0.369 | 146.2 | 0.0599 | 0.372 |
+| nfet_01v8_lvt | 3 | ff_cold | 0.467 | 368.4 | 0.0649 | 0.345 |
+| nfet_01v8_lvt | 3 | ss_cold | 0.505 | 352.9 | 0.0654 | 0.346 |
+| nfet_01v8_lvt | 3 | ff_hot | 0.331 | 152.2 | 0.0595 | 0.372 |
+| nfet_01v8_lvt | 4 | tt | 0.420 | 225.4 | 0.0577 | 0.357 |
+| nfet_01v8_lvt | 4 | ss_hot | 0.360 | 138.7 | 0.0551 | 0.374 |
+| nfet_01v8_lvt | 4 | ff_cold | 0.461 | 359.0 | 0.0585 | 0.340 |
+| nfet_01v8_lvt | 4 | ss_cold | 0.498 | 345.7 | 0.0596 | 0.339 |
+| nfet_01v8_lvt | 4 | ff_hot | 0.322 | 143.9 | 0.0542 | 0.375 |
 | pfet_01v8 | 1 | tt | 0.982 | 63.4 | 0.0274 | 0.477 |
 | pfet_01v8 | 1 | ss_hot | 0.818 | 42.7 | 0.0270 | 0.515 |
 | pfet_01v8 | 1 | ff_cold | 1.084 | 85.5 | 0.0279 | 0.453 |
@@ -53,6 +74,16 @@ Devices at W = 10 um, nf = 2; extraction rules in each table's header.
 | pfet_01v8 | 2 | ff_cold | 1.104 | 83.8 | 0.0197 | 0.438 |
 | pfet_01v8 | 2 | ss_cold | 1.125 | 80.9 | 0.0197 | 0.438 |
 | pfet_01v8 | 2 | ff_hot | 0.818 | 43.9 | 0.0203 | 0.493 |
+| pfet_01v8 | 3 | tt | 1.007 | 62.0 | 0.0109 | 0.459 |
+| pfet_01v8 | 3 | ss_hot | 0.842 | 42.4 | 0.0113 | 0.502 |
+| pfet_01v8 | 3 | ff_cold | 1.110 | 83.9 | 0.0110 | 0.434 |
+| pfet_01v8 | 3 | ss_cold | 1.130 | 81.3 | 0.0109 | 0.433 |
+| pfet_01v8 | 3 | ff_hot | 0.822 | 43.8 | 0.0114 | 0.501 |
+| pfet_01v8 | 4 | tt | 1.009 | 61.9 | 0.0071 | 0.461 |
+| pfet_01v8 | 4 | ss_hot | 0.844 | 42.4 | 0.0073 | 0.502 |
+| pfet_01v8 | 4 | ff_cold | 1.113 | 83.7 | 0.0072 | 0.431 |
+| pfet_01v8 | 4 | ss_cold | 1.133 | 81.2 | 0.0071 | 0.431 |
+| pfet_01v8 | 4 | ff_hot | 0.824 | 43.7 | 0.0074 | 0.502 |
 | pfet_01v8_lvt | 1 | tt | 0.438 | 50.3 | 0.1537 | 0.508 |
 | pfet_01v8_lvt | 1 | ss_hot | 0.323 | 34.3 | 0.1516 | 0.518 |
 | pfet_01v8_lvt | 1 | ff_cold | 0.495 | 69.9 | 0.1523 | 0.499 |
@@ -68,6 +99,43 @@ Devices at W = 10 um, nf = 2; extraction rules in each table's header.
 | pfet_01v8_lvt | 2 | ff_cold | 0.504 | 63.3 | 0.0612 | 0.513 |
 | pfet_01v8_lvt | 2 | ss_cold | 0.674 | 76.8 | 0.0612 | 0.464 |
 | pfet_01v8_lvt | 2 | ff_hot | 0.154 | 25.9 | 0.0622 | 0.542 |
+| pfet_01v8_lvt | 3 | tt | 0.450 | 44.6 | 0.0401 | 0.517 |
+| pfet_01v8_lvt | 3 | ss_hot | 0.334 | 30.5 | 0.0399 | 0.546 |
+| pfet_01v8_lvt | 3 | ff_cold | 0.509 | 62.0 | 0.0396 | 0.512 |
+| pfet_01v8_lvt | 3 | ss_cold | 0.678 | 76.0 | 0.0395 | 0.465 |
+| pfet_01v8_lvt | 3 | ff_hot | 0.156 | 25.2 | 0.0403 | 0.563 |
+| pfet_01v8_lvt | 4 | tt | 0.451 | 44.0 | 0.0291 | 0.519 |
+| pfet_01v8_lvt | 4 | ss_hot | 0.335 | 30.2 | 0.0290 | 0.548 |
+| pfet_01v8_lvt | 4 | ff_cold | 0.512 | 61.6 | 0.0288 | 0.506 |
+| pfet_01v8_lvt | 4 | ss_cold | 0.681 | 75.8 | 0.0286 | 0.473 |
+| pfet_01v8_lvt | 4 | ff_hot | 0.159 | 25.1 | 0.0292 | 0.557 |
+
+Capacitances per um of W at tt, VDS = 0.9 V, at the table row nearest gm/ID = 10 /V (the two-stage amplifier's C1 and C2, Operational Amplifier, section III).
+cgg is the intrinsic readout, cgg_tot adds both overlaps, cgd is gate to drain with its overlap,
+cdd the drain to ac ground with its overlap and junction (definitions in each table's header).
+
+| device | L (um) | cgg (fF/um) | cgg_tot (fF/um) | cgd (fF/um) | cdd (fF/um) |
+|---|---|---|---|---|---|
+| nfet_01v8 | 1 | 5.511 | 6.003 | 0.248 | 0.528 |
+| nfet_01v8 | 1.5 | 8.262 | 8.754 | 0.250 | 0.530 |
+| nfet_01v8 | 2 | 10.968 | 11.461 | 0.251 | 0.531 |
+| nfet_01v8 | 3 | 16.503 | 16.996 | 0.253 | 0.534 |
+| nfet_01v8 | 4 | 21.975 | 22.467 | 0.255 | 0.537 |
+| pfet_01v8 | 1 | 5.038 | 5.186 | 0.075 | 0.312 |
+| pfet_01v8 | 1.5 | 7.625 | 7.773 | 0.076 | 0.313 |
+| pfet_01v8 | 2 | 10.117 | 10.265 | 0.077 | 0.314 |
+| pfet_01v8 | 3 | 15.018 | 15.166 | 0.078 | 0.316 |
+| pfet_01v8 | 4 | 19.818 | 19.966 | 0.080 | 0.318 |
+| nfet_01v8_lvt | 1 | 5.261 | 5.773 | 0.254 | 0.479 |
+| nfet_01v8_lvt | 1.5 | 8.031 | 8.542 | 0.254 | 0.480 |
+| nfet_01v8_lvt | 2 | 10.771 | 11.282 | 0.255 | 0.481 |
+| nfet_01v8_lvt | 3 | 16.051 | 16.562 | 0.257 | 0.483 |
+| nfet_01v8_lvt | 4 | 21.240 | 21.751 | 0.259 | 0.485 |
+| pfet_01v8_lvt | 1 | 3.991 | 4.031 | 0.020 | 0.261 |
+| pfet_01v8_lvt | 1.5 | 6.133 | 6.173 | 0.020 | 0.261 |
+| pfet_01v8_lvt | 2 | 8.296 | 8.336 | 0.021 | 0.261 |
+| pfet_01v8_lvt | 3 | 12.304 | 12.344 | 0.021 | 0.262 |
+| pfet_01v8_lvt | 4 | 16.303 | 16.343 | 0.021 | 0.262 |
 
 | corner | xhigh_po rsh (ohm/sq, w = 0.35 um drawn) | ends (ohm) | MIM area (fF/um2) | MIM perimeter (fF/um) |
 |---|---|---|---|---|
@@ -76,5 +144,17 @@ Devices at W = 10 um, nf = 2; extraction rules in each table's header.
 | ff_cold | 2195 | -205 | 1.780 | 0.049 |
 | ss_cold | 2582 | -248 | 2.000 | 0.150 |
 | ff_hot | 2582 | -281 | 2.000 | 0.150 |
+
+## Second simulation (make check-tables)
+
+Decks other than the sweep's, for each device at tt, L = 1 um and ss_hot, L = 2 um, at the table rows nearest
+gm/ID = 10 and 5 /V: .op of the table's device (ID, gm, gds; ID at VSB = 0.3 V; ID at
+the second row for a two-point Vt); .op of a device of W = 20 um, nf = 4 (the table's finger width) for ID/(W/L); .ac at 1 MHz of that device, gate driven (gate current:
+cgg_tot, and cgg after the overlap readouts) and drain driven (gate current: cgd; drain
+current: cdd). Passives at tt, ss_hot: a res_xhigh_po_0p35 of L = 15 um (DC) against rsh L/0.35 + ends, and
+a 15 um cap_mim_m3_1 square (transient current of a 1 V/us ramp) against c_area A + c_perim P + c_0.
+Limits: 2% for ID, gm, gds, ID/(W/L) and ID at VSB = 0.3 V; 5% for lambda and Vt; 3% for the capacitances; 2% for the passives.
+`make check-tables` prints each figure with its distance.
+
 
 ![gm/ID against ID/(W/L), L = 1 um, tt](../img/gmid.png)

@@ -30,3 +30,11 @@
 | views-ota-top.sch | an xschem schematic: one instance of views/ota.sym with a labelled pin (VDDA, GND, INP, INN, OUT, EN) on each of its pins | netlist to `x1 VDDA GND INP INN OUT EN ota` |
 | draw_layout_cases.py | script that draws small GDS cases for layout/check.py into a folder at test time: clean, ring_gap, swapped_finger, ring_unconnected, no_end_dummy (no GDS is committed) | clean passes; the others fail naming the guard ring, the centroid, the vss trace and the missing end dummy |
 | spec-study-garbled.toml | the sizer's spec with study ss_cold's temp = -40 (no unit) | fail naming study[0] and temp, write nothing |
+| search-a.toml | a [search] section: l_pair 1 and 2 um, l_load 2 um, and gm_id_pair (not a length) | with search-b.toml, lengths 1, 2, 3 um, each naming its files and lists |
+| search-b.toml | a [search] section: l_tail 3 and 1 um | see search-a.toml |
+| search-none.toml | a spec file without [search] | fail, naming the file and [search] |
+| search-no-lengths.toml | a [search] section without an l_* list | fail, naming the file |
+| search-unitless.toml | l_pair = ["1 um", "2"] | fail, naming search.l_pair and '2' |
+| search-zero.toml | l_load = ["0 um"] | fail, naming search.l_load |
+| search-not-a-list.toml | l_pair = "2 um" (not a list) | fail, naming search.l_pair |
+| spec-unknown-section.toml | the sizer's spec with [search] misspelled [serach] | fail naming serach, write nothing |

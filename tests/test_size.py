@@ -58,6 +58,7 @@ def limits_case(tmp_path, name, edit):
     ("spec-unknown-key.toml", "unknown key 'choices.rz_kohm'"),
     ("spec-unsorted-list.toml", "'search.gm_id_pair' must list distinct values in rising order"),
     ("spec-not-a-list.toml", "'search.gm_id_out' must be a list"),
+    ("spec-unknown-section.toml", "unknown key 'serach'"),
     ("spec-garbled.toml", "garbled"),
     ("spec-infeasible-idd.toml", "supply_current: idd_ua"),
     ("no-such-spec.toml", "cannot read"),

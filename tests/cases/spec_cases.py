@@ -17,6 +17,7 @@ CASES = {
     "spec-infeasible-idd.toml": ('supply_current = "15 %"', 'supply_current = "80 %"'),
     "spec-gmid24.toml": ('gm_id_pair = ["12 /V", "16 /V", "20 /V", "24 /V", "28 /V"]', 'gm_id_pair = ["24 /V"]'),
     "spec-study-garbled.toml": ('temp = "-40 C"', "temp = -40"),
+    "spec-unknown-section.toml": ("[search]", "[serach]"),
     "spec-garbled.toml": ("[search]", None),
 }
 

@@ -170,10 +170,11 @@ def cmir_bounds(tab, m1_dev, m1, m4, m7, vdd):
     return eq.cmir_low(m7["veff"], vtn1, m1["veff"]), eq.cmir_high(vdd, m4["veff"], vtp3, vtn1)
 
 
-def slews(i7, i8, cc_eff, cload):
+def slews(i7, i8, cc_eff, c_out):
     """Rising and falling slew of the follower (Operational Amplifier, section IV): the tail
-    into Cc' on the way up, the lesser of I7/Cc' and I8/(CL + Cc') on the way down."""
-    return eq.slew_first(i7, cc_eff) / 1e6, eq.slew_limit(i7, i8, cc_eff, cload) / 1e6
+    into Cc' on the way up, the lesser of I7/Cc' and I8/(C + Cc') on the way down, where C is
+    the whole capacitance on out (C2: the load, the drains and the wiring)."""
+    return eq.slew_first(i7, cc_eff) / 1e6, eq.slew_limit(i7, i8, cc_eff, c_out) / 1e6
 
 
 def angle_check(a0, poles, zeros, w):

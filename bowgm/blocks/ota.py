@@ -116,7 +116,9 @@ def figures(tab, points, m1_dev, cc, rz, cload, wires, vdd, temp_c, currents):
     m1, m4, m5, m7, m8 = (points[n] for n in ("M1", "M4", "M5", "M7", "M8"))
     ss = twostage.small_signal(m1, m1, m4, m5, m8, cc, rz, cload, wires[0], wires[1])
     i6, i7, i8 = currents
-    rise, fall = twostage.slews(i7, i8, ss["cc_eff_ff"] * 1e-15, cload)
+    # the sink discharges the whole output node on a falling edge: C2 (the load, the drains
+    # and the wiring) and Cc'
+    rise, fall = twostage.slews(i7, i8, ss["cc_eff_ff"] * 1e-15, ss["c2_ff"] * 1e-15)
     low, high = twostage.cmir_bounds(tab, m1_dev, m1, m4, m7, vdd)
     noise = eq.thermal_noise(m1["gm"], m4["gm"], temp_c + 273.15)
     return {**ss, "i6_ua": i6 * 1e6, "i7_ua": i7 * 1e6, "i8_ua": i8 * 1e6, "idd_ua": (i6 + i7 + i8) * 1e6,
@@ -267,7 +269,6 @@ def scale_for(ctx, u, cc_tt):
     (which grows about in proportion), then the slew floors in closed form."""
     ugf_need = ctx.needs.get("loop.ugf_mhz", {}).get("need")
     slew_need = ctx.needs.get("step.slew_vus", {}).get("need")
-    cload = ctx.typ["params"]["cload"]
     gm1 = min(u[c["name"]]["pts"]["M1"]["gm"] for c in ctx.corners)
     s_amp = (2 * math.pi * (ugf_need or 1.0) * 1e6 * cc_tt) / gm1
     if ugf_need:
@@ -283,17 +284,20 @@ def scale_for(ctx, u, cc_tt):
         else:
             return None
     if slew_need:
+        # rise: rho S/(Cc + S cgd5) >= need; fall: k rho S/(C2 + Cc') >= need with
+        # C2 + Cc' = CL + wiring + Cc + S (cdd5 + cdd8) (per unit current, cgd5 cancels)
         need = slew_need * 1e6
         k = u["_k"]
         for c in ctx.corners:
             uc = u[c["name"]]
-            rho, cgd5 = uc["rho"], uc["pts"]["M5"]["cgd"]
+            rho, pts = uc["rho"], uc["pts"]
             cc = cc_tt * uc["cc_ratio"]
-            for room, load in ((rho - need * cgd5, cc), (k * rho - need * cgd5, cc + c["params"]["cload"])):
+            fixed_out = c["params"]["cload"] + ctx.spec["c_wire_out"] + cc
+            per_out = pts["M5"]["cdd"] + pts["M8"]["cdd"]
+            for room, load in ((rho - need * pts["M5"]["cgd"], cc), (k * rho - need * per_out, fixed_out)):
                 if room <= 0:
                     return None
                 s_amp = max(s_amp, need * load / room * 1.0005)
-    del cload
     return s_amp
 
 
@@ -408,8 +412,11 @@ def devices_for(spec, x, s_amp, cc_tt, tab, typ):
     dens7 = tab.density_at_gm_id(spec["mirror"], x["l_mirror"], x["gm_id_mirror"])
     i1, i6 = s_amp / 2, s_amp / r7
     nf1 = quantise(i1 / dens1 * x["l_pair"], spec["finger_pair"], int(spec["pair_fingers_multiple"]))
-    nf4 = quantise(i1 / dens5 * x["l_load"], spec["finger_load"])
-    nf6 = quantise(i6 / dens7 * x["l_mirror"], spec["finger_mirror"])
+    # The layout draws M3 and M4 in one mirror-symmetric row, so their finger count is even;
+    # M6, M7 and M8 share a row that holds at most one odd piece count (layout/place.py), so
+    # M6's count is even when I7/I6 is odd.
+    nf4 = quantise(i1 / dens5 * x["l_load"], spec["finger_load"], 2)
+    nf6 = quantise(i6 / dens7 * x["l_mirror"], spec["finger_mirror"], 2 if r7 % 2 else 1)
     dev = {
         "M1": mos(spec["pair"], spec["finger_pair"], x["l_pair"], nf1),
         "M2": mos(spec["pair"], spec["finger_pair"], x["l_pair"], nf1),

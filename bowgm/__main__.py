@@ -1,4 +1,4 @@
-"""python -m bowgm char | check-tables | size OUT.json | proof | mc | study | datasheet | views [OUTDIR] (run from the project root)."""
+"""python -m bowgm char | check-tables | size NAME [--limits F] [--spec F] [--out F] | proof | mc | study | datasheet | views [OUTDIR] (run from the project root)."""
 import shutil
 import sys
 from pathlib import Path
@@ -26,7 +26,7 @@ def main(argv):
     if len(argv) >= 2 and argv[1] == "views":
         return views_command(argv[2:])
     if len(argv) != 2 or argv[1] not in ("char", "check-tables"):
-        print("usage: python -m bowgm char|check-tables|size OUT.json|proof|mc|study|datasheet|views [OUTDIR]", file=sys.stderr)
+        print("usage: python -m bowgm char|check-tables|size NAME|proof|mc|study|datasheet|views [OUTDIR]", file=sys.stderr)
         return 2
     try:
         if argv[1] == "char":

@@ -69,3 +69,25 @@ def check_drawable(devices, tcl=None):
                 raise DrawError(f"{name}: {what} = {x:g} um is off the {GRID_UM:g} um grid")
         if "nf" in d and (not isinstance(d["nf"], int) or d["nf"] < 1):
             raise DrawError(f"{name}: nf = {d['nf']!r} is not a whole number of fingers")
+
+
+def kit_mismatch(kit, models):
+    """sw_mm_vth0_<model> of the kit (the threshold's mismatch coefficient, in V um; the
+    model's delvto term divides it by sqrt(W L), W the total over the fingers), a tuple in the
+    order of models. Read from the kit's continuous/models_global.spice."""
+    from bowgm.spice import SpiceError, combined
+    key = ("mm", kit, tuple(models))
+    if key not in _LIMITS:
+        try:
+            path = combined(kit) / "continuous" / "models_global.spice"
+            text = path.read_text()
+        except (OSError, SpiceError) as err:
+            raise DrawError(f"the kit's mismatch parameters can't be read: {err}") from None
+        out = []
+        for name in models:
+            m = re.search(rf"sw_mm_vth0_{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+            if not m:
+                raise DrawError(f"{path}: no sw_mm_vth0_{name}")
+            out.append(float(m.group(1)))
+        _LIMITS[key] = tuple(out)
+    return _LIMITS[key]

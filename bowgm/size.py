@@ -202,7 +202,7 @@ def needs_of(spec, rows, block):
     out = {}
     for r in rows:
         fig = r["figure"]
-        if fig not in block.ROWS or r.get("stretch"):
+        if fig not in block.ROWS:
             continue
         want = UNITS_OF.get(fig.rsplit("_", 1)[-1])
         if "unit" not in r:
@@ -216,8 +216,10 @@ def needs_of(spec, rows, block):
         unit = block.SCHEMA["margins"][mkey]
         sign = 1 if kind == "min" else -1
         need = limit * (1 + sign * m) if unit == "%" else limit + sign * m
+        # a row over mismatch samples is judged at the typical corner, where signoff samples it
         out[fig] = {"row": r["name"], "keys": keys, "kind": kind, "limit": limit, "margin": spec["margin_text"][mkey],
-                    "need": need, "hint": hint, "unit": r.get("unit", "")}
+                    "need": need, "hint": hint, "unit": r.get("unit", ""), "stretch": bool(r.get("stretch")),
+                    "corners": ["tt"] if r.get("samples") else None}
     return out
 
 
@@ -244,16 +246,17 @@ def judge(needs, corners, pred, low_max, cmir_margin, margin_text="", hints=None
                 raise SizeError(f"{key} at {name}: no predicted figure ({v!r})")
     fails = []
     for fig, n in needs.items():
+        at = [c for c in corners if n.get("corners") is None or c["name"] in n["corners"]]
         for key in n["keys"]:
             worst = None
-            for c in corners:
+            for c in at:
                 v = pred[c["name"]][key]
                 gap = (n["need"] - v) if n["kind"] == "min" else (v - n["need"])
                 if gap > 0 and (worst is None or gap > worst[0]):
                     worst = (gap, c["name"], v)
             if worst:
-                bad = [c["name"] for c in corners if ((n["need"] - pred[c["name"]][key]) if n["kind"] == "min"
-                                                       else (pred[c["name"]][key] - n["need"])) > 0]
+                bad = [c["name"] for c in at if ((n["need"] - pred[c["name"]][key]) if n["kind"] == "min"
+                                                  else (pred[c["name"]][key] - n["need"])) > 0]
                 fails.append({"row": n["row"], "key": key, "corner": worst[1], "corners": bad,
                               "predicted": worst[2], "limit": f"{n['kind']} {n['limit']:g}", "margin": n["margin"],
                               "need": n["need"], "hint": n["hint"]})
@@ -342,7 +345,7 @@ def size(name, spec_path, limits_path, tables_root="tables"):
         "design": body["design"],
         "search": summary,
         "rows": {n["row"]: {"figure": fig, "limit": f"{n['kind']} {n['limit']:g}", "margin": n["margin"],
-                            "need": round(n["need"], 6)} for fig, n in needs.items()},
+                            "need": round(n["need"], 6), "stretch": n["stretch"]} for fig, n in needs.items()},
         "cmir_low_max_v": {k: round(v, 4) for k, v in low_max.items()},
         "predicted": {c: {k: (round(v, 4) if isinstance(v, float) else v) for k, v in p.items()}
                       for c, p in pred.items()},

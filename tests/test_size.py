@@ -263,3 +263,22 @@ def test_study_corners_printed_not_judged():
         assert p["vdd_v"] == 1.62
         assert p["cmir_low_v"] < p["cmir_high_v"]
         assert p["vlo_above_low_v"] == pytest.approx(0.7 - p["cmir_low_v"], abs=2e-4)
+
+
+@pytest.mark.parametrize("r7, k", [(3, 1), (3, 2), (4, 3), (1, 5)])
+def test_finger_counts_fit_the_layout_rows(r7, k):
+    """The quantised sizes fit the layout's rows (layout/place.py): M3 and M4 in one
+    mirror-symmetric row (an even finger count), M6, M7, M8 in one row with at most one odd
+    piece count, and the pair in fours."""
+    sys.path.insert(0, str(ROOT / "layout"))
+    from place import one_row_ok, piece_nf
+    spec = size.read_spec(ROOT / "specs" / "ota.toml", ota)
+    tab = ota.Tables(ROOT / "tables", "tt")
+    typ = {"name": "tt", "vdd": 1.8, "params": {"cload": 2e-12}}
+    for s_amp in (1.1e-6, 3.7e-6, 9.3e-6):
+        x = {"gm_id_pair": 20.0, "gm_id_out": 10.0, "gm_id_mirror": 16.0, "i8_over_i7": k, "i7_over_i6": r7,
+             "l_pair": 2.0, "l_load": 1.0, "l_mirror": 2.0}
+        dev = ota.devices_for(spec, x, s_amp, 0.8e-12, tab, typ)
+        piece_nf({"M3": dev["M3"]["nf"], "M4": dev["M4"]["nf"]}, one_row_ok)
+        piece_nf({n: dev[n]["nf"] for n in ("M6", "M7", "M8")}, one_row_ok)
+        assert dev["M1"]["nf"] % 4 == 0

@@ -25,17 +25,18 @@ CORNERS = LIMITS["corner"]
 NAMES = [c["name"] for c in CORNERS]
 # The margins of specs/ota.toml, as read_spec() gives them (fractions for %, V for mV).
 SPEC = {"unity_gain_freq": 0.20, "slew_rate": 0.30, "supply_current": 0.15, "phase_margin": 5.0,
-        "dc_gain": 6.0, "cmir": 0.050,
+        "dc_gain": 6.0, "cmir": 0.050, "input_noise": 0.35, "offset_sigma": 0.20,
         "margin_text": {"unity_gain_freq": "20 %", "slew_rate": "30 %", "supply_current": "15 %",
-                        "phase_margin": "5 deg", "dc_gain": "6 dB", "cmir": "50 mV"}}
+                        "phase_margin": "5 deg", "dc_gain": "6 dB", "cmir": "50 mV", "input_noise": "35 %",
+                        "offset_sigma": "20 %"}}
 # Every figure inside its margin, unequal between corners.
 INSIDE = {
     "tt": {"idd_ua": 55.0, "slew_rise_vus": 7.5, "slew_fall_vus": 7.4, "gain_db": 73.2, "pm_deg": 74.3,
-           "ugf_mhz": 9.9, "cmir_low_v": 0.60, "cmir_high_v": 1.52},
+           "ugf_mhz": 9.9, "cmir_low_v": 0.60, "cmir_high_v": 1.52, "vn_thermal_nv": 20.1, "vos_sigma_mv": 2.3},
     "ss_hot": {"idd_ua": 43.0, "slew_rise_vus": 5.2, "slew_fall_vus": 5.1, "gain_db": 73.5, "pm_deg": 75.6,
-               "ugf_mhz": 6.4, "cmir_low_v": 0.58, "cmir_high_v": 1.39},
+               "ugf_mhz": 6.4, "cmir_low_v": 0.58, "cmir_high_v": 1.39, "vn_thermal_nv": 29.6, "vos_sigma_mv": 2.6},
     "ff_cold": {"idd_ua": 73.0, "slew_rise_vus": 11.2, "slew_fall_vus": 11.1, "gain_db": 72.8, "pm_deg": 71.2,
-                "ugf_mhz": 15.1, "cmir_low_v": 0.62, "cmir_high_v": 1.69},
+                "ugf_mhz": 15.1, "cmir_low_v": 0.62, "cmir_high_v": 1.69, "vn_thermal_nv": 14.4, "vos_sigma_mv": 2.1},
 }
 # (words that name the row in the refusal, predicted figure, just past its margin, just inside)
 JUDGED = [
@@ -47,6 +48,7 @@ JUDGED = [
     (("unity_gain_freq",), "ugf_mhz", 5.999, 6.001),                      # min 5 MHz plus 20 %
     (("cmir_low",), "cmir_low_v", 0.6501, 0.6499),                        # vlo 0.7 V less 50 mV
     (("cmir_high",), "cmir_high_v", 1.1499, 1.1501),                      # vhi 1.1 V plus 50 mV
+    (("input_noise",), "vn_thermal_nv", 32.51, 32.49),                    # max 50 nV/rtHz less 35 %
 ]
 IDS = [" ".join(words) for words, *_ in JUDGED]
 
@@ -163,3 +165,12 @@ def test_two_rows_past_are_both_listed_in_both_orders():
         lines = missed(pred)
         assert corners_named(row_line(lines, ("dc_gain",))) == {a}
         assert corners_named(row_line(lines, ("supply_current",))) == {b}
+
+
+def test_offset_is_judged_at_the_typical_corner_only():
+    """offset_sigma (30 samples at tt) needs 3 mV less 20 %: 2.401 mV at tt is refused,
+    2.399 passes; 2.401 at ss_hot or ff_cold is not judged (signoff samples at tt only)."""
+    lines = missed(with_figure(tt=("vos_sigma_mv", 2.401)))
+    assert corners_named(row_line(lines, ("offset_sigma",))) == {"tt"}, lines
+    assert missed(with_figure(tt=("vos_sigma_mv", 2.399))) == []
+    assert missed(with_figure(ss_hot=("vos_sigma_mv", 2.401), ff_cold=("vos_sigma_mv", 9.0))) == []

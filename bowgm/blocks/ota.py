@@ -29,16 +29,17 @@ import math
 from bowgm import equations as eq
 from bowgm.spice import load_study
 from bowgm import twostage
-from bowgm.kit import GRID_UM
+from bowgm.kit import GRID_UM, kit_mismatch
 from bowgm.tables import RES_W_UM, TableLookupError, Tables
 
 CELL = "ota"
+KIT = "sky130"
 PORTS = ["vdd", "vss", "inp", "inn", "out", "en"]
 FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 SWITCHES = ("MENS", "MENP", "MENN", "MPDB", "MPDN", "MPDO")
 SCHEMA = {
     "margins": {"unity_gain_freq": "%", "slew_rate": "%", "supply_current": "%", "phase_margin": "deg",
-                "dc_gain": "dB", "cmir": "mV"},
+                "dc_gain": "dB", "cmir": "mV", "input_noise": "%", "offset_sigma": "%"},
     "choices": {"pair": "flavour", "load": "flavour", "mirror": "flavour", "finger_pair": "um",
                 "finger_load": "um", "finger_mirror": "um", "pair_fingers_multiple": "x", "rz_cancels_p2": "x",
                 "c_wire_n1": "fF", "c_wire_out": "fF", "lowest_input_cm": "param"},
@@ -61,6 +62,8 @@ ROWS = {
     "loop.pm_deg": (("pm_deg",), "phase_margin", "a larger I8/I7 (i8_over_i7), a lower gm_id_out, or shorter l_load"),
     "step.slew_vus": (("slew_rise_vus", "slew_fall_vus"), "slew_rate", "a lower gm_id_pair (more I7 per gm1), or a larger i8_over_i7"),
     "supply.idd_ua": (("idd_ua",), "supply_current", "a higher gm_id_pair, a larger i7_over_i6, or a lower UGF margin"),
+    "noise.vn_nv": (("vn_thermal_nv",), "input_noise", "more gm1: a higher gm_id_pair or more current"),
+    "offset.vos_mv": (("vos_sigma_mv",), "offset_sigma", "larger pair and load areas: longer l_pair or l_load, or more current"),
 }
 CC_GRID = 16              # points of the Cc grid, logarithmic from CC_MIN to the largest MIM
 CC_MIN_F = 0.1e-12
@@ -110,9 +113,11 @@ def dev_point(tab, dev, i_d):
     return twostage.point(tab, flav(dev), dev["l_um"], dev["w_um"], i_d)
 
 
-def figures(tab, points, m1_dev, cc, rz, cload, wires, vdd, temp_c, currents):
+def figures(tab, points, m1_dev, cc, rz, cload, wires, vdd, temp_c, currents, m4_dev=None, avt=None):
     """Every predicted figure of one corner from its device points (shared by the search,
-    on scaled unit points, and by predict, on the drawn sizes)."""
+    on scaled unit points, and by predict, on the drawn sizes). With m4_dev and avt (the
+    kit's threshold mismatch of the pair's and the loads' flavours, V um), the offset's sigma
+    by Pelgrom's law through random_offset_sigma (Operational Amplifier, section II)."""
     m1, m4, m5, m7, m8 = (points[n] for n in ("M1", "M4", "M5", "M7", "M8"))
     ss = twostage.small_signal(m1, m1, m4, m5, m8, cc, rz, cload, wires[0], wires[1])
     i6, i7, i8 = currents
@@ -121,7 +126,12 @@ def figures(tab, points, m1_dev, cc, rz, cload, wires, vdd, temp_c, currents):
     rise, fall = twostage.slews(i7, i8, ss["cc_eff_ff"] * 1e-15, ss["c2_ff"] * 1e-15)
     low, high = twostage.cmir_bounds(tab, m1_dev, m1, m4, m7, vdd)
     noise = eq.thermal_noise(m1["gm"], m4["gm"], temp_c + 273.15)
-    return {**ss, "i6_ua": i6 * 1e6, "i7_ua": i7 * 1e6, "i8_ua": i8 * 1e6, "idd_ua": (i6 + i7 + i8) * 1e6,
+    vos = None
+    if m4_dev and avt:
+        s1 = avt[0] / math.sqrt(m1_dev[2] * m1_dev[1])
+        s3 = avt[1] / math.sqrt(m4_dev[2] * m4_dev[1])
+        vos = eq.random_offset_sigma(s1, s3, m1["gm"], m4["gm"]) * 1e3
+    return {**ss, "vos_sigma_mv": vos, "i6_ua": i6 * 1e6, "i7_ua": i7 * 1e6, "i8_ua": i8 * 1e6, "idd_ua": (i6 + i7 + i8) * 1e6,
             "gm1_us": m1["gm"] * 1e6, "gm3_us": m4["gm"] * 1e6, "gm5_us": m5["gm"] * 1e6,
             "slew_rise_vus": rise, "slew_fall_vus": fall, "cmir_low_v": low, "cmir_high_v": high,
             "vn_thermal_nv": math.sqrt(noise) * 1e9}
@@ -144,8 +154,10 @@ def predict(sizing, corner, tables_root):
     cc = tab.mim(dev["Cc"]["w_um"], dev["Cc"]["l_um"])
     rz = tab.resistor(dev["Rz"]["l_um"])
     wires = (design["c_wire_n1_ff"] * 1e-15, design["c_wire_out_ff"] * 1e-15)
+    avt = kit_mismatch(KIT, (dev["M1"]["model"], dev["M3"]["model"]))
     out = figures(tab, pts, (flav(dev["M1"]), dev["M1"]["l_um"], dev["M1"]["w_um"]), cc, rz, cload, wires,
-                  corner["vdd"], corner["temp"], (i6, i7, i8))
+                  corner["vdd"], corner["temp"], (i6, i7, i8),
+                  m4_dev=(flav(dev["M4"]), dev["M4"]["l_um"], dev["M4"]["w_um"]), avt=avt)
     out.update({"cc_pf": cc * 1e12, "rz_kohm": rz / 1e3, "rb_kohm": tab.resistor(dev["RB"]["l_um"]) / 1e3})
     return out
 
@@ -163,6 +175,7 @@ class Context:
         self.typ = next(c for c in corners if c["name"] == "tt")
         tt = self.tabs["tt"]
         self.cc_max = tt.mim(30.0, 30.0)
+        self.avt = kit_mismatch(KIT, (f"sky130_fd_pr__{spec['pair']}", f"sky130_fd_pr__{spec['load']}"))
         self.evaluated = 0
 
     def ratio(self, name, what):
@@ -214,7 +227,7 @@ def unit(ctx, x):
         low, high = twostage.cmir_bounds(tab, (s["pair"], x["l_pair"], w["M1"]), pts["M1"], pts["M4"], pts["M7"],
                                          c["vdd"])
         out[name] = {"pts": pts, "rho": rho, "cc_ratio": ctx.ratio(name, "cap"), "cmir": (low, high),
-                     "m1_dev": (s["pair"], x["l_pair"], w["M1"])}
+                     "m1_dev": (s["pair"], x["l_pair"], w["M1"]), "m4_dev": (s["load"], x["l_load"], w["M4"])}
     out["_k"], out["_r7"] = k, r7
     return out
 
@@ -235,8 +248,9 @@ def at_scale(ctx, u, x, s_amp, cc_tt):
         cur = (rho * s_amp / r7, rho * s_amp, rho * s_amp * k)
         rz = rz_tt * ctx.ratio(name, "res")
         m1_dev = (uc["m1_dev"][0], uc["m1_dev"][1], uc["m1_dev"][2] * s_amp)
+        m4_dev = (uc["m4_dev"][0], uc["m4_dev"][1], uc["m4_dev"][2] * s_amp)
         out[name] = figures(ctx.tabs[name], pts, m1_dev, cc_tt * uc["cc_ratio"], rz,
-                            c["params"]["cload"], wires, c["vdd"], c["temp"], cur)
+                            c["params"]["cload"], wires, c["vdd"], c["temp"], cur, m4_dev=m4_dev, avt=ctx.avt)
     return out
 
 
@@ -249,6 +263,8 @@ def shortfalls(ctx, pred, allow=False):
         worst = 0.0
         extra = ALLOW.get(fig, 0.0) if allow else 0.0
         for c in ctx.corners:
+            if need.get("corners") and c["name"] not in need["corners"]:
+                continue
             for key in need["keys"]:
                 v = pred[c["name"]][key]
                 gap = (need["need"] + extra - v) if need["kind"] == "min" else (v - need["need"] + extra)

@@ -90,7 +90,8 @@ def run_proof(root="."):
     rows = []
     with ThreadPoolExecutor(2) as pool:
         for corner in limits["corner"]:
-            pred = size.evaluate(sizing, corner, root / "tables", corner["params"]["cload"])
+            # the schematic has no wiring: its predictions leave the spec's wiring out
+            pred = size.evaluate(sizing, corner, root / "tables", corner["params"]["cload"], wiring=False)
             runs = {b: pool.submit(sim, b, corner["name"], names, root=root) for b, names in benches.items()}
             got = {b: r.result() for b, r in runs.items()}
             for fig, (bench, name, pname, kind, tol) in FIGURES.items():

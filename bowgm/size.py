@@ -359,12 +359,13 @@ def describe(x):
                                                                  "l_mirror"))
 
 
-def evaluate(sizing, corner, tables_root, cload=None):
-    """The predicted figures of a sizing at one corner (the block named by its cell)."""
+def evaluate(sizing, corner, tables_root, cload=None, wiring=True):
+    """The predicted figures of a sizing at one corner (the block named by its cell);
+    wiring=False for the schematic (no wiring capacitance)."""
     block = blocks.block(sizing.get("cell", "ota"))
     if cload is not None:
         corner = {**corner, "params": {**corner["params"], "cload": cload}}
-    return block.predict(sizing, corner, tables_root)
+    return block.predict(sizing, corner, tables_root, wiring=wiring)
 
 
 def write_atomic(path, data):

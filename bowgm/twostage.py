@@ -27,7 +27,7 @@ from bowgm.tables import TableLookupError
 
 FORMULAS = ("gm_from_veff", "veff_from_gm_id", "pair_gain", "cs_mirror_gain", "gbw", "slew_first",
             "slew_limit", "miller_p1", "miller_p2", "miller_p3_rz", "miller_zero", "miller_zero_rz", "miller_rz_s1",
-            "miller_rz_s2", "miller_rz_s3", "cmir_low",
+            "miller_rz_s2", "miller_rz_s3", "mirror_pole", "mirror_zero", "cmir_low",
             "cmir_high", "thermal_noise")
 
 
@@ -123,10 +123,11 @@ def crossover(a0, poles, zeros):
     return w, 180.0 + angle_deg(w, poles, zeros)
 
 
-def small_signal(m1, m2, m4, m5, m8, cc, rz, cload, c_wire_n1, c_wire_out):
+def small_signal(m1, m2, m4, m5, m8, cc, rz, cload, c_wire_n1, c_wire_out, c_wire_d1=0.0):
     """Gain, poles, zero, the unity-gain crossover and the phase margin of the follower's loop
-    (beta = 1) from the points of M1, M2, M4, M5, M8 and the drawn Cc and Rz (Rz = 0: none).
-    Cc = 0 is the comparator's case: M5's Cgd is the whole Miller capacitance."""
+    (beta = 1) from the points of M1, M2, M4 (= M3), M5, M8 and the drawn Cc and Rz (Rz = 0:
+    none). Cc = 0 is the comparator's case: M5's Cgd is the whole Miller capacitance. The
+    mirror load's pole and zero (mirror_pole, mirror_zero) multiply the lecture's model."""
     a1 = eq.pair_gain(m1["gm"], m2["gds"], m4["gds"])
     a2 = abs(eq.cs_mirror_gain(m5["gm"], m5["gds"], m8["gds"]))
     r1 = 1 / (m2["gds"] + m4["gds"])
@@ -143,7 +144,11 @@ def small_signal(m1, m2, m4, m5, m8, cc, rz, cload, c_wire_n1, c_wire_out):
     s3 = eq.miller_rz_s3(m5["gm"], r1, r2, c1, c2, cc_eff, rz)
     poles = poles_of(s1, s2, s3)
     z = eq.miller_zero_rz(m5["gm"], cc_eff, rz)
-    w, pm = crossover(a1 * a2, poles, [z])
+    # d1: M3's gate to source and drain junction (its gate-drain capacitance is shorted), M4's
+    # gate, M1's drain, the wiring
+    c_d1 = (m4["cgg"] - m4["cgd"]) + (m4["cdd"] - m4["cgd"]) + m4["cgg"] + m1["cdd"] + c_wire_d1
+    pm_, zm = eq.mirror_pole(m4["gm"], c_d1), eq.mirror_zero(m4["gm"], c_d1)
+    w, pm = crossover(a1 * a2, poles + [pm_], [z, zm])
     p1 = eq.miller_p1(m5["gm"], r1, r2, cc_eff)
     p2 = eq.miller_p2(m5["gm"], c1, c2, cc_eff)
     p3 = eq.miller_p3_rz(rz, c1, c2, cc_eff) if rz > 0 else None
@@ -152,6 +157,7 @@ def small_signal(m1, m2, m4, m5, m8, cc, rz, cload, c_wire_n1, c_wire_out):
             "p1_hz": p1 / (2 * math.pi), "p2_mhz": p2 / (2 * math.pi) / 1e6,
             "p3_mhz": (p3 / (2 * math.pi) / 1e6) if p3 else None, "zero_mhz": z / (2 * math.pi) / 1e6,
             "poles_mhz": [round(abs(p) / (2 * math.pi) / 1e6, 6) for p in poles[1:]],
+            "mirror_pole_mhz": pm_ / (2 * math.pi) / 1e6, "c_d1_ff": c_d1 * 1e15,
             "c1_ff": c1 * 1e15, "c2_ff": c2 * 1e15, "cc_eff_ff": cc_eff * 1e15}
 
 

@@ -42,7 +42,7 @@ SCHEMA = {
                 "dc_gain": "dB", "cmir": "mV", "input_noise": "%", "offset_sigma": "%"},
     "choices": {"pair": "flavour", "load": "flavour", "mirror": "flavour", "finger_pair": "um",
                 "finger_load": "um", "finger_mirror": "um", "pair_fingers_multiple": "x", "rz_cancels_p2": "x",
-                "c_wire_n1": "fF", "c_wire_out": "fF", "lowest_input_cm": "param"},
+                "c_wire_n1": "fF", "c_wire_out": "fF", "c_wire_d1": "fF", "lowest_input_cm": "param"},
     "search": {"gm_id_pair": "/V", "gm_id_out": "/V", "gm_id_mirror": "/V", "i8_over_i7": "x",
                "i7_over_i6": "x", "l_pair": "um", "l_load": "um", "l_mirror": "um"},
 }
@@ -119,7 +119,7 @@ def figures(tab, points, m1_dev, cc, rz, cload, wires, vdd, temp_c, currents, m4
     kit's threshold mismatch of the pair's and the loads' flavours, V um), the offset's sigma
     by Pelgrom's law through random_offset_sigma (Operational Amplifier, section II)."""
     m1, m4, m5, m7, m8 = (points[n] for n in ("M1", "M4", "M5", "M7", "M8"))
-    ss = twostage.small_signal(m1, m1, m4, m5, m8, cc, rz, cload, wires[0], wires[1])
+    ss = twostage.small_signal(m1, m1, m4, m5, m8, cc, rz, cload, wires[0], wires[1], wires[2])
     i6, i7, i8 = currents
     # the sink discharges the whole output node on a falling edge: C2 (the load, the drains
     # and the wiring) and Cc'
@@ -137,9 +137,11 @@ def figures(tab, points, m1_dev, cc, rz, cload, wires, vdd, temp_c, currents, m4
             "vn_thermal_nv": math.sqrt(noise) * 1e9}
 
 
-def predict(sizing, corner, tables_root):
+def predict(sizing, corner, tables_root, wiring=True):
     """The predicted figures of a sizing at one corner, from that corner's tables and the
-    sizing's own drawn sizes (bias from RB and M6, Cc and the resistors from the passives)."""
+    sizing's own drawn sizes (bias from RB and M6, Cc and the resistors from the passives).
+    wiring=False leaves out the wiring capacitance of the spec's choices: the schematic's
+    case, against which the proof compares."""
     twostage.check_formulas()
     tab = Tables(tables_root, corner["name"])
     dev = sizing["devices"]
@@ -153,7 +155,7 @@ def predict(sizing, corner, tables_root):
            "M8": dev_point(tab, dev["M8"], i8)}
     cc = tab.mim(dev["Cc"]["w_um"], dev["Cc"]["l_um"])
     rz = tab.resistor(dev["Rz"]["l_um"])
-    wires = (design["c_wire_n1_ff"] * 1e-15, design["c_wire_out_ff"] * 1e-15)
+    wires = tuple(design[k] * 1e-15 * wiring for k in ("c_wire_n1_ff", "c_wire_out_ff", "c_wire_d1_ff"))
     avt = kit_mismatch(KIT, (dev["M1"]["model"], dev["M3"]["model"]))
     out = figures(tab, pts, (flav(dev["M1"]), dev["M1"]["l_um"], dev["M1"]["w_um"]), cc, rz, cload, wires,
                   corner["vdd"], corner["temp"], (i6, i7, i8),
@@ -238,7 +240,7 @@ def at_scale(ctx, u, x, s_amp, cc_tt):
     cload = ctx.typ["params"]["cload"]
     gm5_tt = u["tt"]["pts"]["M5"]["gm"] * s_amp
     rz_tt = ctx.spec["rz_cancels_p2"] * (1 + cload / cc_tt) / gm5_tt
-    wires = (ctx.spec["c_wire_n1"], ctx.spec["c_wire_out"])
+    wires = (ctx.spec["c_wire_n1"], ctx.spec["c_wire_out"], ctx.spec["c_wire_d1"])
     out = {}
     for c in ctx.corners:
         name = c["name"]
@@ -520,6 +522,7 @@ def quantised(spec, ctx, tables_root, rec, keep=False):
 
 def design_record(spec, x, s_amp, cc):
     return {"c_wire_n1_ff": round(spec["c_wire_n1"] * 1e15, 6), "c_wire_out_ff": round(spec["c_wire_out"] * 1e15, 6),
+            "c_wire_d1_ff": round(spec["c_wire_d1"] * 1e15, 6),
             "i7_tt_ua": round(s_amp * 1e6, 4), "cc_target_pf": round(cc * 1e12, 5),
             **{d: x[d] for d in DIMS}}
 

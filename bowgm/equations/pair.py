@@ -185,3 +185,64 @@ def cmir(veff7, vtn, veff1, vdd, veff3, vtp):
         raise InvertedRange(f"cmir: inverted range, cmir_low = {low:.4g} V is not below "
                             f"cmir_high = {high:.4g} V")
     return low, high
+
+
+def mirror_network():
+    """The pair's output current into a shorted n1, per differential input, with the
+    capacitance C_d1 on the mirror's diode node d1 (M3's gate and drain, M4's gate, M1's
+    drain): M1 drives gm1 vid/2 into d1, M3 and C_d1 load it, M4 mirrors gm3 v(d1), M2 adds
+    gm1 vid/2. Returns (i_out/(gm1 vid), s)."""
+    gm3, c_d1 = symbols("gm3 c_d1")
+    s, vd = sp.symbols("s vd")
+    vd_sol = sp.solve(sp.Eq((gm3 + s * c_d1) * vd, -sp.Rational(1, 2)), vd)[0]   # per unit gm1 vid
+    i_out = sp.Rational(1, 2) - gm3 * vd_sol
+    return sp.simplify(i_out), s
+
+
+def derive_mirror_pole():
+    h, s = mirror_network()
+    return sp.solve(sp.fraction(sp.together(h))[1], s)[0]
+
+
+MIRROR_POINTS = [
+    {"gm3": 31e-6, "c_d1": 120e-15},
+    {"gm3": 100e-6, "c_d1": 50e-15},
+    {"gm3": 1e-3, "c_d1": 1e-12},
+]
+
+
+@formula(derive_mirror_pole, MIRROR_POINTS)
+def mirror_pole(gm3, c_d1):
+    """The mirror load's pole, in rad/s (negative: left half plane): the diode node d1's
+    conductance gm3 against its capacitance.
+
+    Formula: pm = -gm3/C_d1
+    Seed: One- and Two-Transistor Amplifiers, differential input stage (the mirror load: M3
+        diode-connected, M4 mirrors its current); the pole and its zero are a textbook
+        result beyond the lecture's text, which gives the stage's low-frequency gain.
+    Names: gm3 = gm4 (M3, M4, the mirror load); C_d1 the capacitance on d1: M3's gate to
+        source and its drain junction, M4's gate, M1's drain, the wiring.
+    Derive: the current into a shorted n1 per gm1 vid, (1/2)(1 + gm3/(gm3 + s C_d1)), solved
+        from d1's nodal equation; the root of its denominator.
+    """
+    args("mirror_pole", gm3=gm3, c_d1=c_d1)
+    return -gm3 / c_d1
+
+
+def derive_mirror_zero():
+    h, s = mirror_network()
+    return sp.solve(sp.fraction(sp.together(h))[0], s)[0]
+
+
+@formula(derive_mirror_zero, MIRROR_POINTS)
+def mirror_zero(gm3, c_d1):
+    """The zero that comes with the mirror load's pole, in rad/s (negative: left half plane),
+    an octave above it: the half of the signal through M2 skips the mirror.
+
+    Formula: zm = -2 gm3/C_d1
+    Seed: as mirror_pole (a textbook result beyond the lecture's text).
+    Names: as mirror_pole.
+    Derive: the root of the numerator of the same current, 2 gm3 + s C_d1.
+    """
+    args("mirror_zero", gm3=gm3, c_d1=c_d1)
+    return -2 * gm3 / c_d1

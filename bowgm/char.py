@@ -66,9 +66,9 @@ SUMMARY_COLUMNS = ("device", "l_um", "corner", "vt_v", "mucox_ua_v2", "lambda_pe
                    "vt_vsb03_v")
 PASSIVE_COLUMNS = ("corner", "rsh_ohm_sq", "r_ends_ohm", "cmim_area_ff_um2", "cmim_perim_ff_um", "cmim_0_ff")
 LOOKUP_COLUMNS = ("vgs_v", "id_a", "gm_s", "gds_s", "gm_id_per_v", "id_wl_a",
-                  "id_vsb03_a", "gm_vsb03_s", "cgg_f", "cgg_tot_f", "cgd_f", "cdd_f")
+                  "id_vsb03_a", "gm_vsb03_s", "cgg_f", "cgg_tot_f", "cgd_f", "cdd_f", "cdg_f")
 # BSIM4 readouts of the sweep: the first four as magnitudes, the capacitances signed.
-READOUTS = ("id", "gm", "gds", "cgg", "cgd", "cdd", "cgdo", "cgso", "capbd")
+READOUTS = ("id", "gm", "gds", "cgg", "cgd", "cdd", "cgdo", "cgso", "capbd", "cdg")
 
 
 class TableError(Exception):
@@ -207,9 +207,9 @@ def at_veff(vgs, idd, gm, values, veff=VEFF_LAMBDA):
 
 
 def capacitances(s0):
-    """cgg_f, cgg_tot_f, cgd_f and cdd_f per sweep point (see the module's docstring)."""
-    _, _, _, _, cgg, cgd, cdd, cgdo, cgso, capbd = s0.T
-    return np.array([cgg, cgg + cgdo + cgso, cgdo - cgd, cdd + cgdo + capbd]).T
+    """cgg_f, cgg_tot_f, cgd_f, cdd_f and cdg_f per sweep point (see the module's docstring)."""
+    _, _, _, _, cgg, cgd, cdd, cgdo, cgso, capbd, cdg = s0.T
+    return np.array([cgg, cgg + cgdo + cgso, cgdo - cgd, cdd + cgdo + capbd, cgdo - cdg]).T
 
 
 def extract(s0, s3, l_um):
@@ -287,6 +287,8 @@ CAP_RULES = [
     "cgg_tot = [cgg] + [cgdo] + [cgso], the gate's capacitance to ac ground with both overlaps",
     "cgd = [cgdo] - [cgd]: gate to drain with the overlap; cdd = [cdd] + [cgdo] + [capbd]: the drain's "
     "capacitance to ac ground with the overlap and the drain junction",
+    "cdg = [cgdo] - [cdg]: the charge the drain takes per volt on the gate (the drain current's "
+    "capacitive part with the gate driven), the overlap included",
     "junction: AD = int((nf+1)/2) (W/nf) 0.29 um and PD = 2 int((nf+1)/2) (W/nf + 0.29 um), as the schematic "
     "writes them; for even nf AD/W = 0.145 um and PD/W = 1 + 0.29 um nf/W, so per um of W the junction holds "
     f"for any even nf at the table's fingers (W/nf = {W_UM / NF:g} um); an odd nf has an outer drain strip "
@@ -554,7 +556,8 @@ let id_b_a = abs({d1}[id])
 """ + echo("id_b_a") + f"""alter vg2 ac=1
 ac lin 1 {CHECK_HZ:g} {CHECK_HZ:g}
 let cgg2_f = -imag(i(vg2))/{w!r}
-""" + echo("cgg2_f") + f"""alter vg2 ac=0
+let cdg2_f = imag(i(vd2))/{w!r}
+""" + echo("cgg2_f", "cdg2_f") + f"""alter vg2 ac=0
 alter vd2 ac=1
 ac lin 1 {CHECK_HZ:g} {CHECK_HZ:g}
 let cgd2_f = imag(i(vg2))/{w!r}
@@ -564,7 +567,8 @@ let cdd2_f = -imag(i(vd2))/{w!r}
 """)
 
 
-CHECK_NAMES = ("id_a", "gm_s", "gds_s", "id2_a", "ov2_f", "id_vsb03_a", "id_b_a", "cgg2_f", "cgd2_f", "cdd2_f")
+CHECK_NAMES = ("id_a", "gm_s", "gds_s", "id2_a", "ov2_f", "id_vsb03_a", "id_b_a", "cgg2_f", "cgd2_f", "cdd2_f",
+               "cdg2_f")
 
 
 def device_figures(got, t, i, summ, l_um, va, vb):
@@ -583,6 +587,7 @@ def device_figures(got, t, i, summ, l_um, va, vb):
         ("cgg_tot_f", got["cgg2_f"] / k, t["cgg_tot_f"][i], TOL_CAP),
         ("cgd_f", got["cgd2_f"] / k, t["cgd_f"][i], TOL_CAP),
         ("cdd_f", got["cdd2_f"] / k, t["cdd_f"][i], TOL_CAP),
+        ("cdg_f", got["cdg2_f"] / k, t["cdg_f"][i], TOL_CAP),
     ]
 
 

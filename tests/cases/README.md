@@ -27,3 +27,11 @@
 | views-ota-top.sch | an xschem schematic: one instance of views/ota.sym with a labelled pin (VDDA, GND, INP, INN, OUT, EN) on each of its pins | netlist to `x1 VDDA GND INP INN OUT EN ota` |
 | draw_layout_cases.py | script that draws small GDS cases for layout/check.py into a folder at test time: clean, ring_gap, swapped_finger, ring_unconnected, no_end_dummy, centroid_x_20nm, centroid_y_20nm, centroid_x_11nm, centroid_y_11nm, centroid_5nm, ntap_off_vdd, strap_off_vss (no GDS is committed; 1 nm database unit) | clean and centroid_5nm pass; the others fail naming the guard ring, the centroid and the axis past the 10 nm limit, the vss trace, the missing end dummy, the n-well tap off vdd, and the nmos source strap off vss; each of the new cases differs from clean in one feature and passes every other check |
 | spec-study-garbled.toml | the sizer's spec with study ss_cold's temp = -40 (no unit) | fail naming study[0] and temp, write nothing |
+| cmp-rc.sp | stand-in comparator: a decision 0.1 mV wide about inp - inn = {cmp_vos}, out through a resistance ({cmp_rlo} at inn = vlo to {cmp_rhi} at vhi, linear between) into the bench's cload; out at vss with en low | ramp delay R cload ln 2 at each end and the spread between them; settle R cload ln 10 (+0.5 ns, half the en edge); vos_mv = cmp_vos; levels vdd and 0 |
+| cmp-chatter.sp | stand-in comparator: out high for inp - inn in (0, 2 mV) and above 4 mV, low between, 1 ns output | ramp transitions = 3 in each run |
+| cmp-stuck-low.sp | stand-in comparator whose out is held at vss | ramp delay and spread 2000 ns, transitions 0; margin -0.9 vdd; settle 3000 ns; offset run fails |
+| cmp-inverted.sp | stand-in comparator of the wrong sense (out high when inp < inn) | ramp delay and spread 2000 ns, transitions 1; margin -0.9 vdd; settle 3000 ns; offset run fails |
+| cmp-levels.sp | stand-in comparator with set output levels {cmp_high_vlo}, {cmp_low_vlo}, {cmp_high_vhi}, {cmp_low_vhi} | margin_v = the least of the four margins, each 1 mV either side of 0 in turn |
+| cmp-supply.sp | stand-in comparator drawing {cmp_idd} from vdd with en high, {cmp_ipd} with en low | idd_ua and ipd_na equal to them, with their sign |
+| cmp-wake-dip.sp | stand-in comparator whose out, after en rises, goes high at 44.6 ns, low at 102.2 ns and high for good at 183.3 ns (a 200 ns filter of en and three thresholds), 1 ns output | settle_ns from the last rise: 183.3 + 2.3 (ln 10 x 1 ns) + about 0.5 ns |
+| cmp-five-ports.sp | a comparator subcircuit without its en port | every comparator bench fails to run |

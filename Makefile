@@ -8,10 +8,10 @@ MAGIC ?= magic
 B := build/ota
 
 .PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report \
-	size proof mc study datasheet check-layout lef
+	size proof mc study beyond datasheet check-layout lef
 .DELETE_ON_ERROR:
 
-all: venvs netlist layout proof signoff datasheet
+all: venvs netlist layout proof signoff beyond datasheet
 
 # The sizer always sizes into build/ (design review DR-6); both generators read that file, and
 # signoff's [[rebuilt]] holds the committed designs/ota/ota.sizing.json equal to it.
@@ -61,9 +61,14 @@ build/views/ota.osdi: $(B)/ota.spice $(B)/ota.gds bowgm/views.py bowgm/sim.py bo
 	@t=$$(date +%s); $(PY) -m bowgm views build/views; s=$$?; \
 	  echo "make: views took $$(( $$(date +%s) - t )) s"; exit $$s
 
+# The run is stamped with its commit (bowgm/stamp.py): the tree before the run into
+# build/signoff/ota.start.json, then, after it, that stamp with the tree at the end and the
+# sha256 of report.json into build/signoff/ota/stamp.json, which the datasheet reads.
 signoff: netlist layout views lef
-	@t=$$(date +%s); signoff run signoff/ota.toml; s=$$?; \
-	  echo "make: signoff run took $$(( $$(date +%s) - t )) s"; exit $$s
+	@$(PY) -m bowgm stamp begin build/signoff/ota.start.json "signoff run signoff/ota.toml" || exit 1; \
+	  t=$$(date +%s); signoff run signoff/ota.toml; s=$$?; \
+	  echo "make: signoff run took $$(( $$(date +%s) - t )) s"; \
+	  $(PY) -m bowgm stamp seal build/signoff/ota.start.json build/signoff/ota || s=1; exit $$s
 
 # Device tables (architecture 5.1): make char writes tables/ and doc/reports/devices.md;
 # make check-tables regenerates them in build/tables, compares, and runs the second simulation.
@@ -90,8 +95,16 @@ study: netlist layout
 	@t=$$(date +%s); $(PY) -m bowgm study; s=$$?; \
 	  echo "make: study took $$(( $$(date +%s) - t )) s"; exit $$s
 
+# make beyond: the OTA outside the specification's conditions, figures only (PM at 1, 2 and 3 pF,
+# CMRR at vlo and vhi, ipd at ff 1.98 V 125 C), from signoff sim --at on the extracted layout;
+# writes doc/reports/beyond-ota.md, which the datasheet includes.
+beyond: netlist layout
+	@t=$$(date +%s); $(PY) -m bowgm beyond; s=$$?; \
+	  echo "make: beyond took $$(( $$(date +%s) - t )) s"; exit $$s
+
 # The datasheet (architecture 5.8): doc/ota-datasheet.md and doc/img/*.png from the last
-# signoff run; commit them with the run that made them.
+# signoff run made by make signoff (its stamp names the commit) and make beyond's report;
+# commit them with the run that made them.
 datasheet:
 	$(PY) -m bowgm datasheet
 
@@ -103,7 +116,7 @@ pytest: netlist
 	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m pytest -q tests; s=$$?; \
 	  echo "make: pytest took $$(( $$(date +%s) - t )) s"; exit $$s
 
-check: venvs netlist layout pytest check-tables check-layout proof mc study signoff pending
+check: venvs netlist layout pytest check-tables check-layout proof mc study beyond signoff pending
 
 # The venvs are built only when PY and PYHDL are the defaults.
 venvs: $(if $(filter .venv/bin/python,$(PY)),.venv/done) $(if $(filter .venv-hdl/bin/python,$(PYHDL)),.venv-hdl/done)

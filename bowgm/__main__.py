@@ -1,4 +1,5 @@
-"""python -m bowgm char | check-tables | size OUT.json | proof | mc | study | datasheet | views [OUTDIR] (run from the project root)."""
+"""python -m bowgm char | check-tables | size OUT.json | proof | mc | study | beyond | datasheet | views [OUTDIR]
+| stamp begin FILE COMMAND | stamp seal FILE RUNDIR (run from the project root)."""
 import shutil
 import sys
 from pathlib import Path
@@ -20,13 +21,20 @@ def main(argv):
     if len(argv) == 2 and argv[1] == "study":
         from bowgm import study
         return study.main(argv[1:])
+    if len(argv) == 2 and argv[1] == "beyond":
+        from bowgm import beyond
+        return beyond.main(argv[1:])
+    if len(argv) >= 2 and argv[1] == "stamp":
+        from bowgm import stamp
+        return stamp.main(argv[1:])
     if len(argv) == 2 and argv[1] == "datasheet":
         from bowgm import datasheet
         return datasheet.main(argv[1:])
     if len(argv) >= 2 and argv[1] == "views":
         return views_command(argv[2:])
     if len(argv) != 2 or argv[1] not in ("char", "check-tables"):
-        print("usage: python -m bowgm char|check-tables|size OUT.json|proof|mc|study|datasheet|views [OUTDIR]", file=sys.stderr)
+        print("usage: python -m bowgm char|check-tables|size OUT.json|proof|mc|study|beyond|datasheet|views [OUTDIR]"
+              "|stamp begin FILE COMMAND|stamp seal FILE RUNDIR", file=sys.stderr)
         return 2
     try:
         if argv[1] == "char":

@@ -1,22 +1,31 @@
 """The OTA's datasheet (architecture 5.8): doc/ota-datasheet.md and its plots in doc/img/.
 
-Written by `make datasheet` (python -m bowgm datasheet) after `signoff run signoff/ota.toml`:
-the specification's rows with every corner's figure from that run (build/signoff/ota/
-spec/values.csv and report.json), the commit and command that made them, the sizes, the
-proof's table, and three plots at tt on the netlist signoff extracts from the layout (`signoff
-extract`): the loop gain (the loop bench with its two AC runs written out), the follower's
-step and the wake-up from power-down (the step and enable benches' transients).
+Written by `make datasheet` (python -m bowgm datasheet) after `make signoff`: the
+specification's rows with the figure of each corner of signoff/ota.limits.toml (the columns
+are that file's corners) from that run (build/signoff/ota/spec/values.csv and report.json);
+the command and commit of the run, from the stamp that the Makefile's signoff target seals
+beside it (bowgm.stamp: the tree at the run's start and end, and the sha256 of its
+report.json), checked against the run's own record of its inputs (report.json's sha256 of
+each, against the stamped commit's files); make beyond's report (doc/reports/beyond-ota.md,
+the figures outside the specification's conditions, each with its run); the sizes; and three
+plots at tt on the netlist signoff extracts from the layout (`signoff extract`): the loop gain
+(the loop bench with its two AC runs written out), the follower's step and the wake-up from
+power-down (the step and enable benches' transients), stamped with this writer's own commit.
+
+A row without a figure at one of the corners fails, naming the row and the corner, before any
+file is written; so does a garbled values.csv, a run without its stamp, and a missing beyond
+report.
 """
-import csv
+import hashlib
 import json
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from bowgm import spice
+from bowgm import spice, stamp
+from bowgm.sim import SimError, read_values
 from bowgm.sizing import SizingError, load_sizing
 
 REPORT = Path("build/signoff/ota/report.json")
@@ -24,6 +33,9 @@ VALUES = Path("build/signoff/ota/spec/values.csv")
 LIMITS = Path("signoff/ota.limits.toml")
 SIZING = Path("designs/ota/ota.sizing.json")
 PROOF = Path("doc/reports/proof-ota.md")
+BEYOND = Path("doc/reports/beyond-ota.md")
+STAMP = Path("build/signoff/ota/stamp.json")
+COMMAND = "make datasheet"
 OUT = Path("doc/ota-datasheet.md")
 IMG = Path("doc/img")
 PINS = [("vdd", "supply", "1.8 V nominal (1.62 to 1.98 V over the corners)"),
@@ -45,44 +57,115 @@ class DatasheetError(Exception):
 
 
 def read_run():
+    """report.json and the figures of values.csv, {row: [(where, value, unit, netlist)]}, in
+    the order written. A missing file, a report without verdict or checks, and a garbled
+    values.csv fail naming the file."""
     for path in (REPORT, VALUES):
         if not path.is_file():
-            raise DatasheetError(f"{path} is missing: run `signoff run signoff/ota.toml` first")
-    report = json.loads(REPORT.read_text())
-    if "verdict" not in report or "checks" not in report:
+            raise DatasheetError(f"{path} is missing: run `make signoff` first")
+    try:
+        report = json.loads(REPORT.read_text())
+    except ValueError as err:
+        raise DatasheetError(f"{REPORT}: garbled ({err})") from None
+    if not isinstance(report, dict) or "verdict" not in report or "checks" not in report:
         raise DatasheetError(f"{REPORT}: no verdict or checks")
+    try:
+        found = read_values(VALUES)
+    except SimError as err:
+        raise DatasheetError(str(err)) from None
     rows = {}
-    with open(VALUES) as f:
-        for r in csv.DictReader(f):
-            try:
-                rows.setdefault(r["row"], []).append((r["where"], float(r["value"]), r["unit"], r["netlist"]))
-            except (KeyError, ValueError):
-                raise DatasheetError(f"{VALUES}: garbled row {r}") from None
+    for r in found:
+        rows.setdefault(r["row"], []).append((r["where"], r["value"], r["unit"], r["netlist"]))
     return report, rows
 
 
-def commit():
-    def git(*args):
-        return subprocess.run(["git", *args], capture_output=True, text=True).stdout.strip()
-    head = git("rev-parse", "--short", "HEAD") or "unknown"
-    dirty = git("status", "--porcelain", "--untracked-files=no")
-    return head + (" with uncommitted changes" if dirty else "")
+def read_stamp(report_path=REPORT, stamp_path=STAMP):
+    """The stamp of the signoff run (bowgm.stamp seal, in the Makefile's signoff target), held
+    to the run: its sha256 of report.json must be this report's."""
+    if not stamp_path.is_file():
+        raise DatasheetError(f"{stamp_path} is missing: the run was not made by `make signoff`, "
+                             "which stamps it with its commit")
+    try:
+        made = json.loads(stamp_path.read_text())
+        command, before, after, sha = made["command"], made["before"], made["after"], made["report_sha256"]
+        before["commit"], before["changed"], after["commit"], after["changed"]
+    except (ValueError, KeyError, TypeError) as err:
+        raise DatasheetError(f"{stamp_path}: garbled ({err})") from None
+    if hashlib.sha256(report_path.read_bytes()).hexdigest() != sha:
+        raise DatasheetError(f"{stamp_path} names another run than {report_path}: run `make signoff` again")
+    return made
+
+
+def check_inputs(inputs, commit, changed, blob):
+    """The run's inputs (report.json's path: sha256) against the stamped commit: each path
+    that the commit holds, and the stamp does not list as changed, must hash equal to the
+    commit's file (BLOB(commit, path) -> bytes, or None where the commit has no such path).
+    Returns the paths compared; a difference fails naming the path."""
+    compared = []
+    for path, sha in sorted(inputs.items()):
+        if path in changed:
+            continue
+        data = blob(commit, path)
+        if data is None:
+            continue
+        if hashlib.sha256(data).hexdigest() != sha:
+            raise DatasheetError(f"{REPORT}: the run's {path} is not commit {commit}'s, which the stamp names")
+        compared.append(path)
+    return compared
+
+
+def git_blob(commit, path):
+    done = subprocess.run(["git", "cat-file", "blob", f"{commit}:{path}"], capture_output=True)
+    return done.stdout if done.returncode == 0 else None
+
+
+def cell_text(vals):
+    return " / ".join(f"{v:.4g}" for v in vals)
 
 
 def table(limits, rows):
-    out = ["| row | figure | limit | unit | tt | ss_hot | ff_cold | kind |", "|---|---|---|---|---|---|---|---|"]
+    """The specification's rows with each corner of LIMITS as a column. A row judged at every
+    corner (or at its own corners = [...]) must have a figure at each of them; a mismatch row
+    (samples) and an area row (CELL.area_um2) at least one, printed with signoff's 'where'. A
+    missing figure, or a figure at no corner of LIMITS, fails naming the row and corner."""
+    corners = [c["name"] for c in limits["corner"]]
+    out = ["| row | figure | limit | unit | " + " | ".join(corners) + " | kind |",
+           "|---|---|---|---|" + "---|" * len(corners) + "---|"]
     for spec in limits["spec"]:
         got = rows.get(spec["name"], [])
-        limit = f"min {spec['min']:g}" if "min" in spec else f"max {spec['max']:g}"
-        cells = []
-        for corner in ("tt", "ss_hot", "ff_cold"):
-            vals = [v for where, v, _, _ in got if where == corner]
-            cells.append(" / ".join(f"{v:.4g}" for v in vals) if vals else "")
-        if spec.get("samples") or spec["name"] == "area":
-            cells = [" / ".join(f"{v:.4g} ({where})" for where, v, _, _ in got), "", ""]
+        limit = ", ".join(f"{side} {spec[side]:g}" for side in ("min", "max") if side in spec)
+        if spec.get("samples") or spec["figure"].split(".", 1)[-1] in ("area_um2", "width_um", "height_um"):
+            if not got:
+                raise DatasheetError(f"{VALUES}: no figure for row {spec['name']}")
+            cells = [" / ".join(f"{v:.4g} ({where})" for where, v, _, _ in got)] + [""] * (len(corners) - 1)
+        else:
+            stray = [where for where, _, _, _ in got if where not in corners]
+            if stray:
+                raise DatasheetError(f"{VALUES}: row {spec['name']} has a figure at {stray[0]!r}, "
+                                     f"no corner of {LIMITS}")
+            cells = []
+            for corner in corners:
+                vals = [v for where, v, _, _ in got if where == corner]
+                if not vals and corner in spec.get("corners", corners):
+                    raise DatasheetError(f"{VALUES}: no figure for row {spec['name']} at corner {corner}")
+                cells.append(cell_text(vals) if vals else "not run")
         kind = "stretch" if spec.get("stretch") else "binding"
         out.append(f"| {spec['name']} | {spec['figure']} | {limit} | {spec['unit']} | " + " | ".join(cells) + f" | {kind} |")
     return out
+
+
+def beyond_section(path=BEYOND):
+    """The lines of make beyond's report under this datasheet's heading: its title dropped, its
+    sections one level down. A missing report, or one without its generated mark and its
+    stamp, fails."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing: run `make beyond` first")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or not lines[0].startswith("<!-- generated by make beyond") or not lines[1].startswith("# "):
+        raise DatasheetError(f"{path}: not the report of make beyond")
+    if not any(line.startswith("Made by `make beyond` on commit ") for line in lines):
+        raise DatasheetError(f"{path}: no line naming its run")
+    return ["#" + line if line.startswith("## ") else line for line in lines[2:]]
 
 
 def plot_runs(extracted, runs):
@@ -140,14 +223,18 @@ def plots(data):
         plt.close(fig)
 
 
-def write(report, rows, sizing, made_by):
-    limits = tomllib.loads(LIMITS.read_text())
+def text(limits, report, rows, sizing, run_line, compared, own_line, beyond):
+    """The datasheet's text. RUN_LINE names the signoff run (its stamp), COMPARED the run's
+    inputs held equal to its commit, OWN_LINE this writer's run (the plots), BEYOND the lines
+    of make beyond's report."""
     dev = sizing["devices"]
     out = ["<!-- generated by make datasheet (python -m bowgm datasheet) from the signoff run; do not edit -->",
            "# ota: two-stage Miller OTA with enable and power-down (SKY130)", "",
-           f"Figures from `signoff run signoff/ota.toml` on commit {made_by}: verdict {report['verdict']}; "
-           "every figure is judged on the netlist extracted from the layout (R and C), at each corner of "
-           "signoff/ota.limits.toml. Plots: tt, same extracted netlist, the benches' own decks.", "",
+           f"Figures of the specification's rows: verdict {report['verdict']} of the signoff run. {run_line} "
+           f"The run's {len(compared)} inputs that this commit holds hash equal to its files (report.json against "
+           "git). Every figure is judged on the netlist extracted from the layout (R and C), at each corner "
+           f"of {LIMITS}.", "",
+           f"Plots: tt, the same extracted netlist, the benches' own decks. {own_line}", "",
            "## Pins", "", "Subcircuit `ota vdd vss inp inn out en` (this order in the schematic, the layout "
            "labels, the LEF and views/ota.sym).", "", "| pin | kind | use |", "|---|---|---|"]
     out += [f"| {p} | {k} | {u} |" for p, k, u in PINS]
@@ -159,28 +246,40 @@ def write(report, rows, sizing, made_by):
             "", "## Specification and the signed-off figures", ""]
     out += table(limits, rows)
     out += ["", "Two figures under one row (slew_rate) are the rising, then the falling edge.", "",
-            "## Sizes", "", "From designs/ota/ota.sizing.json (bowgm size):", "",
+            "## Beyond the specification", "",
+            "Copied from the report of `make beyond` (python -m bowgm beyond), which its own runs generate:", ""]
+    out += beyond
+    out += ["", "## Sizes", "", "From designs/ota/ota.sizing.json (bowgm size):", "",
             "| device | model | W (um) | L (um) | fingers |", "|---|---|---|---|---|"]
     for name, d in dev.items():
         out.append(f"| {name} | {d['model'].replace('sky130_fd_pr__', '')} | {d['w_um']:g} | {d['l_um']:g} | {d.get('nf', '')} |")
     out += ["", "## Proof", "", "The sizer's predictions against ngspice on the schematic: doc/reports/proof-ota.md "
             "(make proof); offset over 300 mismatch samples: doc/reports/mc-ota.md (make mc).", "",
             "## Plots", "", "![loop gain](img/bode.png)", "", "![step](img/step.png)", "", "![wake-up](img/enable.png)", ""]
-    OUT.write_text("\n".join(out))
+    return "\n".join(out)
 
 
 def main(argv):
     try:
+        before = stamp.tree()
+        limits = spice.load_limits(LIMITS)
         report, rows = read_run()
+        made = read_stamp()
+        compared = check_inputs(report.get("inputs", {}), made["before"]["commit"],
+                                set(made["before"]["changed"]) | set(made["after"]["changed"]), git_blob)
+        run_line = stamp.line(made["command"], made["before"], made["after"])
         sizing = load_sizing(SIZING)
+        beyond = beyond_section()
+        text(limits, report, rows, sizing, run_line, compared, "", beyond)  # a missing figure fails here, before any plot
         done = subprocess.run(["signoff", "extract", "signoff/ota.toml", "ota"], capture_output=True, text=True)
         extracted = Path("build/extracted/ota.spice").resolve()
         if done.returncode != 0 or not extracted.is_file():
             raise DatasheetError(f"signoff extract failed: {done.stdout[-300:]}{done.stderr[-300:]}")
         data = plot_runs(extracted, "build/datasheet")
         plots(data)
-        write(report, rows, sizing, commit())
-    except (DatasheetError, SizingError, spice.SpiceError, OSError, ValueError) as err:
+        own_line = stamp.line(COMMAND, before, stamp.tree())
+        OUT.write_text(text(limits, report, rows, sizing, run_line, compared, own_line, beyond))
+    except (DatasheetError, SizingError, spice.SpiceError, stamp.StampError, OSError, ValueError) as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1
     print(f"datasheet: {OUT} and doc/img/bode.png, step.png, enable.png written")

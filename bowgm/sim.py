@@ -4,6 +4,7 @@ Standalone runs go through signoff (architecture 5.5): it supplies the corner, m
 parameters and netlist, so the project composes none of them a second time. The figures are
 read from the bench's own ngspice log, where each deck echoes "name = value".
 """
+import csv
 import re
 import subprocess
 from pathlib import Path
@@ -80,3 +81,42 @@ def netlist(bench, config="signoff/ota.toml", root=".", cell="ota"):
     netlists/ folder)."""
     name = Path(config).stem
     return Path(root) / "build" / "signoff" / f"{name}.sim.{bench}" / "netlists" / f"{cell}.spice"
+
+
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+
+def read_values(path):
+    """signoff's spec/values.csv (every figure a run judged, a line each, for datasheets):
+    a list of {row, where, value, unit, netlist} with value a float. A missing file, another
+    header, a short or long line, or a value that is not a number is an error naming the file
+    and line."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split(",") != VALUES_COLUMNS:
+        raise SimError(f"{path}: garbled header {lines[0] if lines else ''!r}, not {','.join(VALUES_COLUMNS)}")
+    out = []
+    for number, fields in enumerate(csv.reader(lines[1:]), 2):
+        if len(fields) != len(VALUES_COLUMNS) or not NUMBER.match(fields[2].strip()):
+            raise SimError(f"{path}: garbled row at line {number}: {','.join(fields)!r}")
+        row = dict(zip(VALUES_COLUMNS, fields))
+        row["value"] = float(row["value"])
+        out.append(row)
+    if not out:
+        raise SimError(f"{path}: no figures")
+    return out
+
+
+def split_where(where):
+    """'ff_cold cload=1e-12 vcm=0.7' -> ('ff_cold', {'cload': 1e-12, 'vcm': 0.7}); a token that
+    is not NAME=NUMBER is an error."""
+    corner, *rest = where.split(" ")
+    at = {}
+    for token in rest:
+        name, _, value = token.partition("=")
+        if not name or not NUMBER.match(value):
+            raise SimError(f"where {where!r}: unparsed {token!r}")
+        at[name] = float(value)
+    return corner, at

@@ -1,5 +1,5 @@
-"""bowgm/study.py: the study corners' composition, the 'inside' column against the
-specification's limits, and the check of the own header against signoff's at tt. No
+"""bowgm/study.py: the study corners' composition, the specification's limits printed beside
+the figures with no verdict, and the check of the own header against signoff's at tt. No
 simulation here: `make study` runs the benches (every CI run calls it)."""
 import pytest
 
@@ -40,33 +40,46 @@ def test_a_corner_without_params_fails():
         study.study_corners(bad, STUDY)
 
 
-def test_inside_a_min_limit_just_past_and_just_inside():
-    assert study.inside(55.0, (55, None)) == "yes"
-    assert study.inside(54.99, (55, None)) == "no"
-
-
-def test_inside_a_max_limit_just_past_and_just_inside():
-    assert study.inside(100.0, (None, 100)) == "yes"
-    assert study.inside(100.01, (None, 100)) == "no"
-
-
-def test_inside_without_a_row_prints_a_dash_and_a_row_without_limits_fails():
-    assert study.inside(1.0, None) == "-"
-    with pytest.raises(StudyError):
-        study.inside(1.0, (None, None))
-
-
-def test_spec_limits_read_min_and_max_and_a_row_without_figure_fails():
-    got = study.spec_limits({"spec": [{"name": "a", "figure": "loop.pm_deg", "min": 55},
-                                      {"name": "b", "figure": "supply.ipd_na", "max": 100}]})
-    assert got == {"loop.pm_deg": (55, None), "supply.ipd_na": (None, 100)}
+def test_limit_texts_read_min_and_max_and_a_row_without_figure_or_limit_fails():
+    got = study.limit_texts({"spec": [{"name": "a", "figure": "loop.pm_deg", "min": 55},
+                                      {"name": "b", "figure": "supply.ipd_na", "max": 100},
+                                      {"name": "c", "figure": "x.y", "min": 1, "max": 2.5}]})
+    assert got == {"loop.pm_deg": ">= 55", "supply.ipd_na": "<= 100", "x.y": ">= 1 <= 2.5"}
     with pytest.raises(StudyError, match="names no figure"):
-        study.spec_limits({"spec": [{"name": "a", "min": 1}]})
+        study.limit_texts({"spec": [{"name": "a", "min": 1}]})
+    with pytest.raises(StudyError, match="neither min nor max"):
+        study.limit_texts({"spec": [{"name": "a", "figure": "x.y"}]})
 
 
 def test_every_study_figure_with_a_row_names_a_row_of_the_locked_specification():
-    rows = study.spec_limits(spice.load_limits("signoff/ota.limits.toml"))
+    rows = study.limit_texts(spice.load_limits("signoff/ota.limits.toml"))
     assert set(study.ROW_FIGURE.values()) <= set(rows)
+
+
+def study_report(ipd_hot):
+    corners = study.study_corners(LIMITS, STUDY + [{"name": "ff_hot", "process": "ff", "vdd": 1.62, "temp": 125.0}])
+    names = [f"{b}.{n}" for b, ns in study.BENCHES.items() for n in ns]
+    figures = {c["name"]: {n: 1.0 for n in names} for c in corners}
+    figures["ff_hot"]["supply.ipd_na"] = ipd_hot
+    texts = study.limit_texts(spice.load_limits("signoff/ota.limits.toml"))
+    return study.report(corners, figures, texts, [(True, "own against signoff")], "Made by `make study` on commit abc1234.")
+
+
+def test_report_prints_limits_beside_the_figures_with_no_verdict():
+    """Figures past the limit and inside it read alike: no yes, no, inside or outside."""
+    for ipd in (377.7, 0.5):
+        text = study_report(ipd)
+        row = next(line for line in text.splitlines() if line.startswith("| supply.ipd_na "))
+        assert row == f"| supply.ipd_na | 1 | 1 | {ipd:.4g} | <= 100 |"
+        cells = {c.strip() for line in text.splitlines() if line.startswith("| ") for c in line.strip("|").split("|")}
+        assert not cells & {"yes", "no", "-, -", "yes, yes", "yes, no"}
+        assert "inside" not in text
+
+
+def test_report_gives_the_ff_hot_power_down_current_and_its_run():
+    text = study_report(377.7)
+    assert "Power-down current at ff_hot (ff, 1.62 V, 125 C): supply.ipd_na = 377.7 nA." in text
+    assert "Made by `make study` on commit abc1234." in text
 
 
 THEIRS = {"loop.gain_db": 73.48, "loop.ugf_mhz": 9.965, "loop.pm_deg": 67.98, "supply.idd_ua": 54.95}

@@ -40,6 +40,8 @@ A model that ignores en must fail: a copy of views/ota.va with the enable factor
 (planted in tmp_path, never a switch in the product) passes gain, UGF, phase margin and slew,
 as review R2-2 says, and fails the power-down voltage and the settle time.
 """
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -50,8 +52,19 @@ from bowgm.sim import sim
 
 ROOT = Path(__file__).resolve().parent.parent
 VA = ROOT / "views" / "ota.va"
-ENABLE_LINE = "    g = 0.5 * (1 + tanh((V(wk, vss) - 0.5) / 0.01));\n"
-NO_ENABLE_LINE = "    g = 1;  // planted in a copy for the test: the model ignores en\n"
+NO_ENABLE = ROOT / "tests" / "faults" / "model_ignores_enable.patch"
+
+
+def planted_copy(patch, work):
+    """views/ota.va copied into WORK/views/ and PATCH applied there: the copy's text. A patch
+    that does not apply fails (the model was regenerated: remake the patch)."""
+    assert patch.read_text().startswith("Deliberate test bug"), f"{patch}: its first line must say so"
+    (work / "views").mkdir(parents=True)
+    shutil.copy(VA, work / "views" / "ota.va")
+    done = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-d", str(work), "-i", str(patch)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, f"{patch.name} does not apply to views/ota.va: {done.stdout}{done.stderr}"
+    return (work / "views" / "ota.va").read_text()
 
 
 @pytest.fixture(scope="module")
@@ -107,10 +120,13 @@ def test_both_wake_and_settle_to_vcm(model, transistors):
 
 
 def test_model_that_ignores_enable_fails(transistors, tmp_path):
-    text = VA.read_text()
-    assert text.count(ENABLE_LINE) == 1, "the enable factor's line is not in views/ota.va"
-    planted = model_figures(text.replace(ENABLE_LINE, NO_ENABLE_LINE), tmp_path)
-    results = {t.split(" ", 1)[0]: ok for ok, t in views.compare(planted, transistors["own"])}
+    text = planted_copy(NO_ENABLE, tmp_path / "copy")
+    assert text != VA.read_text()
+    planted = model_figures(text, tmp_path / "run")
+    compared = views.compare(planted, transistors["own"])
+    for _, line in compared:
+        print("planted:", line)
+    results = {t.split(" ", 1)[0]: ok for ok, t in compared}
     failed = sorted(name for name, ok in results.items() if not ok)
     assert failed == ["model_enable.settle_us", "model_enable.vpd_v"], failed
 

@@ -20,9 +20,9 @@ last line `SIGNOFF PASS` from `signoff run` is signed off; SIGNOFF OPEN means ev
 item is on signoff/pending, and is not a sign-off.
 
     make          # the main job: venvs, sizing, netlist and layout from source, proof,
-                  # signoff run and datasheet
+                  # signoff run, make beyond and datasheet
     make check    # the test command: pytest, sizing, netlist and layout from source,
-                  # make check-tables, make proof, make mc, make study,
+                  # make check-tables, make proof, make mc, make study, make beyond,
                   # signoff run signoff/ota.toml,
                   # and signoff/pending printed
 
@@ -36,7 +36,7 @@ Other targets: `make netlist` (build/ota/ota.spice, from netlist/ota.py), `make 
 `make size` (the sizer: specs/ota.toml and the tables in, designs/ota/ota.sizing.json out;
 CI always sizes into build/ and signoff holds the committed copy equal to it), `make proof`
 (the sizer's predictions against ngspice at every corner, doc/reports/proof-ota.md),
-`make datasheet` (doc/ota-datasheet.md and its plots, from the last signoff run; part of
+`make datasheet` (doc/ota-datasheet.md and its plots, from the last `make signoff` run; part of
 `make`), `make mc` (300 mismatch samples of the offset on the extracted layout against Pelgrom's
 estimate, doc/reports/mc-ota.md; part of `make check`), `make char` (device tables in tables/ and doc/reports/devices.md, from ngspice runs at the
 specification's corners) and `make check-tables` (regenerates the tables in build/tables,
@@ -47,6 +47,8 @@ part of `make check`).
 corners of specs/ota.toml (ss 1.62 V -40 C and ff 1.62 V 125 C, outside the specification),
 after a tt run that must reproduce signoff's figures; doc/reports/study-ota.md, which judges
 nothing; part of `make check`.
+`make beyond`: the OTA outside the specification's conditions, figures only, through `signoff sim --at` on the extracted layout (phase margin at 1, 2 and 3 pF and CMRR at vlo and vhi at each corner, power-down current at ff 1.98 V 125 C), doc/reports/beyond-ota.md, which the datasheet includes; part of `make` and `make check`.
+The reports of make proof, mc, study and beyond, and the datasheet, name their run: a line with the command and the commit of the tree it ran from, and the uncommitted changes it held (bowgm/stamp.py; the flow's own reports in doc/ are not counted as changes). `make signoff` stamps its run the same way (build/signoff/ota/stamp.json), and `make datasheet` takes the signoff run's commit from there and fails on a row without a figure at one of the limits file's corners.
 `make check-layout`: layout/check.py's own checks on build/ota/ota.gds (pair guard ring closed, M1 and M2 centroids, end dummies, vss and vdd traced through metal only); part of `make check`.
 `make lef`: build/lef/ota.lef by Magic's `lef write`; lef/ota.lef is its committed copy, which signoff holds equal.
 

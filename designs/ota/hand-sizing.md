@@ -2,10 +2,13 @@
 
 The first sizes of the OTA came from the arithmetic below, with the lecture equations. The
 sizer (bowgm size, architecture 5.3) now writes designs/ota/ota.sizing.json; it follows the
-same steps, and with the choices of specs/ota.toml (its commit of this page) it returns the
-same transistors, a 25.735 um Cc, a 1.085 um Rz (Rz = (1 + CL/Cc)/gm5 in place of section
-5's 1.3 um) and a 31.305 um RB (I6 = 5.0 uA at tt). This page stays as the hand arithmetic
-that the sizer's procedure follows; section 8's figures are those of the hand sizes. Limits are the
+same steps, and with the choices of specs/ota.toml it returns the same transistors, a
+25.735 um Cc, a 1.085 um Rz (Rz = (1 + CL/Cc)/gm5 in place of section 5's 1.3 um) and a
+31.305 um RB (its predicted I6 = 5.0 uA at tt): the sizing file as `make size` wrote it in
+commit b15517d, which every signoff run holds equal to a fresh sizing ([[rebuilt]]). This
+page stays as the hand arithmetic that the sizer's procedure follows; the operating-point
+figures of sections 5 and 6 and the table of section 8 are those of the hand sizes, from the
+runs that section 8 names. Limits are the
 specification's (signoff/ota.limits.toml): gain >= 60 dB, UGF >= 5 MHz, PM >= 55 deg,
 slew >= 3 V/us each edge, enable-to-settle <= 2 us, idd <= 100 uA, all with 2 pF on the
 output, at tt 1.8 V 27 C, ss_hot 1.62 V 125 C and ff_cold 1.98 V -40 C.
@@ -76,8 +79,14 @@ off), MPDO pulls out to vss; MENP/MENN make enb. All of these are minimum-length
 
 ## 8. What the schematic gave
 
-`signoff sim signoff/ota.toml BENCH --schematic` (benches loop, supply, op), schematic
-build/ota/ota.spice from this sizing file:
+Runs: `make netlist`, then `signoff sim signoff/ota.toml BENCH --schematic --corner NAME`
+(benches loop and supply at each corner, op at tt), on commit c06c7ca, whose
+designs/ota/ota.sizing.json holds the hand sizes of this page (schematic build/ota/ota.spice
+from that file). Run again on a clean export of that commit (`git archive c06c7ca`) with
+signoff 1.6c, they print these figures to the digits shown; op at tt printed gm1_us = 102.16,
+gm5_us = 330.58, cc_pf = 1.3676, i6_ua = 5.1556, i7_ua = 10.012, i8_ua = 42.113, gds2_us =
+0.84302, gds4_us = 0.36542, gds5_us = 2.4891 and gds8_us = 3.3811, the figures of sections 5
+and 6 and of the hand column.
 
 | figure | tt | ss_hot | ff_cold | hand (tt) |
 |---|---|---|---|---|
@@ -87,5 +96,5 @@ build/ota/ota.spice from this sizing file:
 | supply.idd_ua | 57.3 | 44.7 | 75.0 | 57.3 (I6 + I7 + I8 = 5.2 + 10.0 + 42.1) |
 | supply.ipd_na | 0.60 | 14.9 | 0.13 | |
 
-The figures after extraction are the ones that sign off: see the closing note of the issue
-that landed this file and build/signoff/ota/report.json of the latest run.
+The figures after extraction are the ones that sign off: the OTA's datasheet, section
+"Specification and the signed-off figures", which names the run that made them.

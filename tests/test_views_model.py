@@ -10,17 +10,21 @@ its own folder with a one-thread .spiceinit; the transistors under the tt header
 bowgm.spice composes from signoff/ota.limits.toml, the model under the same header less the
 kit's model files. A first check holds these own transistor runs to signoff sim's figures.
 
-Tolerances, model against transistors, and why:
+Tolerances, model against transistors, and why. The figures quoted are those this test
+prints with -s (`PYHDL=... python -m pytest -q -s tests/test_views_model.py`, after `make
+netlist layout`) on commit f86fe8e, a clean tree: transistors at tt 67.98 deg, 6.466 and
+5.738 V/us, settle 0.33 us, power-down output 1.2 uV; the model 0.0003 dB (gain), 0.024%
+(UGF), 0.08 deg, 0.005% (each slew edge) and 6.1% (settle) from them.
 - gain_db within 1 dB (architecture 5.8): 1 dB is 12% of a gain of some 4700, and moves the
   follower's closed-loop gain error (1/A, 0.02%) by under 0.003%.
 - ugf_mhz within 10% (architecture 5.8): the closed-loop bandwidth and the linear settling
   time scale with the UGF, so a system run with the model keeps its settling within 10%.
 - slew_rise_vus and slew_fall_vus within 10% each (architecture 5.8): the transistors' edges
-  differ (6.8 against 6.0 V/us at tt: I7/Cc rising, the output stage's I8 share falling,
+  differ (6.466 against 5.738 V/us at tt: I7/Cc rising, the output stage's I8 share falling,
   Operational Amplifier, section IV), so each edge is held to its own figure.
-- pm_deg within 5 degrees (review R2-2): the transistors' 75 degrees stand 20 above the
-  limit of 55; a model within 5 keeps three quarters of that margin in any stability judgement
-  made with it (phase margin = Arg L(j w0dB), Operational Amplifier, section III).
+- pm_deg within 5 degrees (review R2-2): the transistors' 67.98 degrees stand 13 above the
+  limit of 55; a model within 5 keeps 8 of those 13 in any stability judgement made with it
+  (phase margin = Arg L(j w0dB), Operational Amplifier, section III).
 - model_enable.vpd_v within 50 mV (review R2-2): the power-down output is pulled to vss
   (architecture 2.3); the transistors sit within microvolts of 0 V, a model that ignores en
   stays at vcm, 0.9 V, eighteen times the tolerance. 50 mV is under 3% of the supply, what a
@@ -28,17 +32,17 @@ Tolerances, model against transistors, and why:
 - model_enable.settle_us within 25% (review R2-2): the model lumps the bias start-up into one
   wake-up delay fitted on benches/enable.sp (wake from t = 0); this run wakes after a power-down
   that followed an enabled state, where the transistors' Cc and bias gates start from the
-  pulls' state, not from an operating point. 25% of 0.32 us is 80 ns, the slew time over
-  about 0.5 V at 6.8 V/us; the model with t_wake_us = 0.001 settled in 0.142 us (56% short) and
-  one that ignores en gives 0 us, both outside. A model 25% long still lies far inside the
-  2 us limit.
+  pulls' state, not from an operating point. 25% of the transistors' 0.33 us is 83 ns, about
+  the slew time over 0.5 V at the edges' 6.466 and 5.738 V/us (77 and 87 ns); a model that
+  ignores en gives 0 us, outside. A model 25% long still lies far inside the 2 us limit.
 - model_swing.vout_high_v and vout_low_v within 50 mV each (review R2-2): the open-loop
   output resting on its limits; 50 mV is under 3% of the supply, and an unlimited model rests
   hundreds of volts away.
 
-A model that ignores en must fail: a copy of views/ota.va with the enable factor made 1
-(planted in tmp_path, never a switch in the product) passes gain, UGF, phase margin and slew,
-as review R2-2 says, and fails the power-down voltage and the settle time.
+A model that ignores en must fail: tests/faults/model_ignores_enable.patch, a deliberate test
+bug applied by this test to a copy of views/ota.va in tmp_path (never a switch in the product),
+makes the enable factor 1. In the run above it passed gain, UGF, phase margin and slew, as
+review R2-2 says, and failed the power-down voltage (0.9 V) and the settle time (0 us).
 """
 import shutil
 import subprocess

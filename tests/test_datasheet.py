@@ -222,3 +222,4 @@ def test_beyond_report_goes_one_level_down():
     lines = datasheet.beyond_section(ROOT / "doc" / "reports" / "beyond-ota.md")
     assert not any(line.startswith("# ") or line.startswith("## ") for line in lines)
     assert any(line.startswith("### ") for line in lines)
+    assert lines[0].strip(), "blank lines at the head of the section are dropped"

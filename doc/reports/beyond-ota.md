@@ -3,7 +3,7 @@
 
 The specification holds its rows at cload = 2 pF and vcm = 0.9 V at its corners tt, ss_hot, ff_cold. These figures move one condition each, on the netlist that signoff extracts from the layout, and judge nothing: they are for information, with no verdict.
 
-Made by `make beyond (python -m bowgm beyond)` on commit fb5eb4a WITH UNCOMMITTED CHANGES (bowgm/__main__.py, bowgm/beyond.py, bowgm/sim.py, bowgm/stamp.py).
+Made by `make beyond` on commit 0a1527c, with no uncommitted changes outside the generated reports of doc/.
 
 ## Phase margin and unity-gain frequency against the load (loop bench)
 

@@ -3,7 +3,9 @@
 
 `signoff sim signoff/ota.toml offset --corner tt --samples 300` on the extracted layout
 (signoff's fixed seeds), against Pelgrom's estimate from the kit's threshold mismatch
-parameters (bowgm/mc.py). Made by `make mc`.
+parameters (bowgm/mc.py). `make check` runs make mc.
+
+Made by `make mc` on commit 0a1527c, with no uncommitted changes outside the generated reports of doc/.
 
 | figure | value |
 |---|---|

@@ -3,7 +3,9 @@
 
 Predictions recomputed from the equations, the device tables and designs/ota/ota.sizing.json;
 simulations by `signoff sim signoff/ota.toml BENCH --schematic --corner NAME` (benches loop, step,
-supply) on build/ota/ota.spice. Made by `make proof`, which every CI run calls.
+supply) on build/ota/ota.spice. `make check` runs make proof.
+
+Made by `make proof` on commit 0a1527c, with no uncommitted changes outside the generated reports of doc/.
 
 | figure | corner | predicted | simulated | deviation | agrees |
 |---|---|---|---|---|---|

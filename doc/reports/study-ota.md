@@ -4,8 +4,11 @@
 Benches loop, step, enable and supply on the extracted layout (the netlist of
 `signoff sim signoff/ota.toml loop --corner tt`), with the corner header of bowgm/spice.py
 and the specification's operating conditions. ss_cold and ff_hot are the study corners
-of specs/ota.toml, outside the specification: the limit and 'inside' columns are for
-information and judge nothing. Made by `make study`, which every CI run calls.
+of specs/ota.toml, outside the specification, whose limits hold at its own corners: each
+limit is printed beside the figures for information, and nothing here is judged against
+it. `make check` runs make study.
+
+Made by `make study` on commit 0a1527c, with no uncommitted changes outside the generated reports of doc/.
 
 | corner | process | vdd (V) | temp (C) |
 |---|---|---|---|
@@ -13,18 +16,20 @@ information and judge nothing. Made by `make study`, which every CI run calls.
 | ss_cold | ss | 1.62 | -40 |
 | ff_hot | ff | 1.62 | 125 |
 
-| figure | tt | ss_cold | ff_hot | specification | inside at ss_cold, ff_hot |
-|---|---|---|---|---|---|
-| loop.gain_db | 73.48 | 72.87 | 68.24 | >= 60 | yes, yes |
-| loop.ugf_mhz | 9.965 | 9.659 | 7.304 | >= 5 | yes, yes |
-| loop.pm_deg | 67.98 | 72.28 | 62.59 | >= 55 | yes, yes |
-| step.slew_rise_vus | 6.466 | 5.214 | 5.723 | >= 3 | yes, yes |
-| step.slew_fall_vus | 5.738 | 4.646 | 4.915 | >= 3 | yes, yes |
-| step.overshoot_pct | 0.2352 | 0.0295 | 1.943 | - | -, - |
-| enable.settle_us | 0.35 | 0.444 | 0.352 | <= 2 | yes, yes |
-| enable.final_v | 0.8999 | 0.8999 | 0.8999 | - | -, - |
-| supply.idd_ua | 54.95 | 43.98 | 50.38 | <= 100 | yes, yes |
-| supply.ipd_na | 0.6477 | 0.04885 | 377.7 | <= 100 | yes, no |
+| figure | tt | ss_cold | ff_hot | limit of the specification's row |
+|---|---|---|---|---|
+| loop.gain_db | 73.48 | 72.87 | 68.24 | >= 60 |
+| loop.ugf_mhz | 9.965 | 9.659 | 7.304 | >= 5 |
+| loop.pm_deg | 67.98 | 72.28 | 62.59 | >= 55 |
+| step.slew_rise_vus | 6.466 | 5.214 | 5.723 | >= 3 |
+| step.slew_fall_vus | 5.738 | 4.646 | 4.915 | >= 3 |
+| step.overshoot_pct | 0.2352 | 0.0295 | 1.943 | - |
+| enable.settle_us | 0.35 | 0.444 | 0.352 | <= 2 |
+| enable.final_v | 0.8999 | 0.8999 | 0.8999 | - |
+| supply.idd_ua | 54.95 | 43.98 | 50.38 | <= 100 |
+| supply.ipd_na | 0.6477 | 0.04885 | 377.7 | <= 100 |
+
+Power-down current at ff_hot (ff, 1.62 V, 125 C): supply.ipd_na = 377.7 nA.
 
 Own header against signoff's at tt, on the same netlist:
 

@@ -83,7 +83,7 @@ class Tables:
         out = {"gm_id": float(np.interp(x, ld, t["gm_per_id"])),
                "gds_id": float(np.interp(x, ld, t["gds_per_id"])),
                "vgs": float(np.interp(x, ld, t["vgs_v"]))}
-        for col in ("cgg_f", "cgg_tot_f", "cgd_f", "cdd_f"):
+        for col in ("cgg_f", "cgg_tot_f", "cgd_f", "cdd_f", "cdg_f"):
             if col in t:
                 out[col.replace("_f", "_per_um")] = float(np.interp(x, ld, t[col])) / char.W_UM
         return out

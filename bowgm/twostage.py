@@ -27,7 +27,7 @@ from bowgm.tables import TableLookupError
 
 FORMULAS = ("gm_from_veff", "veff_from_gm_id", "pair_gain", "cs_mirror_gain", "gbw", "slew_first",
             "slew_limit", "miller_p1", "miller_p2", "miller_p3_rz", "miller_zero", "miller_zero_rz", "miller_rz_s1",
-            "miller_rz_s2", "miller_rz_s3", "mirror_pole", "mirror_zero", "cmir_low",
+            "miller_rz_s2", "miller_rz_s3", "mirror_pole", "mirror_zero", "pair_zero", "cmir_low",
             "cmir_high", "thermal_noise")
 
 
@@ -39,20 +39,21 @@ def check_formulas():
 def point(tab, flavour, l_um, w_um, i_d):
     """One device's operating point from the corner's table at its current density."""
     p = tab.at_density(flavour, l_um, i_d / (w_um / l_um))
-    for key in ("cgg_tot_per_um", "cgd_per_um", "cdd_per_um"):
+    for key in ("cgg_tot_per_um", "cgd_per_um", "cdd_per_um", "cdg_per_um"):
         if key not in p:
             raise TableLookupError(f"the table of {flavour} L = {l_um:g} um at {tab.corner} has no column "
                                    f"{key.replace('_per_um', '_f')}")
     veff = eq.veff_from_gm_id(p["gm_id"])
     return {"i": i_d, "veff": veff, "gm": eq.gm_from_veff(i_d, veff), "gds": p["gds_id"] * i_d, "vgs": p["vgs"],
-            "cgg": p["cgg_tot_per_um"] * w_um, "cgd": p["cgd_per_um"] * w_um, "cdd": p["cdd_per_um"] * w_um}
+            "cgg": p["cgg_tot_per_um"] * w_um, "cgd": p["cgd_per_um"] * w_um, "cdd": p["cdd_per_um"] * w_um,
+            "cdg": p["cdg_per_um"] * w_um}
 
 
 def scaled(p, k):
     """A point scaled by k in current and width: the same density, so gm/ID, gds/ID and the
     capacitances per width stay; currents, conductances and capacitances scale."""
     return {**p, "i": p["i"] * k, "gm": p["gm"] * k, "gds": p["gds"] * k,
-            "cgg": p["cgg"] * k, "cgd": p["cgd"] * k, "cdd": p["cdd"] * k}
+            "cgg": p["cgg"] * k, "cgd": p["cgd"] * k, "cdd": p["cdd"] * k, "cdg": p["cdg"] * k}
 
 
 def angle_deg(w, poles, zeros):
@@ -123,11 +124,14 @@ def crossover(a0, poles, zeros):
     return w, 180.0 + angle_deg(w, poles, zeros)
 
 
-def small_signal(m1, m2, m4, m5, m8, cc, rz, cload, c_wire_n1, c_wire_out, c_wire_d1=0.0):
+def small_signal(m1, m2, m4, m5, m8, cc, rz, cload, c_wire_n1, c_wire_out, c_wire_d1=0.0, follower=True):
     """Gain, poles, zero, the unity-gain crossover and the phase margin of the follower's loop
     (beta = 1) from the points of M1, M2, M4 (= M3), M5, M8 and the drawn Cc and Rz (Rz = 0:
     none). Cc = 0 is the comparator's case: M5's Cgd is the whole Miller capacitance. The
-    mirror load's pole and zero (mirror_pole, mirror_zero) multiply the lecture's model."""
+    mirror load's pole and zero (mirror_pole, mirror_zero) and the pair's right-half-plane
+    zero (pair_zero) multiply the lecture's model. follower=True: inn is out, so M1's gate
+    loads out with its gate-drain capacitance (d1 is near ground) and half of the rest (its
+    source, the tail, moves by half the input)."""
     a1 = eq.pair_gain(m1["gm"], m2["gds"], m4["gds"])
     a2 = abs(eq.cs_mirror_gain(m5["gm"], m5["gds"], m8["gds"]))
     r1 = 1 / (m2["gds"] + m4["gds"])
@@ -135,6 +139,8 @@ def small_signal(m1, m2, m4, m5, m8, cc, rz, cload, c_wire_n1, c_wire_out, c_wir
     cc_eff = cc + m5["cgd"]
     c1 = (m5["cgg"] - m5["cgd"]) + m2["cdd"] + m4["cdd"] + c_wire_n1
     c2 = (m5["cdd"] - m5["cgd"]) + m8["cdd"] + cload + c_wire_out
+    if follower:
+        c2 += m1["cgd"] + (m1["cgg"] - m1["cgd"]) / 2
     # The loop gain of the lecture's model with Rz, as its transfer function: A0 (1 - s/z)
     # over 1 + s1 s + s2 s^2 + s3 s^3 (Operational Amplifier, section III); its poles are
     # the denominator's roots. P1, P2 and P3 by the lecture's separated-pole formulas are
@@ -148,7 +154,8 @@ def small_signal(m1, m2, m4, m5, m8, cc, rz, cload, c_wire_n1, c_wire_out, c_wir
     # gate, M1's drain, the wiring
     c_d1 = (m4["cgg"] - m4["cgd"]) + (m4["cdd"] - m4["cgd"]) + m4["cgg"] + m1["cdd"] + c_wire_d1
     pm_, zm = eq.mirror_pole(m4["gm"], c_d1), eq.mirror_zero(m4["gm"], c_d1)
-    w, pm = crossover(a1 * a2, poles + [pm_], [z, zm])
+    zp = eq.pair_zero(m1["gm"], m1["cdg"])
+    w, pm = crossover(a1 * a2, poles + [pm_], [z, zm, zp])
     p1 = eq.miller_p1(m5["gm"], r1, r2, cc_eff)
     p2 = eq.miller_p2(m5["gm"], c1, c2, cc_eff)
     p3 = eq.miller_p3_rz(rz, c1, c2, cc_eff) if rz > 0 else None
@@ -158,6 +165,7 @@ def small_signal(m1, m2, m4, m5, m8, cc, rz, cload, c_wire_n1, c_wire_out, c_wir
             "p3_mhz": (p3 / (2 * math.pi) / 1e6) if p3 else None, "zero_mhz": z / (2 * math.pi) / 1e6,
             "poles_mhz": [round(abs(p) / (2 * math.pi) / 1e6, 6) for p in poles[1:]],
             "mirror_pole_mhz": pm_ / (2 * math.pi) / 1e6, "c_d1_ff": c_d1 * 1e15,
+            "pair_zero_mhz": zp / (2 * math.pi) / 1e6,
             "c1_ff": c1 * 1e15, "c2_ff": c2 * 1e15, "cc_eff_ff": cc_eff * 1e15}
 
 

@@ -316,6 +316,17 @@ def scale_for(ctx, u, cc_tt):
                 if room <= 0:
                     return None
                 s_amp = max(s_amp, need * load / room * 1.0005)
+    # the thermal noise and Pelgrom's offset fall as 1/sqrt(I7) at fixed densities (gm1 and the
+    # areas grow with the current): raise the current by the square of the excess
+    for fig, key in (("noise.vn_nv", "vn_thermal_nv"), ("offset.vos_mv", "vos_sigma_mv")):
+        need = ctx.needs.get(fig)
+        if not need:
+            continue
+        pred = at_scale(ctx, u, None, s_amp, cc_tt)
+        at = [c["name"] for c in ctx.corners if not need.get("corners") or c["name"] in need["corners"]]
+        worst = max(pred[c][key] for c in at)
+        if worst > need["need"]:
+            s_amp *= (worst / need["need"]) ** 2 * 1.002
     return s_amp
 
 

@@ -32,7 +32,8 @@ from .miller import (gbw, miller_p1, miller_p2, miller_p2_approx, miller_p3_rz, 
                      miller_rz_s3, miller_zero, miller_zero_rz)
 from .noise import thermal_noise
 from .offset import random_offset_sigma, zero_offset_ratio
-from .pair import InvertedRange, cmir, cmir_high, cmir_low, mirror_pole, mirror_zero, pair_gain, pair_gain_veff
+from .pair import (InvertedRange, cmir, cmir_high, cmir_low, mirror_pole, mirror_zero, pair_gain, pair_gain_veff,
+                   pair_zero)
 from .sf import sf_gain, sf_rout
 from .slew import slew_first, slew_limit, slew_limiter, slew_out
 

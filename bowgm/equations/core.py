@@ -22,7 +22,7 @@ UNITS = {
     "i_d": "A", "i7": "A", "i8": "A",
     "veff": "V", "veff1": "V", "veff3": "V", "veff7": "V",
     "vdd": "V", "vtn": "V", "vtp": "V",
-    "cc": "F", "c1": "F", "c2": "F", "cl": "F", "c_d1": "F",
+    "cc": "F", "c1": "F", "c2": "F", "cl": "F", "c_d1": "F", "cdg1": "F",
     "gm1": "S", "gm_in": "S", "gm_out": "S", "gm3": "S",
     "gds1": "S", "gds2": "S", "gds4": "S", "gds7": "S",
     "r1": "Ohm", "r2": "Ohm", "rz": "Ohm",

@@ -246,3 +246,34 @@ def mirror_zero(gm3, c_d1):
     """
     args("mirror_zero", gm3=gm3, c_d1=c_d1)
     return -2 * gm3 / c_d1
+
+
+def derive_pair_zero():
+    """The drain current of a pair device with its gate driven, gm v from the channel's
+    transport less s cdg v from the charge its drain takes as the gate moves; its root."""
+    gm_in, cdg1 = symbols("gm_in cdg1")
+    s = sp.Symbol("s")
+    return sp.solve(sp.Eq(gm_in - s * cdg1, 0), s)[0]
+
+
+@formula(derive_pair_zero, [
+    {"gm_in": 78e-6, "cdg1": 0.32e-12},
+    {"gm_in": 100e-6, "cdg1": 20e-15},
+    {"gm_in": 1e-3, "cdg1": 1e-12},
+])
+def pair_zero(gm_in, cdg1):
+    """The input pair's right-half-plane zero, in rad/s (positive): the drain current of a
+    pair device is gm1 v less s cdg1 v, the charge its drain takes per volt on its gate; a
+    long, wide device in weak inversion, near its transit frequency, brings it down to the
+    unity-gain frequency.
+
+    Formula: zp = +gm1/cdg1
+    Seed: Operational Amplifier, section III names the zero that a capacitive path puts in
+        the right half plane (z = gm2/Cc through Cc); this one is the same kind of path
+        through the pair's own charge, a textbook result beyond the lecture's text.
+    Names: gm1 = gm_in (M1, M2); cdg1 the tables' cdg_f for M1 at its width: [cgdo] - [cdg]
+        of ngspice's BSIM4 readouts.
+    Derive: the root of gm1 - s cdg1.
+    """
+    args("pair_zero", gm_in=gm_in, cdg1=cdg1)
+    return gm_in / cdg1

@@ -30,6 +30,7 @@ Role names: gm_in = gm1 = gm2 (the input pair), gm_out = gm5 (the second stage);
 | cmir_high | pair | Vmc < VDD - \|Veff3\| - \|Vtp\| + Vtn | Upper bound of the input common-mode range, in V. | One- and Two-Transistor Amplifiers, differential input stage: common-mode input range (CMIR). |
 | mirror_pole | pair | pm = -gm3/C_d1 | The mirror load's pole, in rad/s (negative: left half plane): the diode node d1's conductance gm3 against its capacitance. | One- and Two-Transistor Amplifiers, differential input stage (the mirror load: M3 diode-connected, M4 mirrors its current); the pole and its zero are a textbook result beyond the lecture's text, which gives the stage's low-frequency gain. |
 | mirror_zero | pair | zm = -2 gm3/C_d1 | The zero that comes with the mirror load's pole, in rad/s (negative: left half plane), an octave above it: the half of the signal through M2 skips the mirror. | as mirror_pole (a textbook result beyond the lecture's text). |
+| pair_zero | pair | zp = +gm1/cdg1 | The input pair's right-half-plane zero, in rad/s (positive): the drain current of a pair device is gm1 v less s cdg1 v, the charge its drain takes per volt on its gate; a long, wide device in weak inversion, near its transit frequency, brings it down to the unity-gain frequency. | Operational Amplifier, section III names the zero that a capacitive path puts in the right half plane (z = gm2/Cc through Cc); this one is the same kind of path through the pair's own charge, a textbook result beyond the lecture's text. |
 | cmrr_first_stage | cmrr | CMRR = 2 gm1,2 gm3,4 (ro2 // ro4) ro5 = 2 gm_in gm3/((gds2 + gds4) gds7) | Common-mode rejection ratio of the mirror-loaded first stage, \|Adm/Acm\| in V/V (20 log10 of it in dB). | Operational Amplifier, section VI (CMRR; CMRR of the op amp = CMRR of the input stage). |
 | miller_p1 | miller | P1 = -1/(gm2 R1 R2 Cc) | Dominant pole of the Miller OTA, in rad/s (negative: left half plane). | Operational Amplifier, section III (AC small-signal design: pole-splitting compensation, quantitative description: the poles). |
 | miller_p2 | miller | P2 = -gm2 Cc/(C1 C2 + Cc C1 + Cc C2) | Non-dominant pole of the Miller OTA, in rad/s (negative: left half plane). | Operational Amplifier, section III (pole-splitting compensation, quantitative description: the poles; effect of the capacitive load). |
@@ -68,6 +69,7 @@ Role names: gm_in = gm1 = gm2 (the input pair), gm_out = gm5 (the second stage);
 | cmir_high | vdd (V), veff3 (V), vtp (V), vtn (V) | the lecture's Veff3,4 and Vtp are those of bowgm's mirror load M3, M4 (\|Veff3\| + \|Vtp\| is VSG3, which the table gives at M3's gm/ID); Vtn the pair's (M1, M2) at its VSB. vtp may be given with either sign: its magnitude is used. |
 | mirror_pole | gm3 (S), c_d1 (F) | gm3 = gm4 (M3, M4, the mirror load); C_d1 the capacitance on d1: M3's gate to source and its drain junction, M4's gate, M1's drain, the wiring. |
 | mirror_zero | gm3 (S), c_d1 (F) | as mirror_pole. |
+| pair_zero | gm_in (S), cdg1 (F) | gm1 = gm_in (M1, M2); cdg1 the tables' cdg_f for M1 at its width: [cgdo] - [cdg] of ngspice's BSIM4 readouts. |
 | cmrr_first_stage | gm_in (S), gm3 (S), gds2 (S), gds4 (S), gds7 (S) | the CMRR slide's tail is "M5": bowgm's tail M7, ro5 = 1/gds7. Its gm1,2 is gm_in, gm3,4 is gm3 (M3, M4), ro2, ro4 of bowgm's M2 and M4. |
 | miller_p1 | gm_out (S), r1 (Ohm), r2 (Ohm), cc (F) | the slides' gm2 (second stage) is bowgm's gm_out = gm5; R1 = 1/(gds2 + gds4) on n1, R2 = 1/(gds5 + gds8) on out. |
 | miller_p2 | gm_out (S), c1 (F), c2 (F), cc (F) | the slides' gm2 is bowgm's gm_out = gm5; C1 the capacitance on n1, C2 the one on out (CL, Cdb5, Cdb8). |
@@ -110,6 +112,7 @@ three points (SI units) and stops, naming the formula, if they differ by more th
 | cmir_high | M3's drain VB = VDD - \|Veff3\| - \|Vtp\| and M2 (M1) saturated, VB - VA >= Veff1 with VA = Vmc - Vtn - Veff1, solved at the boundary (Veff1 cancels). | vdd = 1.8, veff3 = 0.15, vtp = 0.47, vtn = 0.48 | vdd = 1.62, veff3 = 0.2, vtp = -0.38, vtn = 0.42 | vdd = 1.98, veff3 = 0.1, vtp = 1.12, vtn = 0.63 |
 | mirror_pole | the current into a shorted n1 per gm1 vid, (1/2)(1 + gm3/(gm3 + s C_d1)), solved from d1's nodal equation; the root of its denominator. | gm3 = 3.1e-05, c_d1 = 1.2e-13 | gm3 = 0.0001, c_d1 = 5e-14 | gm3 = 0.001, c_d1 = 1e-12 |
 | mirror_zero | the root of the numerator of the same current, 2 gm3 + s C_d1. | gm3 = 3.1e-05, c_d1 = 1.2e-13 | gm3 = 0.0001, c_d1 = 5e-14 | gm3 = 0.001, c_d1 = 1e-12 |
+| pair_zero | the root of gm1 - s cdg1. | gm_in = 7.8e-05, cdg1 = 3.2e-13 | gm_in = 0.0001, cdg1 = 2e-14 | gm_in = 0.001, cdg1 = 1e-12 |
 | cmrr_first_stage | the pair's nodal equations with the tail conductance gds7, symmetric (gds1 = gds2, gds3 = gds4): Adm and Acm solved exactly, the ratio at leading order in gds (gm >> gds); Acm comes out -gds7/(2 gm3), the slide's -(1/gm3,4)/(2 ro5). | gm_in = 0.000102, gm3 = 6e-05, gds2 = 8.4e-07, gds4 = 3.7e-07, gds7 = 5e-07 | gm_in = 0.0001, gm3 = 0.0001, gds2 = 1e-07, gds4 = 1e-07, gds7 = 2e-07 | gm_in = 0.001, gm3 = 0.0005, gds2 = 2e-05, gds4 = 1e-05, gds7 = 4e-05 |
 | miller_p1 | nodal equations of the slide's AC model solved for vout/vin; the smaller root of the denominator at leading order when R1, R2 grow (the slide's P1 << P2, then gm2 R1 R2 Cc dominating the s coefficient: the Miller multiplication). | gm_out = 0.000331, r1 = 826000, r2 = 170000, cc = 1.37e-12 | gm_out = 0.0001, r1 = 1e+06, r2 = 1e+06, cc = 1e-12 | gm_out = 0.001, r1 = 50000, r2 = 20000, cc = 5e-12 |
 | miller_p2 | the same nodal solution; the larger root of the denominator at leading order when R1, R2 grow (the slide divides P1 P2 = 1/(R1 R2 (C1 C2 + Cc C1 + Cc C2)) by P1 = -1/(gm2 R1 R2 Cc)). | gm_out = 0.000331, c1 = 1e-13, c2 = 2.1e-12, cc = 1.37e-12 | gm_out = 0.0001, c1 = 5e-14, c2 = 5e-12, cc = 2e-12 | gm_out = 0.001, c1 = 1e-12, c2 = 1e-12, cc = 1e-12 |

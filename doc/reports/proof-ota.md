@@ -5,22 +5,25 @@ Predictions recomputed from the equations, the device tables and designs/ota/ota
 simulations by `signoff sim signoff/ota.toml BENCH --schematic --corner NAME` (benches loop, step,
 supply) on build/ota/ota.spice. `make check` runs make proof.
 
-Made by `make proof` on commit 0a1527c, with no uncommitted changes outside the generated reports of doc/.
+Made by `make proof` on commit 47e3bed WITH UNCOMMITTED CHANGES (designs/ota/ota.sizing.json).
 
 | figure | corner | predicted | simulated | deviation | agrees |
 |---|---|---|---|---|---|
-| gain_db | tt | 73.23 | 73.5 | -0.27 dB (limit 3 dB) | yes |
-| ugf_mhz | tt | 11.82 | 10.74 | +10.0% (limit 30%) | yes |
-| slew_rise_vus | tt | 7.472 | 6.818 | +9.6% (limit 30%) | yes |
-| slew_fall_vus | tt | 7.472 | 6.246 | +19.6% (limit 30%) | yes |
-| idd_ua | tt | 55.07 | 55.05 | +0.0% (limit 10%) | yes |
-| gain_db | ss_hot | 73.55 | 72.33 | +1.22 dB (limit 3 dB) | yes |
-| ugf_mhz | ss_hot | 7.016 | 6.471 | +8.4% (limit 30%) | yes |
-| slew_rise_vus | ss_hot | 5.161 | 4.644 | +11.1% (limit 30%) | yes |
-| slew_fall_vus | ss_hot | 5.161 | 4.3 | +20.0% (limit 30%) | yes |
-| idd_ua | ss_hot | 42.72 | 43.01 | -0.7% (limit 10%) | yes |
-| gain_db | ff_cold | 72.8 | 73.55 | -0.75 dB (limit 3 dB) | yes |
-| ugf_mhz | ff_cold | 19.37 | 17.24 | +12.4% (limit 30%) | yes |
-| slew_rise_vus | ff_cold | 11.17 | 10.19 | +9.6% (limit 30%) | yes |
-| slew_fall_vus | ff_cold | 11.17 | 9.171 | +21.7% (limit 30%) | yes |
-| idd_ua | ff_cold | 72.71 | 72.03 | +0.9% (limit 10%) | yes |
+| gain_db | tt | 67.68 | 69.32 | -1.65 dB (limit 3 dB) | yes |
+| ugf_mhz | tt | 10.97 | 10.76 | +1.9% (limit 30%) | yes |
+| pm_deg | tt | 69.66 | 69.8 | -0.15 deg (limit 5 deg) | yes |
+| slew_rise_vus | tt | 6.161 | 5.485 | +12.3% (limit 30%) | yes |
+| slew_fall_vus | tt | 6.161 | 5.138 | +19.9% (limit 30%) | yes |
+| idd_ua | tt | 41.1 | 41.25 | -0.4% (limit 10%) | yes |
+| gain_db | ss_hot | 67.41 | 67.5 | -0.09 dB (limit 3 dB) | yes |
+| ugf_mhz | ss_hot | 6.142 | 6.192 | -0.8% (limit 30%) | yes |
+| pm_deg | ss_hot | 70.8 | 71.05 | -0.26 deg (limit 5 deg) | yes |
+| slew_rise_vus | ss_hot | 4.26 | 3.806 | +11.9% (limit 30%) | yes |
+| slew_fall_vus | ss_hot | 4.26 | 3.572 | +19.3% (limit 30%) | yes |
+| idd_ua | ss_hot | 31.89 | 32.48 | -1.8% (limit 10%) | yes |
+| gain_db | ff_cold | 67.86 | 69.83 | -1.97 dB (limit 3 dB) | yes |
+| ugf_mhz | ff_cold | 18.83 | 17.82 | +5.7% (limit 30%) | yes |
+| pm_deg | ff_cold | 67.38 | 67.43 | -0.05 deg (limit 5 deg) | yes |
+| slew_rise_vus | ff_cold | 9.198 | 8.04 | +14.4% (limit 30%) | yes |
+| slew_fall_vus | ff_cold | 9.198 | 7.479 | +23.0% (limit 30%) | yes |
+| idd_ua | ff_cold | 54.24 | 53.47 | +1.4% (limit 10%) | yes |

@@ -53,10 +53,10 @@ ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b")
 
 
 def outcome(returncode, stdout, where="signoff sim"):
-    """What a `signoff sim` run says of itself: "met" (exit 0, every row met), "missed" (exit
-    1, every row measured and at least one missed: the figures stand and are read), or a
-    SimError for a run that gave no figure (a row not measured, an ngspice error, a missing
-    file, an exit status other than 0 or 1, or no row line at all)."""
+    """What a `signoff sim` run says of itself: "met" (exit 0, every row met, or no row uses the
+    bench), "missed" (exit 1, every row measured and at least one missed: the figures stand
+    and are read), or a SimError for a run that gave no figure (a row not measured, an ngspice
+    error, a missing file, an exit status other than 0 or 1, or exit 1 with no missed row)."""
     rows = []
     for line in stdout.splitlines():
         m = ROW.match(line.strip())
@@ -67,8 +67,8 @@ def outcome(returncode, stdout, where="signoff sim"):
     failed = [name for name, how in rows if how == "not measured"]
     if failed:
         raise SimError(f"{where}: no figure for {', '.join(failed)}: {stdout.strip()[-600:]}")
-    if returncode == 0 and rows and all(how == "met" for _, how in rows):
-        return "met"
+    if returncode == 0 and all(how == "met" for _, how in rows):
+        return "met"            # a bench that no row uses prints no row line
     if returncode == 1 and rows and any(how == "missed" for _, how in rows):
         return "missed"
     raise SimError(f"{where} exited {returncode}: {stdout.strip()[-600:]}")

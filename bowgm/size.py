@@ -320,8 +320,16 @@ def size(name, spec_path, limits_path, tables_root="tables"):
             raise SizeError(f"no candidate of the search could be evaluated ({summary['candidates']} tried): "
                             f"{rec.get('error', '')}") from None
         fails = judge(needs, corners, rec["pred"], low_max, spec["cmir"], spec["margin_text"]["cmir"], block.HINTS)
+        note = ""
+        if not fails:
+            allow = getattr(block, "ALLOW", {})
+            fails = judge({f: {**n, "need": n["need"] + allow.get(f, 0) * (1 if n["kind"] == "min" else -1)}
+                           for f, n in needs.items()}, corners, rec["pred"], low_max, spec["cmir"],
+                          spec["margin_text"]["cmir"], block.HINTS)
+            note = (" (it meets every row with its margin, but not with the search's allowance for drawing in "
+                    f"fingers: {', '.join(f'{k} {v:g}' for k, v in allow.items())})")
         raise SizeError(f"no candidate of the search ({summary['candidates']} tried) meets every row; the least "
-                        f"missing one ({describe(rec['x'])}) has " + fail_text(fails)) from None
+                        f"missing one ({describe(rec['x'])}){note} has " + fail_text(fails)) from None
     except (TableLookupError, char.TableError) as err:
         raise SizeError(str(err)) from None
     fails = judge(needs, corners, pred, low_max, spec["cmir"], spec["margin_text"]["cmir"], block.HINTS)

@@ -4,7 +4,7 @@ Limits of the table checks, just inside and just past, in both orders of the two
 numbers within 1e-4 relative (DR-11), the second simulation within each of its tolerances
 (2% ID, gm, gds, ID/(W/L), ID at VSB = 0.3 V; 5% lambda, Vt; 3% capacitances; 2% passives).
 The second simulation (make check-tables' cross_check) finds a table with id_wl_a halved,
-id_vsb03_a halved, cgg_f or cgg_tot_f or cgd_f doubled, cdd_f halved, and a passives row with
+id_vsb03_a halved, cgg_f or cgg_tot_f or cgd_f or cdg_f doubled, cdd_f halved, and a passives row with
 rsh or the MIM's area term doubled, each naming the column; the committed tables give no miss.
 The tables' lengths are the union of the [search] l_* lists of the spec files; a spec
 without them, or a length without its unit, fails naming the file and key. Missing, garbled
@@ -86,15 +86,16 @@ def test_agreement_without_a_finite_figure_is_a_miss(fresh, table):
 
 
 def test_capacitances_from_the_readouts():
-    """cgg = [cgg]; cgg_tot = [cgg] + [cgdo] + [cgso]; cgd = [cgdo] - [cgd]; cdd = [cdd] + [cgdo] + [capbd]."""
-    #                vgs  id   gm   gds  cgg   cgd   cdd  cgdo cgso capbd
-    s0 = np.array([[0.5, 1.0, 2.0, 3.0, 10.0, -1.0, 2.0, 3.0, 4.0, 5.0]])
-    assert char.capacitances(s0).tolist() == [[10.0, 17.0, 4.0, 10.0]]
+    """cgg = [cgg]; cgg_tot = [cgg] + [cgdo] + [cgso]; cgd = [cgdo] - [cgd]; cdd = [cdd] + [cgdo] + [capbd];
+    cdg = [cgdo] - [cdg]."""
+    #                vgs  id   gm   gds  cgg   cgd   cdd  cgdo cgso capbd cdg
+    s0 = np.array([[0.5, 1.0, 2.0, 3.0, 10.0, -1.0, 2.0, 3.0, 4.0, 5.0, -6.0]])
+    assert char.capacitances(s0).tolist() == [[10.0, 17.0, 4.0, 10.0, 9.0]]
 
 
 def test_sweep_with_a_missing_column_fails_naming_the_run():
     text = "v-sweep id gm gds cgg\n" + "0.0 1 2 3 4\n" * 181
-    with pytest.raises(spice.SpiceError, match="run-x: sweep line with 5 columns, not 10"):
+    with pytest.raises(spice.SpiceError, match="run-x: sweep line with 5 columns, not 11"):
         char.read_sweep(text, "run-x")
 
 
@@ -129,7 +130,7 @@ def test_committed_tables_pass_the_second_simulation(tmp_path):
     assert misses == []
     # every column the sizer reads, at both points, and both passive figures at both corners
     for col in ("id_a", "gm_s", "gds_s", "lambda_per_v", "vt_v", "id_wl_a", "id_vsb03_a",
-                "cgg_f", "cgg_tot_f", "cgd_f", "cdd_f"):
+                "cgg_f", "cgg_tot_f", "cgd_f", "cdd_f", "cdg_f"):
         for point in ("L=1 tt", "L=2 ss_hot"):
             assert sum(f"{point} {col}:" in line for line in lines) == len(char.DEVICES), (col, point)
     for corner in ("tt", "ss_hot"):
@@ -144,6 +145,7 @@ def test_committed_tables_pass_the_second_simulation(tmp_path):
     ("nfet_01v8_l2_ss_hot.csv", "cgg_tot_f", 2.0, None, "nfet_01v8 L=2 ss_hot cgg_tot_f:"),
     ("pfet_01v8_l2_ss_hot.csv", "cgd_f", 2.0, None, "pfet_01v8 L=2 ss_hot cgd_f:"),
     ("pfet_01v8_lvt_l2_ss_hot.csv", "cdd_f", 0.5, None, "pfet_01v8_lvt L=2 ss_hot cdd_f:"),
+    ("nfet_01v8_lvt_l1_tt.csv", "cdg_f", 2.0, None, "nfet_01v8_lvt L=1 tt cdg_f:"),
     ("passives.csv", "rsh_ohm_sq", 2.0, "ss_hot", "passives ss_hot rsh_ohm_sq"),
     ("passives.csv", "cmim_area_ff_um2", 2.0, "tt", "passives tt cmim_area_ff_um2"),
 ])
@@ -163,13 +165,13 @@ def test_second_simulation_without_its_table_fails_naming_it(tmp_path):
 
 
 def test_second_simulation_of_a_table_without_a_column_fails_naming_it(tmp_path):
-    """A lookup table of the earlier form (no cdd_f column) cannot be checked: an error."""
+    """A lookup table of an earlier form (its last column, cdg_f, cut) cannot be checked: an error."""
     tables = tmp_path / "tables"
     shutil.copytree(ROOT / "tables", tables)
     path = tables / "pfet_01v8_l1_tt.csv"
     lines = [line.rsplit(",", 1)[0] if not line.startswith("#") else line for line in path.read_text().splitlines()]
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(char.TableError, match="pfet_01v8_l1_tt.csv: no column cdd_f"):
+    with pytest.raises(char.TableError, match="pfet_01v8_l1_tt.csv: no column cdg_f"):
         char.cross_check(tables, tmp_path / "runs")
 
 

@@ -61,14 +61,21 @@ def test_run_that_gave_no_figure_fails(fixture, words):
         outcome(1, (FIXTURES / fixture).read_text())
 
 
+def test_bench_that_no_row_uses_is_met():
+    """signoff sim of a bench no row reads (dc, op) prints its figures and no row line, exit 0;
+    the figures come from the log, which require() holds."""
+    from bowgm.sim import outcome
+    assert outcome(0, "dc tt: gain_dc_db=71.2\nNot a sign-off. Schematic of ota\n") == "met"
+
+
 @pytest.mark.parametrize("code, text", [
-    (1, ""), (0, ""), (2, "row supply_current, met on the schematic: 1 uA (at most 100) at tt"),
+    (1, ""), (2, "row supply_current, met on the schematic: 1 uA (at most 100) at tt"),
     (0, "row supply_current, missed on the schematic: 200 uA (at most 100) at tt"),
     (1, "row supply_current, met on the schematic: 1 uA (at most 100) at tt"),
     (1, "row supply_current, judged somehow"),
 ])
 def test_unclear_outcome_fails(code, text):
-    """No row line, an exit status the rows don't explain, or an unparsed row line: a failure."""
+    """An exit status the rows don't explain, or an unparsed row line: a failure."""
     from bowgm.sim import outcome
     with pytest.raises(SimError):
         outcome(code, text)

@@ -141,42 +141,49 @@ def test_crossover_against_complex_evaluation():
     assert twostage.crossover(1e7, poles, [25e6 * w])[1] < pm - 5
 
 
-def nodal_pm(gm1, gm5, r1, r2, c1, c2, cc, rz):
-    """Second computation of the phase margin: the lecture's AC model (Operational
-    Amplifier, section III) with Rz in series with Cc, solved as a 3-node admittance matrix
-    at each frequency (no poles or zeros), the crossover found on a fine logarithmic grid."""
-    def t(w):
+def nodal_pm(gm1, cdg1, gm3, c_d1, gm5, r1, r2, c1, c2, cc, rz):
+    """Second computation of the phase margin: the loop of the follower as a small-signal
+    network solved at each frequency (no poles or zeros): the pair (gm1 - s cdg1 per half of
+    the input on each side), the mirror's diode node d1 (gm3, C_d1), n1 (R1, C1), Rz in series
+    with Cc to out (gm5, R2, C2), inn driven and inp grounded; A = -v(out)/v(inn), the
+    crossover found on a fine logarithmic grid, PM = 180 + arg A unwrapped from low frequency."""
+    def a(w):
         s = 1j * w
-        y = np.array([[1 / r1 + s * c1 + 1 / rz, -1 / rz, 0],
-                      [-1 / rz, 1 / rz + s * cc, -s * cc],
-                      [gm5, -s * cc, 1 / r2 + s * c2 + s * cc]])
-        v = np.linalg.solve(y, np.array([-gm1, 0, 0]))
-        return v[2]
-    ws = np.logspace(4, 10, 60001)
-    mags = np.array([abs(t(w)) for w in ws])
-    i = int(np.nonzero(mags < 1)[0][0])
-    wc = ws[i]
-    return 180 + math.degrees(cmath.phase(t(wc)))
+        g = gm1 - s * cdg1
+        # unknowns d1, n1, x, out; rows: currents leaving each node, inputs on the right
+        y = np.array([[gm3 + s * c_d1, 0, 0, 0],
+                      [gm3, 1 / r1 + s * c1 + 1 / rz, -1 / rz, 0],
+                      [0, -1 / rz, 1 / rz + s * cc, -s * cc],
+                      [0, gm5, -s * cc, 1 / r2 + s * c2 + s * cc]])
+        v = np.linalg.solve(y, np.array([-g / 2, g / 2, 0, 0]))
+        return -v[3]
+    ws = np.logspace(3, 10, 70001)
+    vals = np.array([a(w) for w in ws])
+    i = int(np.nonzero(np.abs(vals) < 1)[0][0])
+    phase = np.unwrap(np.angle(vals[:i + 1]))
+    return 180 + math.degrees(phase[-1]), ws[i]
 
 
 def test_phase_margin_against_the_nodal_solution_and_c1():
-    """The predicted phase margin (twostage.small_signal: the seeds' pole and zero formulas and
-    the crossover) at one point against the nodal solution of the same network: within 2 deg.
-    Doubling C1 (the n1 capacitance that the first sizer left out) moves both by more than 3
-    deg, so a factor of 2 in C1 shows."""
-    def pt(gm, gds, cgg=0.0, cgd=0.0, cdd=0.0):
-        return {"gm": gm, "gds": gds, "cgg": cgg, "cgd": cgd, "cdd": cdd}
-    m1, m4 = pt(75e-6, 0.3e-6, cdd=20e-15), pt(38e-6, 0.6e-6, cdd=15e-15)
+    """The predicted phase margin (twostage.small_signal: the seeds' model as its transfer
+    function, the mirror's pole and zero, the pair's zero, the crossover) at one point against
+    the nodal solution of the same elements: within 1 deg, and the unity-gain crossover within
+    1%. Doubling C1 (the n1 capacitance that the first sizer left out) moves both phase
+    margins by more than 3 deg, so a factor of 2 in C1 shows."""
+    def pt(gm, gds, cgg=0.0, cgd=0.0, cdd=0.0, cdg=1e-18):
+        return {"gm": gm, "gds": gds, "cgg": cgg, "cgd": cgd, "cdd": cdd, "cdg": cdg}
+    m1, m4 = pt(75e-6, 0.3e-6, cgg=200e-15, cgd=10e-15, cdd=20e-15, cdg=60e-15), pt(38e-6, 0.6e-6, cgg=40e-15, cgd=5e-15, cdd=15e-15)
     m5, m8 = pt(230e-6, 2.5e-6, cgg=150e-15, cgd=30e-15, cdd=60e-15), pt(150e-6, 2.0e-6, cdd=40e-15)
     cc, rz, cload = 0.92e-12, 14e3, 2e-12
     figs = {}
     for k in (1, 2):
         wire = 110e-15 if k == 1 else 110e-15 + (120e-15 + 20e-15 + 15e-15 + 110e-15)   # C1 doubled
-        got = twostage.small_signal(m1, m1, m4, m5, m8, cc, rz, cload, wire, 120e-15)
-        c1, c2, cce = got["c1_ff"] * 1e-15, got["c2_ff"] * 1e-15, got["cc_eff_ff"] * 1e-15
+        got = twostage.small_signal(m1, m1, m4, m5, m8, cc, rz, cload, wire, 120e-15, 20e-15)
+        c1, c2, cce, cd1 = (got[k_] * 1e-15 for k_ in ("c1_ff", "c2_ff", "cc_eff_ff", "c_d1_ff"))
         r1, r2 = 1 / (m1["gds"] + m4["gds"]), 1 / (m5["gds"] + m8["gds"])
-        hand = nodal_pm(m1["gm"], m5["gm"], r1, r2, c1, c2, cce, rz)
-        assert got["pm_deg"] == pytest.approx(hand, abs=2.0), (k, got["pm_deg"], hand)
+        hand, wc = nodal_pm(m1["gm"], m1["cdg"], m4["gm"], cd1, m5["gm"], r1, r2, c1, c2, cce, rz)
+        assert got["pm_deg"] == pytest.approx(hand, abs=1.0), (k, got["pm_deg"], hand)
+        assert got["ugf_mhz"] == pytest.approx(wc / (2 * math.pi) / 1e6, rel=0.01)
         figs[k] = (got["pm_deg"], hand)
     assert figs[1][0] - figs[2][0] > 3 and figs[1][1] - figs[2][1] > 3, figs
 

@@ -29,7 +29,7 @@ import math
 from bowgm import equations as eq
 from bowgm.spice import load_study
 from bowgm import twostage
-from bowgm.kit import GRID_UM, kit_mismatch
+from bowgm.kit import GRID_UM, DrawError, check_drawable, generator_limits, kit_mismatch
 from bowgm.tables import RES_W_UM, TableLookupError, Tables
 
 CELL = "ota"
@@ -433,6 +433,13 @@ def on_grid(x):
     return round(round(x / GRID_UM) * GRID_UM, 6)
 
 
+def res_l(l_um):
+    """A resistor's drawn length on the grid, at least the kit generator's smallest: a
+    shorter Rz is drawn at that length (its zero then sits a little lower, which the
+    predictions from the drawn sizes carry)."""
+    return max(on_grid(l_um), generator_limits("sky130_fd_pr__res_xhigh_po_0p35")["lmin"])
+
+
 def devices_for(spec, x, s_amp, cc_tt, tab, typ):
     """Drawn devices for a candidate at I7 = s_amp and Cc = cc_tt (tt)."""
     k, r7 = int(x["i8_over_i7"]), int(x["i7_over_i6"])
@@ -463,12 +470,12 @@ def devices_for(spec, x, s_amp, cc_tt, tab, typ):
     # RB from I6 at tt with VGS6 at M6's drawn density; Rz from gm5 at tt (the zero on P2).
     vgs6 = tab.at_density(spec["mirror"], x["l_mirror"], i6 / wl(dev["M6"]))["vgs"]
     dev["RB"] = {"model": "sky130_fd_pr__res_xhigh_po_0p35", "w_um": RES_W_UM,
-                 "l_um": on_grid(tab.res_length((typ["vdd"] - vgs6) / i6)), "m": 1}
+                 "l_um": res_l(tab.res_length((typ["vdd"] - vgs6) / i6)), "m": 1}
     i8 = i6 * wl(dev["M8"]) / wl(dev["M6"])
     gm5 = twostage.point(tab, spec["load"], x["l_load"], dev["M5"]["w_um"], i8)["gm"]
     cc_drawn = tab.mim(side, side)
     dev["Rz"] = {"model": "sky130_fd_pr__res_xhigh_po_0p35", "w_um": RES_W_UM,
-                 "l_um": on_grid(tab.res_length(spec["rz_cancels_p2"] * (1 + typ["params"]["cload"] / cc_drawn) / gm5)),
+                 "l_um": res_l(tab.res_length(spec["rz_cancels_p2"] * (1 + typ["params"]["cload"] / cc_drawn) / gm5)),
                  "m": 1}
     order = ["M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", *spec["switches"], "Cc", "Rz", "RB"]
     return {name: dev[name] for name in order}
@@ -517,6 +524,10 @@ def quantised(spec, ctx, tables_root, rec, keep=False):
     tab = ctx.tabs["tt"]
     for _ in range(BUMPS):
         devices = devices_for(spec, x, s_amp, cc, tab, ctx.typ)
+        try:
+            check_drawable(devices)
+        except DrawError:
+            return None                   # the kit's generators can't draw it: the next candidate
         body = {"devices": devices, "design": design_record(spec, x, s_amp, cc)}
         try:
             pred = {c["name"]: predict(body, c, tables_root) for c in ctx.corners}

@@ -8,7 +8,7 @@ MAGIC ?= magic
 B := build/ota
 
 .PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report \
-	size proof mc study datasheet check-layout lef
+	size proof mc study datasheet check-layout lef sizer-study sizer-study-short
 .DELETE_ON_ERROR:
 
 all: venvs netlist layout proof signoff datasheet
@@ -30,6 +30,19 @@ size:
 proof:
 	@t=$$(date +%s); $(PY) -m bowgm proof; s=$$?; \
 	  echo "make: proof took $$(( $$(date +%s) - t )) s"; exit $$s
+
+# The sizer study (bowgm/sizer_study.py): the sizer on the OTA specifications of
+# tests/cases/specs/; each sizing netlisted and run through signoff sim on the schematic at the
+# case's three corners (loop, step, supply, enable); doc/reports/sizer-study.md. Fails on a
+# run without a figure, on a miss not on signoff/pending and on a listed row that holds.
+# sizer-study-short: two cases at tt (bowgm.sizer_study.SHORT), report in build/sizer-study/.
+sizer-study:
+	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m bowgm sizer-study; s=$$?; \
+	  echo "make: sizer-study took $$(( $$(date +%s) - t )) s"; exit $$s
+
+sizer-study-short:
+	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m bowgm sizer-study --short; s=$$?; \
+	  echo "make: sizer-study-short took $$(( $$(date +%s) - t )) s"; exit $$s
 
 netlist: $(B)/ota.spice
 $(B)/ota.spice: $(B)/ota.sizing.json netlist/ota.py bowgm/sizing.py

@@ -1,4 +1,5 @@
-"""python -m bowgm char | check-tables | size OUT.json | proof | mc | study | datasheet | views [OUTDIR] (run from the project root)."""
+"""python -m bowgm char | check-tables | size NAME [...] | proof | sizer-study [--short] | mc | study | datasheet | views [OUTDIR]
+(run from the project root)."""
 import shutil
 import sys
 from pathlib import Path
@@ -14,6 +15,9 @@ def main(argv):
     if len(argv) == 2 and argv[1] == "proof":
         from bowgm import proof
         return proof.main(argv[1:])
+    if len(argv) >= 2 and argv[1] == "sizer-study":
+        from bowgm import sizer_study
+        return sizer_study.main(argv[1:])
     if len(argv) == 2 and argv[1] == "mc":
         from bowgm import mc
         return mc.main(argv[1:])
@@ -26,7 +30,8 @@ def main(argv):
     if len(argv) >= 2 and argv[1] == "views":
         return views_command(argv[2:])
     if len(argv) != 2 or argv[1] not in ("char", "check-tables"):
-        print("usage: python -m bowgm char|check-tables|size OUT.json|proof|mc|study|datasheet|views [OUTDIR]", file=sys.stderr)
+        print("usage: python -m bowgm char|check-tables|size NAME [...]|proof|sizer-study [--short]|mc|study|datasheet|views [OUTDIR]",
+              file=sys.stderr)
         return 2
     try:
         if argv[1] == "char":

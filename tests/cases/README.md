@@ -35,3 +35,4 @@
 | search-zero.toml | l_load = ["0 um"] | fail, naming search.l_load |
 | search-not-a-list.toml | l_pair = "2 um" (not a list) | fail, naming search.l_pair |
 | spec-unknown-section.toml | the sizer's spec with [search] misspelled [serach] | fail naming serach, write nothing |
+| specs/*.limits.toml | the sizer study's cases (make sizer-study, bowgm/sizer_study.py): thirteen limits files of the locked form, each with its load and the six binding rows' limits, spanning 1 to 5 pF, 1 to 20 MHz, 10 to 400 uA, 60 to 78 dB, 1 to 10 V/us and 55 to 65 deg; each file's comment says what the case is. The two named infeasible-* are specifications no OTA of this block's form can meet, with the reason in the comment | every file passes `signoff validate`; the infeasible ones are refused by the sizer; every other one is sized, and signoff's misses on its design stand on signoff/pending |

@@ -51,6 +51,12 @@ after a tt run that must reproduce signoff's figures; doc/reports/study-ota.md, 
 nothing; part of `make check`.
 `make check-layout`: layout/check.py's own checks on build/ota/ota.gds (pair guard ring closed, M1 and M2 centroids, end dummies, vss and vdd traced through metal only); part of `make check`.
 `make lef`: build/lef/ota.lef by Magic's `lef write`; lef/ota.lef is its committed copy, which signoff holds equal.
+`make sizer-study`: the sizer on the thirteen OTA specifications of tests/cases/specs/ (two of them no OTA of this
+form can meet); each design it gives is netlisted and run through `signoff sim` on the schematic at the case's three
+corners (loop, step, supply, enable); doc/reports/sizer-study.md; fails on a run without a figure, on a miss not on
+signoff/pending and on a listed row that now holds; 178 to 186 s under `taskset -c 0,1`. Not part of `make check`.
+`make sizer-study-short`: two of those cases (fast-1pf-20mhz, pm65-2pf-5mhz) at tt only, report in build/sizer-study/;
+26 s under `taskset -c 0,1`; the form meant for CI, which does not run it yet (`make check` calls neither).
 
 ## Layout of the repository
 

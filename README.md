@@ -54,7 +54,7 @@ nothing; part of `make check`.
 `make sizer-study`: the sizer on the thirteen OTA specifications of tests/cases/specs/ (two of them no OTA of this
 form can meet); each design it gives is netlisted and run through `signoff sim` on the schematic at the case's three
 corners (loop, step, supply, enable); doc/reports/sizer-study.md; fails on a run without a figure, on a miss not on
-signoff/pending and on a listed row that now holds; 178 to 194 s under `taskset -c 0,1`. Not part of `make check`.
+signoff/pending and on a listed row that now holds; 178 to 206 s under `taskset -c 0,1` (four runs). Not part of `make check`.
 `make sizer-study-short`: two of those cases (fast-1pf-20mhz, pm65-2pf-5mhz) at tt only, report in build/sizer-study/;
 26 s under `taskset -c 0,1`; the form meant for CI, which does not run it yet (`make check` calls neither).
 

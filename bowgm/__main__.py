@@ -1,4 +1,4 @@
-"""python -m bowgm char | check-tables | size NAME [--limits F] [--spec F] [--out F] | proof | mc | study | beyond | datasheet | views [OUTDIR]
+"""python -m bowgm char | check-tables | size NAME [--limits F] [--spec F] [--out F] | proof | sizer-study [--short] | mc | study | beyond | datasheet | views [OUTDIR]
 | stamp begin FILE COMMAND | stamp seal FILE RUNDIR (run from the project root)."""
 import shutil
 import sys
@@ -15,6 +15,9 @@ def main(argv):
     if len(argv) == 2 and argv[1] == "proof":
         from bowgm import proof
         return proof.main(argv[1:])
+    if len(argv) >= 2 and argv[1] == "sizer-study":
+        from bowgm import sizer_study
+        return sizer_study.main(argv[1:])
     if len(argv) == 2 and argv[1] == "mc":
         from bowgm import mc
         return mc.main(argv[1:])
@@ -33,7 +36,7 @@ def main(argv):
     if len(argv) >= 2 and argv[1] == "views":
         return views_command(argv[2:])
     if len(argv) != 2 or argv[1] not in ("char", "check-tables"):
-        print("usage: python -m bowgm char|check-tables|size NAME|proof|mc|study|beyond|datasheet|views [OUTDIR]"
+        print("usage: python -m bowgm char|check-tables|size NAME|proof|sizer-study [--short]|mc|study|beyond|datasheet|views [OUTDIR]"
               "|stamp begin FILE COMMAND|stamp seal FILE RUNDIR", file=sys.stderr)
         return 2
     try:

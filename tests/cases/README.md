@@ -43,3 +43,4 @@
 | cmp-supply.sp | stand-in comparator drawing {cmp_idd} from vdd with en high, {cmp_ipd} with en low | idd_ua and ipd_na equal to them, with their sign |
 | cmp-wake-dip.sp | stand-in comparator whose out, after en rises, goes high at 44.6 ns, low at 102.2 ns and high for good at 183.3 ns (a 200 ns filter of en and three thresholds), 1 ns output | settle_ns from the last rise: 183.3 + 2.3 (ln 10 x 1 ns) + about 0.5 ns |
 | cmp-five-ports.sp | a comparator subcircuit without its en port | every comparator bench fails to run |
+| specs/*.limits.toml | the sizer study's cases (make sizer-study, bowgm/sizer_study.py): thirteen limits files of the locked form, each with its load and the six binding rows' limits, spanning 1 to 5 pF, 1 to 20 MHz, 10 to 400 uA, 60 to 78 dB, 1 to 10 V/us and 55 to 65 deg; each file's comment says what the case is. The two named infeasible-* are specifications no OTA of this block's form can meet, with the reason in the comment | every file passes `signoff validate`; the infeasible ones are refused by the sizer; every other one is sized, and signoff's misses on its design stand on signoff/pending |

@@ -1,35 +1,71 @@
-# bowgm flow (architecture 3 and 4). `make` builds the OTA from source and signs it off;
-# `make check` is the test command. Virtual environments are made here unless given as
-# PY= and PYHDL= (CI builds them once, outside the tree: design review DR-12).
+# bowgm flow (architecture 3, 4 and 12.5). `make` builds every block of BLOCKS from source and
+# signs it off; `make check` is the test command. Virtual environments are made here unless
+# given as PY= and PYHDL= (CI builds them once, outside the tree: design review DR-12).
 PY ?= .venv/bin/python
 PYHDL ?= .venv-hdl/bin/python
 PYTHON311 ?= python3.11
 MAGIC ?= magic
-B := build/ota
+
+# The blocks built so far (architecture 12.5); each issue appends its own. A block's files are
+# designs/NAME/ (block.toml, spec.toml, topology.toml, NAME.sizing.json), layout/NAME.py and its
+# configuration signoff/NAME.toml: a block of BLOCKS without one of them is an error, not a skip.
+BLOCKS := ota
+BLOCK_FILES = signoff/$(1).toml designs/$(1)/block.toml designs/$(1)/spec.toml designs/$(1)/topology.toml \
+	designs/$(1)/$(1).sizing.json layout/$(1).py
+$(foreach b,$(BLOCKS),$(foreach f,$(call BLOCK_FILES,$(b)),$(if $(wildcard $(f)),,$(error block $(b) of BLOCKS has no $(f)))))
+# Each block's views, made before its signoff run (the OTA's: make views).
+VIEWS_ota := build/views/ota.osdi
 
 .PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report \
 	size proof mc study beyond datasheet check-layout lef sizer-study sizer-study-short
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: venvs netlist layout proof signoff beyond datasheet
 
-# The sizer always sizes into build/ (design review DR-6); both generators read that file, and
-# signoff's [[rebuilt]] holds the committed designs/ota/ota.sizing.json equal to it.
-SIZER_IN := specs/ota.toml signoff/ota.limits.toml signoff/integrator.limits.toml $(wildcard tables/*.csv) \
-	bowgm/size.py bowgm/twostage.py bowgm/tables.py bowgm/kit.py $(wildcard bowgm/blocks/*.py) $(wildcard bowgm/equations/*.py)
-$(B)/ota.sizing.json: $(SIZER_IN)
-	@t=$$(date +%s); $(PY) -m bowgm size ota --out $@; s=$$?; \
-	  echo "make: size took $$(( $$(date +%s) - t )) s"; exit $$s
+# Pattern rules over build/NAME/: the stem of build/ota/ota.spice is ota/ota, and NAME is its
+# last part, $(notdir $*). The sizer always sizes into build/ (design review DR-6); both
+# generators read that file, and signoff's [[rebuilt]] holds the committed
+# designs/NAME/NAME.sizing.json equal to it.
+NAME = $(notdir $*)
+SIZER_IN := signoff/integrator.limits.toml $(wildcard tables/*.csv) bowgm/size.py bowgm/twostage.py \
+	bowgm/tables.py bowgm/kit.py bowgm/designs.py $(wildcard bowgm/blocks/*.py) $(wildcard bowgm/equations/*.py)
+build/%.sizing.json: designs/$$(notdir $$*)/spec.toml signoff/$$(notdir $$*).limits.toml $(SIZER_IN)
+	@t=$$(date +%s); $(PY) -m bowgm size $(NAME) --out $@; s=$$?; \
+	  echo "make: size $(NAME) took $$(( $$(date +%s) - t )) s"; exit $$s
 
-# make size writes the committed copy (commit it with the change that moved it).
+build/%.spice: build/%.sizing.json designs/$$(notdir $$*)/block.toml designs/$$(notdir $$*)/topology.toml \
+		netlist/build.py bowgm/sizing.py bowgm/designs.py
+	$(PYHDL) netlist/build.py $(NAME) $< $@
+
+# The layout reads its connections from designs/NAME/topology.toml; layout/NAME.py is the
+# block's floorplan, layout/devices.py draws the devices.
+build/%.gds: build/%.sizing.json designs/$$(notdir $$*)/block.toml designs/$$(notdir $$*)/topology.toml \
+		$(wildcard layout/*.py) bowgm/sizing.py bowgm/designs.py
+	$(PY) layout/$(NAME).py $< $(@D)
+
+# LEF view (architecture 5.8): Magic's lef write of the layout; lef/NAME.lef is the committed
+# copy, which signoff's [[rebuilt]] holds equal to this one.
+build/lef/%.lef: build/$$*/$$*.gds layout/lef.tcl
+	mkdir -p build/lef
+	BLOCK=$* $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl \
+	  > build/lef/$*.log 2>&1 || { cat build/lef/$*.log; exit 1; }
+
+netlist: $(foreach b,$(BLOCKS),build/$(b)/$(b).spice)
+layout: $(foreach b,$(BLOCKS),build/$(b)/$(b).gds)
+lef: $(foreach b,$(BLOCKS),build/lef/$(b).lef)
+
+# make size writes the committed copies (commit each with the change that moved it).
 size:
-	$(PY) -m bowgm size ota --out designs/ota/ota.sizing.json
+	@for b in $(BLOCKS); do $(PY) -m bowgm size $$b --out designs/$$b/$$b.sizing.json || exit 1; done
 
 # The proof (architecture 5.3): predictions from the equations and the committed sizes against
-# signoff sim on the schematic; fails on a miss not listed in signoff/pending.
-proof:
-	@t=$$(date +%s); $(PY) -m bowgm proof; s=$$?; \
-	  echo "make: proof took $$(( $$(date +%s) - t )) s"; exit $$s
+# signoff sim on the schematic (build/NAME/NAME.spice: make netlist first); fails on a miss not
+# listed in signoff/pending. make proof-NAME proves one block.
+proof: $(foreach b,$(BLOCKS),proof-$(b))
+proof-%:
+	@t=$$(date +%s); $(PY) -m bowgm proof $*; s=$$?; \
+	  echo "make: proof $* took $$(( $$(date +%s) - t )) s"; exit $$s
 
 # The sizer study (bowgm/sizer_study.py): the sizer on the OTA specifications of
 # tests/cases/specs/; each sizing netlisted and run through signoff sim on the schematic at the
@@ -44,50 +80,37 @@ sizer-study-short:
 	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m bowgm sizer-study --short; s=$$?; \
 	  echo "make: sizer-study-short took $$(( $$(date +%s) - t )) s"; exit $$s
 
-netlist: $(B)/ota.spice
-$(B)/ota.spice: $(B)/ota.sizing.json netlist/ota.py bowgm/sizing.py
-	$(PYHDL) netlist/ota.py $< $@
+# Own layout checks (architecture 5.6, design review case R2-1): KLayout Python on each block's
+# GDS, the input pair's labels from designs/NAME/block.toml; a line per check, 'MISS ...' for
+# each miss, and a non-zero exit on any.
+check-layout: layout
+	@s=0; for b in $(BLOCKS); do echo "check-layout: $$b"; $(PY) layout/check.py $$b build/$$b/$$b.gds || s=1; done; exit $$s
 
-layout: $(B)/ota.gds
-# The layout reads its connections from netlist/ota.py (MOS_NETS, RES_NETS, CAP_NETS).
-$(B)/ota.gds: $(B)/ota.sizing.json $(wildcard layout/*.py) netlist/ota.py bowgm/sizing.py
-	$(PY) layout/ota.py $< $(B)
-
-# Own layout checks (architecture 5.6, design review case R2-1): KLayout Python on the GDS;
-# a line per check, 'MISS ...' for each miss, and a non-zero exit on any.
-check-layout: $(B)/ota.gds
-	$(PY) layout/check.py $(B)/ota.gds
-
-# LEF view (architecture 5.8): Magic's lef write of the layout; lef/ota.lef is the committed
-# copy, which signoff's [[rebuilt]] holds equal to this one.
-lef: build/lef/ota.lef
-build/lef/ota.lef: $(B)/ota.gds layout/lef.tcl
-	mkdir -p build/lef
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl \
-	  > build/lef/lef.log 2>&1 || { cat build/lef/lef.log; exit 1; }
-
-# Views (architecture 5.8): the xschem symbol from the port list of the schematic, and the
-# Verilog-A model fitted to the tt figures of the extracted layout (signoff sim) and compiled
-# by openvaf. signoff's [[rebuilt]] holds the committed views/ota.sym and views/ota.va equal
-# to these; after a change, `make views` and copy build/views/ota.sym and ota.va to views/.
+# Views of the OTA (architecture 5.8): the xschem symbol from the port list of the schematic,
+# and the Verilog-A model fitted to the tt figures of the extracted layout (signoff sim) and
+# compiled by openvaf. signoff's [[rebuilt]] holds the committed views/ota.sym and views/ota.va
+# equal to these; after a change, `make views` and copy build/views/ota.sym and ota.va to views/.
 views: build/views/ota.osdi
-build/views/ota.osdi: $(B)/ota.spice $(B)/ota.gds bowgm/views.py bowgm/sim.py bowgm/spice.py \
-		$(wildcard benches/*.sp) signoff/ota.toml signoff/ota.limits.toml
+build/views/ota.osdi: build/ota/ota.spice build/ota/ota.gds bowgm/views.py bowgm/sim.py bowgm/spice.py \
+		$(wildcard benches/ota/*.sp) signoff/ota.toml signoff/ota.limits.toml designs/ota/block.toml
 	@t=$$(date +%s); $(PY) -m bowgm views build/views; s=$$?; \
 	  echo "make: views took $$(( $$(date +%s) - t )) s"; exit $$s
 
+# One `signoff run` a configuration, each with its time printed (make signoff-NAME runs one).
 # The run is stamped with its commit (bowgm/stamp.py): the tree before the run into
-# build/signoff/ota.start.json, then, after it, that stamp with the tree at the end and the
-# sha256 of report.json into build/signoff/ota/stamp.json, which the datasheet reads.
-signoff: netlist layout views lef
-	@$(PY) -m bowgm stamp begin build/signoff/ota.start.json "signoff run signoff/ota.toml" || exit 1; \
-	  t=$$(date +%s); signoff run signoff/ota.toml; s=$$?; \
-	  echo "make: signoff run took $$(( $$(date +%s) - t )) s"; \
-	  $(PY) -m bowgm stamp seal build/signoff/ota.start.json build/signoff/ota || s=1; exit $$s
+# build/signoff/NAME.start.json, then, after it, that stamp with the tree at the end and the
+# sha256 of report.json into build/signoff/NAME/stamp.json, which the datasheet reads.
+signoff: $(foreach b,$(BLOCKS),signoff-$(b))
+signoff-%: build/$$*/$$*.spice build/$$*/$$*.gds build/lef/$$*.lef $$(VIEWS_$$*)
+	@$(PY) -m bowgm stamp begin build/signoff/$*.start.json "signoff run signoff/$*.toml" || exit 1; \
+	  t=$$(date +%s); signoff run signoff/$*.toml; s=$$?; \
+	  echo "make: signoff run signoff/$*.toml took $$(( $$(date +%s) - t )) s"; \
+	  $(PY) -m bowgm stamp seal build/signoff/$*.start.json build/signoff/$* || s=1; exit $$s
 
-# Device tables (architecture 5.1): make char writes tables/ and doc/reports/devices.md, at the
-# lengths of the [search] sections of the spec files (bowgm/char.py, LENGTH_SPECS); make
-# check-tables regenerates them in build/tables, compares, and runs the second simulation.
+# Device tables (architecture 5.1 and 12.5): make char writes tables/ and doc/reports/devices.md,
+# at the corners of every signoff/*.limits.toml and the lengths of the [search] sections of
+# every designs/*/spec.toml (bowgm/char.py); make check-tables regenerates them in
+# build/tables, compares, and runs the second simulation.
 char:
 	$(PY) -m bowgm char
 
@@ -99,30 +122,30 @@ check-tables:
 equations-report:
 	$(PY) -m bowgm.equations.report doc/reports/equations.md
 
-# make mc: 300 mismatch samples of the offset on the extracted layout against Pelgrom's estimate.
-mc: netlist layout
+# make mc: 300 mismatch samples of the OTA's offset on the extracted layout against Pelgrom's estimate.
+mc: build/ota/ota.spice build/ota/ota.gds
 	@t=$$(date +%s); $(PY) -m bowgm mc; s=$$?; \
 	  echo "make: mc took $$(( $$(date +%s) - t )) s"; exit $$s
 
-# make study: the benches loop, step, enable and supply on the extracted layout at the study
-# corners of specs/ota.toml (ss_cold, ff_hot), after a tt run that must reproduce signoff's
-# figures; writes doc/reports/study-ota.md and judges nothing against the specification.
-study: netlist layout
+# make study: the OTA's benches loop, step, enable and supply on the extracted layout at the
+# study corners of designs/ota/spec.toml (ss_cold, ff_hot), after a tt run that must reproduce
+# signoff's figures; writes doc/reports/study-ota.md and judges nothing against the specification.
+study: build/ota/ota.spice build/ota/ota.gds
 	@t=$$(date +%s); $(PY) -m bowgm study; s=$$?; \
 	  echo "make: study took $$(( $$(date +%s) - t )) s"; exit $$s
 
 # make beyond: the OTA outside the specification's conditions, figures only (PM at 1, 2 and 3 pF,
 # CMRR at vlo and vhi, ipd at ff 1.98 V 125 C), from signoff sim --at on the extracted layout;
 # writes doc/reports/beyond-ota.md, which the datasheet includes.
-beyond: netlist layout
+beyond: build/ota/ota.spice build/ota/ota.gds
 	@t=$$(date +%s); $(PY) -m bowgm beyond; s=$$?; \
 	  echo "make: beyond took $$(( $$(date +%s) - t )) s"; exit $$s
 
-# The datasheet (architecture 5.8): doc/ota-datasheet.md and doc/img/*.png from the last
-# signoff run made by make signoff (its stamp names the commit) and make beyond's report;
-# commit them with the run that made them.
+# The datasheets (architecture 5.8): doc/NAME-datasheet.md and its plots in doc/img/ from the
+# last signoff run of the block made by make signoff (its stamp names the commit) and make
+# beyond's report; commit them with the run that made them.
 datasheet:
-	$(PY) -m bowgm datasheet
+	@for b in $(BLOCKS); do $(PY) -m bowgm datasheet $$b || exit 1; done
 
 pending:
 	@echo "---- signoff/pending ----"

@@ -1,9 +1,11 @@
 """Device characterisation tables per corner (architecture 5.1), and their checks.
 
-Corners come from the locked specification (signoff/ota.limits.toml), never from a list of
-bowgm's own; each run composes its corner as signoff does (bowgm.spice). Lengths come from
-the sizers' spec files (LENGTH_SPECS): the union of every `l_*` list of their [search]
-sections, so that each block's search finds the lengths it lists (architecture 12.5).
+Corners come from the locked specifications (every signoff/*.limits.toml: the blocks share
+their corners, and two files that define one corner differently are an error naming both),
+never from a list of bowgm's own; each run composes its corner as signoff does (bowgm.spice).
+Study corners and lengths come from the blocks' spec files (every designs/*/spec.toml): their
+[[study]] corners, and the union of every `l_*` list of their [search] sections, so that each
+block's search finds the lengths it lists (architecture 12.5).
 
 Per device, L and corner, one ngspice run sweeps VGS from 0 to 1.8 V in 10 mV at VDS = 0.9 V,
 at VSB = 0 and at VSB = 0.3 V (magnitudes for the pfets: source at 0, drain, gate and bulk
@@ -36,19 +38,18 @@ from pathlib import Path
 
 import numpy as np
 
+from bowgm import designs
 from bowgm.spice import SpiceError, combined, corner_of, header, load_limits, load_study, read_toml, run
 
-LIMITS = "signoff/ota.limits.toml"
-SPECS = "specs/ota.toml"
-# The sizers' spec files whose [search] l_* lists make the tables' lengths; a later block adds
-# its own (architecture 12.5).
-LENGTH_SPECS = ("specs/ota.toml",)
+# The locked specifications whose corners the tables cover (architecture 12.5).
+LIMITS = "signoff/*.limits.toml"
+CORNER_KEYS = ("process", "vdd", "temp", "res", "cap")
 DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
            "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
 W_UM = 10.0
 NF = 2
 # Source and drain diffusions as the schematic writes them (sky130-hdl21's Sky130MosParams, in
-# netlist/ota.py): the drain junction in cdd_f is the one the schematic's devices carry.
+# netlist/build.py): the drain junction in cdd_f is the one the schematic's devices carry.
 GEOMETRY = ("ad='int((nf+1)/2) * w/nf * 0.29' as='int((nf+2)/2) * w/nf * 0.29' "
             "pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)'")
 VDS = 0.9
@@ -90,12 +91,59 @@ def is_p(model):
 # ---------------------------------------------------------------- lengths
 
 
-def table_lengths(spec_paths=LENGTH_SPECS):
+def limits_paths(root="."):
+    """Every locked limits file, signoff/*.limits.toml, relative to root, in name order."""
+    found = sorted(p.relative_to(root).as_posix() for p in Path(root).glob(LIMITS))
+    if not found:
+        raise SpiceError(f"no {LIMITS} under {Path(root).resolve()}: the tables take their corners from them")
+    return found
+
+
+def all_corners(paths):
+    """The kit and the corners of every limits file in PATHS: {"kit", "corner": [...], "files"},
+    each corner once, in the order first met. A kit or a corner (process, vdd, temp, res,
+    cap) that two files give differently is an error naming both files."""
+    kit, first_kit, corners, where = None, None, {}, {}
+    for path in paths:
+        data = load_limits(path)
+        if kit is None:
+            kit, first_kit = data["kit"], path
+        elif data["kit"] != kit:
+            raise SpiceError(f"{first_kit} and {path} disagree on the kit: {kit} against {data['kit']}")
+        for c in data["corner"]:
+            name = c.get("name")
+            if name not in corners:
+                corners[name], where[name] = c, path
+                continue
+            a, b = ({k: c0.get(k, "nom") if k in ("res", "cap") else c0.get(k) for k in CORNER_KEYS}
+                    for c0 in (corners[name], c))
+            if a != b:
+                diff = ", ".join(f"{k} {a[k]} against {b[k]}" for k in CORNER_KEYS if a[k] != b[k])
+                raise SpiceError(f"{where[name]} and {path} disagree on corner {name}: {diff}")
+    return {"kit": kit, "corner": list(corners.values()), "files": list(paths)}
+
+
+def all_study(paths):
+    """The study corners of every spec file in PATHS, each once with the file that names it
+    ("spec"); one name defined differently in two files is an error naming both."""
+    out, where = {}, {}
+    for path in paths:
+        for c in load_study(path):
+            name = c["name"]
+            if name in out and {k: v for k, v in out[name].items() if k != "spec"} != c:
+                raise SpiceError(f"{where[name]} and {path} disagree on study corner {name}")
+            if name not in out:
+                out[name], where[name] = {**c, "spec": str(path)}, path
+    return list(out.values())
+
+
+def table_lengths(spec_paths=None):
     """{L in um: [(spec file, list name), ...]}, sorted by L: the union of every `l_*` list of
-    the [search] sections of spec_paths. Each entry reads "N um"; a spec without [search] or
-    without an l_* list, or a value that is not a positive length in um, names the file and key."""
+    the [search] sections of spec_paths (default every designs/*/spec.toml). Each entry reads
+    "N um"; a spec without [search] or without an l_* list, or a value that is not a positive
+    length in um, names the file and key."""
     found = {}
-    for path in spec_paths:
+    for path in (spec_paths if spec_paths is not None else designs.spec_paths(".")):
         data = read_toml(path)
         search = data.get("search")
         if not isinstance(search, dict):
@@ -260,7 +308,7 @@ def passives(kit, corner, folder):
 
 def describe(kit, corner):
     res, cap = corner.get("res", "nom"), corner.get("cap", "nom")
-    study = "; a study corner of specs/ota.toml, not in the specification" if corner.get("study") else ""
+    study = f"; a study corner of {corner['spec']}, not in the specification" if corner.get("study") else ""
     return [
         f"corner: {corner['name']} (process {corner['process']}, vdd {corner['vdd']} V, temp {corner['temp']} C, "
         f"res {res}, cap {cap}{study})",
@@ -322,9 +370,9 @@ def lengths_line(lengths):
 
 
 def corners_line(kit, limits):
-    line = f"kit: {kit}; corners of signoff/ota.limits.toml: " + ", ".join(c["name"] for c in limits["corner"])
-    if limits.get("study"):
-        line += "; study corners of specs/ota.toml: " + ", ".join(c["name"] for c in limits["study"])
+    line = f"kit: {kit}; corners of {', '.join(limits['files'])}: " + ", ".join(c["name"] for c in limits["corner"])
+    for spec in dict.fromkeys(c["spec"] for c in limits.get("study", [])):
+        line += f"; study corners of {spec}: " + ", ".join(c["name"] for c in limits["study"] if c["spec"] == spec)
     return line
 
 
@@ -368,13 +416,15 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def make_tables(out, runs, limits_path=LIMITS, specs_path=SPECS, length_specs=LENGTH_SPECS):
+def make_tables(out, runs, limits_files=None, specs=None):
     """Run every sweep and write the tables into OUT; run folders under RUNS. The corners are
-    the specification's, then the study corners of the sizer's input (specs/ota.toml); the
-    lengths are those that the [search] sections of length_specs list."""
-    limits = load_limits(limits_path)
-    limits["study"] = load_study(specs_path) if specs_path else []
-    lengths = table_lengths(length_specs)
+    those of the limits files (default every signoff/*.limits.toml), then the study corners of
+    the spec files (default every designs/*/spec.toml); the lengths are those that the
+    [search] sections of the spec files list."""
+    specs = designs.spec_paths(".") if specs is None else specs
+    limits = all_corners(limits_paths() if limits_files is None else limits_files)
+    limits["study"] = all_study(specs)
+    lengths = table_lengths(specs)
     kit = limits["kit"]
     out, runs = Path(out), Path(runs)
     jobs = []
@@ -634,13 +684,13 @@ def _check_one(job):
     return folder, run(folder, title, head, body, names=names)["results"]
 
 
-def cross_check(tables, runs, limits_path=LIMITS, points=CHECK_POINTS, passive_corners=CHECK_PASSIVE_CORNERS):
+def cross_check(tables, runs, limits_files=None, points=CHECK_POINTS, passive_corners=CHECK_PASSIVE_CORNERS):
     """The second simulation against the tables in TABLES (run folders under RUNS): for each
     device at each point, the table rows nearest gm/ID = 10 and 5 /V (the ends of the Vt fit)
     give vgs_a and vgs_b, and check_body's figures are held against the table row at vgs_a and
     the summary (device_figures); for each passive corner, passive_check_body's figures
     against passives.csv (passive_figures). Returns (lines, misses)."""
-    limits = load_limits(limits_path)
+    limits = all_corners(limits_paths() if limits_files is None else limits_files)
     kit, tables, runs = limits["kit"], Path(tables), Path(runs)
     summ = summary(tables / "devices.csv")
     _, _, prows = read_table(tables / "passives.csv")

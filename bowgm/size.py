@@ -6,7 +6,7 @@
 NAME is a block of bowgm.blocks. The limits file is any file of the locked form ([[corner]]
 with params, [[spec]] rows; default signoff/NAME.limits.toml, the locked specification);
 the spec file holds the design margins over those limits, the fixed choices and the lists
-the search runs over (default specs/NAME.toml); the sizing goes to --out (default
+the search runs over (default designs/NAME/spec.toml); the sizing goes to --out (default
 build/NAME/NAME.sizing.json), written to a temporary file and renamed, so that a refusal
 writes nothing.
 
@@ -403,7 +403,7 @@ def main(argv):
     except SystemExit as err:
         return 2 if err.code else 0
     limits = a.limits or f"signoff/{a.name}.limits.toml"
-    spec = a.spec or f"specs/{a.name}.toml"
+    spec = a.spec or f"designs/{a.name}/spec.toml"
     out = a.out or f"build/{a.name}/{a.name}.sizing.json"
     try:
         data = size(a.name, spec, limits, a.tables)

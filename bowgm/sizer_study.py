@@ -6,10 +6,10 @@ one, and signoff's word on every design it gives.
 Each case is a limits file of the locked form in tests/cases/specs/ (CASE.limits.toml); a
 case whose name starts with "infeasible-" is one that no OTA of this block's form can meet,
 and its comment says why. For each case:
-- `python -m bowgm size ota --limits CASE --spec specs/ota.toml --out
+- `python -m bowgm size ota --limits CASE --spec designs/ota/spec.toml --out
   build/sizer-study/CASE/ota.sizing.json`. A refusal (exit 1) is recorded with its text and
   the rows it names.
-- A sizing is netlisted by netlist/ota.py (its own venv, $PYHDL) into
+- A sizing is netlisted by netlist/build.py (its own venv, $PYHDL) into
   build/sizer-study/CASE/ota.spice, and build/sizer-study/CASE/ota-CASE.toml, a signoff
   configuration that includes the case's limits file and names that schematic (no layout)
   and the benches loop, step, supply and enable, runs `signoff sim ... BENCH --schematic
@@ -45,7 +45,7 @@ from bowgm.sim import ROW, SimError, outcome, parse_results
 from bowgm.spice import read_toml
 
 CASES = Path("tests/cases/specs")
-SPEC = "specs/ota.toml"
+SPEC = "designs/ota/spec.toml"
 OUT = Path("build/sizer-study")
 PENDING = "signoff/pending"
 REPORT = "doc/reports/sizer-study.md"
@@ -239,12 +239,12 @@ def run_case(case, corners, root=".", pyhdl=None):
     spice = (folder / "ota.spice").as_posix()
     pyhdl = pyhdl or os.environ.get("PYHDL", ".venv-hdl/bin/python")
     try:
-        done = subprocess.run([pyhdl, "netlist/ota.py", (folder / "ota.sizing.json").as_posix(), spice], cwd=root,
+        done = subprocess.run([pyhdl, "netlist/build.py", "ota", (folder / "ota.sizing.json").as_posix(), spice], cwd=root,
                               capture_output=True, text=True)
     except FileNotFoundError:
         raise StudyError(f"{case['name']}: {pyhdl} not found (PYHDL: the netlist's venv)") from None
     if done.returncode != 0 or not (Path(root) / spice).is_file():
-        raise StudyError(f"{case['name']}: netlist/ota.py exited {done.returncode}: {done.stderr.strip()[-600:]}")
+        raise StudyError(f"{case['name']}: netlist/build.py exited {done.returncode}: {done.stderr.strip()[-600:]}")
     config = folder / f"ota-{case['name']}.toml"
     (Path(root) / config).write_text(config_text(case, spice))
     for bench in BENCHES:
@@ -463,8 +463,8 @@ def write_report(recs, tables, devs, stamp_line, path):
            stamp_line, "",
            "Each case is a limits file in tests/cases/specs/ (its comment says what it is; a name starting",
            "with `infeasible-` is a case no OTA of this block's form can meet). The sizer ran as",
-           "`python -m bowgm size ota --limits CASE --spec specs/ota.toml`; each sizing was netlisted by",
-           "netlist/ota.py and simulated by `signoff sim build/sizer-study/CASE/ota-CASE.toml BENCH",
+           "`python -m bowgm size ota --limits CASE --spec designs/ota/spec.toml`; each sizing was netlisted by",
+           "netlist/build.py and simulated by `signoff sim build/sizer-study/CASE/ota-CASE.toml BENCH",
            f"--schematic --corner C` (benches loop, step, supply, enable; corners {', '.join(corners)}), a",
            "configuration that includes the case's limits file. The status is signoff's own row line. The",
            "predicted and the simulated figure are each the worst over the corners (the least for a min",

@@ -53,7 +53,7 @@ def load_limits(path):
 
 
 def load_study(path):
-    """Study corners of the sizer's input (the [[study]] entries of specs/ota.toml): corners
+    """Study corners of the sizer's input (the [[study]] entries of designs/ota/spec.toml): corners
     the specification does not name, at which the sizer prints figures and judges nothing
     (architecture 2.4). Each has name, process, vdd "N V" and temp "N C"; res and cap stay
     nominal. A missing or garbled entry names its key."""

@@ -3,7 +3,7 @@
     python -m bowgm study        (run from the project root; make study)
 
 The specification names tt, ss_hot and ff_cold; the crossings ss 1.62 V -40 C (ss_cold) and
-ff 1.62 V 125 C (ff_hot) of specs/ota.toml are outside it. The sizer prints both CMIR bounds
+ff 1.62 V 125 C (ff_hot) of designs/ota/spec.toml are outside it. The sizer prints both CMIR bounds
 there; this runs the benches loop, step, enable and supply there too, on the extracted layout,
 so that the follower's step between vlo = 0.7 V and vhi = 1.1 V is simulated where the pair's
 headroom is least. It judges nothing against the specification, whose limits hold at its own
@@ -31,7 +31,7 @@ from bowgm.sim import SimError, sim
 from bowgm.views import ViewError, extracted_copy
 
 LIMITS = "signoff/ota.limits.toml"
-SPECS = "specs/ota.toml"
+SPECS = "designs/ota/spec.toml"
 CONFIG = "signoff/ota.toml"
 RUNS = Path("build/study")
 REPORT = "doc/reports/study-ota.md"
@@ -154,7 +154,7 @@ def report(corners, figures, texts, checks, made):
            "Benches loop, step, enable and supply on the extracted layout (the netlist of",
            "`signoff sim signoff/ota.toml loop --corner tt`), with the corner header of bowgm/spice.py",
            "and the specification's operating conditions. ss_cold and ff_hot are the study corners",
-           "of specs/ota.toml, outside the specification, whose limits hold at its own corners: each",
+           "of designs/ota/spec.toml, outside the specification, whose limits hold at its own corners: each",
            "limit is printed beside the figures for information, and nothing here is judged against",
            "it. `make check` runs make study.", "",
            made, "",

@@ -1,14 +1,17 @@
-"""Own layout checks of the OTA (architecture 5.6, design review case R2-1), in KLayout Python
-on the GDS alone: nothing is taken from the generator.
+"""Own layout checks of a block (architecture 5.6 and 12.5, design review case R2-1), in KLayout
+Python on the GDS alone: nothing is taken from the generator.
 
-    python layout/check.py build/ota/ota.gds
+    python layout/check.py NAME build/NAME/NAME.gds
+
+The input pair's two devices and the labels of their gates' nets come from the [pair] table
+of designs/NAME/block.toml (the OTA: M1 = inn, M2 = inp).
 
 Prints a line per check, 'ok CHECK: ...', or 'MISS CHECK: ...' once for each miss; exit
 status 1 on any miss. A check that can't run (no GDS, no top cell, a label or a layer
 missing) is a miss too.
 
-  guard ring  every diffusion of M1 and M2 lies inside the hole of a closed p+ tap ring
-  centroid    the area-weighted centroids of M1's and M2's gate areas coincide within
+  guard ring  every diffusion of the pair (M1 and M2) lies inside the hole of a closed p+ tap ring
+  centroid    the area-weighted centroids of the two devices' gate areas coincide within
               0.01 um on both axes (Operational Amplifier, section II: random offset)
   dummies     the nearest gate beyond each end of each row of a matched group is a dummy:
               its gate, source and drain all on one rail
@@ -17,14 +20,17 @@ missing) is a miss too.
               tap reaches the vss label; diffusion, well and substrate join nothing here
   vdd trace   the same for every n-well tap and the vdd label
 
-M1 and M2 are the gates whose poly is wired to the inn and inp labels (architecture 2.2:
-M1 gate = inn). A matched group is the input pair, or a current mirror: the gates on one
+Each device of the pair is the gates whose poly is wired to its label (architecture 2.2: M1
+gate = inn). A matched group is the input pair, or a current mirror: the gates on one
 net with a diode-connected gate among them (gate and drain on that net), of one type.
 """
 import sys
 from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bowgm.designs import DesignError, load_block  # noqa: E402
 
 # sky130 GDS layers (drawing), and the purposes that hold labels
 LAYERS = {
@@ -37,7 +43,6 @@ NEEDED = ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "nsdm", "psdm")
 METALS = ("li", "met1", "met2", "met3", "met4", "met5")
 STACK = ["li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
 LABEL_PURPOSES = (5, 16)
-PORTS = {"inn": "M1", "inp": "M2"}
 RAILS = ("vss", "vdd")
 CENTROID_TOL_UM = 0.01
 
@@ -47,7 +52,12 @@ class CantRun(Exception):
 
 
 class Checker:
-    def __init__(self, path):
+    def __init__(self, path, pair):
+        """PAIR: {device: label} of the input pair's two devices, in order."""
+        if len(pair) != 2:
+            raise CantRun(f"the input pair must be two devices, not {', '.join(pair) or 'none'}")
+        self.pair = dict(pair)
+        self.pair_name = "/".join(self.pair)
         self.lines, self.misses = [], 0
         path = Path(path)
         if not path.is_file():
@@ -68,7 +78,7 @@ class Checker:
             raise CantRun(f"{path} has no layer {', '.join(missing)}")
         self.flat = {n: self.region(n) for n in LAYERS}
         self.labels = self.read_labels()
-        for name in (*PORTS, *RAILS):
+        for name in (*self.pair.values(), *RAILS):
             if name not in self.labels:
                 raise CantRun(f"no label {name} on li or metal in the top cell")
         # two nets views: 'wire' (poly and licon with the metals, for gates and terminals),
@@ -178,7 +188,7 @@ class Checker:
         for g in gates:
             g["dummy"] = self.is_dummy(g, rail_id)
         pair = {}
-        for text, dev in PORTS.items():
+        for dev, text in self.pair.items():
             nid = self.label_net("wire", text).cluster_id
             pair[dev] = [g for g in gates if g["gate"] is not None and g["gate"].cluster_id == nid]
             if not pair[dev]:
@@ -195,7 +205,7 @@ class Checker:
         return len(ids) == 1 and ids <= set(rail_id.values())
 
     def check_ring(self, pair):
-        """Closed p+ rings round every diffusion of M1 and M2; returns the ring polygons."""
+        """Closed p+ rings round every diffusion of the pair; returns the ring polygons."""
         f = self.flat
         holes = []   # (ring polygon, hole region)
         for ring in self.ptap.each():
@@ -214,7 +224,8 @@ class Checker:
                         used.append(ring)
         if not bad:
             n = sum(f["diff"].interacting(db.Region([g["poly"] for g in gs])).count() for gs in pair.values())
-            self.ok("guard ring", f"{len(used)} closed p+ ring round all {n} diffusions of M1 and M2, "
+            a, b = self.pair
+            self.ok("guard ring", f"{len(used)} closed p+ ring round all {n} diffusions of {a} and {b}, "
                     + ", ".join(f"{self.box_um(r.bbox())}" for r in used))
         return used
 
@@ -232,9 +243,10 @@ class Checker:
                 sx += a * cx
                 sy += a * cy
             cs[dev] = (sx / area * self.um, sy / area * self.um, area * self.um ** 2, len(gs))
-        (x1, y1, a1, n1), (x2, y2, a2, n2) = cs["M1"], cs["M2"]
+        d1, d2 = self.pair
+        (x1, y1, a1, n1), (x2, y2, a2, n2) = cs[d1], cs[d2]
         dx, dy = abs(x1 - x2), abs(y1 - y2)
-        text = (f"M1 ({n1} gates, {a1:.3f} um2) at ({x1:.4f}, {y1:.4f}) um, M2 ({n2} gates, {a2:.3f} um2) at "
+        text = (f"{d1} ({n1} gates, {a1:.3f} um2) at ({x1:.4f}, {y1:.4f}) um, {d2} ({n2} gates, {a2:.3f} um2) at "
                 f"({x2:.4f}, {y2:.4f}) um: apart {dx:.4f} um in x, {dy:.4f} um in y (limit {CENTROID_TOL_UM} um)")
         over = [axis for axis, d in (("x", dx), ("y", dy)) if d > CENTROID_TOL_UM]
         if over:
@@ -245,7 +257,7 @@ class Checker:
     def groups(self, gates, pair):
         """Matched groups: (name, gates). The pair, then each mirror: the non-dummy gates of
         one type on a gate net that is also the drain net of one of them."""
-        out = [("input pair M1/M2", pair["M1"] + pair["M2"])]
+        out = [(f"input pair {self.pair_name}", [g for dev in self.pair for g in pair[dev]])]
         seen = set()
         for g in gates:
             if g["dummy"] or g["gate"] is None:
@@ -300,7 +312,7 @@ class Checker:
             pieces = cuts_ok = rings_ok = 0
             for tap in taps.each():
                 is_ring = any(tap == r for r in rings)
-                name = "the guard ring of M1/M2" if is_ring else what
+                name = f"the guard ring of {self.pair_name}" if is_ring else what
                 cuts = licon.interacting(db.Region(tap))
                 if cuts.is_empty():
                     self.miss(check, f"{name} at {self.where(tap.bbox())} has no contact")
@@ -315,7 +327,7 @@ class Checker:
                 rings_ok += is_ring
                 cuts_ok += cuts.count()
             if rail == "vss" and not rings:
-                self.miss(check, "no guard ring of M1/M2 to trace")
+                self.miss(check, f"no guard ring of {self.pair_name} to trace")
             if not pieces:
                 self.miss(check, f"no {what} reaches the {rail} label")
             # nmos source straps: an n+ source or drain joined in metal to a p+ tap is meant
@@ -340,7 +352,7 @@ class Checker:
                 text = (f"{plural(pieces, what)} ({cuts_ok} contacts) {'reaches' if pieces == 1 else 'reach'} "
                         f"the {rail} label through metal")
                 if rail == "vss":
-                    text += (f", {plural(rings_ok, 'guard ring')} of M1/M2 among them, and so do "
+                    text += (f", {plural(rings_ok, 'guard ring')} of {self.pair_name} among them, and so do "
                              f"{plural(len(straps), 'nmos source strap')}")
                 self.ok(check, text)
 
@@ -373,11 +385,15 @@ def centroid(poly):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python layout/check.py LAYOUT.gds", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python layout/check.py NAME LAYOUT.gds", file=sys.stderr)
         return 2
     try:
-        c = Checker(argv[1])
+        try:
+            pair = load_block(argv[1])["pair"]
+        except DesignError as err:
+            raise CantRun(str(err)) from None
+        c = Checker(argv[2], pair)
         c.run()
     except CantRun as err:
         print(f"MISS cannot run: {err}")

@@ -24,7 +24,7 @@ def cases(tmp_path_factory):
 
 
 def check(gds):
-    done = subprocess.run([sys.executable, str(CHECK), str(gds)], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(CHECK), "ota", str(gds)], capture_output=True, text=True)
     return done.returncode, done.stdout.splitlines()
 
 

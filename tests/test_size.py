@@ -119,7 +119,7 @@ def test_weak_inversion_pair_gain_against_ngspice(tmp_path, spec_cases):
     assert predicted > 0
     pyhdl = os.environ.get("PYHDL", str(ROOT / ".venv-hdl" / "bin" / "python"))
     netlist = tmp_path / "ota.spice"
-    subprocess.run([pyhdl, "netlist/ota.py", str(out), str(netlist)], cwd=ROOT, check=True)
+    subprocess.run([pyhdl, "netlist/build.py", "ota", str(out), str(netlist)], cwd=ROOT, check=True)
     limits = spice.load_limits(ROOT / "signoff" / "ota.limits.toml")
     body = f".include {netlist}\n" + (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1]
     got = spice.run(tmp_path / "loop", "loop at tt, gm/ID = 24 pair", spice.header(limits["kit"], spice.corner_of(limits, "tt")),
@@ -263,7 +263,7 @@ def test_proof_judgement():
 
 def test_study_corners_printed_not_judged():
     """The crossings (architecture 2.4): both CMIR bounds are in the sizing file's study
-    section, at the study corners of specs/ota.toml, with their distance to vlo and vhi."""
+    section, at the study corners of designs/ota/spec.toml, with their distance to vlo and vhi."""
     sizing = json.loads((ROOT / "designs" / "ota" / "ota.sizing.json").read_text())
     assert set(sizing["study"]) == {"ss_cold", "ff_hot"}
     for name, p in sizing["study"].items():
@@ -279,7 +279,7 @@ def test_finger_counts_fit_the_layout_rows(r7, k):
     piece count, and the pair in fours."""
     sys.path.insert(0, str(ROOT / "layout"))
     from place import one_row_ok, piece_nf
-    spec = size.read_spec(ROOT / "specs" / "ota.toml", ota)
+    spec = size.read_spec(ROOT / "designs" / "ota" / "spec.toml", ota)
     tab = ota.Tables(ROOT / "tables", "tt")
     typ = {"name": "tt", "vdd": 1.8, "params": {"cload": 2e-12}}
     for s_amp in (1.1e-6, 3.7e-6, 9.3e-6):

@@ -1,7 +1,7 @@
 """The sizer's judge (bowgm/size.py: needs_of, cm_low_max, judge) on synthetic predictions, no
 tables and no ngspice.
 
-Rows and corners are those of signoff/ota.limits.toml; the margins are those of specs/ota.toml,
+Rows and corners are those of signoff/ota.limits.toml; the margins are those of designs/ota/spec.toml,
 written here as read_spec() gives them. Each row the judge reads is set just past its margin at
 one corner with the others inside (it must be refused, naming the row and that corner), and
 just inside (it must pass); two corners past by unequal amounts, in both orders, must name the
@@ -23,7 +23,7 @@ LIMITS = spice.load_limits(ROOT / "signoff" / "ota.limits.toml")
 ROWS = {r["name"]: r for r in LIMITS["spec"]}
 CORNERS = LIMITS["corner"]
 NAMES = [c["name"] for c in CORNERS]
-# The margins of specs/ota.toml, as read_spec() gives them (fractions for %, V for mV).
+# The margins of designs/ota/spec.toml, as read_spec() gives them (fractions for %, V for mV).
 SPEC = {"unity_gain_freq": 0.20, "slew_rate": 0.30, "supply_current": 0.15, "phase_margin": 5.0,
         "dc_gain": 6.0, "cmir": 0.050, "input_noise": 0.35, "offset_sigma": 0.20,
         "margin_text": {"unity_gain_freq": "20 %", "slew_rate": "30 %", "supply_current": "15 %",

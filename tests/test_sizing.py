@@ -33,10 +33,10 @@ def test_bad_sizing_fails_naming_it(case, words):
 
 
 def test_netlist_command_fails_on_bad_sizing(tmp_path):
-    """netlist/ota.py exits 1, names the key and writes no netlist."""
+    """netlist/build.py exits 1, names the key and writes no netlist."""
     pyhdl = os.environ.get("PYHDL", str(ROOT / ".venv-hdl" / "bin" / "python"))
     out = tmp_path / "ota.spice"
-    done = subprocess.run([pyhdl, "netlist/ota.py", str(CASES / "sizing-missing-key.json"), str(out)],
+    done = subprocess.run([pyhdl, "netlist/build.py", "ota", str(CASES / "sizing-missing-key.json"), str(out)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1, done.stderr
     assert "'l_um'" in done.stderr

@@ -1,4 +1,4 @@
-"""Writes the sizer's spec cases into a folder at test time: each is specs/ota.toml with one
+"""Writes the sizer's spec cases into a folder at test time: each is designs/ota/spec.toml with one
 edit, so that the cases follow the committed spec (tests/test_size.py).
 
     python tests/cases/spec_cases.py OUTDIR
@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-# name: (line of specs/ota.toml that the case edits, its replacement); None cuts the file there.
+# name: (line of designs/ota/spec.toml that the case edits, its replacement); None cuts the file there.
 CASES = {
     "spec-unitless.toml": ('finger_pair = "5 um"', "finger_pair = 5"),
     "spec-negative.toml": ('l_pair = ["1 um",', 'l_pair = ["-2 um",'),
@@ -25,10 +25,10 @@ CASES = {
 def write(out):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    text = (ROOT / "specs" / "ota.toml").read_text()
+    text = (ROOT / "designs" / "ota" / "spec.toml").read_text()
     for name, (old, new) in CASES.items():
         if old not in text:
-            raise SystemExit(f"spec_cases: specs/ota.toml has no line {old!r} for {name}")
+            raise SystemExit(f"spec_cases: designs/ota/spec.toml has no line {old!r} for {name}")
         if new is None:
             body = text[:text.index(old)] + "[search\ngm_id_pair = [\"12 /V\"\n"
         else:

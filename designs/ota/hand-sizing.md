@@ -2,7 +2,7 @@
 
 The first sizes of the OTA came from the arithmetic below, with the lecture equations. The
 sizer (bowgm size, architecture 5.3) now writes designs/ota/ota.sizing.json; it follows the
-same steps, and with the choices of specs/ota.toml it returns the same transistors, a
+same steps, and with the choices of designs/ota/spec.toml it returns the same transistors, a
 25.735 um Cc, a 1.085 um Rz (Rz = (1 + CL/Cc)/gm5 in place of section 5's 1.3 um) and a
 31.305 um RB (its predicted I6 = 5.0 uA at tt): the sizing file as `make size` wrote it in
 commit b15517d, which every signoff run holds equal to a fresh sizing ([[rebuilt]]). This

@@ -11,7 +11,7 @@ signoff's own:
 - loop at each corner with cload = 1, 2 and 3 pF: the phase margin and unity-gain frequency
   against the load (Operational Amplifier, section III: the output pole moves with CL);
 - cmrr at each corner with vcm = vlo and vhi of the specification's params, the ends of the
-  follower's step (benches/cmrr.sp biases inp at {vcm});
+  follower's step (benches/ota/cmrr.sp biases inp at {vcm});
 - supply at ff_cold (ff, 1.98 V, low R and C) with temp = 125: the power-down current where
   leakage is greatest.
 

@@ -46,9 +46,9 @@ PINS = [("vdd", "supply", "1.8 V nominal (1.62 to 1.98 V over the corners)"),
         ("en", "input", "enable, active high, 1.8 V logic; en = 0 powers the OTA down")]
 # Plot decks: each bench's body with the vectors to plot written out before .endc.
 PLOTS = {
-    "loop": ("benches/loop.sp", "wrdata loop.txt tmag_db tph_deg"),
-    "step": ("benches/step.sp", "wrdata step.txt v(inp) v(out)"),
-    "enable": ("benches/enable.sp", None),
+    "loop": ("benches/ota/loop.sp", "wrdata loop.txt tmag_db tph_deg"),
+    "step": ("benches/ota/step.sp", "wrdata step.txt v(inp) v(out)"),
+    "enable": ("benches/ota/enable.sp", None),
 }
 
 

@@ -181,7 +181,7 @@ def config_text(case, schematic):
              "[[cell]]", 'name = "ota"', 'layout = ""', f'schematic = "{schematic}"',
              'ports = "vdd vss inp inn out en"']
     for b in BENCHES:
-        lines += ["", "[[bench]]", f'name = "{b}"', f'deck = "benches/{b}.sp"']
+        lines += ["", "[[bench]]", f'name = "{b}"', f'deck = "benches/ota/{b}.sp"']
     return "\n".join(lines) + "\n"
 
 

@@ -98,7 +98,7 @@ def limit_texts(limits):
 def run_bench(job):
     """One bench at one corner on the netlist CELL: (job, figures)."""
     kit, corner, bench, cell, folder = job
-    got = spice.run_deck(f"benches/{bench}.sp", cell, folder, BENCHES[bench], kit, corner,
+    got = spice.run_deck(f"benches/ota/{bench}.sp", cell, folder, BENCHES[bench], kit, corner,
                          f"{bench} at {corner['name']} (study)")
     return job, {f"{bench}.{k}": v for k, v in got.items()}
 

@@ -251,7 +251,7 @@ def test_nokit_fails():
 
 
 def test_own_composition_equals_signoff_at_ss_hot(tmp_path):
-    """benches/op.sp on the schematic at ss_hot, once through signoff sim and once with the
+    """benches/ota/op.sp on the schematic at ss_hot, once through signoff sim and once with the
     project's own header: gm1 (process and temperature), i6 (RB: res high) and cc_pf (MIM: cap
     high) agree to 1e-3."""
     netlist = ROOT / "build" / "ota" / "ota.spice"
@@ -262,7 +262,7 @@ def test_own_composition_equals_signoff_at_ss_hot(tmp_path):
     limits = spice.load_limits(LIMITS)
     corner = spice.corner_of(limits, "ss_hot")
     shutil.copy(netlist, tmp_path / "ota.spice")
-    body = ".include ota.spice\n" + (ROOT / "benches" / "op.sp").read_text().split("\n", 1)[1]
+    body = ".include ota.spice\n" + (ROOT / "benches" / "ota" / "op.sp").read_text().split("\n", 1)[1]
     ours = spice.run(tmp_path / "run", "op at ss_hot, own composition", spice.header(limits["kit"], corner),
                      body.replace(".include ota.spice", f".include {tmp_path / 'ota.spice'}"), names=names)
     for n in names:

@@ -179,7 +179,7 @@ def test_the_stamp_of_this_run_is_read(tmp_path):
     assert datasheet.read_stamp(run / "report.json", run / "stamp.json")["before"]["commit"] == "abc1234"
 
 
-FILES = {"benches/loop.sp": b"* loop\n", "views/ota.va": b"// ota\n"}
+FILES = {"benches/ota/loop.sp": b"* loop\n", "views/ota.va": b"// ota\n"}
 
 
 def blob(commit, path):
@@ -192,16 +192,16 @@ def sha(data):
 
 
 def test_inputs_equal_to_the_commit_pass_and_untracked_ones_are_left_out():
-    inputs = {"benches/loop.sp": sha(b"* loop\n"), "views/ota.va": sha(b"// ota\n"), "build/ota/ota.gds": sha(b"gds")}
-    assert datasheet.check_inputs(inputs, "abc1234", set(), blob) == ["benches/loop.sp", "views/ota.va"]
+    inputs = {"benches/ota/loop.sp": sha(b"* loop\n"), "views/ota.va": sha(b"// ota\n"), "build/ota/ota.gds": sha(b"gds")}
+    assert datasheet.check_inputs(inputs, "abc1234", set(), blob) == ["benches/ota/loop.sp", "views/ota.va"]
 
 
 def test_an_input_that_differs_from_the_commit_fails_naming_it():
-    inputs = {"benches/loop.sp": sha(b"* loop\n"), "views/ota.va": sha(b"// ota, changed\n")}
+    inputs = {"benches/ota/loop.sp": sha(b"* loop\n"), "views/ota.va": sha(b"// ota, changed\n")}
     with pytest.raises(datasheet.DatasheetError, match="views/ota.va is not commit abc1234's"):
         datasheet.check_inputs(inputs, "abc1234", set(), blob)
     # listed as changed by the stamp, it is not compared (the stamp says the tree was changed)
-    assert datasheet.check_inputs(inputs, "abc1234", {"views/ota.va"}, blob) == ["benches/loop.sp"]
+    assert datasheet.check_inputs(inputs, "abc1234", {"views/ota.va"}, blob) == ["benches/ota/loop.sp"]
 
 
 # ---- make beyond's report -------------------------------------------------------------

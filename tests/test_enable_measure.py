@@ -1,4 +1,4 @@
-"""The enable bench's measurement (benches/enable.sp) on stand-in OTAs (design review DR-3).
+"""The enable bench's measurement (benches/ota/enable.sp) on stand-in OTAs (design review DR-3).
 
 The deck runs as signoff composes it, a header of parameters, the cell, then the deck's body;
 the stand-ins need no kit models. A dead or floating output, and a final value more than 1%
@@ -19,7 +19,7 @@ PARAMS = ".param vdd=1.8\n.param cload=2e-12\n.param vcm=0.9\n.param vlo=0.7\n.p
 
 
 def run_enable(stub, tmp_path):
-    body = (ROOT / "benches" / "enable.sp").read_text().split("\n", 1)[1]
+    body = (ROOT / "benches" / "ota" / "enable.sp").read_text().split("\n", 1)[1]
     deck = f"* enable on {stub}\n{PARAMS}.include {CASES / stub}\n{body}"
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     (tmp_path / "run.sp").write_text(deck)

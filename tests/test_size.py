@@ -121,7 +121,7 @@ def test_weak_inversion_pair_gain_against_ngspice(tmp_path, spec_cases):
     netlist = tmp_path / "ota.spice"
     subprocess.run([pyhdl, "netlist/build.py", "ota", str(out), str(netlist)], cwd=ROOT, check=True)
     limits = spice.load_limits(ROOT / "signoff" / "ota.limits.toml")
-    body = f".include {netlist}\n" + (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1]
+    body = f".include {netlist}\n" + (ROOT / "benches" / "ota" / "loop.sp").read_text().split("\n", 1)[1]
     got = spice.run(tmp_path / "loop", "loop at tt, gm/ID = 24 pair", spice.header(limits["kit"], spice.corner_of(limits, "tt")),
                     body, names=["gain_db"])
     assert abs(predicted - got["results"]["gain_db"]) <= 3.0, (predicted, got["results"]["gain_db"])

@@ -5,7 +5,7 @@ The transistors are the extracted layout: the netlist that `signoff sim signoff/
 --corner tt` (no --schematic) extracts with Magic, as `signoff run` simulates it, and that the
 model's parameters were fitted to (build/ota/ota.gds must exist: `make layout`). The committed
 views/ota.va is compiled with openvaf in tmp_path. Model and transistors run the same decks
-(benches/loop.sp, step.sp, model_enable.sp, model_swing.sp) through bowgm.spice.run, each run in
+(benches/ota/loop.sp, step.sp, model_enable.sp, model_swing.sp) through bowgm.spice.run, each run in
 its own folder with a one-thread .spiceinit; the transistors under the tt header that
 bowgm.spice composes from signoff/ota.limits.toml, the model under the same header less the
 kit's model files. A first check holds these own transistor runs to signoff sim's figures.
@@ -30,7 +30,7 @@ netlist layout`) on commit f86fe8e, a clean tree: transistors at tt 67.98 deg, 6
   stays at vcm, 0.9 V, eighteen times the tolerance. 50 mV is under 3% of the supply, what a
   comparator after the OTA could tell from vss.
 - model_enable.settle_us within 25% (review R2-2): the model lumps the bias start-up into one
-  wake-up delay fitted on benches/enable.sp (wake from t = 0); this run wakes after a power-down
+  wake-up delay fitted on benches/ota/enable.sp (wake from t = 0); this run wakes after a power-down
   that followed an enabled state, where the transistors' Cc and bias gates start from the
   pulls' state, not from an operating point. 25% of the transistors' 0.33 us is 83 ns, about
   the slew time over 0.5 V at the edges' 6.466 and 5.738 V/us (77 and 87 ns); a model that

@@ -4,7 +4,7 @@
 * follower sits at vcm), falls at 1 us, and rises again at 6 us. The 5 us low interval is the
 * power-down of architecture 2.3: out pulled to vss. vpd_v = v(out) at 5.99 us, the end of it;
 * von_v = v(out) at 0.99 us, before the fall. The settle time after the second rising edge is
-* measured as benches/enable.sp measures it: final = v(out) 10 us after the edge, settle = last
+* measured as benches/ota/enable.sp measures it: final = v(out) 10 us after the edge, settle = last
 * time |v(out) - final| > 1% of final, counted only if out reached vcm/2 after the edge and final
 * lies within 1% of v(inp), else the 10 us window.
 * Prints von_v, vpd_v, settle_us, final_v, reached (1 or 0), final_ok (1 or 0).

@@ -1,4 +1,4 @@
-"""python -m bowgm char | check-tables | size NAME [--limits F] [--spec F] [--out F] | proof | sizer-study [--short] | mc | study | beyond | datasheet | views [OUTDIR]
+"""python -m bowgm char | check-tables | size NAME [--limits F] [--spec F] [--out F] | proof NAME | sizer-study [--short] | mc | study | beyond | datasheet NAME | views [OUTDIR]
 | stamp begin FILE COMMAND | stamp seal FILE RUNDIR (run from the project root)."""
 import shutil
 import sys
@@ -12,7 +12,7 @@ def main(argv):
     if len(argv) >= 2 and argv[1] == "size":
         from bowgm import size
         return size.main(argv[1:])
-    if len(argv) == 2 and argv[1] == "proof":
+    if len(argv) >= 2 and argv[1] == "proof":
         from bowgm import proof
         return proof.main(argv[1:])
     if len(argv) >= 2 and argv[1] == "sizer-study":
@@ -30,13 +30,13 @@ def main(argv):
     if len(argv) >= 2 and argv[1] == "stamp":
         from bowgm import stamp
         return stamp.main(argv[1:])
-    if len(argv) == 2 and argv[1] == "datasheet":
+    if len(argv) >= 2 and argv[1] == "datasheet":
         from bowgm import datasheet
         return datasheet.main(argv[1:])
     if len(argv) >= 2 and argv[1] == "views":
         return views_command(argv[2:])
     if len(argv) != 2 or argv[1] not in ("char", "check-tables"):
-        print("usage: python -m bowgm char|check-tables|size NAME|proof|sizer-study [--short]|mc|study|beyond|datasheet|views [OUTDIR]"
+        print("usage: python -m bowgm char|check-tables|size NAME|proof NAME|sizer-study [--short]|mc|study|beyond|datasheet NAME|views [OUTDIR]"
               "|stamp begin FILE COMMAND|stamp seal FILE RUNDIR", file=sys.stderr)
         return 2
     try:

@@ -1,16 +1,19 @@
-"""The OTA's datasheet (architecture 5.8): doc/ota-datasheet.md and its plots in doc/img/.
+"""A block's datasheet (architecture 5.8 and 12.5): doc/NAME-datasheet.md and its plots in doc/img/.
 
-Written by `make datasheet` (python -m bowgm datasheet) after `make signoff`: the
-specification's rows with the figure of each corner of signoff/ota.limits.toml (the columns
-are that file's corners) from that run (build/signoff/ota/spec/values.csv and report.json);
+Written by `make datasheet` (python -m bowgm datasheet NAME) after `make signoff`: the
+specification's rows with the figure of each corner of signoff/NAME.limits.toml (the columns
+are that file's corners) from that run (build/signoff/NAME/spec/values.csv and report.json);
 the command and commit of the run, from the stamp that the Makefile's signoff target seals
 beside it (bowgm.stamp: the tree at the run's start and end, and the sha256 of its
 report.json), checked against the run's own record of its inputs (report.json's sha256 of
-each, against the stamped commit's files); make beyond's report (doc/reports/beyond-ota.md,
-the figures outside the specification's conditions, each with its run); the sizes; and three
+each, against the stamped commit's files); make beyond's report (doc/reports/beyond-NAME.md,
+the figures outside the specification's conditions, each with its run); the title and pins of
+designs/NAME/block.toml; the sizes (designs/NAME/NAME.sizing.json); and three
 plots at tt on the netlist signoff extracts from the layout (`signoff extract`): the loop gain
 (the loop bench with its two AC runs written out), the follower's step and the wake-up from
 power-down (the step and enable benches' transients), stamped with this writer's own commit.
+The conditions line and the three plots are the amplifier's (the OTA's benches loop, step and
+enable in benches/NAME/).
 
 A row without a figure at one of the corners fails, naming the row and the corner, before any
 file is written; so does a garbled values.csv, a run without its stamp, and a missing beyond
@@ -25,52 +28,52 @@ from pathlib import Path
 import numpy as np
 
 from bowgm import spice, stamp
+from bowgm.designs import DesignError, load_block
 from bowgm.sim import SimError, read_values
 from bowgm.sizing import SizingError, load_sizing
 
-REPORT = Path("build/signoff/ota/report.json")
-VALUES = Path("build/signoff/ota/spec/values.csv")
-LIMITS = Path("signoff/ota.limits.toml")
-SIZING = Path("designs/ota/ota.sizing.json")
-PROOF = Path("doc/reports/proof-ota.md")
-BEYOND = Path("doc/reports/beyond-ota.md")
-STAMP = Path("build/signoff/ota/stamp.json")
 COMMAND = "make datasheet"
-OUT = Path("doc/ota-datasheet.md")
 IMG = Path("doc/img")
-PINS = [("vdd", "supply", "1.8 V nominal (1.62 to 1.98 V over the corners)"),
-        ("vss", "supply", "ground; substrate"),
-        ("inp", "input", "non-inverting input"),
-        ("inn", "input", "inverting input"),
-        ("out", "output", "output, 2 pF load; pulled to vss while en = 0"),
-        ("en", "input", "enable, active high, 1.8 V logic; en = 0 powers the OTA down")]
-# Plot decks: each bench's body with the vectors to plot written out before .endc.
+# pin kinds of block.toml as the datasheet names them
+KIND_WORDS = {"supply": "supply", "in": "input", "out": "output"}
+# Plot benches: each deck's body (benches/NAME/BENCH.sp) with the vectors to plot written out
+# before .endc.
 PLOTS = {
-    "loop": ("benches/ota/loop.sp", "wrdata loop.txt tmag_db tph_deg"),
-    "step": ("benches/ota/step.sp", "wrdata step.txt v(inp) v(out)"),
-    "enable": ("benches/ota/enable.sp", None),
+    "loop": "wrdata loop.txt tmag_db tph_deg",
+    "step": "wrdata step.txt v(inp) v(out)",
+    "enable": None,
 }
+
+
+def files(name):
+    """The files of block NAME that the datasheet reads and writes, relative to the project root."""
+    run = Path("build/signoff") / name
+    return {"report": run / "report.json", "values": run / "spec" / "values.csv", "stamp": run / "stamp.json",
+            "limits": Path(f"signoff/{name}.limits.toml"), "sizing": Path(f"designs/{name}/{name}.sizing.json"),
+            "proof": Path(f"doc/reports/proof-{name}.md"), "mc": Path(f"doc/reports/mc-{name}.md"),
+            "beyond": Path(f"doc/reports/beyond-{name}.md"), "out": Path(f"doc/{name}-datasheet.md")}
 
 
 class DatasheetError(Exception):
     pass
 
 
-def read_run():
-    """report.json and the figures of values.csv, {row: [(where, value, unit, netlist)]}, in
-    the order written. A missing file, a report without verdict or checks, and a garbled
-    values.csv fail naming the file."""
-    for path in (REPORT, VALUES):
+def read_run(name):
+    """report.json and the figures of values.csv of block NAME's signoff run, {row: [(where,
+    value, unit, netlist)]}, in the order written. A missing file, a report without verdict or
+    checks, and a garbled values.csv fail naming the file."""
+    f = files(name)
+    for path in (f["report"], f["values"]):
         if not path.is_file():
             raise DatasheetError(f"{path} is missing: run `make signoff` first")
     try:
-        report = json.loads(REPORT.read_text())
+        report = json.loads(f["report"].read_text())
     except ValueError as err:
-        raise DatasheetError(f"{REPORT}: garbled ({err})") from None
+        raise DatasheetError(f"{f['report']}: garbled ({err})") from None
     if not isinstance(report, dict) or "verdict" not in report or "checks" not in report:
-        raise DatasheetError(f"{REPORT}: no verdict or checks")
+        raise DatasheetError(f"{f['report']}: no verdict or checks")
     try:
-        found = read_values(VALUES)
+        found = read_values(f["values"])
     except SimError as err:
         raise DatasheetError(str(err)) from None
     rows = {}
@@ -79,7 +82,7 @@ def read_run():
     return report, rows
 
 
-def read_stamp(report_path=REPORT, stamp_path=STAMP):
+def read_stamp(report_path, stamp_path):
     """The stamp of the signoff run (bowgm.stamp seal, in the Makefile's signoff target), held
     to the run: its sha256 of report.json must be this report's."""
     if not stamp_path.is_file():
@@ -96,7 +99,7 @@ def read_stamp(report_path=REPORT, stamp_path=STAMP):
     return made
 
 
-def check_inputs(inputs, commit, changed, blob):
+def check_inputs(inputs, commit, changed, blob, report="report.json"):
     """The run's inputs (report.json's path: sha256) against the stamped commit: each path
     that the commit holds, and the stamp does not list as changed, must hash equal to the
     commit's file (BLOB(commit, path) -> bytes, or None where the commit has no such path).
@@ -109,7 +112,7 @@ def check_inputs(inputs, commit, changed, blob):
         if data is None:
             continue
         if hashlib.sha256(data).hexdigest() != sha:
-            raise DatasheetError(f"{REPORT}: the run's {path} is not commit {commit}'s, which the stamp names")
+            raise DatasheetError(f"{report}: the run's {path} is not commit {commit}'s, which the stamp names")
         compared.append(path)
     return compared
 
@@ -123,11 +126,12 @@ def cell_text(vals):
     return " / ".join(f"{v:.4g}" for v in vals)
 
 
-def table(limits, rows):
-    """The specification's rows with each corner of LIMITS as a column. A row judged at every
+def table(limits, rows, name):
+    """The specification's rows with each corner of block NAME's limits as a column. A row judged at every
     corner (or at its own corners = [...]) must have a figure at each of them; a mismatch row
     (samples) and an area row (CELL.area_um2) at least one, printed with signoff's 'where'. A
-    missing figure, or a figure at no corner of LIMITS, fails naming the row and corner."""
+    missing figure, or a figure at no corner of the limits, fails naming the row and corner."""
+    values, limits_path = files(name)["values"], files(name)["limits"]
     corners = [c["name"] for c in limits["corner"]]
     out = ["| row | figure | limit | unit | " + " | ".join(corners) + " | kind |",
            "|---|---|---|---|" + "---|" * len(corners) + "---|"]
@@ -136,25 +140,25 @@ def table(limits, rows):
         limit = ", ".join(f"{side} {spec[side]:g}" for side in ("min", "max") if side in spec)
         if spec.get("samples") or spec["figure"].split(".", 1)[-1] in ("area_um2", "width_um", "height_um"):
             if not got:
-                raise DatasheetError(f"{VALUES}: no figure for row {spec['name']}")
+                raise DatasheetError(f"{values}: no figure for row {spec['name']}")
             cells = [" / ".join(f"{v:.4g} ({where})" for where, v, _, _ in got)] + [""] * (len(corners) - 1)
         else:
             stray = [where for where, _, _, _ in got if where not in corners]
             if stray:
-                raise DatasheetError(f"{VALUES}: row {spec['name']} has a figure at {stray[0]!r}, "
-                                     f"no corner of {LIMITS}")
+                raise DatasheetError(f"{values}: row {spec['name']} has a figure at {stray[0]!r}, "
+                                     f"no corner of {limits_path}")
             cells = []
             for corner in corners:
                 vals = [v for where, v, _, _ in got if where == corner]
                 if not vals and corner in spec.get("corners", corners):
-                    raise DatasheetError(f"{VALUES}: no figure for row {spec['name']} at corner {corner}")
+                    raise DatasheetError(f"{values}: no figure for row {spec['name']} at corner {corner}")
                 cells.append(cell_text(vals) if vals else "not run")
         kind = "stretch" if spec.get("stretch") else "binding"
         out.append(f"| {spec['name']} | {spec['figure']} | {limit} | {spec['unit']} | " + " | ".join(cells) + f" | {kind} |")
     return out
 
 
-def beyond_section(path=BEYOND):
+def beyond_section(path):
     """The lines of make beyond's report under this datasheet's heading: its title dropped, its
     sections one level down. A missing report, or one without its generated mark and its
     stamp, fails."""
@@ -171,13 +175,13 @@ def beyond_section(path=BEYOND):
     return ["#" + line if line.startswith("## ") else line for line in body]
 
 
-def plot_runs(extracted, runs):
-    """Run the loop, step and enable decks at tt on the extracted netlist, writing the vectors."""
-    limits = spice.load_limits(LIMITS)
+def plot_runs(block, extracted, runs):
+    """Run BLOCK's loop, step and enable decks at tt on the extracted netlist, writing the vectors."""
+    limits = spice.load_limits(files(block)["limits"])
     head = spice.header(limits["kit"], spice.corner_of(limits, "tt"))
     data = {}
-    for name, (deck, write) in PLOTS.items():
-        body = Path(deck).read_text().split("\n", 1)[1]
+    for name, write in PLOTS.items():
+        body = Path(f"benches/{block}/{name}.sp").read_text().split("\n", 1)[1]
         if name == "enable":
             # the first pass of the repeat (en rising from power-down) is the one to plot
             body = body.replace("  linearize v(out) v(inp)", "  if $held = 0\n    wrdata enable.txt v(en) v(out)\n  end\n  linearize v(out) v(inp)", 1)
@@ -226,66 +230,74 @@ def plots(data):
         plt.close(fig)
 
 
-def text(limits, report, rows, sizing, run_line, compared, own_line, beyond):
-    """The datasheet's text. RUN_LINE names the signoff run (its stamp), COMPARED the run's
-    inputs held equal to its commit, OWN_LINE this writer's run (the plots), BEYOND the lines
-    of make beyond's report."""
+def text(block, limits, report, rows, sizing, run_line, compared, own_line, beyond):
+    """The datasheet's text of BLOCK (bowgm.designs.load_block). RUN_LINE names the signoff
+    run (its stamp), COMPARED the run's inputs held equal to its commit, OWN_LINE this
+    writer's run (the plots), BEYOND the lines of make beyond's report."""
+    name, f = block["name"], files(block["name"])
     dev = sizing["devices"]
     out = ["<!-- generated by make datasheet (python -m bowgm datasheet) from the signoff run; do not edit -->",
-           "# ota: two-stage Miller OTA with enable and power-down (SKY130)", "",
+           f"# {block['cell']}: {block['title']} (SKY130)", "",
            f"Figures of the specification's rows: verdict {report['verdict']} of the signoff run. {run_line} "
            f"{len(compared)} of the run's inputs are files of that commit, and the sha256 that the run recorded "
            "for each (report.json) equals that of the commit's file. Every figure is judged on the netlist extracted from the layout (R and C), at each corner "
-           f"of {LIMITS}.", "",
+           f"of {f['limits']}.", "",
            f"Plots: tt, the same extracted netlist, the benches' own decks. {own_line}", "",
-           "## Pins", "", "Subcircuit `ota vdd vss inp inn out en` (this order in the schematic, the layout "
-           "labels, the LEF and views/ota.sym).", "", "| pin | kind | use |", "|---|---|---|"]
-    out += [f"| {p} | {k} | {u} |" for p, k, u in PINS]
+           "## Pins", "", f"Subcircuit `{block['cell']} {' '.join(block['ports'])}` (this order in the schematic, the layout "
+           f"labels, the LEF and views/{name}.sym).", "", "| pin | kind | use |", "|---|---|---|"]
+    out += [f"| {p} | {KIND_WORDS[k]} | {u} |" for p, (k, u) in block["pins"].items()]
     out += ["", "## Conditions", "", "| corner | process | vdd (V) | temp (C) | res | cap |", "|---|---|---|---|---|---|"]
     for c in limits["corner"]:
         out.append(f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | {c.get('res', 'nom')} | {c.get('cap', 'nom')} |")
     p = limits["corner"][0]["params"]
     out += ["", f"Load {p['cload'] * 1e12:g} pF; input common mode {p['vcm']} V; follower step {p['vlo']} to {p['vhi']} V.",
             "", "## Specification and the signed-off figures", ""]
-    out += table(limits, rows)
+    out += table(limits, rows, name)
     out += ["", "Two figures under one row (slew_rate) are the rising, then the falling edge.", "",
             "## Beyond the specification", "",
             "Copied from the report of `make beyond` (python -m bowgm beyond), which its own runs generate:", ""]
     out += beyond
-    out += ["", "## Sizes", "", "From designs/ota/ota.sizing.json (bowgm size):", "",
+    out += ["", "## Sizes", "", f"From {f['sizing']} (bowgm size):", "",
             "| device | model | W (um) | L (um) | fingers |", "|---|---|---|---|---|"]
     for name, d in dev.items():
         out.append(f"| {name} | {d['model'].replace('sky130_fd_pr__', '')} | {d['w_um']:g} | {d['l_um']:g} | {d.get('nf', '')} |")
-    out += ["", "## Proof", "", "The sizer's predictions against ngspice on the schematic: doc/reports/proof-ota.md "
-            "(make proof); offset over 300 mismatch samples: doc/reports/mc-ota.md (make mc).", "",
+    out += ["", "## Proof", "", f"The sizer's predictions against ngspice on the schematic: {f['proof']} "
+            f"(make proof); offset over 300 mismatch samples: {f['mc']} (make mc).", "",
             "## Plots", "", "![loop gain](img/bode.png)", "", "![step](img/step.png)", "", "![wake-up](img/enable.png)", ""]
     return "\n".join(out)
 
 
 def main(argv):
+    """python -m bowgm datasheet NAME"""
+    if len(argv) != 2:
+        print("usage: python -m bowgm datasheet NAME", file=sys.stderr)
+        return 2
+    name = argv[1]
+    f = files(name)
     try:
         before = stamp.tree()
-        limits = spice.load_limits(LIMITS)
-        report, rows = read_run()
-        made = read_stamp()
+        block = load_block(name)
+        limits = spice.load_limits(f["limits"])
+        report, rows = read_run(name)
+        made = read_stamp(f["report"], f["stamp"])
         compared = check_inputs(report.get("inputs", {}), made["before"]["commit"],
-                                set(made["before"]["changed"]) | set(made["after"]["changed"]), git_blob)
+                                set(made["before"]["changed"]) | set(made["after"]["changed"]), git_blob, f["report"])
         run_line = stamp.line(made["command"], made["before"], made["after"])
-        sizing = load_sizing(SIZING)
-        beyond = beyond_section()
-        text(limits, report, rows, sizing, run_line, compared, "", beyond)  # a missing figure fails here, before any plot
-        done = subprocess.run(["signoff", "extract", "signoff/ota.toml", "ota"], capture_output=True, text=True)
-        extracted = Path("build/extracted/ota.spice").resolve()
+        sizing = load_sizing(f["sizing"])
+        beyond = beyond_section(f["beyond"])
+        text(block, limits, report, rows, sizing, run_line, compared, "", beyond)  # a missing figure fails here, before any plot
+        done = subprocess.run(["signoff", "extract", block["config"], block["cell"]], capture_output=True, text=True)
+        extracted = Path(f"build/extracted/{block['cell']}.spice").resolve()
         if done.returncode != 0 or not extracted.is_file():
             raise DatasheetError(f"signoff extract failed: {done.stdout[-300:]}{done.stderr[-300:]}")
-        data = plot_runs(extracted, "build/datasheet")
+        data = plot_runs(name, extracted, "build/datasheet")
         plots(data)
         own_line = stamp.line(COMMAND, before, stamp.tree())
-        OUT.write_text(text(limits, report, rows, sizing, run_line, compared, own_line, beyond))
-    except (DatasheetError, SizingError, spice.SpiceError, stamp.StampError, OSError, ValueError) as err:
+        f["out"].write_text(text(block, limits, report, rows, sizing, run_line, compared, own_line, beyond))
+    except (DatasheetError, DesignError, SizingError, spice.SpiceError, stamp.StampError, OSError, ValueError) as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1
-    print(f"datasheet: {OUT} and doc/img/bode.png, step.png, enable.png written")
+    print(f"datasheet: {f['out']} and doc/img/bode.png, step.png, enable.png written")
     return 0
 
 

@@ -1,17 +1,22 @@
-"""The proof run (bowgm proof): the sizer's equations against ngspice (architecture 5.3).
+"""The proof run (python -m bowgm proof NAME): the sizer's equations against ngspice
+(architecture 5.3 and 12.5).
 
-For each corner of the specification, the predictions are recomputed from the equations, the
-device tables and the committed sizes (designs/ota/ota.sizing.json; stored predictions are
-never read), and the schematic built from those sizes runs the loop, step and supply benches
-through `signoff sim signoff/ota.toml BENCH --schematic --corner NAME` (one source of corners,
-models and parameters). Agreement: gain within 3 dB, the predicted unity-gain crossover
-against the probe's unity-gain frequency within 30%, the predicted phase margin against the
-probe's within 5 deg, each slew edge against its own prediction within 30%, the supply current
-within 10%. A row that the run misses against the specification still gives its figure, which
-is compared; a run that gives no figure fails the proof.
+For each corner of the block's specification (signoff/NAME.limits.toml), the predictions are
+recomputed from the equations, the device tables and the committed sizes
+(designs/NAME/NAME.sizing.json; stored predictions are never read), and the schematic built
+from those sizes (build/NAME/NAME.spice) runs the benches of the proof's figures through
+`signoff sim CONFIG BENCH --schematic --corner C` (CONFIG from designs/NAME/block.toml: one
+source of corners, models and parameters). The figures, their benches and how far each may
+differ are the [proof] table of designs/NAME/block.toml (the OTA: gain within 3 dB, the
+predicted unity-gain crossover against the probe's unity-gain frequency within 30%, the
+predicted phase margin against the probe's within 5 deg, each slew edge against its own
+prediction within 30%, the supply current within 10%). A row that the run misses against the
+specification still gives its figure, which is compared; a run that gives no figure fails the
+proof.
 
-A miss that signoff/pending lists as `proof:ota:FIGURE:CORNER` is printed and allowed; an
-unlisted miss, and a listed row that now agrees, fail the run. Report: doc/reports/proof-ota.md.
+A miss that signoff/pending lists as `proof:NAME:FIGURE:CORNER` is printed and allowed; an
+unlisted miss, and a listed row that now agrees, fail the run. Report:
+doc/reports/proof-NAME.md.
 """
 import math
 import sys
@@ -19,25 +24,23 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bowgm import size, stamp
+from bowgm.designs import DesignError, load_block
 from bowgm.sim import SimError, sim
 from bowgm.sizing import SizingError, load_sizing
 from bowgm.spice import SpiceError, load_limits
 
-SIZING = "designs/ota/ota.sizing.json"
-BUILT = "build/ota/ota.sizing.json"
-LIMITS = "signoff/ota.limits.toml"
 PENDING = "signoff/pending"
-REPORT = "doc/reports/proof-ota.md"
-COMMAND = "make proof"
-# figure: (bench, simulated name, predicted name, kind, tolerance)
-FIGURES = {
-    "gain_db": ("loop", "gain_db", "gain_db", "db", 3.0),
-    "ugf_mhz": ("loop", "ugf_mhz", "ugf_mhz", "rel", 0.30),
-    "pm_deg": ("loop", "pm_deg", "pm_deg", "deg", 5.0),
-    "slew_rise_vus": ("step", "slew_rise_vus", "slew_rise_vus", "rel", 0.30),
-    "slew_fall_vus": ("step", "slew_fall_vus", "slew_fall_vus", "rel", 0.30),
-    "idd_ua": ("supply", "idd_ua", "idd_ua", "rel", 0.10),
-}
+
+
+def paths(name):
+    """The files of block NAME that the proof reads and writes, relative to the project root."""
+    return {"block": f"designs/{name}/block.toml", "sizing": f"designs/{name}/{name}.sizing.json",
+            "built": f"build/{name}/{name}.sizing.json", "netlist": f"build/{name}/{name}.spice",
+            "limits": f"signoff/{name}.limits.toml", "report": f"doc/reports/proof-{name}.md"}
+
+
+def command(name):
+    return f"python -m bowgm proof {name}"
 
 
 class ProofError(Exception):
@@ -65,52 +68,66 @@ def agrees(kind, predicted, simulated, tol):
     return abs(rel) <= tol, f"{100 * rel:+.1f}% (limit {100 * tol:g}%)"
 
 
-def listed_misses(path=PENDING):
+def listed_misses(name, path=PENDING):
     rows = {}
     for line in Path(path).read_text().splitlines():
-        if line.startswith("proof:ota:"):
+        if line.startswith(f"proof:{name}:"):
             rows[line.split()[0]] = line
     return rows
 
 
-def run_proof(root="."):
-    root = Path(root)
+def run_proof(name, root="."):
+    """The proof's rows of block NAME: for each corner and figure, the prediction against the
+    simulation; a figure that is not a finite number fails naming its key."""
+    root, p = Path(root), paths(name)
     try:
-        sizing = load_sizing(root / SIZING)
-        built = load_sizing(root / BUILT)
+        block = load_block(name, root)
+    except DesignError as err:
+        raise ProofError(str(err)) from None
+    if not block["proof"]:
+        raise ProofError(f"{p['block']}: no [proof] figure")
+    try:
+        sizing = load_sizing(root / p["sizing"])
+        built = load_sizing(root / p["built"])
     except SizingError as err:
         raise ProofError(str(err)) from None
     if built["devices"] != sizing["devices"]:
-        raise ProofError(f"{BUILT} differs from {SIZING}: the schematic is not built from the committed sizes")
-    if not (root / "build" / "ota" / "ota.spice").is_file():
-        raise ProofError("build/ota/ota.spice is missing: run `make netlist` first")
-    limits = load_limits(root / LIMITS)
+        raise ProofError(f"{p['built']} differs from {p['sizing']}: the schematic is not built from the committed sizes")
+    if not (root / p["netlist"]).is_file():
+        raise ProofError(f"{p['netlist']} is missing: run `make netlist` first")
+    limits = load_limits(root / p["limits"])
     benches = {}
-    for fig, (bench, name, _, _, _) in FIGURES.items():
-        benches.setdefault(bench, []).append(name)
+    for fig, (bench, simulated, _, _, _) in block["proof"].items():
+        benches.setdefault(bench, []).append(simulated)
     rows = []
     with ThreadPoolExecutor(2) as pool:
         for corner in limits["corner"]:
             # the schematic has no wiring: its predictions leave the spec's wiring out
             pred = size.evaluate(sizing, corner, root / "tables", corner["params"]["cload"], wiring=False)
-            runs = {b: pool.submit(sim, b, corner["name"], names, root=root) for b, names in benches.items()}
+            runs = {b: pool.submit(sim, b, corner["name"], names, config=block["config"], root=root)
+                    for b, names in benches.items()}
             got = {b: r.result() for b, r in runs.items()}
-            for fig, (bench, name, pname, kind, tol) in FIGURES.items():
+            for fig, (bench, simulated, pname, kind, tol) in block["proof"].items():
+                key = f"proof:{name}:{fig}:{corner['name']}"
+                if pname not in pred:
+                    raise ProofError(f"{key}: the sizer predicts no {pname}")
                 try:
-                    ok, text = agrees(kind, pred[pname], got[bench][name], tol)
+                    ok, text = agrees(kind, pred[pname], got[bench][simulated], tol)
                 except ProofError as err:
-                    raise ProofError(f"proof:ota:{fig}:{corner['name']}: {err}") from None
-                rows.append({"key": f"proof:ota:{fig}:{corner['name']}", "figure": fig, "corner": corner["name"],
-                             "predicted": pred[pname], "simulated": got[bench][name], "ok": ok, "text": text})
+                    raise ProofError(f"{key}: {err}") from None
+                rows.append({"key": key, "figure": fig, "corner": corner["name"],
+                             "predicted": pred[pname], "simulated": got[bench][simulated], "ok": ok, "text": text})
     return rows
 
 
-def write_report(rows, path, made):
-    out = ["<!-- generated by bowgm proof (python -m bowgm proof); do not edit -->",
-           "# Proof: the sizer's predictions against ngspice", "",
-           "Predictions recomputed from the equations, the device tables and designs/ota/ota.sizing.json;",
-           "simulations by `signoff sim signoff/ota.toml BENCH --schematic --corner NAME` (benches loop, step,",
-           "supply) on build/ota/ota.spice. `make check` runs make proof.", "",
+def write_report(name, block, rows, path, made):
+    p = paths(name)
+    benches = ", ".join(dict.fromkeys(b for b, *_ in block["proof"].values()))
+    out = [f"<!-- generated by bowgm proof ({command(name)}); do not edit -->",
+           f"# Proof of {name}: the sizer's predictions against ngspice", "",
+           f"Predictions recomputed from the equations, the device tables and {p['sizing']};",
+           f"simulations by `signoff sim {block['config']} BENCH --schematic --corner NAME` (benches {benches})",
+           f"on {p['netlist']}; figures and limits from {p['block']}. `make check` runs make proof.", "",
            made, "",
            "| figure | corner | predicted | simulated | deviation | agrees |", "|---|---|---|---|---|---|"]
     for r in rows:
@@ -144,17 +161,24 @@ def judge(rows, listed):
 
 
 def main(argv):
+    """python -m bowgm proof NAME"""
+    if len(argv) != 2:
+        print("usage: python -m bowgm proof NAME", file=sys.stderr)
+        return 2
+    name = argv[1]
+    report = paths(name)["report"]
     try:
         before = stamp.tree()
-        rows = run_proof()
-        made = stamp.line(COMMAND, before, stamp.tree())
-    except (ProofError, SimError, SpiceError, size.SizeError, stamp.StampError) as err:
+        block = load_block(name)
+        rows = run_proof(name)
+        made = stamp.line(command(name), before, stamp.tree())
+    except (ProofError, DesignError, SimError, SpiceError, size.SizeError, stamp.StampError) as err:
         print(f"proof: {err}", file=sys.stderr)
         return 1
-    lines, status = judge(rows, listed_misses())
+    lines, status = judge(rows, listed_misses(name))
     print("\n".join(lines))
-    write_report(rows, REPORT, made)
-    print(f"proof: {len(rows)} figures, {sum(not r['ok'] for r in rows)} outside their limits; report {REPORT}")
+    write_report(name, block, rows, report, made)
+    print(f"proof: {name}: {len(rows)} figures, {sum(not r['ok'] for r in rows)} outside their limits; report {report}")
     return status
 
 

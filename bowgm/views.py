@@ -34,6 +34,7 @@ from pathlib import Path
 
 from bowgm import spice
 from bowgm.compare import within_abs, within_db, within_rel
+from bowgm.designs import load_block
 from bowgm.sim import SimError, netlist, sim
 
 # The project's root (bowgm runs from it and is never installed, so in a copy of the project
@@ -48,7 +49,8 @@ CORNER = "tt"
 SLEW_PASSES = 4
 WAKE_PASSES = 4
 # xschem knows the pin directions in, out and inout: supplies are inout, marked pintype=supply.
-PIN_KINDS = {"vdd": "supply", "vss": "supply", "inp": "in", "inn": "in", "out": "out", "en": "in"}
+# The kinds are those of designs/ota/block.toml.
+PIN_KINDS = {pin: kind for pin, (kind, _) in load_block(CELL, ROOT)["pins"].items()}
 
 # Figures the model is fitted to, by bench (signoff sim at tt, extracted).
 FIGURES = {

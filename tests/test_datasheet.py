@@ -45,7 +45,7 @@ def write_run(tmp_path, values_text):
 def test_missing_run_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(datasheet.DatasheetError, match="report.json is missing"):
-        datasheet.read_run()
+        datasheet.read_run("ota")
 
 
 @pytest.mark.parametrize("text, words", [
@@ -61,7 +61,7 @@ def test_garbled_values_fail(tmp_path, monkeypatch, text, words):
     monkeypatch.chdir(tmp_path)
     write_run(tmp_path, text)
     with pytest.raises(datasheet.DatasheetError, match=f"values.csv: {words}"):
-        datasheet.read_run()
+        datasheet.read_run("ota")
 
 
 def test_garbled_report_fails(tmp_path, monkeypatch):
@@ -69,14 +69,14 @@ def test_garbled_report_fails(tmp_path, monkeypatch):
     run = write_run(tmp_path, full_values(LIMITS))
     (run / "report.json").write_text('{"verdict": "PA')
     with pytest.raises(datasheet.DatasheetError, match="report.json: garbled"):
-        datasheet.read_run()
+        datasheet.read_run("ota")
 
 
 def test_full_values_read_and_tabled(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     write_run(tmp_path, full_values(LIMITS))
-    _, rows = datasheet.read_run()
-    lines = datasheet.table(LIMITS, rows)
+    _, rows = datasheet.read_run("ota")
+    lines = datasheet.table(LIMITS, rows, "ota")
     assert lines[0] == "| row | figure | limit | unit | tt | ss_hot | ff_cold | kind |"
     assert len(lines) == 2 + len(LIMITS["spec"])
 
@@ -86,18 +86,18 @@ def test_full_values_read_and_tabled(tmp_path, monkeypatch):
 def test_values_missing_one_corners_figure_fail_naming_row_and_corner(tmp_path, monkeypatch, row, corner):
     monkeypatch.chdir(tmp_path)
     write_run(tmp_path, full_values(LIMITS, skip=(row, corner)))
-    _, rows = datasheet.read_run()
+    _, rows = datasheet.read_run("ota")
     with pytest.raises(datasheet.DatasheetError, match=f"no figure for row {row} at corner {corner}"):
-        datasheet.table(LIMITS, rows)
+        datasheet.table(LIMITS, rows, "ota")
 
 
 def test_a_sample_row_without_figure_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     text = "\n".join(line for line in full_values(LIMITS).splitlines() if not line.startswith("offset_sigma,"))
     write_run(tmp_path, text + "\n")
-    _, rows = datasheet.read_run()
+    _, rows = datasheet.read_run("ota")
     with pytest.raises(datasheet.DatasheetError, match="no figure for row offset_sigma"):
-        datasheet.table(LIMITS, rows)
+        datasheet.table(LIMITS, rows, "ota")
 
 
 def test_a_figure_at_no_corner_of_the_limits_fails():
@@ -105,7 +105,7 @@ def test_a_figure_at_no_corner_of_the_limits_fails():
                         ("ff_cold", 73.0, "dB", "layout"), ("ff_cold cload=3e-12", 73.0, "dB", "layout")]}
     limits = dict(LIMITS, spec=[LIMITS["spec"][0]])
     with pytest.raises(datasheet.DatasheetError, match="row dc_gain has a figure at 'ff_cold cload=3e-12'"):
-        datasheet.table(limits, rows)
+        datasheet.table(limits, rows, "ota")
 
 
 def test_columns_are_the_corners_of_the_limits_file():
@@ -114,19 +114,19 @@ def test_columns_are_the_corners_of_the_limits_file():
               "spec": [{"name": "dc_gain", "figure": "loop.gain_db", "min": 60, "unit": "dB"}]}
     rows = {"dc_gain": [("slow_cold", 70.5, "dB", "layout"), ("typical", 73.0, "dB", "layout"),
                         ("slow_hot", 71.0, "dB", "layout"), ("fast_cold", 72.0, "dB", "layout")]}
-    lines = datasheet.table(limits, rows)
+    lines = datasheet.table(limits, rows, "ota")
     assert lines[0] == "| row | figure | limit | unit | typical | fast_cold | slow_hot | slow_cold | kind |"
     assert lines[1].count("---") == 9
     assert lines[2] == "| dc_gain | loop.gain_db | min 60 | dB | 73 | 72 | 71 | 70.5 | binding |"
     # tt, ss_hot, ff_cold are no columns of that file: a figure at tt is at no corner
     with pytest.raises(datasheet.DatasheetError, match="'tt', no corner"):
-        datasheet.table(limits, {"dc_gain": rows["dc_gain"] + [("tt", 73.0, "dB", "layout")]})
+        datasheet.table(limits, {"dc_gain": rows["dc_gain"] + [("tt", 73.0, "dB", "layout")]}, "ota")
 
 
 def test_a_row_with_its_own_corners_prints_not_run_elsewhere():
     limits = {"corner": [{"name": "tt"}, {"name": "ss_hot"}],
               "spec": [{"name": "x", "figure": "b.x", "max": 1, "unit": "V", "corners": ["tt"]}]}
-    lines = datasheet.table(limits, {"x": [("tt", 0.5, "V", "layout")]})
+    lines = datasheet.table(limits, {"x": [("tt", 0.5, "V", "layout")]}, "ota")
     assert lines[2] == "| x | b.x | max 1 | V | 0.5 | not run | binding |"
 
 
@@ -137,7 +137,7 @@ def test_table_columns_and_edges():
         rows.setdefault("slew_rate", []).append((where, v, unit, net))
     rows["dc_gain"] = [("ff_cold", 73.0, "dB", "layout"), ("tt", 72.0, "dB", "layout"), ("ss_hot", 71.0, "dB", "layout")]
     limits = dict(LIMITS, spec=[s for s in LIMITS["spec"] if s["name"] in rows])
-    lines = datasheet.table(limits, rows)
+    lines = datasheet.table(limits, rows, "ota")
     slew = next(line for line in lines if line.startswith("| slew_rate "))
     assert "| 6.5 / 5.8 | 4.4 | 9.7 |" in slew
     gain = next(line for line in lines if line.startswith("| dc_gain "))

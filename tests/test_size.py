@@ -234,14 +234,15 @@ def test_proof_garbled_input_fails(kind, pred, sim_, tol):
 
 def test_proof_stops_on_a_garbled_simulation(tmp_path, monkeypatch):
     """A NaN from the benches stops run_proof with the figure's key; no row is written for it."""
-    for rel in (proof.SIZING, proof.BUILT, proof.LIMITS):
+    p = proof.paths("ota")
+    for rel in (p["block"], p["sizing"], p["built"], p["limits"]):
         (tmp_path / rel).parent.mkdir(parents=True, exist_ok=True)
-        (tmp_path / rel).write_text((ROOT / proof.SIZING if rel == proof.BUILT else ROOT / rel).read_text())
+        (tmp_path / rel).write_text((ROOT / p["sizing"] if rel == p["built"] else ROOT / rel).read_text())
     (tmp_path / "build" / "ota" / "ota.spice").write_text("* stand-in: the benches are not run\n")
     (tmp_path / "tables").symlink_to(ROOT / "tables")
-    monkeypatch.setattr(proof, "sim", lambda bench, corner, names, root: {n: math.nan for n in names})
+    monkeypatch.setattr(proof, "sim", lambda bench, corner, names, config, root: {n: math.nan for n in names})
     with pytest.raises(proof.ProofError, match=r"proof:ota:gain_db:tt: simulated nan is not a finite number"):
-        proof.run_proof(tmp_path)
+        proof.run_proof("ota", tmp_path)
 
 
 def row(key, ok):

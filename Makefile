@@ -82,9 +82,10 @@ sizer-study-short:
 
 # Own layout checks (architecture 5.6, design review case R2-1): KLayout Python on each block's
 # GDS, the input pair's labels from designs/NAME/block.toml; a line per check, 'MISS ...' for
-# each miss, and a non-zero exit on any.
-check-layout: layout
-	@s=0; for b in $(BLOCKS); do echo "check-layout: $$b"; $(PY) layout/check.py $$b build/$$b/$$b.gds || s=1; done; exit $$s
+# each miss, and a non-zero exit on any. make check-layout-NAME checks one block.
+check-layout: $(foreach b,$(BLOCKS),check-layout-$(b))
+check-layout-%: build/$$*/$$*.gds
+	$(PY) layout/check.py $* $<
 
 # Views of the OTA (architecture 5.8): the xschem symbol from the port list of the schematic,
 # and the Verilog-A model fitted to the tt figures of the extracted layout (signoff sim) and

@@ -28,8 +28,12 @@ all: venvs netlist layout proof signoff beyond datasheet
 # generators read that file, and signoff's [[rebuilt]] holds the committed
 # designs/NAME/NAME.sizing.json equal to it.
 NAME = $(notdir $*)
-SIZER_IN := signoff/integrator.limits.toml $(wildcard tables/*.csv) bowgm/size.py bowgm/twostage.py \
-	bowgm/tables.py bowgm/kit.py bowgm/designs.py $(wildcard bowgm/blocks/*.py) $(wildcard bowgm/equations/*.py)
+# Each block's build/NAME/NAME.sizing.json stays after the chain that made it: signoff holds it
+# equal to the committed copy ([[rebuilt]]).
+SIZINGS := $(foreach b,$(BLOCKS),build/$(b)/$(b).sizing.json)
+.NOTINTERMEDIATE: $(SIZINGS)
+SIZER_IN := $(wildcard signoff/*.limits.toml) $(wildcard tables/*.csv) bowgm/size.py bowgm/twostage.py \
+	bowgm/tables.py bowgm/kit.py $(wildcard bowgm/blocks/*.py) $(wildcard bowgm/equations/*.py)
 build/%.sizing.json: designs/$$(notdir $$*)/spec.toml signoff/$$(notdir $$*).limits.toml $(SIZER_IN)
 	@t=$$(date +%s); $(PY) -m bowgm size $(NAME) --out $@; s=$$?; \
 	  echo "make: size $(NAME) took $$(( $$(date +%s) - t )) s"; exit $$s
@@ -102,7 +106,7 @@ build/views/ota.osdi: build/ota/ota.spice build/ota/ota.gds bowgm/views.py bowgm
 # build/signoff/NAME.start.json, then, after it, that stamp with the tree at the end and the
 # sha256 of report.json into build/signoff/NAME/stamp.json, which the datasheet reads.
 signoff: $(foreach b,$(BLOCKS),signoff-$(b))
-signoff-%: build/$$*/$$*.spice build/$$*/$$*.gds build/lef/$$*.lef $$(VIEWS_$$*)
+signoff-%: build/$$*/$$*.sizing.json build/$$*/$$*.spice build/$$*/$$*.gds build/lef/$$*.lef $$(VIEWS_$$*)
 	@$(PY) -m bowgm stamp begin build/signoff/$*.start.json "signoff run signoff/$*.toml" || exit 1; \
 	  t=$$(date +%s); signoff run signoff/$*.toml; s=$$?; \
 	  echo "make: signoff run signoff/$*.toml took $$(( $$(date +%s) - t )) s"; \

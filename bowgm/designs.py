@@ -8,11 +8,13 @@
     designs/NAME/spec.toml       the sizer's margins, choices and search lists (bowgm.size)
     designs/NAME/NAME.sizing.json  written by `python -m bowgm size NAME` (bowgm.sizing reads it)
 
-Only the standard library: the schematic generator imports this from its own venv. A missing
+Only the standard library (and bowgm.spice's TOML reader): the schematic generator imports
+this from its own venv. A missing
 or garbled file, a missing key, a net or kind that is not known names the file and the key.
 """
-import tomllib
 from pathlib import Path
+
+from bowgm.spice import read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = "designs"
@@ -42,15 +44,6 @@ def spec_paths(root=ROOT):
     return [p.relative_to(root).as_posix() for p in sorted((Path(root) / DESIGNS).glob("*/spec.toml"))]
 
 
-def _read(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError as err:
-        raise DesignError(f"{path}: cannot read ({err.strerror})") from None
-    except tomllib.TOMLDecodeError as err:
-        raise DesignError(f"{path}: garbled: {err}") from None
-
-
 def _text(path, where, value):
     if not isinstance(value, str) or not value:
         raise DesignError(f"{path}: '{where}' must be a name, not {value!r}")
@@ -62,7 +55,7 @@ def load_block(name, root=ROOT):
     port order), pins ({name: (kind, use)}), pair ({device: label}), proof ({figure: (bench,
     simulated name, predicted name, kind, tolerance)}, in file order) and subcells."""
     path = folder(name, root) / "block.toml"
-    data = _read(path)
+    data = read_toml(path, DesignError)
     known = {"cell", "title", "config", "pins", "pair", "proof", "subcells"}
     for key in data:
         if key not in known:
@@ -113,7 +106,7 @@ def load_topology(name, root=ROOT, ports=None):
     {instance: (cell, {port: net})}}, each in file order (the netlist's order). PORTS (the
     block's, from block.toml, when given) must each be on some device or instance."""
     path = folder(name, root) / "topology.toml"
-    data = _read(path)
+    data = read_toml(path, DesignError)
     for key in data:
         if key not in (*TERMINALS, "instance"):
             raise DesignError(f"{path}: unknown section '{key}'")

@@ -17,7 +17,7 @@ import sky130_hdl21 as sky
 from sky130_hdl21.primitives import primitives as prim
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bowgm.designs import DesignError, folder, load_block, load_topology  # noqa: E402
+from bowgm.designs import ROOT, DesignError, folder, load_block, load_topology  # noqa: E402
 from bowgm.sizing import SizingError, load_sizing  # noqa: E402  (one reader for both generators)
 
 MOS = {
@@ -48,12 +48,12 @@ PORTS_OF = {"mos": {"d": "d", "g": "g", "s": "s", "b": "b"}, "res": {"a": "p", "
             "cap": {"top": "p", "bottom": "n"}}
 
 
-def build(name, sizing, made=None):
+def build(name, sizing, made=None, root=ROOT):
     """The Hdl21 module of block NAME with the given sizing; MADE holds the modules of the
-    subcells already built ({block: module})."""
+    subcells already built ({block: module}); ROOT the project whose designs/ it reads."""
     made = {} if made is None else made
-    block = load_block(name)
-    topo = load_topology(name, ports=block["ports"])
+    block = load_block(name, root)
+    topo = load_topology(name, root, ports=block["ports"])
     dev = sizing["devices"]
     mod = h.Module(name=block["cell"])
     for port in block["ports"]:
@@ -70,8 +70,11 @@ def build(name, sizing, made=None):
         if cell not in block["subcells"]:
             raise DesignError(f"{topo['path']}: instance {iname} is of '{cell}', not a subcell of block.toml")
         if cell not in made:
-            made[cell] = build(cell, load_sizing(folder(cell) / f"{cell}.sizing.json"), made)
-        sub = load_block(cell)
+            sub_sizing = load_sizing(folder(cell, root) / f"{cell}.sizing.json", root)
+            if sub_sizing["cell"] != cell:
+                raise DesignError(f"{folder(cell, root)}/{cell}.sizing.json sizes cell '{sub_sizing['cell']}', not '{cell}'")
+            made[cell] = build(cell, sub_sizing, made, root)
+        sub = load_block(cell, root)
         if set(conns) != set(sub["ports"]):
             raise DesignError(f"{topo['path']}: instance {iname} joins {sorted(conns)}, the ports of {cell} are {sub['ports']}")
         mod.add(made[cell](**{p: nets[n] for p, n in conns.items()}), name=iname)

@@ -8,9 +8,17 @@ that `signoff` judges over corners, mismatch and extraction.
 
 The first block is `ota`: a two-stage Miller OTA with enable and power-down (subcircuit
 `ota vdd vss inp inn out en`), specified in signoff/ota.limits.toml. Its sizes come from the
-sizer (`python -m bowgm size`, from designs/ota/spec.toml and the device tables); the hand
-arithmetic it follows is in designs/ota/hand-sizing.md. What is not built or not met yet is
-listed, a row each, in signoff/pending.
+sizer (`python -m bowgm size ota`, from designs/ota/spec.toml and the device tables); the
+hand arithmetic it follows is in designs/ota/hand-sizing.md. What is not built or not met yet
+is listed, a row each, in signoff/pending.
+
+Each block NAME has the same set of files (architecture 12.5): designs/NAME/ (block.toml,
+spec.toml, topology.toml, NAME.sizing.json), layout/NAME.py (its floorplan), benches/NAME/,
+signoff/NAME.toml and the locked signoff/NAME.limits.toml. The Makefile's BLOCKS lists the
+blocks built so far (today `ota`); a block of BLOCKS without one of its files is an error.
+The commands take the block: `python -m bowgm size NAME`, `python -m bowgm proof NAME`,
+`python -m bowgm datasheet NAME`, `$PYHDL netlist/build.py NAME SIZING.json OUT.spice`,
+`python layout/NAME.py SIZING.json OUTDIR` and `python layout/check.py NAME LAYOUT.gds`.
 
 ## Set-up
 
@@ -23,7 +31,7 @@ item is on signoff/pending, and is not a sign-off.
                   # signoff run, make beyond and datasheet
     make check    # the test command: pytest, sizing, netlist and layout from source,
                   # make check-tables, make proof, make mc, make study, make beyond,
-                  # signoff run signoff/ota.toml,
+                  # signoff run signoff/NAME.toml for each block (its time printed),
                   # and signoff/pending printed
 
 `make` builds the virtual environments .venv and .venv-hdl from the exact pins in
@@ -31,28 +39,31 @@ requirements.txt and netlist/requirements.txt, unless they are given as `PY=` an
 (CI builds them once outside the tree, .ci/run). bowgm runs as `python -m bowgm` from this
 folder and is never installed.
 
-Other targets: `make netlist` (build/ota/ota.spice, from netlist/ota.py), `make layout`
-(build/ota/ota.gds, from layout/ota.py through Magic), `make signoff`, `make pending`,
-`make size` (the sizer: designs/ota/spec.toml and the tables in, designs/ota/ota.sizing.json out;
-CI always sizes into build/ and signoff holds the committed copy equal to it), `make proof`
-(the sizer's predictions against ngspice at every corner, doc/reports/proof-ota.md),
-`make datasheet` (doc/ota-datasheet.md and its plots, from the last `make signoff` run; part of
-`make`), `make mc` (300 mismatch samples of the offset on the extracted layout against Pelgrom's
-estimate, doc/reports/mc-ota.md; part of `make check`), `make char` (device tables in tables/ and doc/reports/devices.md, from ngspice runs at the
-specification's corners and at the lengths that the [search] sections of the spec files list;
+Other targets, each over every block of BLOCKS: `make netlist` (build/NAME/NAME.spice, from
+netlist/build.py), `make layout` (build/NAME/NAME.gds, from layout/NAME.py through Magic),
+`make signoff` (one `signoff run` a configuration; `make signoff-NAME` for one), `make pending`,
+`make size` (the sizer: designs/NAME/spec.toml and the tables in, designs/NAME/NAME.sizing.json
+out; CI always sizes into build/ and signoff holds the committed copy equal to it), `make proof`
+(the sizer's predictions against ngspice at every corner, doc/reports/proof-NAME.md; `make
+proof-NAME` for one block), `make datasheet` (doc/NAME-datasheet.md and its plots, from the
+last `make signoff` run; part of `make`). The OTA's own: `make mc` (300 mismatch samples of the
+offset on the extracted layout against Pelgrom's estimate, doc/reports/mc-ota.md; part of
+`make check`). Shared: `make char` (device tables in tables/ and doc/reports/devices.md, from
+ngspice runs at the corners of every locked signoff/*.limits.toml and at the lengths that the
+[search] sections of every designs/*/spec.toml list, each block's search reading only its own;
 11 to 13 s under `taskset -c 0,1`) and `make check-tables` (regenerates the tables in build/tables,
 compares them with the committed ones, and runs a second simulation: every column the sizer
 reads, by .op and .ac decks of their own at tt, L = 1 um and ss_hot, L = 2 um, and a resistor
 and a MIM outside the passives' fit; 12 to 15 s under `taskset -c 0,1`; part of `make check`).
-`make views` writes build/views/ota.sym (xschem) and ota.va (Verilog-A, fitted to the extracted tt figures, compiled to ota.osdi by openvaf); views/ holds equal copies (signoff's [[rebuilt]]).
-`make study`: the benches loop, step, enable and supply on the extracted layout at the study
+`make views` writes the OTA's build/views/ota.sym (xschem) and ota.va (Verilog-A, fitted to the extracted tt figures, compiled to ota.osdi by openvaf); views/ holds equal copies (signoff's [[rebuilt]]).
+`make study`: the OTA's benches loop, step, enable and supply on the extracted layout at the study
 corners of designs/ota/spec.toml (ss 1.62 V -40 C and ff 1.62 V 125 C, outside the specification),
 after a tt run that must reproduce signoff's figures; doc/reports/study-ota.md, which judges
 nothing; part of `make check`.
 `make beyond`: the OTA outside the specification's conditions, figures only, through `signoff sim --at` on the extracted layout (phase margin at 1, 2 and 3 pF and CMRR at vlo and vhi at each corner, power-down current at ff 1.98 V 125 C), doc/reports/beyond-ota.md, which the datasheet includes; part of `make` and `make check`.
-The reports of make proof, mc, study and beyond, and the datasheet, name their run: a line with the command and the commit of the tree it ran from, and the uncommitted changes it held (bowgm/stamp.py; the flow's own reports in doc/ are not counted as changes). `make signoff` stamps its run the same way (build/signoff/ota/stamp.json), and `make datasheet` takes the signoff run's commit from there and fails on a row without a figure at one of the limits file's corners.
-`make check-layout`: layout/check.py's own checks on build/ota/ota.gds (pair guard ring closed, M1 and M2 centroids, end dummies, vss and vdd traced through metal only); part of `make check`.
-`make lef`: build/lef/ota.lef by Magic's `lef write`; lef/ota.lef is its committed copy, which signoff holds equal.
+The reports of make proof, mc, study and beyond, and the datasheet, name their run: a line with the command and the commit of the tree it ran from, and the uncommitted changes it held (bowgm/stamp.py; the flow's own reports in doc/ are not counted as changes). `make signoff` stamps each run the same way (build/signoff/NAME/stamp.json), and `make datasheet` takes the signoff run's commit from there and fails on a row without a figure at one of the limits file's corners.
+`make check-layout`: layout/check.py's own checks on each block's build/NAME/NAME.gds (pair guard ring closed, the pair's centroids, end dummies, vss and vdd traced through metal only; the pair's labels from designs/NAME/block.toml); `make check-layout-NAME` for one; part of `make check`.
+`make lef`: build/lef/NAME.lef by Magic's `lef write`; lef/NAME.lef is its committed copy, which signoff holds equal.
 `make sizer-study`: the sizer on the thirteen OTA specifications of tests/cases/specs/ (two of them no OTA of this
 form can meet); each design it gives is netlisted and run through `signoff sim` on the schematic at the case's three
 corners (loop, step, supply, enable); doc/reports/sizer-study.md; fails on a run without a figure, on a miss not on
@@ -64,13 +75,16 @@ signoff/pending and on a listed row that now holds; 178 to 206 s under `taskset 
 
 | path | what it holds |
 |---|---|
-| designs/ota/spec.toml | the sizer's input: design margins and choices (limits come from the specification) |
-| designs/ota/ | the sizing file (generated by `make size`; single source of device sizes) and the hand arithmetic |
-| netlist/ota.py | Hdl21 schematic generator (its own venv, .venv-hdl) |
-| layout/ota.py | writes the Magic Tcl that draws the OTA with Magic's sky130 device generators |
-| benches/*.sp | ngspice decks, one per bench; benches/README.md lists what each prints |
-| signoff/ | ota.toml (sign-off configuration), ota.limits.toml (locked specification), pending |
-| bowgm/ | Python package: sizing-file reader, bench runner, agreement checks, own ngspice runs and device characterisation |
+| designs/NAME/block.toml | the block: cell, pins in port order with their kinds, signoff configuration, the proof's figures and tolerances, the pair's labels for the layout check, subcells |
+| designs/NAME/spec.toml | the sizer's input: design margins and choices (limits come from the specification) |
+| designs/NAME/topology.toml | devices and instances with their nets, read by the schematic generator and the layout |
+| designs/NAME/NAME.sizing.json | the sizing file (generated by `make size`; single source of device sizes); designs/ota/ also holds the hand arithmetic |
+| netlist/build.py | Hdl21 schematic generator of every block (its own venv, .venv-hdl) |
+| layout/devices.py, layout/NAME.py | device drawing with Magic's sky130 generators, once; each block's floorplan (layout/twostage.py: the two-stage placement the OTA's floorplan uses, Rz and Cc optional) |
+| layout/check.py | own layout checks of a block's GDS (KLayout) |
+| benches/NAME/*.sp | ngspice decks of a block, one per bench; benches/NAME/README.md lists what each prints |
+| signoff/ | NAME.toml (sign-off configuration), NAME.limits.toml (locked specifications), pending |
+| bowgm/ | Python package: block files (designs.py), sizer (size.py, blocks/NAME.py), sizing-file reader, bench runner, agreement checks, own ngspice runs and device characterisation |
 | tables/ | device and passive tables per corner (generated by `make char`) |
 | tests/ | pytest; cases/ (inputs the project writes), fixtures/ (files from elsewhere) |
 | doc/ | review.md (design review findings and what covers each), reports/ |

@@ -17,14 +17,16 @@ The tree is read at the start of a run and again at its end; a tree that changed
 is said so. No git, or a folder that is not a clone, is an error: a report is never written
 without its commit.
 """
+import fnmatch
 import hashlib
 import json
 import subprocess
 import sys
 from pathlib import Path
 
-# The flow's outputs in doc/ (paths or folders, relative to the project's root).
-GENERATED = ("doc/reports/", "doc/img/", "doc/ota-datasheet.md")
+# The flow's outputs in doc/ (folders, or file patterns, relative to the project's root): the
+# reports, the plots and each block's datasheet.
+GENERATED = ("doc/reports/", "doc/img/", "doc/*-datasheet.md")
 SHOWN = 6  # changed paths named in a line; the rest are counted
 
 
@@ -43,7 +45,9 @@ def git(root, *args):
 
 
 def generated(path):
-    return any(path == g or (g.endswith("/") and path.startswith(g)) for g in GENERATED)
+    # a pattern's * stays within one folder
+    return any(path.startswith(g) if g.endswith("/") else
+               fnmatch.fnmatchcase(path, g) and path.count("/") == g.count("/") for g in GENERATED)
 
 
 def changed_paths(porcelain):

@@ -350,3 +350,10 @@ def test_the_proofs_files_are_the_blocks():
     p = proof.paths("comparator")
     assert p["report"] == "doc/reports/proof-comparator.md" and p["sizing"] == "designs/comparator/comparator.sizing.json"
     assert proof.paths("ota")["netlist"] == "build/ota/ota.spice"
+
+
+def test_every_blocks_datasheet_is_a_generated_output():
+    from bowgm.stamp import generated
+    assert generated("doc/ota-datasheet.md") and generated("doc/comparator-datasheet.md")
+    assert not generated("doc/sub/ota-datasheet.md") and not generated("doc/design_review.rst")
+    assert not generated("doc/ota-datasheet.rst")

@@ -412,8 +412,8 @@ def main(argv):
         return 1
     write_atomic(out, data)
     s = data["search"]
-    print(f"size: {a.name}: {s['candidates']} candidates searched; chosen: {describe(data['design'])}, "
-          f"Cc {data['design']['cc_target_pf']:g} pF, I7 {data['design']['i7_tt_ua']:g} uA at tt")
+    extra = "".join(f", {k} {v:g}" for k, v in data["design"].items() if k in ("cc_target_pf", "i7_tt_ua"))
+    print(f"size: {a.name}: {s['candidates']} candidates searched; chosen: {describe(data['design'])}{extra}")
     for name, p in data["predicted"].items():
         print(f"size: {name}: " + ", ".join(f"{k} = {v:.4g}" for k, v in p.items() if isinstance(v, (int, float))))
     for name, p in data["study"].items():

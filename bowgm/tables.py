@@ -97,6 +97,14 @@ class Tables:
             raise TableLookupError(f"current density {id_wl:.3g} A is outside the table of {where}")
         return float(np.interp(math.log(id_wl), t["log_body_dens"], t["vgs_v"]))
 
+    def current_at_vgs(self, flavour, l_um, w_um, vgs):
+        """ID of a device of width w_um at a VGS (magnitudes for the pfets), from the table's
+        sweep at VDS = 0.9 V: the large-signal current of a stage driven hard."""
+        t = self.lookup(flavour, l_um)
+        if not (t["vgs_v"][0] <= vgs <= t["vgs_v"][-1]):
+            raise TableLookupError(f"VGS = {vgs:.3g} V is outside the table of {flavour} L={l_um:g} {self.corner}")
+        return float(np.interp(vgs, t["vgs_v"], t["id_a"])) * w_um / char.W_UM
+
     def density_at_gm_id(self, flavour, l_um, gm_id):
         """ID/(W/L) where gm/ID falls to gm_id (on the side above weak inversion's plateau)."""
         t = self.lookup(flavour, l_um)

@@ -2,7 +2,7 @@
 predict(sizing, corner, tables_root), the only block-specific Python of the sizer."""
 import importlib
 
-BLOCKS = ("ota",)
+BLOCKS = ("ota", "comparator")
 
 
 class BlockError(Exception):

@@ -1,0 +1,261 @@
+"""The comparator (architecture 12.2): the OTA's two stages without Cc and Rz, sized by the
+same search (bowgm.search) for the least supply current that meets the ramp delay, the
+delay spread, the output levels, the CMIR against the ramp span and Pelgrom's offset at
+every corner; predict(sizing, corner, tables_root) gives its figures at one corner.
+
+Predictions per corner (design reviews NR-2 and NR-3):
+- DC gain A1 A2 (One- and Two-Transistor Amplifiers: differential stage and common source).
+- The poles of the lecture's model (Operational Amplifier, section III) with Cc = Cgd5 plus
+  the wiring from n1 to out: with no Cc, M5's gate-drain capacitance is the Miller
+  capacitor; the -3 dB frequency from the model's transfer function, and GBW = A0 x f(-3 dB).
+- Slew per edge: falling I8/(C2 + Cc'), rising (I5 - I8)/(C2 + Cc') with I5 M5's current
+  from its table at the VSG it reaches when n1 falls to the tail (the pair fully switched
+  at the middle of the span).
+- The delay under the ramp: the first stage's fall from vdd to its balance (first_stage_fall,
+  with the dead zone of design review NR-2 as its R1 -> infinity limit, dead_zone, printed
+  beside it), then the second stage's rise to vdd/2 (second_stage_time); at vlo and at vhi,
+  where the tail current differs by gds7 times the shift of the tail node (the common
+  mode's). The spread this gives (0.2 ns in a first run on the schematic) is far under the
+  2.3 to 2.8 ns that the ramp bench read there, so the spread is printed, not judged: the
+  ramp bench judges it.
+- The output levels from the gain: out leaves the trip point by A0 vod, at most vdd/2, so
+  its margin past 0.9 vdd (or under 0.1 vdd) is min(A0 vod, vdd/2) - 0.4 vdd.
+- Both CMIR bounds and Pelgrom's offset as for the OTA.
+"""
+import math
+import sys
+
+from bowgm import equations as eq
+from bowgm import search, twostage
+from bowgm.search import DesignError, Context, drawn_points, geometry  # noqa: F401 (the block's API)
+from bowgm.kit import kit_mismatch
+from bowgm.tables import TableLookupError, Tables
+
+CELL = "comparator"
+PORTS = ["vdd", "vss", "inp", "inn", "out", "en"]
+SWITCHES = ("MENS", "MENP", "MENN", "MPDB", "MPDN", "MPDO")
+SCHEMA = {
+    "margins": {"ramp_delay": "%", "supply_current": "%", "output_levels": "mV",
+                "cmir": "mV", "offset_sigma": "%"},
+    "choices": {"pair": "flavour", "load": "flavour", "mirror": "flavour", "finger_pair": "um",
+                "finger_load": "um", "finger_mirror": "um", "pair_fingers_multiple": "x",
+                "c_wire_n1": "fF", "c_wire_out": "fF", "c_wire_n1_out": "fF"},
+    "search": {"gm_id_pair": "/V", "gm_id_out": "/V", "gm_id_mirror": "/V", "i8_over_i7": "x",
+               "i7_over_i6": "x", "l_pair": "um", "l_load": "um", "l_mirror": "um"},
+}
+WHOLE = ("i7_over_i6", "pair_fingers_multiple")
+PARAMS = ("cload", "vlo", "vhi", "slope", "vod")
+FORMULAS = twostage.FORMULAS + ("dead_zone", "first_stage_fall", "second_stage_time")
+HINTS = {"cmir_low": "a higher gm_id_pair or gm_id_mirror (less Veff1 and Veff7), or an lvt pair",
+         "cmir_high": "lvt loads (choices.load), or a higher gm_id_out (less Veff3)"}
+DIMS = tuple(SCHEMA["search"])
+ROWS = {
+    "ramp.delay_ns": (("delay_vlo_ns", "delay_vhi_ns"), "ramp_delay",
+                      "less capacitance on n1 per gm1: a smaller M5 (a lower I8/I7 or a lower gm_id_out), a higher "
+                      "gm_id_pair, or more current"),
+    "supply.idd_ua": (("idd_ua",), "supply_current", "a higher gm_id_pair, a larger i7_over_i6, a smaller I8/I7"),
+    "levels.margin_v": (("margin_v",), "output_levels", "more gain: longer l_pair or l_load"),
+    "offset.vos_mv": (("vos_sigma_mv",), "offset_sigma", "larger pair and load areas: longer l_pair or l_load"),
+}
+# The search's allowance for drawing in fingers, on top of the margins (per figure, in its
+# unit): the drawn fingers move the delay and the levels a little.
+ALLOW = {"ramp.delay_ns": 2.0, "levels.margin_v": 0.02}
+SCALE_MOVES = ("ramp.delay_ns", "offset.vos_mv")                     # rows that more current mends
+S_LO, S_HI = 0.2e-6, 200e-6                                          # I7 the bisection runs over, A
+VGS_TABLE_MAX = 1.8                                                  # the tables sweep VGS to 1.8 V
+T_MAX = 2e-6                                                         # the delay's search window, s
+
+
+# ---------------------------------------------------------------- predictions
+
+
+def f3db(a0_unused, s1, s2):
+    """The -3 dB frequency (rad/s) of 1/(1 + s1 s + s2 s^2): bisection in log w."""
+    def gain(w):
+        return abs(1 + 1j * s1 * w - s2 * w * w)
+    lo, hi = 1e-3 / s1, 1e3 / s1
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if gain(mid) < math.sqrt(2):
+            lo = mid
+        else:
+            hi = mid
+    return math.sqrt(lo * hi)
+
+
+def first_stage_time(a1, slope, tau, y0):
+    """The time after the crossing at which n1 reaches its balance: first_stage_fall = 0
+    (bisection; the fall rises through zero once)."""
+    lo, hi = 0.0, T_MAX
+    if eq.first_stage_fall(hi, a1, slope, tau, y0) < 0:
+        return T_MAX
+    for _ in range(80):
+        mid = (lo + hi) / 2
+        if eq.first_stage_fall(mid, a1, slope, tau, y0) >= 0:
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def figures(tab, pts, m1_dev, m4_dev, avt, wires, corner, currents):
+    """Every predicted figure of one corner from its device points (shared by the search, on
+    scaled unit points, and by predict, on the drawn sizes)."""
+    p = corner["params"]
+    vdd = corner["vdd"]
+    m1, m4, m5, m7, m8 = (pts[n] for n in ("M1", "M4", "M5", "M7", "M8"))
+    i6, i7, i8 = currents
+    a1 = eq.pair_gain(m1["gm"], m1["gds"], m4["gds"])
+    a2 = abs(eq.cs_mirror_gain(m5["gm"], m5["gds"], m8["gds"]))
+    a0 = a1 * a2
+    r1, r2 = 1 / (m1["gds"] + m4["gds"]), 1 / (m5["gds"] + m8["gds"])
+    cc = m5["cgd"] + wires[2]
+    c1 = (m5["cgg"] - m5["cgd"]) + m1["cdd"] + m4["cdd"] + wires[0]
+    c2 = (m5["cdd"] - m5["cgd"]) + m8["cdd"] + p["cload"] + wires[1]
+    s1 = eq.miller_rz_s1(m5["gm"], r1, r2, c1, c2, cc, 0.0)
+    s2 = eq.miller_rz_s2(m5["gm"], r1, r2, c1, c2, cc, 0.0)
+    w3 = f3db(a0, s1, s2)
+    # the large-signal rise: n1 falls to the tail when the pair is fully switched at the
+    # middle of the span, so M5's VSG reaches vdd - (vmid - VGS1 at I7)
+    vmid = (p["vlo"] + p["vhi"]) / 2
+    vgs_pair = tab.at_density(m1_dev[0], m1_dev[1], i7 / (m1_dev[2] / m1_dev[1]))["vgs"]
+    i5 = tab.current_at_vgs(*m4_dev[:2], m5["w"], min(vdd - (vmid - vgs_pair), VGS_TABLE_MAX))
+    c_out = c2 + cc
+    rise = max(i5 - i8, 0.0) / c_out
+    fall = i8 / c_out
+    # the delay at each end of the span: the tail current moves with the tail node, which
+    # follows the common mode: I7 +- gds7 (vhi - vlo)/2 about the middle; gm1 and the pair's
+    # output conductance move with it. n1 starts its fall Y0 = VSG5 - Veff4 above its balance.
+    y0 = max(m5["vgs"] - m4["veff"], 1e-3)
+    delays = {}
+    for end, sign in (("vlo", -1), ("vhi", 1)):
+        k = 1 + sign * m7["gds"] * (p["vhi"] - p["vlo"]) / 2 / i7
+        gm1, g_out = m1["gm"] * k, (m1["gds"] + m4["gds"]) * k
+        a1_end = gm1 / g_out
+        tb = first_stage_time(a1_end, p["slope"], (c1 + cc) / g_out, y0)
+        t2 = eq.second_stage_time(c2 + cc, vdd, m5["gm"], a1_end, p["slope"])
+        delays[end] = (tb + t2) * 1e9, tb * 1e9
+    dead = eq.dead_zone(c1 + cc, y0, m1["gm"], p["slope"])
+    low, high = twostage.cmir_bounds(tab, m1_dev, m1, m4, m7, vdd)
+    s_vt1 = avt[0] / math.sqrt(m1_dev[2] * m1_dev[1])
+    s_vt3 = avt[1] / math.sqrt(m4_dev[2] * m4_dev[1])
+    return {"a1": a1, "a2": a2, "gain_db": 20 * math.log10(a0), "f3db_khz": w3 / (2 * math.pi) / 1e3,
+            "gbw_mhz": a0 * w3 / (2 * math.pi) / 1e6, "p1_hz": eq.miller_p1(m5["gm"], r1, r2, cc) / (2 * math.pi),
+            "p2_mhz": eq.miller_p2(m5["gm"], c1, c2, cc) / (2 * math.pi) / 1e6,
+            "c1_ff": c1 * 1e15, "c2_ff": c2 * 1e15, "cc_ff": cc * 1e15,
+            "delay_vlo_ns": delays["vlo"][0], "delay_vhi_ns": delays["vhi"][0],
+            "first_stage_ns": delays["vlo"][1], "dead_zone_ns": dead * 1e9,
+            "spread_ns": abs(delays["vhi"][0] - delays["vlo"][0]),
+            "slew_rise_vus": rise / 1e6, "slew_fall_vus": fall / 1e6,
+            "margin_v": min(a0 * p["vod"], vdd / 2) - 0.4 * vdd,
+            "cmir_low_v": low, "cmir_high_v": high,
+            "vos_sigma_mv": eq.random_offset_sigma(s_vt1, s_vt3, m1["gm"], m4["gm"]) * 1e3,
+            "i6_ua": i6 * 1e6, "i7_ua": i7 * 1e6, "i8_ua": i8 * 1e6, "idd_ua": (i6 + i7 + i8) * 1e6,
+            "gm1_us": m1["gm"] * 1e6, "gm5_us": m5["gm"] * 1e6}
+
+
+def with_width(pts, widths):
+    return {n: {**p, "w": widths[n]} for n, p in pts.items()}
+
+
+def predict(sizing, corner, tables_root, wiring=True):
+    """The predicted figures of a sizing at one corner, from that corner's tables and the
+    sizing's own drawn sizes; wiring=False leaves out the spec's wiring (the schematic)."""
+    for f in FORMULAS:
+        eq.check(f)
+    tab = Tables(tables_root, corner["name"])
+    dev = sizing["devices"]
+    currents, pts = drawn_points(tab, dev, corner["vdd"])
+    pts = with_width(pts, {n: dev[n]["w_um"] for n in pts})
+    wires = tuple(sizing["design"][k] * 1e-15 * wiring for k in ("c_wire_n1_ff", "c_wire_out_ff", "c_wire_n1_out_ff"))
+    avt = kit_mismatch(search.KIT, (dev["M1"]["model"], dev["M3"]["model"]))
+    return figures(tab, pts, geometry(dev, "M1"), geometry(dev, "M4"), avt, wires, corner, currents)
+
+
+# ---------------------------------------------------------------- the search (bowgm.search)
+
+
+def at_scale(ctx, u, s_amp):
+    """Every corner's figures at I7 = s_amp (tt)."""
+    wires = (ctx.spec["c_wire_n1"], ctx.spec["c_wire_out"], ctx.spec["c_wire_n1_out"])
+    out = {}
+    for c in ctx.corners:
+        pts, cur, m1, m4 = search.scaled_corner(u, c["name"], s_amp)
+        w5 = u[c["name"]]["w5"] * s_amp
+        pts = with_width(pts, {n: (w5 if n == "M5" else 0.0) for n in pts})
+        out[c["name"]] = figures(ctx.tabs[c["name"]], pts, m1, m4, ctx.avt, wires, c, cur)
+    return out
+
+
+def worst_delay(ctx, u, s_amp):
+    pred = at_scale(ctx, u, s_amp)
+    return max(max(p["delay_vlo_ns"], p["delay_vhi_ns"]) for p in pred.values())
+
+
+def scale_for(ctx, u):
+    """The least I7 (tt) whose worst delay meets its need less the allowance (the delay falls
+    as the current rises), then raised for Pelgrom's offset; None if no current in
+    [S_LO, S_HI] gives the delay."""
+    need = ctx.needs.get("ramp.delay_ns")
+    s_amp = S_LO
+    if need:
+        aim = need["need"] - ALLOW["ramp.delay_ns"]
+        if worst_delay(ctx, u, S_HI) > aim:
+            return None
+        lo, hi = S_LO, S_HI
+        if worst_delay(ctx, u, lo) <= aim:
+            hi = lo
+        for _ in range(40):
+            if hi / lo < 1.002:
+                break
+            mid = math.sqrt(lo * hi)
+            if worst_delay(ctx, u, mid) <= aim:
+                hi = mid
+            else:
+                lo = mid
+        s_amp = hi
+    return search.raise_for_area(ctx, lambda s: at_scale(ctx, u, s), s_amp)
+
+
+def candidate(ctx, x):
+    """(cost, shortfall sum, record) of one candidate: the worst corner's idd in uA when every
+    row is met (shortfall 0), else its shortfall, for the descent's ranking."""
+    ctx.evaluated += 1
+    try:
+        u = search.unit(ctx, x)
+        dens5 = ctx.tabs["tt"].density_at_gm_id(ctx.spec["load"], x["l_load"], x["gm_id_out"])
+        for c in ctx.corners:
+            u[c["name"]]["w5"] = x["l_load"] * x["i8_over_i7"] / dens5
+        s_amp = scale_for(ctx, u)
+        if s_amp is None:
+            s_amp = S_HI                  # no current gives the delay: ranked by its shortfall there
+        pred = at_scale(ctx, u, s_amp)
+    except (TableLookupError, ValueError) as err:
+        return (math.inf, math.inf, {"x": x, "error": str(err)})
+    miss = search.shortfalls(ctx, pred, allow=ALLOW)
+    idd = max(p["idd_ua"] for p in pred.values())
+    rec = {"x": x, "s_amp": s_amp, "pred": pred, "miss": miss, "idd": idd}
+    total = sum(miss.values())
+    return (idd, 0.0, rec) if total == 0 else (math.inf, total, rec)
+
+
+def devices_for(spec, x, rec, tab, typ):
+    """Drawn devices for a candidate at I7 = rec["s_amp"] (tt): the two stages and the bias."""
+    dev = search.two_stage_devices(spec, x, rec["s_amp"], tab, typ)
+    order = ["M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", *spec["switches"], "RB"]
+    return {name: dev[name] for name in order}
+
+
+def design(spec, ctx, tables_root):
+    return search.design(sys.modules[__name__], spec, ctx, tables_root,
+                         {"current": f"I7 by bisection from {S_LO * 1e6:g} to {S_HI * 1e6:g} uA on the worst delay"})
+
+
+def design_record(spec, x, rec):
+    return {"c_wire_n1_ff": round(spec["c_wire_n1"] * 1e15, 6), "c_wire_out_ff": round(spec["c_wire_out"] * 1e15, 6),
+            "c_wire_n1_out_ff": round(spec["c_wire_n1_out"] * 1e15, 6), "i7_tt_ua": round(rec["s_amp"] * 1e6, 4),
+            **{d: x[d] for d in DIMS}}
+
+
+def study(body, spec_path, corners, tables_root):
+    return search.study(sys.modules[__name__], body, spec_path, corners, tables_root)

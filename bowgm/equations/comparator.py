@@ -1,0 +1,113 @@
+"""The uncompensated two-stage as a comparator under a slow ramp (architecture 12.2, design
+review NR-2): the first stage's fall from vdd to its balance, then the second stage's rise.
+
+Model: the ramp on inp crosses inn at t = 0; the pair drives gm1 vid into n1 (One- and
+Two-Transistor Amplifiers, differential input stage). Before the crossing n1 is held near
+vdd (M4 in its triode region) and M5 is off, so n1 must fall by Y0 to its balance (where M5
+carries I8) before out moves: design review NR-2's dead zone, whose R1 -> infinity limit is
+dead_zone, t1 = sqrt(2 C1 dV/(gm1 slope)). With the first stage's finite R1 (its gain A1 =
+gm1 R1) n1 leaves vdd before the crossing, once the static fall A1 vid reaches Y0, and
+follows it with the lag R1 C1 (first_stage_fall); a first run on the schematic (a 10 uA
+comparator, tt) gave 50 ns where the R1 -> infinity form gave 102 ns. Past the balance n1
+falls at A1 slope and M5's gm2 charges out (second_stage_time) until out reaches vdd/2.
+"""
+import math
+
+import sympy as sp
+
+from .core import args, formula, symbols
+
+
+def derive_dead_zone():
+    """The charge C1 dV that the growing current gm1 slope t must take out of n1:
+    integral of gm1 slope t dt from 0 to t1 = C1 dV, solved for t1."""
+    c1, dv, gm_in, slope = symbols("c1 dv gm_in slope")
+    t = sp.Symbol("t", positive=True)
+    charge = sp.integrate(gm_in * slope * t, (t, 0, t))
+    return sp.solve(sp.Eq(charge, c1 * dv), t)[0]
+
+
+@formula(derive_dead_zone, [
+    {"c1": 30e-15, "dv": 0.45, "gm_in": 120e-6, "slope": 1e5},
+    {"c1": 100e-15, "dv": 0.6, "gm_in": 50e-6, "slope": 1e5},
+    {"c1": 1e-12, "dv": 1.0, "gm_in": 1e-3, "slope": 1e6},
+])
+def dead_zone(c1, dv, gm_in, slope):
+    """Time from the ramp crossing inn until n1 has fallen by dV (M5 starts to conduct), in s.
+
+    Formula: t1 = sqrt(2 C1 dV/(gm1 slope))
+    Seed: One- and Two-Transistor Amplifiers, differential input stage (the pair's current
+        gm1 vid into n1); the dead zone itself is design review NR-2's term.
+    Names: gm1 = gm_in (M1, M2); C1 everything on n1 while out is held low (M5's gate, its
+        gate-drain capacitance, M2's and M4's drains, the wiring); dV the fall of n1 from
+        vdd until M5 carries I8 (M5's VSG there); slope the ramp's, V/s.
+    Derive: the integral of gm1 slope t over [0, t1] set equal to C1 dV, solved for t1.
+    """
+    args("dead_zone", c1=c1, dv=dv, gm_in=gm_in, slope=slope)
+    return (2 * c1 * dv / (gm_in * slope)) ** 0.5
+
+
+def derive_first_stage_fall():
+    """The first stage as the lecture's R1 // C1 driven by the pair's current gm1 vid (One-
+    and Two-Transistor Amplifiers, differential stage; Operational Amplifier, section III's
+    R1 and C1): tau dy/dt + y = A1 slope t with tau = R1 C1, A1 = gm1 R1, y the fall of n1
+    below its balance; n1 held at vdd (y = -Y0) until the static fall A1 slope t reaches it,
+    at t0 = -Y0/(A1 slope). Solved with sympy's dsolve."""
+    t, a1, slope, tau, y0 = symbols("t a1 slope tau y0")
+    y = sp.Function("y")
+    t0 = -y0 / (a1 * slope)
+    return sp.dsolve(sp.Eq(tau * y(t).diff(t) + y(t), a1 * slope * t), y(t), ics={y(t0): -y0}).rhs
+
+
+@formula(derive_first_stage_fall, [
+    {"t": 20e-9, "a1": 80.0, "slope": 1e5, "tau": 70e-9, "y0": 0.4},
+    {"t": 5e-9, "a1": 57.0, "slope": 1e5, "tau": 12e-9, "y0": 0.43},
+    {"t": 1e-7, "a1": 200.0, "slope": 1e6, "tau": 1e-7, "y0": 0.6},
+])
+def first_stage_fall(t, a1, slope, tau, y0):
+    """The fall of n1 below its balance, in V, at a time t after the ramp crosses inn (it
+    reaches 0, the balance, at the first stage's delay; negative before).
+
+    Formula: y = A1 slope [(t - tau) + tau exp(-(t - t0)/tau)], t0 = -Y0/(A1 slope), tau = R1 C1
+    Seed: One- and Two-Transistor Amplifiers, differential input stage (A1 = gm1 (rds2 //
+        rds4)); Operational Amplifier, section III (R1 and C1 of node 1); the ramp drive and
+        the start from vdd are design review NR-2's dead zone, of which dead_zone is the
+        R1 -> infinity limit.
+    Names: A1 the first stage's gain (pair_gain), tau = R1 C1 with R1 = 1/(gds2 + gds4) and C1
+        everything on n1 while out is low; Y0 the fall from vdd to the balance (M5's VSG at
+        I8 less M4's Veff: M4 leaves the triode region there); slope the ramp's, V/s.
+    Derive: tau dy/dt + y = A1 slope t with y(t0) = -Y0, solved by sympy's dsolve.
+    """
+    args("first_stage_fall", t=t, a1=a1, slope=slope, tau=tau, y0=y0)
+    t0 = -y0 / (a1 * slope)
+    return a1 * slope * ((t - tau) + tau * math.exp(-(t - t0) / tau))
+
+
+def derive_second_stage_time():
+    """out charged by gm2 y(t) into C2 with y = A1 slope t past the balance (the first stage
+    then falls at its static rate): the integral of gm2 A1 slope t/C2 over [0, t2] set equal
+    to vdd/2, solved for t2."""
+    c2, vdd, gm_out, a1, slope = symbols("c2 vdd gm_out a1 slope")
+    t = sp.Symbol("t", positive=True)
+    rise = sp.integrate(gm_out * a1 * slope * t / c2, (t, 0, t))
+    return sp.solve(sp.Eq(rise, vdd / 2), t)[0]
+
+
+@formula(derive_second_stage_time, [
+    {"c2": 27e-15, "vdd": 1.8, "gm_out": 52e-6, "a1": 80.0, "slope": 1e5},
+    {"c2": 30e-15, "vdd": 1.62, "gm_out": 100e-6, "a1": 57.0, "slope": 1e5},
+    {"c2": 1e-12, "vdd": 1.98, "gm_out": 1e-3, "a1": 200.0, "slope": 1e6},
+])
+def second_stage_time(c2, vdd, gm_out, a1, slope):
+    """The time from the first stage's balance until out reaches vdd/2, in s.
+
+    Formula: t2 = sqrt(C2 vdd/(gm2 A1 slope))
+    Seed: One- and Two-Transistor Amplifiers, common source (the second stage's gm2 into its
+        load); Operational Amplifier, section III (C2 on out); the ramp drive is design
+        review NR-2's.
+    Names: gm2 = gm_out = gm5 (M5); C2 on out (the load, the drains, the wiring); A1 the
+        first stage's gain, so that n1 falls at A1 slope past its balance.
+    Derive: the integral of gm2 A1 slope t/C2 over [0, t2] set equal to vdd/2, solved for t2.
+    """
+    args("second_stage_time", c2=c2, vdd=vdd, gm_out=gm_out, a1=a1, slope=slope)
+    return (c2 * vdd / (gm_out * a1 * slope)) ** 0.5

@@ -48,6 +48,9 @@ Role names: gm_in = gm1 = gm2 (the input pair), gm_out = gm5 (the second stage);
 | zero_offset_ratio | offset | (W/L)5/(W/L)4 = 2 (W/L)8/(W/L)7 | The (W/L)5/(W/L)4 that zeroes the systematic offset, given M7's and M8's W/L (V/V, a ratio). | Operational Amplifier, section II (DC design: systematic offset). |
 | random_offset_sigma | offset | sigma(Vos) = sqrt(2 sigma_Vt1^2 + (gm3/gm1)^2 2 sigma_Vt3^2) | Standard deviation of the input offset from threshold mismatch alone, in V. | Operational Amplifier, section II (random offset: Vos = dVT(1-2) + dVT(3-4) gm3/gm1 + the W/L terms, which this form leaves out). |
 | thermal_noise | noise | veqT^2 = 4kT (4/3)/gm1 (1 + gm3/gm1) | Input-referred thermal noise density of the first stage, in V^2/Hz (its square root times 1e9 is nV/rtHz, the unit of noise.vn_nv). | Operational Amplifier, section VIII (noise in CMOS op amps: thermal noise). |
+| dead_zone | comparator | t1 = sqrt(2 C1 dV/(gm1 slope)) | Time from the ramp crossing inn until n1 has fallen by dV (M5 starts to conduct), in s. | One- and Two-Transistor Amplifiers, differential input stage (the pair's current gm1 vid into n1); the dead zone itself is design review NR-2's term. |
+| first_stage_fall | comparator | y = A1 slope [(t - tau) + tau exp(-(t - t0)/tau)], t0 = -Y0/(A1 slope), tau = R1 C1 | The fall of n1 below its balance, in V, at a time t after the ramp crosses inn (it reaches 0, the balance, at the first stage's delay; negative before). | One- and Two-Transistor Amplifiers, differential input stage (A1 = gm1 (rds2 // rds4)); Operational Amplifier, section III (R1 and C1 of node 1); the ramp drive and the start from vdd are design review NR-2's dead zone, of which dead_zone is the R1 -> infinity limit. |
+| second_stage_time | comparator | t2 = sqrt(C2 vdd/(gm2 A1 slope)) | The time from the first stage's balance until out reaches vdd/2, in s. | One- and Two-Transistor Amplifiers, common source (the second stage's gm2 into its load); Operational Amplifier, section III (C2 on out); the ramp drive is design review NR-2's. |
 
 ## Names: the lectures' numbering and bowgm's
 
@@ -87,6 +90,9 @@ Role names: gm_in = gm1 = gm2 (the input pair), gm_out = gm5 (the second stage);
 | zero_offset_ratio | wl7 (1), wl8 (1) | the offset slide numbers the devices as bowgm does (architecture 2.2): M4 the mirror load on n1, M5 the second stage, M7 the tail, M8 the second-stage sink. With equal L and W4 = W5 it gives W8 = W7/2, as the slide says. |
 | random_offset_sigma | sigma_vt1 (V), sigma_vt3 (V), gm_in (S), gm3 (S) | sigma_vt1 is one pair device's threshold sigma (M1 or M2), sigma_vt3 one load's (M3 or M4); for Pelgrom's law each is A_VT/sqrt(W L). gm_in = gm1, gm3 the load's. |
 | thermal_noise | gm_in (S), gm3 (S), temp_k (K) | the slide's gm1 is bowgm's gm_in = gm1 = gm2, its gm3 bowgm's gm3 = gm4 (mirror load M3, M4); temp_k in kelvin (27 C is 300.15 K); k the Boltzmann constant. |
+| dead_zone | c1 (F), dv (V), gm_in (S), slope (V/s) | gm1 = gm_in (M1, M2); C1 everything on n1 while out is held low (M5's gate, its gate-drain capacitance, M2's and M4's drains, the wiring); dV the fall of n1 from vdd until M5 carries I8 (M5's VSG there); slope the ramp's, V/s. |
+| first_stage_fall | t (s), a1 (V/V), slope (V/s), tau (s), y0 (V) | A1 the first stage's gain (pair_gain), tau = R1 C1 with R1 = 1/(gds2 + gds4) and C1 everything on n1 while out is low; Y0 the fall from vdd to the balance (M5's VSG at I8 less M4's Veff: M4 leaves the triode region there); slope the ramp's, V/s. |
+| second_stage_time | c2 (F), vdd (V), gm_out (S), a1 (V/V), slope (V/s) | gm2 = gm_out = gm5 (M5); C2 on out (the load, the drains, the wiring); A1 the first stage's gain, so that n1 falls at A1 slope past its balance. |
 
 ## derive() and the points check() compares
 
@@ -130,3 +136,6 @@ three points (SI units) and stops, naming the formula, if they differ by more th
 | zero_offset_ratio | the square law at VGS4 = VGS5 and at M7's and M8's common gate, with ID4 = ID7/2 and ID5 = ID8, solved for (W/L)5; it holds for any law ID = (W/L) f(VGS), not only the square law, as muCox and Veff cancel. | wl7 = 8, wl8 = 32 | wl7 = 10, wl8 = 5 | wl7 = 3, wl8 = 7 |
 | random_offset_sigma | the current into n1 with the two threshold differences as sources, solved for the input that nulls it; independent differences of two devices each. | sigma_vt1 = 0.00086, sigma_vt3 = 0.0036, gm_in = 0.0001, gm3 = 4e-05 | sigma_vt1 = 0.001, sigma_vt3 = 0.001, gm_in = 0.0001, gm3 = 0.0001 | sigma_vt1 = 0.002, sigma_vt3 = 0.005, gm_in = 5e-05, gm3 = 1e-05 |
 | thermal_noise | each device's 4kT (2/3)/gm, the four summed at the output with gains gm1 and gm3 as the slide's io^2, referred back to the input through gm1. | gm_in = 0.000102, gm3 = 6e-05, temp_k = 300.15 | gm_in = 0.0001, gm3 = 0.0001, temp_k = 398.15 | gm_in = 0.001, gm3 = 0.0003, temp_k = 233.15 |
+| dead_zone | the integral of gm1 slope t over [0, t1] set equal to C1 dV, solved for t1. | c1 = 3e-14, dv = 0.45, gm_in = 0.00012, slope = 100000 | c1 = 1e-13, dv = 0.6, gm_in = 5e-05, slope = 100000 | c1 = 1e-12, dv = 1, gm_in = 0.001, slope = 1e+06 |
+| first_stage_fall | tau dy/dt + y = A1 slope t with y(t0) = -Y0, solved by sympy's dsolve. | t = 2e-08, a1 = 80, slope = 100000, tau = 7e-08, y0 = 0.4 | t = 5e-09, a1 = 57, slope = 100000, tau = 1.2e-08, y0 = 0.43 | t = 1e-07, a1 = 200, slope = 1e+06, tau = 1e-07, y0 = 0.6 |
+| second_stage_time | the integral of gm2 A1 slope t/C2 over [0, t2] set equal to vdd/2, solved for t2. | c2 = 2.7e-14, vdd = 1.8, gm_out = 5.2e-05, a1 = 80, slope = 100000 | c2 = 3e-14, vdd = 1.62, gm_out = 0.0001, a1 = 57, slope = 100000 | c2 = 1e-12, vdd = 1.98, gm_out = 0.001, a1 = 200, slope = 1e+06 |

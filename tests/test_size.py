@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bowgm import proof, size, spice, twostage
+from bowgm import proof, search, size, spice, twostage
 from bowgm.blocks import ota
 from bowgm.sim import parse_results, require
 
@@ -195,7 +195,7 @@ def test_search_keeps_the_cheaper_of_two_candidates(order):
     cheap, dear = (30.0, 0.0, {"n": "cheap"}), (45.0, 0.0, {"n": "dear"})
     miss_a, miss_b = (math.inf, 0.2, {"n": "a"}), (math.inf, 0.1, {"n": "b"})
     cands = [cheap, dear, miss_a, miss_b] if order == 0 else [miss_b, miss_a, dear, cheap]
-    got = [c[2]["n"] for c in sorted(cands, key=ota.rank)]
+    got = [c[2]["n"] for c in sorted(cands, key=search.rank)]
     assert got == ["cheap", "dear", "b", "a"]
 
 
@@ -203,7 +203,7 @@ def test_search_keeps_the_cheaper_of_two_candidates(order):
 def test_quantised_choice_keeps_the_cheaper(order):
     """design() keeps the quantised sizing of least worst-corner idd, in both orders."""
     a, b = ("body a", {}, 31.0), ("body b", {}, 29.0)
-    got = ota.cheapest([a, b] if order == 0 else [b, a])
+    got = search.cheapest([a, b] if order == 0 else [b, a])
     assert got[0] == "body b"
 
 
@@ -272,7 +272,7 @@ def test_study_corners_printed_not_judged():
         assert p["vlo_above_low_v"] == pytest.approx(0.7 - p["cmir_low_v"], abs=2e-4)
 
 
-@pytest.mark.parametrize("r7, k", [(3, 1), (3, 2), (4, 3), (1, 5)])
+@pytest.mark.parametrize("r7, k", [(3, 1), (3, 2), (4, 3), (1, 5), (3, 0.5), (8, 0.5), (2, 1.5)])
 def test_finger_counts_fit_the_layout_rows(r7, k):
     """The quantised sizes fit the layout's rows (layout/place.py): M3 and M4 in one
     mirror-symmetric row (an even finger count), M6, M7, M8 in one row with at most one odd
@@ -285,7 +285,27 @@ def test_finger_counts_fit_the_layout_rows(r7, k):
     for s_amp in (1.1e-6, 3.7e-6, 9.3e-6):
         x = {"gm_id_pair": 20.0, "gm_id_out": 10.0, "gm_id_mirror": 16.0, "i8_over_i7": k, "i7_over_i6": r7,
              "l_pair": 2.0, "l_load": 1.0, "l_mirror": 2.0}
-        dev = ota.devices_for(spec, x, s_amp, 0.8e-12, tab, typ)
+        dev = ota.devices_for(spec, x, {"s_amp": s_amp, "cc": 0.8e-12}, tab, typ)
         piece_nf({"M3": dev["M3"]["nf"], "M4": dev["M4"]["nf"]}, one_row_ok)
         piece_nf({n: dev[n]["nf"] for n in ("M6", "M7", "M8")}, one_row_ok)
         assert dev["M1"]["nf"] % 4 == 0
+        # the ratios hold exactly: I8/I7 from M8/M7, and the zero-offset ratio M5/M4 = 2 I8/I7
+        assert dev["M8"]["nf"] == pytest.approx(k * dev["M7"]["nf"]) and dev["M7"]["nf"] == r7 * dev["M6"]["nf"]
+        assert dev["M5"]["nf"] == pytest.approx(2 * k * dev["M4"]["nf"])
+
+
+@pytest.mark.parametrize("nfs, ok", [([1, 4, 12], True), ([1, 3, 3], False), ([2, 6, 6], True), ([3, 9, 27], False),
+                                     ([2, 2], True), ([1, 1], False)])
+def test_one_row_rule_against_the_layouts(nfs, ok):
+    """search.one_row (the sizer's copy of the rule) agrees with layout/place.py's piece_nf
+    on finger counts that fit one mirror-symmetric row and ones that do not."""
+    sys.path.insert(0, str(ROOT / "layout"))
+    from geom import LayoutError
+    from place import one_row_ok, piece_nf
+    assert search.one_row(nfs) == ok
+    try:
+        piece_nf({f"M{i}": n for i, n in enumerate(nfs)}, one_row_ok)
+        fits = True
+    except LayoutError:
+        fits = False
+    assert fits == ok

@@ -283,7 +283,7 @@ def search(ctx, blk):
         return seen[idx]
 
     starts = []
-    for frac in (0.5, 0.25, 0.75):
+    for frac in (0.5, 0.25, 0.75, 0.0, 1.0):
         starts.append(tuple(min(len(v) - 1, int(frac * (len(v) - 1) + 0.5)) for v in lists))
     for start in dict.fromkeys(starts):
         cur = start

@@ -8,9 +8,9 @@ Predictions per corner (design reviews NR-2 and NR-3):
 - The poles of the lecture's model (Operational Amplifier, section III) with Cc = Cgd5 plus
   the wiring from n1 to out: with no Cc, M5's gate-drain capacitance is the Miller
   capacitor; the -3 dB frequency from the model's transfer function, and GBW = A0 x f(-3 dB).
-- Slew per edge: falling I8/(C2 + Cc'), rising (I5 - I8)/(C2 + Cc') with I5 M5's current
-  from its table at the VSG it reaches when n1 falls to the tail (the pair fully switched
-  at the middle of the span).
+- Slew per edge: falling I8/(C2 + Cc'); rising from M5's tabled large-signal current less
+  I8 into C2 + Cc', while n1 falls at I7/C1 from its balance to the tail (the pair fully
+  switched at the middle of the span), between 20% and 80% of vdd (rise_slew).
 - The delay under the ramp: the first stage's fall from vdd to its balance (first_stage_fall,
   with the dead zone of design review NR-2 as its R1 -> infinity limit, dead_zone, printed
   beside it), then the second stage's rise to vdd/2 (second_stage_time); at vlo and at vhi,
@@ -83,6 +83,34 @@ def f3db(a0_unused, s1, s2):
     return math.sqrt(lo * hi)
 
 
+def rise_slew(tab, m5_kind, w5, i8, vsg0, vsg_max, r_n1, c_out, vdd, steps=400):
+    """The rising edge's slope between 20% and 80% of vdd under a large input step: the pair
+    fully switched pulls n1 down at I7/C1, so M5's VSG rises from its balance (where it
+    carries I8) to its largest (n1 at the tail); M5's tabled current less I8 charges out.
+    Stepped in VSG (the current from M5's table at each step), then at the largest VSG's
+    current; out's 20% and 80% crossings are interpolated within a step."""
+    t = v = 0.0
+    marks = {}
+    levels = (0.2 * vdd, 0.8 * vdd)
+    dvs = (vsg_max - vsg0) / steps if vsg_max > vsg0 else 0.0
+    vsg = vsg0
+    for _ in range(100000):
+        if dvs > 0 and vsg < vsg_max:
+            dt = dvs / r_n1
+            vsg = min(vsg + dvs, vsg_max)
+        else:
+            dt = 0.01 * vdd * c_out / max(tab.current_at_vgs(*m5_kind, w5, vsg_max) - i8, 1e-12)
+        i = tab.current_at_vgs(*m5_kind, w5, vsg) - i8
+        dv = max(i, 0.0) * dt / c_out
+        for lv in levels:
+            if lv not in marks and v < lv <= v + dv:
+                marks[lv] = t + dt * (lv - v) / dv
+        t, v = t + dt, v + dv
+        if len(marks) == 2:
+            return (levels[1] - levels[0]) / (marks[levels[1]] - marks[levels[0]])
+    raise ValueError("the rising edge did not reach 80% of vdd")
+
+
 def first_stage_time(a1, slope, tau, y0):
     """The time after the crossing at which n1 reaches its balance: first_stage_fall = 0
     (bisection; the fall rises through zero once)."""
@@ -119,9 +147,9 @@ def figures(tab, pts, m1_dev, m4_dev, avt, wires, corner, currents):
     # middle of the span, so M5's VSG reaches vdd - (vmid - VGS1 at I7)
     vmid = (p["vlo"] + p["vhi"]) / 2
     vgs_pair = tab.at_density(m1_dev[0], m1_dev[1], i7 / (m1_dev[2] / m1_dev[1]))["vgs"]
-    i5 = tab.current_at_vgs(*m4_dev[:2], m5["w"], min(vdd - (vmid - vgs_pair), VGS_TABLE_MAX))
     c_out = c2 + cc
-    rise = max(i5 - i8, 0.0) / c_out
+    vsg_max = min(vdd - (vmid - vgs_pair), VGS_TABLE_MAX)
+    rise = rise_slew(tab, m4_dev[:2], m5["w"], i8, m5["vgs"], vsg_max, i7 / (c1 + cc), c_out, vdd)
     fall = i8 / c_out
     # the delay at each end of the span: the tail current moves with the tail node, which
     # follows the common mode: I7 +- gds7 (vhi - vlo)/2 about the middle; gm1 and the pair's

@@ -41,8 +41,8 @@ Round 1
      - `out_of_reach` goes on the locked row, outside the project, once three recorded attempts stand in a closing note; release runs `signoff run --release`
      - no test (the locked file is not the project's to change)
    * - DR-8 pfet_01v8 loads cap the CMIR; crossings
-     - specs/ota.toml chooses pfet_01v8_lvt loads and an nfet_01v8_lvt pair; the sizer computes both CMIR bounds at every corner of the specification from the tables and stops unless [vlo, vhi] lies inside with 50 mV to spare; benches/step.sp runs the follower between vlo and vhi at the three corners; the study corners ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.62 V, 125 C) of specs/ota.toml get their own tables from make char, and the sizer prints both bounds there (designs/ota/ota.sizing.json, section study; tests/test_size.py::test_study_corners_printed_not_judged); make study (bowgm/study.py, tests/test_study.py) runs benches loop, step, enable and supply on the extracted layout at ss_cold and ff_hot, after a tt run that must reproduce signoff's figures, into doc/reports/study-ota.md
-     - covered: the equations at every corner, the benches at the crossings (make study; figures for information, judged against nothing). Find of make study: at ff_hot the power-down current ipd_na is 377.7, over the 100 nA that the specification holds at its own three corners (all other study figures inside its limits)
+     - the OTA's spec file (designs/ota/spec.toml) chooses pfet_01v8_lvt loads and an nfet_01v8_lvt pair; the sizer computes both CMIR bounds at every corner from the tables and refuses a sizing unless [vlo, vhi] lies inside with 50 mV to spare and the lower bound stays 50 mV under the integrator's vstart (0.68 V), the lowest input common mode in use; tests/test_size_judge.py holds the stop: each bound just past and just inside its margin at each corner, one corner past and one inside in both orders, the worse of two corners named, and the vstart bound (test_lowest_input_common_mode_in_use_sets_the_bottom); benches/ota/step.sp runs the follower between vlo and vhi at the three corners; the study corners ss_cold and ff_hot get their own tables and the sizer prints both bounds there (tests/test_size.py::test_study_corners_printed_not_judged); make study runs the benches at the crossings and prints each figure beside the specification's limit with no verdict (tests/test_study.py::test_report_prints_limits_beside_the_figures_with_no_verdict)
+     - covered. Figures, not findings: the power-down current at ff_hot (ff, 1.62 V, 125 C) was 377.7 nA (make study on commit 0a1527c, the first release's sizing); at ff 1.98 V 125 C, outside the specification, 544.2 nA (make beyond on commit 0a1527c); the re-sized OTA's figures are in doc/reports/study-ota.md and beyond-ota.md with their runs
    * - DR-9 ngspice's two default threads stall
      - signoff's run folders carry `set num_threads=1` (seen in build/signoff/ota.sim.loop/spice/.spiceinit); every run of bowgm/spice.py writes its own folder's .spiceinit with it; tests/test_char.py::test_one_thread_cpu_within_wall: a run of over 0.5 s uses at most 1.05 times its wall time in CPU
      - covered
@@ -67,7 +67,7 @@ Round 2
      - what covers it
      - state
    * - R2-1 a guard ring or ground strap joined to vss only through the substrate passes every check
-     - the case holds: a probe on a scratch copy of the v0 layout kept M8's guard-ring metal off the vss rail and `signoff run --only drc,lvs,pex` still passed, as did `--only spec`, because extraction joins every tap through the one substrate node. Now `make check-layout` (layout/check.py, part of `make check`) traces vss and vdd in the GDS through li, metal, contacts and vias only (no diffusion, well or substrate joins): every p+ tap (the pair's guard ring and every nmos tap ring) and every nmos source strap joined to a p+ tap must reach the vss label, every n-well tap the vdd label. tests/test_layout_check.py::test_closed_unconnected_ring_fails_the_vss_trace draws a closed guard ring whose metal stops short of the vss rail and sees the check fail naming it; on the current layout the trace passes for 7 p+ taps, 5 n-well taps and 39 nmos source straps
+     - the case holds: a probe on a scratch copy of the v0 layout kept M8's guard-ring metal off the vss rail and `signoff run --only drc,lvs,pex` still passed, as did `--only spec`, because extraction joins every tap through the one substrate node. Now `make check-layout` (layout/check.py, part of `make check`) traces vss and vdd in the GDS through li, metal, contacts and vias only (no diffusion, well or substrate joins): every p+ tap (the pair's guard ring and every nmos tap ring) and every nmos source strap joined to a p+ tap must reach the vss label, every n-well tap the vdd label. tests/test_layout_check.py::test_closed_unconnected_ring_fails_the_vss_trace draws a closed guard ring whose metal stops short of the vss rail and sees the check fail naming it; test_ntap_off_the_vdd_label_fails_the_vdd_trace and test_nmos_source_strap_off_vss_fails_the_vss_trace draw an n-well tap off the vdd label and an nmos source strap off vss
      - covered
    * - R2-2 the Verilog-A model can ignore enable and still pass
      - tests/test_views_model.py runs the committed views/ota.va (compiled by openvaf in tmp_path) and the extracted layout at tt in the same decks: benches/loop.sp (gain within 1 dB, UGF within 10%, phase margin within 5 degrees), benches/step.sp (slew within 10%, each edge), benches/model_enable.sp, an en 1-0-1 run (power-down output voltage within 50 mV, enable-to-settle time within 25%), and benches/model_swing.sp (open-loop output high and low limits within 50 mV each), each tolerance with its reason in the test's docstring; a copy of the model with the enable factor made 1 passes gain, UGF, phase margin, slew and limits and fails the power-down voltage (0.9 V against 0.7 uV) and the settle time (0 against 0.32 us)
@@ -98,6 +98,80 @@ Round for the next release
    * - NR-5 the 45-minute CI budget is asserted, not counted
      - one run of each kind timed and counts x times per configuration in each closing note; not built yet (signoff/pending: block:comparator, block:integrator, block:adc8)
      - open: not built
+
+
+Review of the first release's code
+----------------------------------
+
+.. list-table:: Review of the first release's code (commit b8fb7ba)
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - finding
+     - what covers it
+     - state
+   * - RV-1 the sizer's judge tested by one case (a min/max swap and the CMIR stops switched off left every test passing)
+     - tests/test_size_judge.py: every judged row just past and just inside its margin at each corner, one corner past and one inside in both orders, the worse of two corners named, every row listed at once, garbled predictions refused; five mutants of the first judge (idd worst with min, slew worst with max, CMIR stops off, gain and PM worst with max) each failed tests there; the sizer issue replaced that judge and kept the tests
+     - covered
+   * - RV-2 the device tables' second simulation left out the columns the sizer reads and the passives
+     - make check-tables (bowgm/char.py cross_check) at tt, L = 1 um and at ss_hot, L = 2 um: .op of the table's device (ID, gm, gds, lambda, Vt, ID at VSB = 0.3 V), .op of a W = 20 um, nf = 4 device (ID/(W/L)), .ac at 1 MHz (cgg, cgg_tot, cgd, cdd, cdg), a 15 um res_xhigh_po_0p35 and a 15 um MIM square against the passives' fit at tt and ss_hot; tests/test_char.py: a table with id_wl_a or id_vsb03_a halved, cgg_f, cgg_tot_f, cgd_f or cdg_f doubled, cdd_f halved, rsh or the MIM area doubled each fails naming the column
+     - covered
+   * - RV-3 layout/check.py's tests tried only the crudest cases
+     - tests/test_layout_check.py with cases drawn by tests/cases/draw_layout_cases.py: centroids 20 nm and 11 nm off in x and in y fail naming the axis, 5 nm off passes; an n-well tap off the vdd label and an nmos source strap off vss fail their traces; scratch mutants (limit loosened 100 times, y ignored, the vdd trace's per-tap check skipped, the strap trace off) each failed a new test
+     - covered
+   * - RV-4 the study judged figures against the specification's limits
+     - bowgm/study.py prints each figure beside its row's limit with no verdict; spec_limits and inside and their test are gone; tests/test_study.py::test_report_prints_limits_beside_the_figures_with_no_verdict and test_report_gives_the_ff_hot_power_down_current_and_its_run
+     - covered
+   * - RV-5 planted bugs outside tests/faults without saying so
+     - tests/faults/eq-gm-closed-alone.patch, eq-zero-closed-alone.patch, eq-gm-closed-and-derive.patch and model_ignores_enable.patch, each opening with its deliberate-test-bug line, applied to copies by tests/test_equations_check.py and tests/test_views_model.py
+     - covered
+   * - RV-6 figures without their run, or stale
+     - bowgm/stamp.py stamps the proof, mc, study, beyond and sizer-study reports and the signoff run with command, commit and uncommitted changes (tests/test_stamp.py); the datasheet takes the signoff run's stamp, its corners from the limits file, and fails on a missing or garbled figure (tests/test_datasheet.py); tests/test_views_model.py and the hand-sizing page name their runs
+     - covered
+   * - RV-7 within_abs untested; proof.agrees without a garbled case
+     - tests/test_compare.py (within_abs, within_db, within_rel just inside and past in both orders, garbled values and limits); tests/test_size.py::test_proof_garbled_input_fails and test_proof_stops_on_a_garbled_simulation
+     - covered
+   * - RV-8 two documentation folders citing each other by file name
+     - doc/ holds the datasheet, reports, images and this one review table; docs/ and its review table are gone
+     - covered
+   * - RV-9 the README's tool list, fixtures and repository table
+     - README.md: tools with xschem, openvaf and PDK_ROOT, tests/fixtures/ (files from elsewhere, listed in its README), the repository table with views/, lef/, doc/ and .ci/, and what make and make check run with their times
+     - covered
+   * - RV-10 no table of the OTA beyond the specification
+     - make beyond (bowgm/beyond.py): phase margin at 1, 2 and 3 pF, CMRR at vlo and vhi, ipd at ff 1.98 V 125 C on the extracted layout through signoff sim --at, into doc/reports/beyond-ota.md and the datasheet's section, figures only (tests/test_beyond.py)
+     - covered
+
+Review of the sizer
+-------------------
+
+.. list-table:: Review of the sizer as a tool
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - finding
+     - what covers it
+     - state
+   * - SZ-1 the phase-margin estimate optimistic by 4 to 41 deg (C1 was M5's gate only; the design step ignored C1; the proof never checked PM)
+     - bowgm/twostage.py small_signal: C1 and C2 from the tables' capacitances (M5's gate with overlaps less its Cgd, M2's and M4's drains, M5's and M8's drains, the load, the wiring), Cc' = Cc + Cgd5, the loop gain as the lecture's transfer function with Rz (miller_rz_s1..s3), the mirror's pole and zero, the pair's right-half-plane zero (from the tables' cdg_f) and, in the follower, the pair's input capacitance on out; tests/test_size.py::test_phase_margin_against_the_nodal_solution_and_c1 (within 1 deg of a nodal solution; C1 doubled moves both by more than 3 deg); the proof's PM row (within 5 deg: make proof gave -0.26 to -0.05 deg on the re-sized OTA at the three corners); the sizer study's worst PM deviation -6.8 deg
+     - covered
+   * - SZ-2 nothing searched: slew, idd and gain followed the fixed choices
+     - bowgm/search.py: coordinate descent over the spec's [search] lists from five starts, each candidate at the least current (and for the OTA the Cc) that meets every row, then the quantised sizing from its own drawn sizes; tests/test_size.py::test_search_keeps_the_cheaper_of_two_candidates and test_quantised_choice_keeps_the_cheaper (both orders); the re-sized OTA signs off at 54.3 uA worst-corner supply against 72.4
+     - covered
+   * - SZ-3 the UGF spread 2.6 times between ss_hot and ff_cold with the resistor bias
+     - each corner's currents predicted from RB and M6 at that corner; the search judges every row at every corner, so the worst PM and idd at ff_cold are met there; the spread itself stays (the bias topology is the plan's)
+     - covered for the judging; the spread is the topology's
+   * - SZ-4 the proof could not run on a design that misses a row
+     - bowgm/sim.py outcome: a run that missed a row (signoff's exit 1 with every row measured) keeps its figures; a run with no figure fails; tests/test_sim.py on signoff's own outputs in tests/fixtures
+     - covered
+   * - SZ-5 the judge named only the first failing row; no hint for PM or idd; a bound quoted after margin
+     - bowgm/size.py judge lists every failing row with its predicted value, the limit, the margin, the need and the choice that moves it; tests/test_size_judge.py::test_every_row_past_is_listed and test_two_rows_past_are_both_listed_in_both_orders
+     - covered
+   * - SZ-6 a new specification only by editing the locked file
+     - python -m bowgm size NAME --limits FILE --spec FILE --out FILE; tests/test_size.py garbled, missing, unit-less, wrong-unit and nokit limits files; make sizer-study runs 13 limits files of the locked form (doc/reports/sizer-study.md)
+     - covered
+   * - SZ-7 Rz under the kit's smallest resistor
+     - bowgm/kit.py reads the generators' smallest and largest W and L from Magic's sky130 device generators; every drawn size is checked and a candidate the kit cannot draw gives way to the next; resistors are drawn at least at the smallest length; tests/test_kit.py
+     - covered
 
 
 The cases of round 2

@@ -9,12 +9,13 @@ MAGIC ?= magic
 # The blocks built so far (architecture 12.5); each issue appends its own. A block's files are
 # designs/NAME/ (block.toml, spec.toml, topology.toml, NAME.sizing.json), layout/NAME.py and its
 # configuration signoff/NAME.toml: a block of BLOCKS without one of them is an error, not a skip.
-BLOCKS := ota
+BLOCKS := ota comparator
 BLOCK_FILES = signoff/$(1).toml designs/$(1)/block.toml designs/$(1)/spec.toml designs/$(1)/topology.toml \
 	designs/$(1)/$(1).sizing.json layout/$(1).py
 $(foreach b,$(BLOCKS),$(foreach f,$(call BLOCK_FILES,$(b)),$(if $(wildcard $(f)),,$(error block $(b) of BLOCKS has no $(f)))))
 # Each block's views, made before its signoff run (the OTA's: make views).
 VIEWS_ota := build/views/ota.osdi
+VIEWS_comparator := build/views/comparator.sym
 
 .PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report \
 	size proof mc study beyond datasheet check-layout lef sizer-study sizer-study-short
@@ -95,7 +96,10 @@ check-layout-%: build/$$*/$$*.gds
 # and the Verilog-A model fitted to the tt figures of the extracted layout (signoff sim) and
 # compiled by openvaf. signoff's [[rebuilt]] holds the committed views/ota.sym and views/ota.va
 # equal to these; after a change, `make views` and copy build/views/ota.sym and ota.va to views/.
-views: build/views/ota.osdi
+views: build/views/ota.osdi build/views/comparator.sym
+# The comparator's view is its xschem symbol alone (architecture 12.2).
+build/views/comparator.sym: build/comparator/comparator.spice bowgm/views.py designs/comparator/block.toml
+	$(PY) -m bowgm views comparator build/views
 build/views/ota.osdi: build/ota/ota.spice build/ota/ota.gds bowgm/views.py bowgm/sim.py bowgm/spice.py \
 		$(wildcard benches/ota/*.sp) signoff/ota.toml signoff/ota.limits.toml designs/ota/block.toml
 	@t=$$(date +%s); $(PY) -m bowgm views build/views; s=$$?; \

@@ -79,8 +79,21 @@ def check_tables():
 
 
 def views_command(args):
-    """The xschem symbol and the Verilog-A model in OUTDIR (default build/views): bowgm/views.py."""
+    """The xschem symbol and the Verilog-A model in OUTDIR (default build/views): bowgm/views.py.
+    `views NAME OUTDIR` with another block's NAME writes its symbol alone, from
+    build/NAME/NAME.spice."""
     from bowgm import views
+    if len(args) == 2 and args[0] != views.CELL:
+        name, out = args
+        try:
+            text = views.symbol(views.subckt_ports(f"build/{name}/{name}.spice", name), f"build/{name}/{name}.spice", name)
+        except (OSError, views.ViewError) as err:
+            print(f"views: {err}", file=sys.stderr)
+            return 1
+        Path(out).mkdir(parents=True, exist_ok=True)
+        (Path(out) / f"{name}.sym").write_text(text)
+        print(f"views: {out}/{name}.sym written")
+        return 0
     if len(args) > 1:
         print("usage: python -m bowgm views [OUTDIR]", file=sys.stderr)
         return 2

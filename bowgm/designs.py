@@ -84,14 +84,21 @@ def load_block(name, root=ROOT):
     proof = {}
     for fig, entry in data.get("proof", {}).items():
         where = f"proof.{fig}"
-        if not isinstance(entry, dict) or set(entry) != {"bench", "simulated", "predicted", "kind", "tolerance"}:
-            raise DesignError(f"{path}: '{where}' must hold exactly bench, simulated, predicted, kind and tolerance")
+        if not isinstance(entry, dict) or not ({"bench", "simulated", "predicted", "kind", "tolerance"} <= set(entry)
+                                               <= {"bench", "simulated", "predicted", "kind", "tolerance", "nth"}):
+            raise DesignError(f"{path}: '{where}' must hold bench, simulated, predicted, kind and tolerance (and "
+                              f"nth where the bench prints the figure more than once)")
+        nth = entry.get("nth", 1)
+        if isinstance(nth, bool) or not isinstance(nth, int) or nth < 1:
+            raise DesignError(f"{path}: '{where}.nth' {nth!r} is not a whole number from 1")
         if entry["kind"] not in PROOF_KINDS:
             raise DesignError(f"{path}: '{where}.kind' {entry['kind']!r} is not one of {', '.join(PROOF_KINDS)}")
         tol = entry["tolerance"]
         if isinstance(tol, bool) or not isinstance(tol, (int, float)) or not tol > 0:
             raise DesignError(f"{path}: '{where}.tolerance' {tol!r} is not a positive number")
-        proof[fig] = (_text(path, f"{where}.bench", entry["bench"]), _text(path, f"{where}.simulated", entry["simulated"]),
+        # the n-th value the bench prints under the name: "NAME[n]" where the block names n
+        simulated = _text(path, f"{where}.simulated", entry["simulated"]) + (f"[{nth}]" if "nth" in entry else "")
+        proof[fig] = (_text(path, f"{where}.bench", entry["bench"]), simulated,
                       _text(path, f"{where}.predicted", entry["predicted"]), entry["kind"], float(tol))
     subcells = data.get("subcells", [])
     if not isinstance(subcells, list) or not all(isinstance(s, str) for s in subcells):

@@ -19,6 +19,7 @@ unlisted miss, and a listed row that now agrees, fail the run. Report:
 doc/reports/proof-NAME.md.
 """
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -76,6 +77,28 @@ def listed_misses(name, path=PENDING):
     return rows
 
 
+def printed_name(simulated):
+    """("NAME", n) of a proof's simulated figure "NAME" or "NAME[n]": the n-th value the
+    bench prints under NAME (the ramp bench prints delay_ns once at vlo, then at vhi)."""
+    m = re.fullmatch(r"(\w+)(?:\[(\d+)\])?", simulated)
+    if not m:
+        raise ProofError(f"simulated figure {simulated!r} is not NAME or NAME[n]")
+    return m.group(1), int(m.group(2) or 1)
+
+
+def nth_value(found, simulated, key):
+    """The value of a simulated figure from a bench's lists of printed values: the only one,
+    or the n-th where the block names it; a name printed more often with different values
+    and no n, or too few times, fails."""
+    name, n = printed_name(simulated)
+    values = found[name]
+    if "[" not in simulated and len(set(values)) > 1:
+        raise ProofError(f"{key}: {name} printed {len(values)} times with different values and no nth")
+    if len(values) < n:
+        raise ProofError(f"{key}: {name} printed {len(values)} times, not {n}")
+    return values[n - 1]
+
+
 def run_proof(name, root="."):
     """The proof's rows of block NAME: for each corner and figure, the prediction against the
     simulation; a figure that is not a finite number fails naming its key."""
@@ -98,25 +121,28 @@ def run_proof(name, root="."):
     limits = load_limits(root / p["limits"])
     benches = {}
     for fig, (bench, simulated, _, _, _) in block["proof"].items():
-        benches.setdefault(bench, []).append(simulated)
+        name_ = printed_name(simulated)[0]
+        if name_ not in benches.setdefault(bench, []):
+            benches[bench].append(name_)
     rows = []
     with ThreadPoolExecutor(2) as pool:
         for corner in limits["corner"]:
             # the schematic has no wiring: its predictions leave the spec's wiring out
             pred = size.evaluate(sizing, corner, root / "tables", corner["params"]["cload"], wiring=False)
-            runs = {b: pool.submit(sim, b, corner["name"], names, config=block["config"], root=root)
+            runs = {b: pool.submit(sim, b, corner["name"], names, config=block["config"], root=root, every=True)
                     for b, names in benches.items()}
             got = {b: r.result() for b, r in runs.items()}
             for fig, (bench, simulated, pname, kind, tol) in block["proof"].items():
                 key = f"proof:{name}:{fig}:{corner['name']}"
                 if pname not in pred:
                     raise ProofError(f"{key}: the sizer predicts no {pname}")
+                value = nth_value(got[bench], simulated, key)
                 try:
-                    ok, text = agrees(kind, pred[pname], got[bench][simulated], tol)
+                    ok, text = agrees(kind, pred[pname], value, tol)
                 except ProofError as err:
                     raise ProofError(f"{key}: {err}") from None
                 rows.append({"key": key, "figure": fig, "corner": corner["name"],
-                             "predicted": pred[pname], "simulated": got[bench][simulated], "ok": ok, "text": text})
+                             "predicted": pred[pname], "simulated": value, "ok": ok, "text": text})
     return rows
 
 

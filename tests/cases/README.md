@@ -44,3 +44,8 @@
 | cmp-wake-dip.sp | stand-in comparator whose out, after en rises, goes high at 44.6 ns, low at 102.2 ns and high for good at 183.3 ns (a 200 ns filter of en and three thresholds), 1 ns output | settle_ns from the last rise: 183.3 + 2.3 (ln 10 x 1 ns) + about 0.5 ns |
 | cmp-five-ports.sp | a comparator subcircuit without its en port | every comparator bench fails to run |
 | specs/*.limits.toml | the sizer study's cases (make sizer-study, bowgm/sizer_study.py): thirteen limits files of the locked form, each with its load and the six binding rows' limits, spanning 1 to 5 pF, 1 to 20 MHz, 10 to 400 uA, 60 to 78 dB, 1 to 10 V/us and 55 to 65 deg; each file's comment says what the case is. The two named infeasible-* are specifications no OTA of this block's form can meet, with the reason in the comment | every file passes `signoff validate`; the infeasible ones are refused by the sizer; every other one is sized, and signoff's misses on its design stand on signoff/pending |
+| int-ideal.sp | stand-in integrator: an ideal integrator at {int_slope} V/s from rst's mid-edge, out = it + {int_offset}; with rst high it relaxes to vstart (en low: to vss) in {int_tau}; draws {int_idd} ramping, {int_ihold} held, {int_ipd} with en low | ramp: slope_vus = int_slope, nonlin_mv 0, offset_mv = int_offset with its sign; settle_us = 0.5 ns + int_tau ln(vstart/(0.01 vstart + int_offset)), or 6 us where the offset puts out outside the band; idd_ua and ipd_na equal to the currents, with their sign |
+| int-bow.sp | stand-in integrator whose out = vstart + {int_offset} + {int_slope} u + {int_curv} u^2, u after rst's mid-edge | slope, bow and start error of the hand figures of a parabola on its vlo-vhi window (tests/test_integrator_benches.py) |
+| int-dead.sp | stand-in integrator whose out is held at vss | ramp_fit.py fails (out never reaches vlo); settle_us 6 us, the window |
+| int-five-ports.sp | an integrator subcircuit without its en port | every integrator bench fails to run |
+| ramp_cases.py | script that writes synthetic runs of the ramp bench (ramp_out.txt and ramp_par.txt) into a folder at test time: straight ramps with start errors and slopes each side of the limits, parabolas of known bow, single-point errors, slow, dead and flat ramps, coarse time steps, garbled and missing files (its docstring lists them; no waveform is committed) | ramp_fit.py gives the hand figures, and fails naming the file on the slow, dead, flat, coarse (49 points), early-ending, garbled and missing cases |

@@ -98,6 +98,10 @@ def read_spec(path, block):
                 if raw not in FLAVOURS:
                     raise SizeError(f"{path}: '{name}' must be one of {', '.join(FLAVOURS)}, not {raw!r}")
                 spec[key] = raw
+            elif unit == "path":
+                if not isinstance(raw, str) or not raw.strip():
+                    raise SizeError(f"{path}: '{name}' must be a file's path, not {raw!r}")
+                spec[key] = raw
             elif unit == "param":
                 parts = str(raw).split()
                 if not isinstance(raw, str) or len(parts) != 2:
@@ -210,16 +214,18 @@ def needs_of(spec, rows, block):
         if want and r["unit"] != want:
             raise SizeError(f"row {r['name']}: unit {r['unit']!r} is not {want}, the unit of {fig}")
         keys, mkey, hint = block.ROWS[fig]
-        kind = "min" if "min" in r else "max"
-        limit = r[kind]
-        m = spec[mkey]
-        unit = block.SCHEMA["margins"][mkey]
-        sign = 1 if kind == "min" else -1
-        need = limit * (1 + sign * m) if unit == "%" else limit + sign * m
-        # a row over mismatch samples is judged at the typical corner, where signoff samples it
-        out[fig] = {"row": r["name"], "keys": keys, "kind": kind, "limit": limit, "margin": spec["margin_text"][mkey],
-                    "need": need, "hint": hint, "unit": r.get("unit", ""), "stretch": bool(r.get("stretch")),
-                    "corners": ["tt"] if r.get("samples") else None}
+        for kind in [k for k in ("min", "max") if k in r]:
+            limit = r[kind]
+            m = spec[mkey]
+            unit = block.SCHEMA["margins"][mkey]
+            sign = 1 if kind == "min" else -1
+            need = limit * (1 + sign * m) if unit == "%" else limit + sign * m
+            # a row over mismatch samples is judged at the typical corner, where signoff samples it;
+            # a row with both bounds gives two needs, the second keyed FIGURE:max
+            key = fig if kind == "min" or "min" not in r else f"{fig}:max"
+            out[key] = {"row": r["name"], "keys": keys, "kind": kind, "limit": limit, "margin": spec["margin_text"][mkey],
+                        "need": need, "hint": hint, "unit": r.get("unit", ""), "stretch": bool(r.get("stretch")),
+                        "corners": ["tt"] if r.get("samples") else None}
     return out
 
 
@@ -238,7 +244,7 @@ def judge(needs, corners, pred, low_max, cmir_margin, margin_text="", hints=None
     names = [c["name"] for c in corners]
     if sorted(pred) != sorted(names):
         raise SizeError(f"predictions for corners {sorted(pred)}, specification's corners {sorted(names)}")
-    keys = [k for n in needs.values() for k in n["keys"]] + ["cmir_low_v", "cmir_high_v"]
+    keys = [k for n in needs.values() for k in n["keys"]] + (["cmir_low_v", "cmir_high_v"] if low_max else [])
     for name in names:
         for key in keys:
             v = pred[name].get(key)
@@ -261,7 +267,7 @@ def judge(needs, corners, pred, low_max, cmir_margin, margin_text="", hints=None
                               "predicted": worst[2], "limit": f"{n['kind']} {n['limit']:g}", "margin": n["margin"],
                               "need": n["need"], "hint": n["hint"]})
     hints = hints or {}
-    for bound in ("low", "high"):
+    for bound in (("low", "high") if low_max else ()):
         worst = None
         for c in corners:
             p = pred[c["name"]]
@@ -308,7 +314,9 @@ def size(name, spec_path, limits_path, tables_root="tables"):
                 raise SizeError(f"{limits_path}: corner {c['name']} has no params.{p}")
     needs = needs_of(spec, limits.get("spec", []), block)
     lowest = param_of(spec_path, spec["lowest_input_cm"]) if spec.get("lowest_input_cm") else {}
-    low_max = cm_low_max(spec, corners, lowest)
+    # a block without a CMIR margin (the integrator, whose input is the OTA's) judges no CMIR
+    low_max = cm_low_max(spec, corners, lowest) if "cmir" in spec else {}
+    cm_margin = (spec.get("cmir", 0.0), spec.get("margin_text", {}).get("cmir", ""))
     for f in block.FORMULAS:
         eq.check(f)
     try:
@@ -319,20 +327,19 @@ def size(name, spec_path, limits_path, tables_root="tables"):
         if "pred" not in rec:
             raise SizeError(f"no candidate of the search could be evaluated ({summary['candidates']} tried): "
                             f"{rec.get('error', '')}") from None
-        fails = judge(needs, corners, rec["pred"], low_max, spec["cmir"], spec["margin_text"]["cmir"], block.HINTS)
+        fails = judge(needs, corners, rec["pred"], low_max, *cm_margin, block.HINTS)
         note = ""
         if not fails:
             allow = getattr(block, "ALLOW", {})
             fails = judge({f: {**n, "need": n["need"] + allow.get(f, 0) * (1 if n["kind"] == "min" else -1)}
-                           for f, n in needs.items()}, corners, rec["pred"], low_max, spec["cmir"],
-                          spec["margin_text"]["cmir"], block.HINTS)
+                           for f, n in needs.items()}, corners, rec["pred"], low_max, *cm_margin, block.HINTS)
             note = (" (it meets every row with its margin, but not with the search's allowance for drawing in "
                     f"fingers: {', '.join(f'{k} {v:g}' for k, v in allow.items())})")
         raise SizeError(f"no candidate of the search ({summary['candidates']} tried) meets every row; the least "
                         f"missing one ({describe(rec['x'])}){note} has " + fail_text(fails)) from None
     except (TableLookupError, char.TableError) as err:
         raise SizeError(str(err)) from None
-    fails = judge(needs, corners, pred, low_max, spec["cmir"], spec["margin_text"]["cmir"], block.HINTS)
+    fails = judge(needs, corners, pred, low_max, *cm_margin, block.HINTS)
     if fails:
         raise SizeError(f"the quantised sizing ({describe(body['design'])}) has " + fail_text(fails))
     try:

@@ -2,7 +2,7 @@
 predict(sizing, corner, tables_root), the only block-specific Python of the sizer."""
 import importlib
 
-BLOCKS = ("ota", "comparator")
+BLOCKS = ("ota", "comparator", "integrator")
 
 
 class BlockError(Exception):

@@ -22,10 +22,11 @@ import math
 import sympy as sp
 
 # Imported in the order of the report: device relations first, then one stage after another.
-from . import device, cs, cg, sf, pair, cmrr, miller, slew, offset, noise, comparator  # noqa: F401,I001 (they register)
+from . import device, cs, cg, sf, pair, cmrr, miller, slew, offset, noise, comparator, integrator  # noqa: F401,I001 (they register)
 from .cg import cg_gain, cg_rin, cg_rin_full
 from .cmrr import cmrr_first_stage
 from .comparator import dead_zone, first_stage_fall, second_stage_time
+from .integrator import integrator_slope, ramp_lag
 from .core import FORMULAS
 from .cs import cs_mirror_gain
 from .device import gds_from_lambda, gm_from_veff, veff_from_gm_id, veff_square_law

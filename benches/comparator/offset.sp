@@ -2,8 +2,9 @@
 * inn at (vlo + vhi)/2; inp = inn + vdif, swept up. The trip is where out first crosses vdd/2
 * upward as inp rises (linear between sweep points); vos_mv = v(inp) - v(inn) there, rounded
 * to 0.1 uV: positive where inp must exceed inn by that much to turn out high. A coarse sweep
-* (+-50 mV, 10 sigma at the 5 mV row, 0.2 mV steps) finds the trip, a fine one (+-1 mV about
-* it, 2 uV steps) measures it. signoff runs the deck over fixed-seed mismatch samples for the
+* (+-50 mV, 10 sigma at the 5 mV row, 1 mV steps) finds the trip, a fine one (+-1 mV about
+* it, 10 uV steps, a hundredth of the 0.1 mV that a sigma is read to) measures it: 300 points
+* in all, for 30 samples on the extracted netlist. signoff runs the deck over fixed-seed mismatch samples for the
 * sigma; with no mismatch it is the systematic offset. A run whose out never crosses vdd/2
 * upward in a sweep prints an error line and no vos_mv: the run is void, never a figure.
 vsup vdd 0 {vdd}
@@ -18,7 +19,7 @@ let th = vdd/2
 let found = 0
 let lo = -50m
 let hi = 50m
-let step = 0.2m
+let step = 1m
 repeat 2
   dc vdif $&lo $&hi $&step
   let x = v(inp) - v(inn)
@@ -39,7 +40,7 @@ repeat 2
   let trip = vecmin(xc*up + 1*(1 - up))
   let lo = trip - 1m
   let hi = trip + 1m
-  let step = 2u
+  let step = 10u
 end
 if found = 0
   echo "Error: offset: out never crosses vdd/2 upward in the sweep of inp from $&lo to $&hi V about inn"

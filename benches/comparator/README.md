@@ -14,7 +14,7 @@ inp the moving one (its ramp).
 | levels.sp | op four times | out_high_vlo_v, out_low_vlo_v, out_high_vhi_v, out_low_vhi_v, margin_v | inn at vlo, then vhi; inp = inn + vod (out should be high), inn - vod (low); margin = least of (out - 0.9 vdd) and (0.1 vdd - out) |
 | enable.sp | tran, 4 us, steps at most 1 ns | settle_ns, vpd_v | inn at the middle, inp = inn + vod; en low from the start, rising at 1 us in 1 ns; settle: last upward crossing of 0.9 vdd after the edge, from the edge (0 if out never falls below it), 3000 (the window) where out ends below 0.9 vdd; vpd_v: highest out before the edge, judged by no row |
 | supply.sp | op twice | idd_ua (en = vdd), ipd_na (en = 0) | inn at the middle, inp = inn + vod; current into the cell's vdd pin, positive when drawn |
-| offset.sp | dc twice | vos_mv | inn at the middle, inp swept: +-50 mV in 0.2 mV steps, then +-1 mV about the trip in 2 uV steps; vos = v(inp) - v(inn) where out first crosses vdd/2 upward (positive: inp must exceed inn by it). signoff runs it over 30 fixed-seed mismatch samples for the sigma. No upward crossing: an error line and no figure, so the run is void |
+| offset.sp | dc twice | vos_mv | inn at the middle, inp swept: +-50 mV in 1 mV steps, then +-1 mV about the trip in 10 uV steps; vos = v(inp) - v(inn) where out first crosses vdd/2 upward (positive: inp must exceed inn by it). signoff runs it over 30 fixed-seed mismatch samples for the sigma. No upward crossing: an error line and no figure, so the run is void |
 
 The rows each figure feeds: ramp_delay (each delay_ns), delay_spread, single_transition (each
 transitions), output_levels, enable_settle, supply_current, powerdown_current (stretch),

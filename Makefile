@@ -8,7 +8,7 @@ MAGIC ?= magic
 B := build/ota
 
 .PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report \
-	size proof mc study beyond datasheet check-layout lef sizer-study sizer-study-short
+	size proof mc study beyond datasheet check-layout lef sizer-study sizer-study-short cosim
 .DELETE_ON_ERROR:
 
 all: venvs netlist layout proof signoff beyond datasheet
@@ -127,6 +127,17 @@ datasheet:
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# adc8's sequencer and counter (rtl/), compiled by Icarus for ngspice's d_cosim (the ivlng
+# bridge): decks name $ROOT/build/cosim/adc8_seq2, two sequencers in one top, since a deck holds
+# one d_cosim instance (design review NR-4). tests/test_adc8_*.py compile their own copies.
+cosim: build/cosim/adc8_seq build/cosim/adc8_seq2
+build/cosim/adc8_seq: rtl/adc8_seq.v
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s adc8_seq -o $@ rtl/adc8_seq.v
+build/cosim/adc8_seq2: rtl/adc8_seq2.v rtl/adc8_seq.v
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s adc8_seq2 -o $@ rtl/adc8_seq2.v rtl/adc8_seq.v
 
 pytest: netlist
 	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m pytest -q tests; s=$$?; \

@@ -84,8 +84,8 @@ Round for the next release
      - what covers it
      - state
    * - NR-1 the slope window does not close once the comparator's delay and the start error are counted; the count wraps
-     - the integrator's sizer against adc8's window, the slope proved within 1% on the extracted R and C, and the sequencer's cases at vin = 0.6 V and 1.55 V; not built yet (signoff/pending: block:integrator, block:adc8)
-     - open: not built
+     - the sequencer (rtl/adc8_seq.v) samples cmp as a level, gives code 0 and the under-range flag for a cmp high when rst falls, saturates at 255 with the over-range flag and ends every conversion by 256 periods after rst falls: tests/test_adc8_seq.py runs its Icarus bench (cmp never rising ends at edge 256 with 255 and over; a planted count without an end is caught) and tests/test_adc8_smoke.py runs benches/adc8/smoke.sp through d_cosim on a behavioural stand-in of the cell (vin = 0.6 V: code 0 and under, en high 1.02 us; 1.55 V: 255 and over, en high 6.12 us). The integrator's sizer against adc8's window, the slope proof and these cases on the transistor-level cell: not built yet (signoff/pending: block:integrator, block:adc8)
+     - open: cell not built
    * - NR-2 the ramp-delay model leaves out the first stage's dead zone
      - the comparator's delay prediction with the dead-zone term and its proof at three corners; not built yet (signoff/pending: block:comparator)
      - open: not built
@@ -93,8 +93,8 @@ Round for the next release
      - the comparator's proof rows and a dc sweep's second computation of its gain; not built yet (signoff/pending: block:comparator)
      - open: not built
    * - NR-4 two Icarus co-simulations in one deck; a shared supply in the energy
-     - adc8's smoke deck and the energy against a hand figure; not built yet (signoff/pending: block:adc8)
-     - open: not built
+     - rtl/adc8_seq2.v holds two sequencers in one Verilog top, and benches/adc8/smoke.sp has one d_cosim instance and a VDD source per cell; tests/test_adc8_smoke.py runs it on a behavioural stand-in of the cell: two conversions at once, each one's energy equal to vdd x idd x its en-high time within 0.1%. On the transistor-level cell: not built yet (signoff/pending: block:adc8)
+     - open: cell not built
    * - NR-5 the 45-minute CI budget is asserted, not counted
      - one run of each kind timed and counts x times per configuration in each closing note; not built yet (signoff/pending: block:comparator, block:integrator, block:adc8)
      - open: not built

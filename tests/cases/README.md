@@ -44,3 +44,6 @@
 | cmp-wake-dip.sp | stand-in comparator whose out, after en rises, goes high at 44.6 ns, low at 102.2 ns and high for good at 183.3 ns (a 200 ns filter of en and three thresholds), 1 ns output | settle_ns from the last rise: 183.3 + 2.3 (ln 10 x 1 ns) + about 0.5 ns |
 | cmp-five-ports.sp | a comparator subcircuit without its en port | every comparator bench fails to run |
 | specs/*.limits.toml | the sizer study's cases (make sizer-study, bowgm/sizer_study.py): thirteen limits files of the locked form, each with its load and the six binding rows' limits, spanning 1 to 5 pF, 1 to 20 MHz, 10 to 400 uA, 60 to 78 dB, 1 to 10 V/us and 55 to 65 deg; each file's comment says what the case is. The two named infeasible-* are specifications no OTA of this block's form can meet, with the reason in the comment | every file passes `signoff validate`; the infeasible ones are refused by the sizer; every other one is sized, and signoff's misses on its design stand on signoff/pending |
+| adc8-standin.sp | stand-in adc8 cell (no kit models): an inner ramp node "ramp" held at vstart while rst is high and rising at {adc8_slope} while rst is low and en high; a tanh comparator of ramp against vin into 1 kOhm and 1 pF (cmp at vss while en is low); {adc8_idd} from vdd while en is high | benches/adc8/smoke.sp gives the hand codes floor(((vin - vstart)/slope + 1.19 to 1.5 ns) fclk), the range cases and energy = vdd x adc8_idd x en-high time |
+| adc8-linearity-standin.sp | a linearity transient of five stand-in cells (vin 0.7 to 1.1 V) writing trips.txt and ramps.txt in the form benches/adc8/linearity.py reads | linearity.py reads it: INL and DNL under 0.01 LSB, code of vhi 181, and the smoke deck's codes either side of its transition 100 |
+| linearity_cases.py | writes synthetic trips.txt and ramps.txt into a test's folder: straight, bowed, stepped (a lost clock edge) and knotted ramps (transitions placed at will), with a delay per cell | the hand INL, DNL, code of vhi and LSB of tests/test_adc8_linearity.py's docstring |

@@ -1,0 +1,71 @@
+# Benches of adc8
+
+The converter's transistor-level cell (`adc8 vdd vss vstart vin rst en cmp`) runs beside its
+sequencer and counter, a behavioural Verilog model (rtl/adc8_seq.v; two of them in one top,
+rtl/adc8_seq2.v), through ngspice's d_cosim and Icarus (the ivlng bridge). `make cosim`
+compiles both into build/cosim/; a deck names `$ROOT/build/cosim/adc8_seq2` in its d_cosim
+model line, which signoff links into the run's folder (ngspice lowers the case of that path).
+One d_cosim instance a deck, and a VDD source per cell instance (design review NR-4). A log
+that says "mismatched XSPICE/co-simulator input counts" is a failed run: the vvp file was not
+found, the counter reads 0, and ngspice may hang after the warning.
+
+## The count (rtl/adc8_seq.v)
+
+Every step on a rising edge of the 50 MHz clock ({fclk}). A request (start rising) raises en;
+WAKE = 50 periods (1.0 us) later rst falls: that edge is t0, edge 0. At each edge k = 1, 2, ...
+after t0 cmp is sampled as a level; the code is the number of those edges at which cmp was
+still low, so cmp rising between edge k and edge k+1 gives code k, and transition k (code k-1
+to k) is the vin whose trip time is t0 + k/fclk. The conversion ends at the first edge that
+sees cmp high, or at edge 256 with code 255 and the over-range flag; a cmp already high at t0
+gives code 0 and the under-range flag at edge 1. At the end en falls, rst rises and done rises;
+en is high for WAKE + k periods (k the deciding edge, 1 to 256), at most 6.12 us.
+
+WAKE comes from the wake-up of the cells in the feasibility runs on the schematic (integrator
+enable settle 0.2 to 0.4 us, comparator delay 20 to 27 ns; architecture 12.2 and 12.3). The
+locked limits allow an integrator settle of up to 2 us and a comparator's of 1000 ns, so the
+signed-off cells' own settle figures set the number (`iverilog -P adc8_seq2.WAKE=N`).
+
+| deck or script | analysis | prints | method |
+|---|---|---|---|
+| smoke.sp | tran 8.2 us, steps at most 0.2 ns, one d_cosim instance (adc8_seq2) | code_a, done_a, over_a, under_a, time_a_us, en_a_us, energy_a_nj, and the same for b | two cells, xa at {vin_a} (default the middle of the span) and xb at {vin_b} (default vhi), each from its own VDD source; one request at 0.1 us; a 50 MHz d_osc clock; adc_bridge at vdd/2 into the Verilog, dac_bridge 0 / vdd with 1 ns edges out of it. code, done and flags read at the end; time: en rising through vdd/2 to done rising through vdd/2; en: en rising to en falling; energy: vdd times the charge from the cell's VDD source from en rising to en falling. An en that has not fallen by the end of the run leaves a failed measure, which voids the run |
+| linearity.py | post script of the linearity deck (written with the cell) | inl_lsb, dnl_lsb, code_vhi, lsb_mv; code_vlo, codes, lsb_line_mv, inl_k, dnl_k, delay_ns (one a cell), judged by no row; linearity.csv (k, vin_v, inl_lsb, dnl_lsb) | from trips.txt and ramps.txt in $SIGNOFF_DIR and $SIGNOFF_FCLK, $SIGNOFF_VLO, $SIGNOFF_VHI: each cell's delay is its trip time minus its ramp's crossing of its vin; between two cells the crossing is read on the upper cell's ramp and the delay is interpolated linearly; transition k where the trip time is edge k; INL and DNL of the codes between vlo and vhi against the line through the end transitions; its docstring gives the file formats and every rule |
+
+## What the linearity deck writes in $SIGNOFF_DIR
+
+Five or more cells in one transient, each at its own vin from vlo to vhi (the lowest at or
+below vlo, the highest at or above vhi), rst falling in all at t0 as the convert deck's
+dac_bridge lets it fall from a clock edge (vdd to 0 in 1 ns from t0), each ramp past vhi.
+
+- trips.txt, by `set numdgt=12` and `print t0 vin_1 trip_1 ... vin_n trip_n > trips.txt`:
+  `name = value` lines; t0 in s, vin_i in V, trip_i the time cell i's cmp first rises
+  through vdd/2 after t0, in s (a plot's name before a dot, as in tran1.trip_1, is dropped).
+- ramps.txt, by `set wr_singlescale`, `set wr_vecnames` and `wrdata ramps.txt v(x1.NET) ...
+  v(xn.NET)`: a header line starting with `time`, then one row a time point, the cells'
+  inner ramp nets in the order 1 .. n. On an extracted netlist the ramp net must be labelled
+  in the cell's top level to be probed.
+
+tests/cases/adc8-linearity-standin.sp writes both files in this form on the stand-in.
+
+## Tests
+
+- tests/test_adc8_seq.py: the Icarus benches rtl/tb_adc8_seq.v (twelve conversions: codes
+  100, 99 and 100 1 ns either side of edge 100, 1, 0, 0 with under, 254, 255, 255 with over
+  for cmp never rising and for cmp rising after edge 256, a glitch of cmp ignored, a second
+  request ignored; the times of en, rst and done; a request held high starts one conversion;
+  at WAKE = 50, 1 and 7) and rtl/tb_adc8_seq2.v (two sequencers, one request); two planted bugs
+  (tests/faults/adc8_seq_off_by_one.patch, adc8_seq_no_end.patch) must be caught.
+- tests/test_adc8_linearity.py: the post script on synthetic files (tests/cases/linearity_cases.py):
+  a straight ramp with a constant delay (INL = DNL = 0), bows of either sign against the hand
+  INL and DNL of a parabola against its chord, one lost clock edge (DNL = 1 - 2/(N + 1) over N
+  codes), a tent in the delay at the middle cell (INL = the tent's height in periods), unequal
+  errors in both orders and signs, each row's figure just either side of its limit, and missing,
+  garbled or cut files, a missing variable, too few cells, cells that do not span the input
+  range, a ramp that never reaches vhi, a trip before t0 and a falling transfer, each of which
+  must fail naming the file or the cell.
+- tests/test_adc8_smoke.py: smoke.sp on the behavioural stand-in tests/cases/adc8-standin.sp
+  in plain ngspice: the hand codes at the middle of the span and vhi (94 and 181 at 0.116
+  V/us), the under- and over-range cases at 0.6 V and 1.55 V (en falling after 1.02 us and
+  6.12 us, the flags set), energy = vdd x idd x en-high time, the codes 0.3 LSB either side of
+  transition 100 of the linearity form's transfer (the stand-in's linearity deck through
+  linearity.py) and its code of vhi, and a run without its vvp file, which must fail on the
+  "mismatched" warning.

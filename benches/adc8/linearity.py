@@ -61,8 +61,9 @@ or above its instance's vin, a trip at or before t0, a transfer that falls anywh
 vlo and vhi by more than 0.001 periods (transition k would not be one vin) or fewer than two
 codes: each stops with a message naming the file or the instance, and exit status 1.
 
-The ramp is an inner net of the cell: on an extracted netlist it can be probed only where the
-layout labels it in the cell's top level (`signoff help spec`, "A deck").
+The ramp is an inner net of the cell, probed as in the schematic (v(x1.ramp) for a net ramp
+of the cell); under a layout fault signoff reaches only nets labelled in the cell's top level
+(`signoff help spec`, "A deck"), so the layout should label it.
 """
 import bisect
 import math

@@ -41,8 +41,8 @@ dac_bridge lets it fall from a clock edge (vdd to 0 in 1 ns from t0), each ramp 
   through vdd/2 after t0, in s (a plot's name before a dot, as in tran1.trip_1, is dropped).
 - ramps.txt, by `set wr_singlescale`, `set wr_vecnames` and `wrdata ramps.txt v(x1.NET) ...
   v(xn.NET)`: a header line starting with `time`, then one row a time point, the cells'
-  inner ramp nets in the order 1 .. n. On an extracted netlist the ramp net must be labelled
-  in the cell's top level to be probed.
+  inner ramp nets in the order 1 .. n, probed as in the schematic; under a layout fault
+  signoff reaches only nets labelled in the cell's top level, so the layout should label it.
 
 tests/cases/adc8-linearity-standin.sp writes both files in this form on the stand-in.
 

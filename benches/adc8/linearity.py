@@ -3,8 +3,8 @@
 The post script of the linearity bench (architecture 12.4; signoff/adc8.limits.toml, rows
 inl, dnl, span_covered, lsb). signoff runs it after the deck, from the project's root, as
 `python3 benches/adc8/linearity.py`; it reads what the deck wrote in $SIGNOFF_DIR and the
-corner's $SIGNOFF_FCLK, $SIGNOFF_VLO and $SIGNOFF_VHI, and prints "name = value" lines. Plain
-Python 3.11 (no numpy), so that it runs on any python3 that signoff finds.
+corner's $SIGNOFF_FCLK, $SIGNOFF_VLO and $SIGNOFF_VHI, and prints "name = value" lines. Python's
+standard library only (no numpy), so it needs nothing beyond the python3 on PATH.
 
 What the deck must write in $SIGNOFF_DIR
 ----------------------------------------

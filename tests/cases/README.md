@@ -49,3 +49,6 @@
 | int-dead.sp | stand-in integrator whose out is held at vss | ramp_fit.py fails (out never reaches vlo); settle_us 6 us, the window |
 | int-five-ports.sp | an integrator subcircuit without its en port | every integrator bench fails to run |
 | ramp_cases.py | script that writes synthetic runs of the ramp bench (ramp_out.txt and ramp_par.txt) into a folder at test time: straight ramps with start errors and slopes each side of the limits, parabolas of known bow, single-point errors, slow, dead and flat ramps, coarse time steps, garbled and missing files (its docstring lists them; no waveform is committed) | ramp_fit.py gives the hand figures, and fails naming the file on the slow, dead, flat, coarse (49 points), early-ending, garbled and missing cases |
+| adc8-standin.sp | stand-in adc8 cell (no kit models): an inner ramp node "ramp" held at vstart while rst is high and rising at {adc8_slope} while rst is low and en high; a tanh comparator of ramp against vin into 1 kOhm and 1 pF (cmp at vss while en is low); {adc8_idd} from vdd while en is high | benches/adc8/smoke.sp gives the hand codes floor(((vin - vstart)/slope + 1.19 to 1.5 ns) fclk), the range cases and energy = vdd x adc8_idd x en-high time |
+| adc8-linearity-standin.sp | a linearity transient of five stand-in cells (vin 0.7 to 1.1 V) writing trips.txt and ramps.txt in the form benches/adc8/linearity.py reads | linearity.py reads it: INL and DNL under 0.01 LSB, code of vhi 181, and the smoke deck's codes either side of its transition 100 |
+| linearity_cases.py | writes synthetic trips.txt and ramps.txt into a test's folder: straight, bowed, stepped (a lost clock edge) and knotted ramps (transitions placed at will), with a delay per cell | the hand INL, DNL, code of vhi and LSB of tests/test_adc8_linearity.py's docstring |

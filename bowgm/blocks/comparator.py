@@ -15,9 +15,10 @@ Predictions per corner (design reviews NR-2 and NR-3):
   with the dead zone of design review NR-2 as its R1 -> infinity limit, dead_zone, printed
   beside it), then the second stage's rise to vdd/2 (second_stage_time); at vlo and at vhi,
   where the tail current differs by gds7 times the shift of the tail node (the common
-  mode's). The spread this gives (0.2 ns in a first run on the schematic) is far under the
-  2.3 to 2.8 ns that the ramp bench read there, so the spread is printed, not judged: the
-  ramp bench judges it.
+  mode's), and the offset's move with the common mode (cm_offset: the tail current follows
+  the tail node, the sink's does not, so n1's balance moves), which sets most of the spread
+  (the schematic's 1.0 to 2.3 ns against 1.0 to 1.6 ns from cm_offset in a first run at
+  ss_hot with the mirrors at L = 1, 2 and 4 um).
 - The output levels from the gain: out leaves the trip point by A0 vod, at most vdd/2, so
   its margin past 0.9 vdd (or under 0.1 vdd) is min(A0 vod, vdd/2) - 0.4 vdd.
 - Both CMIR bounds and Pelgrom's offset as for the OTA.
@@ -35,7 +36,7 @@ CELL = "comparator"
 PORTS = ["vdd", "vss", "inp", "inn", "out", "en"]
 SWITCHES = ("MENS", "MENP", "MENN", "MPDB", "MPDN", "MPDO")
 SCHEMA = {
-    "margins": {"ramp_delay": "%", "supply_current": "%", "output_levels": "mV",
+    "margins": {"ramp_delay": "%", "delay_spread": "%", "supply_current": "%", "output_levels": "mV",
                 "cmir": "mV", "offset_sigma": "%"},
     "choices": {"pair": "flavour", "load": "flavour", "mirror": "flavour", "finger_pair": "um",
                 "finger_load": "um", "finger_mirror": "um", "pair_fingers_multiple": "x",
@@ -45,7 +46,7 @@ SCHEMA = {
 }
 WHOLE = ("i7_over_i6", "pair_fingers_multiple")
 PARAMS = ("cload", "vlo", "vhi", "slope", "vod")
-FORMULAS = twostage.FORMULAS + ("dead_zone", "first_stage_fall", "second_stage_time")
+FORMULAS = twostage.FORMULAS + ("dead_zone", "first_stage_fall", "second_stage_time", "cm_offset")
 HINTS = {"cmir_low": "a higher gm_id_pair or gm_id_mirror (less Veff1 and Veff7), or an lvt pair",
          "cmir_high": "lvt loads (choices.load), or a higher gm_id_out (less Veff3)"}
 DIMS = tuple(SCHEMA["search"])
@@ -53,13 +54,16 @@ ROWS = {
     "ramp.delay_ns": (("delay_vlo_ns", "delay_vhi_ns"), "ramp_delay",
                       "less capacitance on n1 per gm1: a smaller M5 (a lower I8/I7 or a lower gm_id_out), a higher "
                       "gm_id_pair, or more current"),
+    "ramp.spread_ns": (("spread_ns",), "delay_spread", "a longer l_mirror (less gds7/I7), more first-stage gain, a "
+                                                        "higher gm_id_out"),
     "supply.idd_ua": (("idd_ua",), "supply_current", "a higher gm_id_pair, a larger i7_over_i6, a smaller I8/I7"),
     "levels.margin_v": (("margin_v",), "output_levels", "more gain: longer l_pair or l_load"),
     "offset.vos_mv": (("vos_sigma_mv",), "offset_sigma", "larger pair and load areas: longer l_pair or l_load"),
 }
 # The search's allowance for drawing in fingers, on top of the margins (per figure, in its
-# unit): the drawn fingers move the delay and the levels a little.
-ALLOW = {"ramp.delay_ns": 2.0, "levels.margin_v": 0.02}
+# unit): the comparator's fingers are small (1 and 2 um), so the drawn sizes move the delay
+# by a fraction of a nanosecond.
+ALLOW = {"ramp.delay_ns": 0.5, "levels.margin_v": 0.02}
 SCALE_MOVES = ("ramp.delay_ns", "offset.vos_mv")                     # rows that more current mends
 S_LO, S_HI = 0.2e-6, 200e-6                                          # I7 the bisection runs over, A
 VGS_TABLE_MAX = 1.8                                                  # the tables sweep VGS to 1.8 V
@@ -164,6 +168,10 @@ def figures(tab, pts, m1_dev, m4_dev, avt, wires, corner, currents):
         t2 = eq.second_stage_time(c2 + cc, vdd, m5["gm"], a1_end, p["slope"])
         delays[end] = (tb + t2) * 1e9, tb * 1e9
     dead = eq.dead_zone(c1 + cc, y0, m1["gm"], p["slope"])
+    # the offset moves with the common mode (cm_offset): at vhi the trip comes earlier by
+    # dvos/slope, beside the delay's own change with the tail current
+    dvos = eq.cm_offset(p["vhi"] - p["vlo"], m7["gds"] / i7, m5["gm"] / i8, a1)
+    spread = abs(delays["vhi"][0] - delays["vlo"][0]) + dvos / p["slope"] * 1e9
     low, high = twostage.cmir_bounds(tab, m1_dev, m1, m4, m7, vdd)
     s_vt1 = avt[0] / math.sqrt(m1_dev[2] * m1_dev[1])
     s_vt3 = avt[1] / math.sqrt(m4_dev[2] * m4_dev[1])
@@ -173,7 +181,7 @@ def figures(tab, pts, m1_dev, m4_dev, avt, wires, corner, currents):
             "c1_ff": c1 * 1e15, "c2_ff": c2 * 1e15, "cc_ff": cc * 1e15,
             "delay_vlo_ns": delays["vlo"][0], "delay_vhi_ns": delays["vhi"][0],
             "first_stage_ns": delays["vlo"][1], "dead_zone_ns": dead * 1e9,
-            "spread_ns": abs(delays["vhi"][0] - delays["vlo"][0]),
+            "spread_ns": spread, "cm_offset_mv": dvos * 1e3,
             "slew_rise_vus": rise / 1e6, "slew_fall_vus": fall / 1e6,
             "margin_v": min(a0 * p["vod"], vdd / 2) - 0.4 * vdd,
             "cmir_low_v": low, "cmir_high_v": high,

@@ -111,3 +111,33 @@ def second_stage_time(c2, vdd, gm_out, a1, slope):
     """
     args("second_stage_time", c2=c2, vdd=vdd, gm_out=gm_out, a1=a1, slope=slope)
     return (c2 * vdd / (gm_out * a1 * slope)) ** 0.5
+
+
+def derive_cm_offset():
+    """The tail current moves with the common mode (dvcm gds7/I7 of it) while the sink I8 does
+    not: the balance of n1, where M5 carries I8, moves by that fraction over M5's gm/ID (the
+    current through M4 changed, not M5's); referred to the input through the first stage's
+    gain A1."""
+    dvcm, gds_per_i, gm_id5, a1 = symbols("dvcm gds_per_i gm_id5 a1")
+    dn1 = dvcm * gds_per_i / gm_id5
+    return dn1 / a1
+
+
+@formula(derive_cm_offset, [
+    {"dvcm": 0.4, "gds_per_i": 0.146, "gm_id5": 6.0, "a1": 61.0},
+    {"dvcm": 0.4, "gds_per_i": 0.09, "gm_id5": 10.0, "a1": 100.0},
+    {"dvcm": 0.2, "gds_per_i": 0.3, "gm_id5": 4.0, "a1": 40.0},
+])
+def cm_offset(dvcm, gds_per_i, gm_id5, a1):
+    """How far the comparator's input offset moves, in V, when the common mode moves by dvcm.
+
+    Formula: dvos = dvcm (gds7/I7)/((gm/ID)5 A1)
+    Seed: Operational Amplifier, section II (systematic offset: ID4 = ID7/2 and ID5 = ID8 hold
+        only while M7 and M8 carry their mirrored currents) and section VI (the tail's finite
+        output resistance as the common mode moves).
+    Names: gds_per_i = gds7/I7 of the tail M7 (its drain follows the common mode); gm_id5 the
+        gm/ID of M5 (its VSG must move by dI/I over it); a1 the first stage's gain.
+    Derive: n1's balance moves by dvcm gds7/I7/(gm/ID)5, referred to the input over A1.
+    """
+    args("cm_offset", dvcm=dvcm, gds_per_i=gds_per_i, gm_id5=gm_id5, a1=a1)
+    return dvcm * gds_per_i / (gm_id5 * a1)

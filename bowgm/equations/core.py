@@ -29,6 +29,7 @@ UNITS = {
     "lam": "1/V", "lambda_n": "1/V", "lambda_p": "1/V",
     "gm_id": "1/V", "mu_cox": "A/V^2", "w_over_l": "1", "wl7": "1", "wl8": "1",
     "temp_k": "K", "sigma_vt1": "V", "sigma_vt3": "V",
+    "dvcm": "V", "gds_per_i": "1/V", "gm_id5": "1/V",
     "v_in": "V", "r_int": "Ohm", "c_int": "F", "ugf_hz": "Hz",
     "dv": "V", "slope": "V/s", "t": "s", "tau": "s", "y0": "V", "a1": "V/V",
 }

@@ -51,6 +51,7 @@ Role names: gm_in = gm1 = gm2 (the input pair), gm_out = gm5 (the second stage);
 | dead_zone | comparator | t1 = sqrt(2 C1 dV/(gm1 slope)) | Time from the ramp crossing inn until n1 has fallen by dV (M5 starts to conduct), in s. | One- and Two-Transistor Amplifiers, differential input stage (the pair's current gm1 vid into n1); the dead zone itself is design review NR-2's term. |
 | first_stage_fall | comparator | y = A1 slope [(t - tau) + tau exp(-(t - t0)/tau)], t0 = -Y0/(A1 slope), tau = R1 C1 | The fall of n1 below its balance, in V, at a time t after the ramp crosses inn (it reaches 0, the balance, at the first stage's delay; negative before). | One- and Two-Transistor Amplifiers, differential input stage (A1 = gm1 (rds2 // rds4)); Operational Amplifier, section III (R1 and C1 of node 1); the ramp drive and the start from vdd are design review NR-2's dead zone, of which dead_zone is the R1 -> infinity limit. |
 | second_stage_time | comparator | t2 = sqrt(C2 vdd/(gm2 A1 slope)) | The time from the first stage's balance until out reaches vdd/2, in s. | One- and Two-Transistor Amplifiers, common source (the second stage's gm2 into its load); Operational Amplifier, section III (C2 on out); the ramp drive is design review NR-2's. |
+| cm_offset | comparator | dvos = dvcm (gds7/I7)/((gm/ID)5 A1) | How far the comparator's input offset moves, in V, when the common mode moves by dvcm. | Operational Amplifier, section II (systematic offset: ID4 = ID7/2 and ID5 = ID8 hold only while M7 and M8 carry their mirrored currents) and section VI (the tail's finite output resistance as the common mode moves). |
 | integrator_slope | integrator | slope = vstart/(R C) | The ramp's slope, in V/s. | Operational Amplifier, section I (the op amp in negative feedback holds its inputs together); the integrator is a textbook circuit beyond the lecture's text. |
 | ramp_lag | integrator | e = slope/(2 pi UGF) | How far a ramp followed by a single-pole loop lags it, in V: the line through the ramp sits this far under vstart at the falling edge of rst. | Operational Amplifier, section III (the dominant pole: the loop's gain falls as UGF/f); the ramp's tracking error is a textbook result beyond the lecture's text. |
 
@@ -95,6 +96,7 @@ Role names: gm_in = gm1 = gm2 (the input pair), gm_out = gm5 (the second stage);
 | dead_zone | c1 (F), dv (V), gm_in (S), slope (V/s) | gm1 = gm_in (M1, M2); C1 everything on n1 while out is held low (M5's gate, its gate-drain capacitance, M2's and M4's drains, the wiring); dV the fall of n1 from vdd until M5 carries I8 (M5's VSG there); slope the ramp's, V/s. |
 | first_stage_fall | t (s), a1 (V/V), slope (V/s), tau (s), y0 (V) | A1 the first stage's gain (pair_gain), tau = R1 C1 with R1 = 1/(gds2 + gds4) and C1 everything on n1 while out is low; Y0 the fall from vdd to the balance (M5's VSG at I8 less M4's Veff: M4 leaves the triode region there); slope the ramp's, V/s. |
 | second_stage_time | c2 (F), vdd (V), gm_out (S), a1 (V/V), slope (V/s) | gm2 = gm_out = gm5 (M5); C2 on out (the load, the drains, the wiring); A1 the first stage's gain, so that n1 falls at A1 slope past its balance. |
+| cm_offset | dvcm (V), gds_per_i (1/V), gm_id5 (1/V), a1 (V/V) | gds_per_i = gds7/I7 of the tail M7 (its drain follows the common mode); gm_id5 the gm/ID of M5 (its VSG must move by dI/I over it); a1 the first stage's gain. |
 | integrator_slope | v_in (V), r_int (Ohm), c_int (F) | v_in the voltage on the inverting input (vstart, held by the OTA), R from it to vss, C from out to it. |
 | ramp_lag | slope (V/s), ugf_hz (Hz) | slope the ramp's, V/s; ugf_hz the OTA's unity-gain frequency in this loop. |
 
@@ -143,5 +145,6 @@ three points (SI units) and stops, naming the formula, if they differ by more th
 | dead_zone | the integral of gm1 slope t over [0, t1] set equal to C1 dV, solved for t1. | c1 = 3e-14, dv = 0.45, gm_in = 0.00012, slope = 100000 | c1 = 1e-13, dv = 0.6, gm_in = 5e-05, slope = 100000 | c1 = 1e-12, dv = 1, gm_in = 0.001, slope = 1e+06 |
 | first_stage_fall | tau dy/dt + y = A1 slope t with y(t0) = -Y0, solved by sympy's dsolve. | t = 2e-08, a1 = 80, slope = 100000, tau = 7e-08, y0 = 0.4 | t = 5e-09, a1 = 57, slope = 100000, tau = 1.2e-08, y0 = 0.43 | t = 1e-07, a1 = 200, slope = 1e+06, tau = 1e-07, y0 = 0.6 |
 | second_stage_time | the integral of gm2 A1 slope t/C2 over [0, t2] set equal to vdd/2, solved for t2. | c2 = 2.7e-14, vdd = 1.8, gm_out = 5.2e-05, a1 = 80, slope = 100000 | c2 = 3e-14, vdd = 1.62, gm_out = 0.0001, a1 = 57, slope = 100000 | c2 = 1e-12, vdd = 1.98, gm_out = 0.001, a1 = 200, slope = 1e+06 |
+| cm_offset | n1's balance moves by dvcm gds7/I7/(gm/ID)5, referred to the input over A1. | dvcm = 0.4, gds_per_i = 0.146, gm_id5 = 6, a1 = 61 | dvcm = 0.4, gds_per_i = 0.09, gm_id5 = 10, a1 = 100 | dvcm = 0.2, gds_per_i = 0.3, gm_id5 = 4, a1 = 40 |
 | integrator_slope | C d(out)/dt = vstart/R at the inverting input, solved for the slope. | v_in = 0.68, r_int = 3.2e+06, c_int = 1.8e-12 | v_in = 0.5, r_int = 1e+06, c_int = 4e-12 | v_in = 1, r_int = 100000, c_int = 1e-11 |
 | ramp_lag | de/dt = slope - 2 pi UGF e at its steady state, solved for e. | slope = 116000, ugf_hz = 1e+07 | slope = 100000, ugf_hz = 5e+06 | slope = 160000, ugf_hz = 2e+07 |

@@ -2,7 +2,7 @@
 predict(sizing, corner, tables_root), the only block-specific Python of the sizer."""
 import importlib
 
-BLOCKS = ("ota", "comparator", "integrator")
+BLOCKS = ("ota", "comparator", "integrator", "adc8")
 
 
 class BlockError(Exception):

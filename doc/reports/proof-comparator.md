@@ -5,28 +5,28 @@ Predictions recomputed from the equations, the device tables and designs/compara
 simulations by `signoff sim signoff/comparator.toml BENCH --schematic --corner NAME` (benches ac, slew, ramp, supply)
 on build/comparator/comparator.spice; figures and limits from designs/comparator/block.toml. `make check` runs make proof.
 
-Made by `python -m bowgm proof comparator` on commit e63fb1f WITH UNCOMMITTED CHANGES (Makefile, bowgm/__main__.py, bowgm/designs.py, bowgm/proof.py, bowgm/views.py, designs/comparator/block.toml and 5 more).
+Made by `python -m bowgm proof comparator` on commit 5bed5bd WITH UNCOMMITTED CHANGES (lef/comparator.lef).
 
 | figure | corner | predicted | simulated | deviation | agrees |
 |---|---|---|---|---|---|
-| gain_db | tt | 65.08 | 63.08 | +2.00 dB (limit 3 dB) | yes |
-| gbw_mhz | tt | 1.231e+04 | 9861 | +24.8% (limit 30%) | yes |
-| slew_rise_vus | tt | 1932 | 1186 | +63.0% (limit 30%) | no |
-| slew_fall_vus | tt | 260.4 | 225.3 | +15.6% (limit 30%) | yes |
-| delay_vlo_ns | tt | 23.05 | 23.15 | -0.4% (limit 30%) | yes |
-| delay_vhi_ns | tt | 22.69 | 19.75 | +14.8% (limit 30%) | yes |
-| idd_ua | tt | 20.94 | 20.98 | -0.2% (limit 10%) | yes |
-| gain_db | ss_hot | 65.05 | 60.86 | +4.18 dB (limit 3 dB) | no |
-| gbw_mhz | ss_hot | 8571 | 6313 | +35.8% (limit 30%) | no |
-| slew_rise_vus | ss_hot | 1033 | 604.1 | +71.0% (limit 30%) | no |
-| slew_fall_vus | ss_hot | 198.8 | 178.2 | +11.6% (limit 30%) | yes |
-| delay_vlo_ns | ss_hot | 28.99 | 27.09 | +7.0% (limit 30%) | yes |
-| delay_vhi_ns | ss_hot | 28.53 | 23.61 | +20.8% (limit 30%) | yes |
-| idd_ua | ss_hot | 16.21 | 16.67 | -2.8% (limit 10%) | yes |
-| gain_db | ff_cold | 64.74 | 63.62 | +1.11 dB (limit 3 dB) | yes |
-| gbw_mhz | ff_cold | 1.69e+04 | 1.377e+04 | +22.7% (limit 30%) | yes |
-| slew_rise_vus | ff_cold | 3041 | 2073 | +46.7% (limit 30%) | no |
-| slew_fall_vus | ff_cold | 349.1 | 289.5 | +20.6% (limit 30%) | yes |
-| delay_vlo_ns | ff_cold | 18.81 | 20.09 | -6.4% (limit 30%) | yes |
-| delay_vhi_ns | ff_cold | 18.53 | 16.66 | +11.2% (limit 30%) | yes |
-| idd_ua | ff_cold | 27.66 | 26.77 | +3.3% (limit 10%) | yes |
+| gain_db | tt | 64.59 | 62.7 | +1.89 dB (limit 3 dB) | yes |
+| gbw_mhz | tt | 1.135e+04 | 9142 | +24.2% (limit 30%) | yes |
+| slew_rise_vus | tt | 1817 | 1122 | +62.0% (limit 30%) | no |
+| slew_fall_vus | tt | 237.6 | 196.8 | +20.7% (limit 30%) | yes |
+| delay_vlo_ns | tt | 23.77 | 23.24 | +2.3% (limit 30%) | yes |
+| delay_vhi_ns | tt | 23.36 | 19.82 | +17.8% (limit 30%) | yes |
+| idd_ua | tt | 20.2 | 20.36 | -0.8% (limit 10%) | yes |
+| gain_db | ss_hot | 64.63 | 60.58 | +4.06 dB (limit 3 dB) | no |
+| gbw_mhz | ss_hot | 7930 | 5923 | +33.9% (limit 30%) | no |
+| slew_rise_vus | ss_hot | 951.9 | 563.5 | +68.9% (limit 30%) | no |
+| slew_fall_vus | ss_hot | 181.6 | 158.7 | +14.4% (limit 30%) | yes |
+| delay_vlo_ns | ss_hot | 29.77 | 27.2 | +9.4% (limit 30%) | yes |
+| delay_vhi_ns | ss_hot | 29.26 | 23.75 | +23.2% (limit 30%) | yes |
+| idd_ua | ss_hot | 15.72 | 16.35 | -3.8% (limit 10%) | yes |
+| gain_db | ff_cold | 64.18 | 63.17 | +1.01 dB (limit 3 dB) | yes |
+| gbw_mhz | ff_cold | 1.558e+04 | 1.27e+04 | +22.7% (limit 30%) | yes |
+| slew_rise_vus | ff_cold | 2920 | 1993 | +46.5% (limit 30%) | no |
+| slew_fall_vus | ff_cold | 318.9 | 248.6 | +28.3% (limit 30%) | yes |
+| delay_vlo_ns | ff_cold | 19.44 | 20.17 | -3.6% (limit 30%) | yes |
+| delay_vhi_ns | ff_cold | 19.12 | 16.73 | +14.3% (limit 30%) | yes |
+| idd_ua | ff_cold | 26.59 | 25.74 | +3.3% (limit 10%) | yes |

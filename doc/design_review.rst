@@ -87,11 +87,11 @@ Round for the next release
      - the sequencer (rtl/adc8_seq.v) samples cmp as a level, gives code 0 and the under-range flag for a cmp high when rst falls, saturates at 255 with the over-range flag and ends every conversion by 256 periods after rst falls: tests/test_adc8_seq.py runs its Icarus bench (cmp never rising ends at edge 256 with 255 and over; a planted count without an end is caught) and tests/test_adc8_smoke.py runs benches/adc8/smoke.sp through d_cosim on a behavioural stand-in of the cell (vin = 0.6 V: code 0 and under, en high 1.02 us; 1.55 V: 255 and over, en high 6.12 us). The integrator's sizer against adc8's window, the slope proof and these cases on the transistor-level cell: not built yet (signoff/pending: block:integrator, block:adc8)
      - open: cell not built
    * - NR-2 the ramp-delay model leaves out the first stage's dead zone
-     - the comparator's delay prediction with the dead-zone term and its proof at three corners; not built yet (signoff/pending: block:comparator)
-     - open: not built
+     - bowgm/blocks/comparator.py predicts the delay as the first stage's fall from vdd to its balance (first_stage_fall, whose R1 -> infinity limit is the review's dead zone, dead_zone, printed beside it) and the second stage's rise (second_stage_time), each with derive() and check(); the proof (make proof-comparator, doc/reports/proof-comparator.md) holds the delay at vlo and vhi within 30% at the three corners on the schematic; a first run found the dead zone alone 2 times the ramp bench's delay (102 against 50 ns at tt on a 10 uA sizing), which is why the finite R1 is in the model; tests/test_comparator_tt.py holds the prediction against a hand figure and shows a factor of 2 in C1 breaking the 30% agreement
+     - covered
    * - NR-3 the comparator proof's formulas do not describe an uncompensated stage
-     - the comparator's proof rows and a dc sweep's second computation of its gain; not built yet (signoff/pending: block:comparator)
-     - open: not built
+     - the comparator's predictions take Cc = Cgd5 plus the wiring from n1 to out, GBW = A0 x f(-3 dB) from the model's transfer function, the falling slew I8/(C2 + Cc') and the rising from M5's tabled current; benches/comparator/ac.sp holds the open loop's DC point by the large-L feedback of the OTA's cmrr bench; tests/test_comparator_tt.py compares its gain with benches/comparator/dc.sp's steepest slope at tt (within 2 dB). The proof's misses stand on signoff/pending: the rising slew (47 to 69% high) at every corner, the gain (4.1 dB) and GBW (34%) at ss_hot
+     - covered, with listed misses
    * - NR-4 two Icarus co-simulations in one deck; a shared supply in the energy
      - rtl/adc8_seq2.v holds two sequencers in one Verilog top, and benches/adc8/smoke.sp has one d_cosim instance and a VDD source per cell; tests/test_adc8_smoke.py runs it on a behavioural stand-in of the cell: two conversions at once, each one's energy equal to vdd x idd x its en-high time within 0.1%. On the transistor-level cell: not built yet (signoff/pending: block:adc8)
      - open: cell not built

@@ -16,6 +16,9 @@ $(foreach b,$(BLOCKS),$(foreach f,$(call BLOCK_FILES,$(b)),$(if $(wildcard $(f))
 # Each block's views, made before its signoff run (the OTA's: make views).
 VIEWS_ota := build/views/ota.osdi
 VIEWS_comparator := build/views/comparator.sym
+# adc8's convert and range benches run its sequencer (build/cosim/adc8_seq2, make cosim) through
+# d_cosim; signoff links the file into each run's folder.
+VIEWS_adc8 := build/cosim/adc8_seq2 build/views/adc8.sym
 
 .PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report \
 	size proof mc study beyond datasheet check-layout lef sizer-study sizer-study-short cosim
@@ -171,7 +174,9 @@ build/cosim/adc8_seq2: rtl/adc8_seq2.v rtl/adc8_seq.v
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s adc8_seq2 -o $@ rtl/adc8_seq2.v rtl/adc8_seq.v
 
-pytest: netlist
+# tests/test_adc8_second.py runs adc8's benches through signoff sim on its schematic, with its
+# sequencer: both are made here until adc8 is a block of BLOCKS.
+pytest: netlist build/adc8/adc8.spice build/cosim/adc8_seq2
 	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m pytest -q tests; s=$$?; \
 	  echo "make: pytest took $$(( $$(date +%s) - t )) s"; exit $$s
 

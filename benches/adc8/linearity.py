@@ -14,9 +14,9 @@ rst falls in all of them at t0, and each ramp runs past vhi.
 trips.txt: "name = value" lines (ngspice: `set numdgt=12` and `print t0 vin_1 trip_1 ...
 > trips.txt`; a plot's name before a dot, tran1.trip_1, is dropped), blank lines allowed,
 nothing else:
-    t0 = ...      the time of clock edge 0, s: the instant rst begins to fall. rst falls as
-                  the convert deck's dac_bridge lets it fall from a clock edge (the same fall
-                  time), so both benches count from the same edge.
+    t0 = ...      the time of clock edge 0, s. rst falls from it as the convert deck's
+                  sequencer lets it fall (d_cosim's output delay, 1 ns, then the dac_bridge's
+                  1 ns fall), so both benches count from the same edge.
     vin_i = ...   instance i's vin, V (i = 1 .. n, each once)
     trip_i = ...  the time instance i's cmp first rises through vdd/2 after t0, s (the
                   threshold of the convert deck's adc_bridge)

@@ -19,6 +19,9 @@ to k) is the vin whose trip time is t0 + k/fclk. The conversion ends at the firs
 sees cmp high, or at edge 256 with code 255 and the over-range flag; a cmp already high at t0
 gives code 0 and the under-range flag at edge 1. At the end en falls, rst rises and done rises;
 en is high for WAKE + k periods (k the deciding edge, 1 to 256), at most 6.12 us.
+In the decks d_cosim's outputs follow the edge that sets them by its delay, 1 ns (convert.sp and
+range.sp write it out), so rst begins to fall 1 ns after edge 0; linearity.sp lets rst fall the
+same way, and both count from edge 0.
 
 WAKE comes from the wake-up of the cells in the feasibility runs on the schematic (integrator
 enable settle 0.2 to 0.4 us, comparator delay 20 to 27 ns; architecture 12.2 and 12.3). The
@@ -28,16 +31,21 @@ signed-off cells' own settle figures set the number (`iverilog -P adc8_seq2.WAKE
 | deck or script | analysis | prints | method |
 |---|---|---|---|
 | smoke.sp | tran 8.2 us, steps at most 0.2 ns, one d_cosim instance (adc8_seq2) | code_a, done_a, over_a, under_a, time_a_us, en_a_us, energy_a_nj, and the same for b | two cells, xa at {vin_a} (default the middle of the span) and xb at {vin_b} (default vhi), each from its own VDD source; one request at 0.1 us; a 50 MHz d_osc clock; adc_bridge at vdd/2 into the Verilog, dac_bridge 0 / vdd with 1 ns edges out of it. code, done and flags read at the end; time: en rising through vdd/2 to done rising through vdd/2; en: en rising to en falling; energy: vdd times the charge from the cell's VDD source from en rising to en falling. An en that has not fallen by the end of the run leaves a failed measure, which voids the run |
+| linearity.sp | tran, at most t0 + 5.25 us, steps at most 1 ns, stopped once the top cell trips | nothing itself (linearity.py prints) | seven cells x1 .. x7 at vin 0.69 to 1.11 V, 70 mV apart (a little past vlo and vhi, so both end transitions lie between two cells), one VDD source; en high from the start (the transient starts from the operating point, ramps held at vstart); t0 = 0.1 us is clock edge 0 and rst falls in all cells as the convert deck's sequencer lets it fall from that edge (d_cosim's 1 ns output delay, then vdd to 0 in 1 ns); trip: cmp's first rise through vdd/2 after t0; stops once cmp7 passes 0.6 vdd, else at t0 + 5.25 us (the slowest allowed slope, 0.084 V/us, reaches 1.11 V in 5.12 us, plus the comparator's 50 ns delay limit and a 5 mV start error). Writes trips.txt and ramps.txt (below) |
+| convert.sp | tran, at most 8.2 us, steps at most 1 ns, stopped once both codes are held, one d_cosim instance (adc8_seq2, delay 1 ns) | time_us, en_us, energy_nj, code_hi, over_hi, under_hi, n_hi; code_mid, over_mid, under_mid, time_mid_us, en_mid_us, energy_mid_nj, n_mid | smoke.sp's form at xhi (vin = vhi) and xmid ((vlo + vhi)/2), each from its own VDD source; time, en and energy as in smoke.sp; code and flags read 0.3 ns after done crosses vdd/2; n: the trip as a count from edge 0 (1.5 ns before rst falls through vdd/2), judged by no row. Steps no longer than d_cosim's delay, so d_cosim never shortens a step it has run Icarus through (2 ns steps stopped 5 of 40 runs on "time reversal ... in Icarus Shim VPI"); a trip up to one step before an edge may count at the next edge (at most 0.05 LSB) |
+| range.sp | as convert.sp | code, over, under, time_X_us, en_X_us for X = below, above | convert.sp at xbelow (vin = 0.6 V, under vstart: code 0, under, en high WAKE + 1 periods) and xabove (1.55 V, above vstart + 256 x 3.2 mV: code 255, over, en high WAKE + 256 periods); judged by no row, checked by tests/test_adc8_second.py at all three corners (design review NR-1) |
+| supply.sp | op | ipd_na | en = 0, rst high (the state between conversions), vin at the middle of the span; the current into the cell's vdd pin, positive when drawn |
 | linearity.py | post script of the linearity deck (written with the cell) | inl_lsb, dnl_lsb, code_vhi, lsb_mv; code_vlo, codes, lsb_line_mv, inl_k, dnl_k, delay_ns (one a cell), judged by no row; linearity.csv (k, vin_v, inl_lsb, dnl_lsb) | from trips.txt and ramps.txt in $SIGNOFF_DIR and $SIGNOFF_FCLK, $SIGNOFF_VLO, $SIGNOFF_VHI: each cell's delay is its trip time minus its ramp's crossing of its vin; between two cells the crossing is read on the upper cell's ramp and the delay is interpolated linearly; transition k where the trip time is edge k; INL and DNL of the codes between vlo and vhi against the line through the end transitions; its docstring gives the file formats and every rule |
 
 ## What the linearity deck writes in $SIGNOFF_DIR
 
 Five or more cells in one transient, each at its own vin from vlo to vhi (the lowest at or
-below vlo, the highest at or above vhi), rst falling in all at t0 as the convert deck's
-dac_bridge lets it fall from a clock edge (vdd to 0 in 1 ns from t0), each ramp past vhi.
+below vlo, the highest at or above vhi), rst falling in all as the convert deck's sequencer lets
+it fall from clock edge 0 at t0 (d_cosim's output delay, 1 ns, then vdd to 0 in 1 ns), each ramp
+past vhi.
 
 - trips.txt, by `set numdgt=12` and `print t0 vin_1 trip_1 ... vin_n trip_n > trips.txt`:
-  `name = value` lines; t0 in s, vin_i in V, trip_i the time cell i's cmp first rises
+  `name = value` lines; t0 (clock edge 0) in s, vin_i in V, trip_i the time cell i's cmp first rises
   through vdd/2 after t0, in s (a plot's name before a dot, as in tran1.trip_1, is dropped).
 - ramps.txt, by `set wr_singlescale`, `set wr_vecnames` and `wrdata ramps.txt v(x1.NET) ...
   v(xn.NET)`: a header line starting with `time`, then one row a time point, the cells'
@@ -69,3 +77,11 @@ tests/cases/adc8-linearity-standin.sp writes both files in this form on the stan
   transition 100 of the linearity form's transfer (the stand-in's linearity deck through
   linearity.py) and its code of vhi, and a run without its vvp file, which must fail on the
   "mismatched" warning.
+- tests/test_adc8_second.py: signoff sim on the real cell's schematic (build/adc8/adc8.spice and
+  build/cosim/adc8_seq2, made by make pytest): at tt the convert codes of vhi and of the middle of
+  the span equal the codes of the linearity bench's transfer (linearity.csv) at the same vin,
+  and each conversion's count n lies within 0.02 periods of the transfer's; the vhi conversion's
+  energy within 25% of vdd x (the integrator's + the comparator's predicted idd) x en's high time
+  (a factor of 2, or a supply shared with the other cell, falls outside); range.sp at tt, ss_hot
+  and ff_cold (codes 0 and 255, the flags, en high WAKE + 1 and WAKE + 256 periods, within 8 us).
+  About 40 s in all.

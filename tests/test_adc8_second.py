@@ -15,13 +15,16 @@ makes both first). Times are single runs on one core of this machine.
   adc_bridge sees cmp up to one 1 ns time point late) and fails as such. Architecture 12.4.
   linearity about 18 s, convert (no samples) about 6 s, run side by side.
 - The energy of the vhi conversion against vdd x (idd of the integrator + idd of the comparator)
-  x en's high time (the blocks' sizings' predicted idd_ua at tt, designs/*/NAME.sizing.json;
-  their supply benches gave 41.12 + 20.36 uA on the schematic, within 0.1% of 41.30 + 20.20).
-  The simulated energy lies 14% under the hand figure at tt (0.449 against 0.522 nJ): the
-  cells draw about 43 uA while they wake with rst high and about 56 uA while ramping with cmp
-  low, where the comparator's own bench measures it with its output high. A margin of 25%
-  either way holds that and fails at a factor of 2 either way, and at the 1.6 of a supply
-  shared with the middle conversion (design review NR-4). Uses the tt convert run above.
+  x en's high time (the blocks' sizings' predicted idd_ua at tt, designs/*/NAME.sizing.json,
+  41.30 + 20.20 uA; their supply benches gave 41.12 + 20.36 uA on the schematic, the same sum
+  within 0.1%). The simulated energy lies 14% under the hand figure at tt (0.449 against
+  0.522 nJ): the cells draw about 43 uA while they wake with rst high and about 56 uA while
+  ramping with cmp low (both from the tt runs of vhi and of the middle of the span), and the
+  comparator's supply bench gives 13.36 uA with its output low (`--at vod=-0.01`) against
+  20.36 uA with it high. A margin of 25% either way holds that, and fails at a factor of 2
+  either way and at a supply shared with the middle conversion (design review NR-4: the deck
+  run once with xmid on vddhi gave 0.729 nJ, 1.40 times the hand figure). Uses the tt convert
+  run above.
 - The range cases (benches/adc8/range.sp, design review NR-1) at tt, ss_hot and ff_cold: vin =
   0.6 V gives code 0 with under = 1 and en high for WAKE + 1 periods; 1.55 V gives code 255 with
   over = 1 and en high for WAKE + 256 periods; en falls within the 8 us of the conversion_time
@@ -29,7 +32,6 @@ makes both first). Times are single runs on one core of this machine.
 """
 import csv
 import json
-import math
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor

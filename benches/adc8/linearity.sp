@@ -11,8 +11,8 @@
 * 1 ns (the dac_bridge's edge). So edge k is t0 + k/fclk in both benches.
 * Trip: cmp's first rise through vdd/2 after t0 (the convert deck's adc_bridge threshold).
 * Time points at most 1 ns apart, as in the convert deck.
-* The run stops once the top cell's cmp passes 0.6 vdd (its trip lies inside the run; every ramp
-* has then passed 1.11 V, above vhi); else at tend = t0 + 5.25 us: the slowest slope that the
+* The run stops once the top cell's cmp passes 0.6 vdd (its trip lies inside the run, and its ramp
+* has passed 1.11 V, above vhi; linearity.py fails on any ramp that never reaches vhi); else at tend = t0 + 5.25 us: the slowest slope that the
 * integrator's ramp_slope row allows, 0.084 V/us, takes the ramp from vstart to 1.11 V in 5.12 us,
 * plus the comparator's largest allowed delay (ramp_delay, 50 ns) and a 5 mV start error (60 ns)
 * is 5.23 us. A cell that has not tripped by then leaves a failed measure, which voids the run.

@@ -16,6 +16,7 @@ $(foreach b,$(BLOCKS),$(foreach f,$(call BLOCK_FILES,$(b)),$(if $(wildcard $(f))
 # Each block's views, made before its signoff run (the OTA's: make views).
 VIEWS_ota := build/views/ota.osdi
 VIEWS_comparator := build/views/comparator.sym
+VIEWS_integrator := build/views/integrator.sym
 # adc8's convert and range benches run its sequencer (build/cosim/adc8_seq2, make cosim) through
 # d_cosim; signoff links the file into each run's folder.
 VIEWS_adc8 := build/cosim/adc8_seq2 build/views/adc8.sym
@@ -99,10 +100,11 @@ check-layout-%: build/$$*/$$*.gds
 # and the Verilog-A model fitted to the tt figures of the extracted layout (signoff sim) and
 # compiled by openvaf. signoff's [[rebuilt]] holds the committed views/ota.sym and views/ota.va
 # equal to these; after a change, `make views` and copy build/views/ota.sym and ota.va to views/.
-views: build/views/ota.osdi build/views/comparator.sym
-# The comparator's view is its xschem symbol alone (architecture 12.2).
-build/views/comparator.sym: build/comparator/comparator.spice bowgm/views.py designs/comparator/block.toml
-	$(PY) -m bowgm views comparator build/views
+views: build/views/ota.osdi $(foreach b,$(filter-out ota,$(BLOCKS)),build/views/$(b).sym)
+# The other blocks' views: their xschem symbols, from their schematics' port lines and the
+# pins' kinds in block.toml (the OTA's comes with its model, above).
+build/views/%.sym: build/$$*/$$*.spice bowgm/views.py designs/$$*/block.toml
+	$(PY) -m bowgm views $* build/views
 build/views/ota.osdi: build/ota/ota.spice build/ota/ota.gds bowgm/views.py bowgm/sim.py bowgm/spice.py \
 		$(wildcard benches/ota/*.sp) signoff/ota.toml signoff/ota.limits.toml designs/ota/block.toml
 	@t=$$(date +%s); $(PY) -m bowgm views build/views; s=$$?; \

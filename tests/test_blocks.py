@@ -82,7 +82,9 @@ OTA_TOPOLOGY = (ROOT / "designs" / "ota" / "topology.toml").read_text()
     ('tolerance = 0.10', 'tolerance = -0.10', "'proof.idd_ua.tolerance' -0.1 is not a positive number"),
     ('tolerance = 0.10', 'tolerance = "10 %"', "'proof.idd_ua.tolerance' '10 %'"),
     ('kind = "db"', 'kind = "dB"', "'proof.gain_db.kind' 'dB'"),
-    ('predicted = "pm_deg"\n', '', "'proof.pm_deg' must hold exactly"),
+    ('predicted = "pm_deg"\n', '', "'proof.pm_deg' must hold bench, simulated, predicted, kind and tolerance"),
+    ('predicted = "pm_deg"\n', 'predicted = "pm_deg"\nnth = 0\n', "'proof.pm_deg.nth' 0 is not a whole number from 1"),
+    ('predicted = "pm_deg"\n', 'predicted = "pm_deg"\nnth = "2"\n', "'proof.pm_deg.nth' '2' is not a whole number from 1"),
     ('[proof.gain_db]', '[proof.gain_db', "garbled"),
 ])
 def test_a_garbled_block_file_fails_naming_the_key(tmp_path, old, new, words):

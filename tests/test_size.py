@@ -310,3 +310,20 @@ def test_one_row_rule_against_the_layouts(nfs, ok):
     except LayoutError:
         fits = False
     assert fits == ok
+
+
+@pytest.mark.parametrize("simulated, values, want", [
+    ("delay_ns[1]", [38.6, 34.1], 38.6), ("delay_ns[2]", [38.6, 34.1], 34.1), ("idd_ua", [20.3], 20.3),
+    ("idd_ua", [20.3, 20.3], 20.3)])
+def test_proof_takes_the_nth_printed_value(simulated, values, want):
+    """The ramp bench prints delay_ns at vlo, then at vhi: the block names which one (nth)."""
+    name = simulated.split("[")[0]
+    assert proof.nth_value({name: values}, simulated, "k") == want
+
+
+@pytest.mark.parametrize("simulated, values", [("delay_ns", [38.6, 34.1]), ("delay_ns[3]", [38.6, 34.1]),
+                                               ("delay ns", [1.0])])
+def test_proof_refuses_an_unclear_printed_value(simulated, values):
+    """Two different values and no nth, an nth past the values printed, a garbled name: errors."""
+    with pytest.raises(proof.ProofError):
+        proof.nth_value({"delay_ns": values, "delay ns": values}, simulated, "k")

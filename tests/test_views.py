@@ -93,3 +93,24 @@ def test_xschem_netlists_an_instance(tmp_path):
     netlist = (tmp_path / "net" / "top.spice").read_text()
     lines = [line.split() for line in netlist.splitlines() if line.lower().startswith("x1 ")]
     assert lines == [["x1", "VDDA", "GND", "INP", "INN", "OUT", "EN", "ota"]], netlist
+
+
+@pytest.mark.parametrize("cell, ports", [
+    ("integrator", ["vdd", "vss", "vstart", "rst", "out", "en"]),
+    ("adc8", ["vdd", "vss", "vstart", "vin", "rst", "en", "cmp"]),
+])
+def test_box_symbol_pins_are_the_ports_in_order_with_their_kinds(cell, ports):
+    """A block of other pins than the two-input amplifier's gets a box: its pins in the port
+    order, each with the direction of its kind in block.toml (supplies inout, pintype supply)."""
+    text = views.symbol(ports, f"build/{cell}/{cell}.spice", cell)
+    pins = views.symbol_pins(text)
+    assert [p[0] for p in pins] == ports
+    dirs = {p[0]: (p[1], p[2]) for p in pins}
+    assert dirs["vdd"] == ("inout", "supply") and dirs["vss"] == ("inout", "supply")
+    assert dirs["en"] == ("in", "")
+    assert "@@" + " @@".join(ports) in text
+
+
+def test_box_symbol_refuses_a_missing_port():
+    with pytest.raises(views.ViewError, match="missing"):
+        views.symbol(["vdd", "vss", "vstart", "rst", "out"], "x.spice", "integrator")

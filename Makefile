@@ -9,13 +9,17 @@ MAGIC ?= magic
 # The blocks built so far (architecture 12.5); each issue appends its own. A block's files are
 # designs/NAME/ (block.toml, spec.toml, topology.toml, NAME.sizing.json), layout/NAME.py and its
 # configuration signoff/NAME.toml: a block of BLOCKS without one of them is an error, not a skip.
-BLOCKS := ota comparator
+BLOCKS := ota comparator integrator
 BLOCK_FILES = signoff/$(1).toml designs/$(1)/block.toml designs/$(1)/spec.toml designs/$(1)/topology.toml \
 	designs/$(1)/$(1).sizing.json layout/$(1).py
 $(foreach b,$(BLOCKS),$(foreach f,$(call BLOCK_FILES,$(b)),$(if $(wildcard $(f)),,$(error block $(b) of BLOCKS has no $(f)))))
 # Each block's views, made before its signoff run (the OTA's: make views).
 VIEWS_ota := build/views/ota.osdi
 VIEWS_comparator := build/views/comparator.sym
+VIEWS_integrator := build/views/integrator.sym
+# The blocks with an input pair of their own, which the own layout checks take (check-layout).
+# The integrator has none: the OTA inside it is the OTA's own layout, checked as the OTA's.
+PAIRED := ota comparator
 
 .PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report \
 	size proof mc study beyond datasheet check-layout lef sizer-study sizer-study-short
@@ -48,6 +52,10 @@ build/%.spice: build/%.sizing.json designs/$$(notdir $$*)/block.toml designs/$$(
 build/%.gds: build/%.sizing.json designs/$$(notdir $$*)/block.toml designs/$$(notdir $$*)/topology.toml \
 		$(wildcard layout/*.py) bowgm/sizing.py bowgm/designs.py
 	$(PY) layout/$(NAME).py $< $(@D)
+
+# The integrator places the OTA's layout, as the OTA's generator left it in build/ota/, as a
+# subcell (layout/integrator.py).
+build/integrator/integrator.gds: build/ota/ota.gds
 
 # LEF view (architecture 5.8): Magic's lef write of the layout; lef/NAME.lef is the committed
 # copy, which signoff's [[rebuilt]] holds equal to this one.
@@ -88,7 +96,7 @@ sizer-study-short:
 # Own layout checks (architecture 5.6, design review case R2-1): KLayout Python on each block's
 # GDS, the input pair's labels from designs/NAME/block.toml; a line per check, 'MISS ...' for
 # each miss, and a non-zero exit on any. make check-layout-NAME checks one block.
-check-layout: $(foreach b,$(BLOCKS),check-layout-$(b))
+check-layout: $(foreach b,$(filter $(PAIRED),$(BLOCKS)),check-layout-$(b))
 check-layout-%: build/$$*/$$*.gds
 	$(PY) layout/check.py $* $<
 
@@ -96,10 +104,13 @@ check-layout-%: build/$$*/$$*.gds
 # and the Verilog-A model fitted to the tt figures of the extracted layout (signoff sim) and
 # compiled by openvaf. signoff's [[rebuilt]] holds the committed views/ota.sym and views/ota.va
 # equal to these; after a change, `make views` and copy build/views/ota.sym and ota.va to views/.
-views: build/views/ota.osdi build/views/comparator.sym
-# The comparator's view is its xschem symbol alone (architecture 12.2).
+views: build/views/ota.osdi build/views/comparator.sym build/views/integrator.sym
+# The comparator's and the integrator's views are their xschem symbols alone (architecture
+# 12.2 and 12.3).
 build/views/comparator.sym: build/comparator/comparator.spice bowgm/views.py designs/comparator/block.toml
 	$(PY) -m bowgm views comparator build/views
+build/views/integrator.sym: build/integrator/integrator.spice bowgm/views.py designs/integrator/block.toml
+	$(PY) -m bowgm views integrator build/views
 build/views/ota.osdi: build/ota/ota.spice build/ota/ota.gds bowgm/views.py bowgm/sim.py bowgm/spice.py \
 		$(wildcard benches/ota/*.sp) signoff/ota.toml signoff/ota.limits.toml designs/ota/block.toml
 	@t=$$(date +%s); $(PY) -m bowgm views build/views; s=$$?; \

@@ -84,23 +84,30 @@ def subckt_ports(path, name=CELL):
 
 
 def symbol(ports, source=SCHEMATIC, cell=CELL):
-    """The xschem symbol of a two-input block with enable (the OTA, the comparator): a
-    triangle, inp (+) and inn (-) and en on the left, out on the right, vdd on top, vss below.
-    The pins are written in the subcircuit's port order, and the netlist format names them in
-    that order too (type primitive: the subcircuit itself comes from the transistor netlist or
-    the model, never from an empty expansion). The pins' kinds are the block's
-    (designs/CELL/block.toml)."""
+    """The xschem symbol of a block. A two-input block with enable (the OTA, the comparator):
+    a triangle, inp (+) and inn (-) and en on the left, out on the right, vdd on top, vss
+    below. Any other block (the integrator): a box, its inputs down the left side and its
+    outputs down the right in port order, vdd on top, vss below. The pins are written in the
+    subcircuit's port order, and the netlist format names them in that order too (type
+    primitive: the subcircuit itself comes from the transistor netlist or the model, never
+    from an empty expansion). The pins' kinds are the block's (designs/CELL/block.toml)."""
     kinds = PIN_KINDS if cell == CELL else {p: k for p, (k, _) in load_block(cell, ROOT)["pins"].items()}
     unknown = [p for p in ports if p not in kinds]
     missing = [p for p in kinds if p not in ports]
     if unknown or missing:
         raise ViewError(f"ports {' '.join(ports)}: unknown {unknown}, missing {missing} "
                         f"(the symbol knows {' '.join(kinds)})")
-    # pin end points (x, y) and the label's anchor, xschem units, y downwards
+    # pin end points (x, y), the label's anchor and flip, xschem units, y downwards; the
+    # body's end of each pin's line; the body's lines and where @symname and @name stand
     place = {"vdd": (0, -80, 4, -62, 0), "vss": (0, 80, 4, 52, 0), "inp": (-80, -20, -56, -28, 0),
              "inn": (-80, 20, -56, 12, 0), "out": (80, 0, 64, -14, 0), "en": (-80, 50, -56, 42, 0)}
-    body = {"vdd": (0, -30), "vss": (0, 30), "inp": (-60, -20), "inn": (-60, 20), "out": (60, 0),
-            "en": (-60, 50)}
+    if set(ports) == set(place):
+        body = {"vdd": (0, -30), "vss": (0, 30), "inp": (-60, -20), "inn": (-60, 20), "out": (60, 0),
+                "en": (-60, 50)}
+        outline = ["L 4 -60 -60 60 0 {}", "L 4 60 0 -60 60 {}", "L 4 -60 60 -60 -60 {}"]
+        names = ["T {@symname} -50 -80 0 0 0.25 0.25 {}", "T {@name} 10 -40 0 0 0.2 0.2 {}"]
+    else:
+        place, body, outline, names = box(ports, kinds)
     pins = " ".join(f"@@{p}" for p in ports)
     lines = [
         "v {xschem version=3.4.7 file_version=1.2",
@@ -115,10 +122,7 @@ def symbol(ports, source=SCHEMATIC, cell=CELL):
         "V {}",
         "S {}",
         "E {}",
-        "L 4 -60 -60 60 0 {}",
-        "L 4 60 0 -60 60 {}",
-        "L 4 -60 60 -60 -60 {}",
-    ]
+    ] + outline
     for p in ports:
         x, y = place[p][:2]
         bx, by = body[p]
@@ -132,8 +136,31 @@ def symbol(ports, source=SCHEMATIC, cell=CELL):
         tx, ty, flip = place[p][2], place[p][3], place[p][4]
         label = {"inp": "+ inp", "inn": "- inn"}.get(p, p)
         lines.append(f"T {{{label}}} {tx} {ty} 0 {flip} 0.2 0.2 {{}}")
-    lines += ["T {@symname} -50 -80 0 0 0.25 0.25 {}", "T {@name} 10 -40 0 0 0.2 0.2 {}"]
+    lines += names
     return "\n".join(lines) + "\n"
+
+
+def box(ports, kinds):
+    """The box symbol's pins (as symbol's place and body), outline and name texts: inputs on
+    the left, outputs on the right, 30 apart from the top, the supplies vdd on top and vss
+    below (no other supply has a side)."""
+    left = [p for p in ports if kinds[p] == "in"]
+    right = [p for p in ports if kinds[p] == "out"]
+    supplies = [p for p in ports if kinds[p] == "supply"]
+    if sorted(supplies) != ["vdd", "vss"]:
+        raise ViewError(f"supplies {' '.join(supplies)}: the box symbol has vdd on top and vss below")
+    half = 15 * max(len(left), len(right)) + 15
+    place = {"vdd": (0, -half - 20, 4, -half + 2, 0), "vss": (0, half + 20, 4, half - 18, 0)}
+    body = {"vdd": (0, -half), "vss": (0, half)}
+    for side, pins in ((-1, left), (1, right)):
+        for i, p in enumerate(pins):
+            y = -half + 30 * (i + 1)
+            # a label on the right side is mirrored, so that it ends at the body's edge
+            place[p] = (80 * side, y, 56 * side, y - 8, 0 if side < 0 else 1)
+            body[p] = (60 * side, y)
+    outline = [f"P 4 5 -60 {-half} 60 {-half} 60 {half} -60 {half} -60 {-half} {{}}"]
+    names = [f"T {{@symname}} -60 {-half - 30} 0 0 0.25 0.25 {{}}", f"T {{@name}} 10 {-half - 18} 0 0 0.2 0.2 {{}}"]
+    return place, body, outline, names
 
 
 def symbol_pins(text):

@@ -26,6 +26,7 @@ from bowgm.sizing import SizingError, load_sizing  # noqa: E402  (one reader for
 
 from geom import Placed, LayoutError, Rect, bbox, components, read_mag, um  # noqa: E402
 from place import Group  # noqa: E402
+from subcell import Subcell  # noqa: E402
 
 RCFILE = "sky130A/libs.tech/magic/sky130A.magicrc"   # under $PDK_ROOT
 
@@ -79,14 +80,17 @@ class Device(Placed):
             self.capm = bbox(layers["mimcap"] + layers["mimcapcontact"])
             m4 = components(layers["metal4"] + layers["mimcapcontact"])
             self.top = [c for c in m4 if c.overlaps(self.capm)][0]
+            # the generator's via3 row on the bottom plate, under its own met4 beside the top plate
+            self.bottom = [c for c in m4 if not c.overlaps(self.capm)]
 
 
 
-def make_devices(sizing, topo, ties):
+def make_devices(sizing, topo, ties, drawn=None):
     """A Device for every device of the sizing, in the sizing's order, with the nets of the
     topology (bowgm.designs.load_topology) and the generator's parameters. TIES: for each
     resistor, the side its guard ring's metal1 is tied on (Magic's viag* parameter), which the
-    floorplan chooses."""
+    floorplan chooses; DRAWN: other generator parameters a floorplan chooses for a device
+    ({name: {parameter: value}}), none of them a size."""
     devices = {}
     for name, spec in sizing["devices"].items():
         kind = GENERATOR.get(spec.get("model"))
@@ -119,6 +123,10 @@ def make_devices(sizing, topo, ties):
             d.params.update({ties[d.name]: 100})
         else:
             d.params = {"w": s["w_um"], "l": s["l_um"]}
+    for name, params in (drawn or {}).items():
+        if name not in devices or set(params) & {"w", "l", "nf", "m"}:
+            raise LayoutError(f"the floorplan's drawing parameters {params} for {name}: no such device, or a size")
+        devices[name].params.update(params)
     return devices
 
 
@@ -217,6 +225,13 @@ def write_cell(devices, groups, lay, out, cell, title):
     grouped = in_groups(groups)
     # where each instance's cell origin must land, and in which cell: (x, y, cell)
     meant = {}
+    # other blocks' layouts first, unrotated, from their own folders: the devices drawn after
+    # them reuse a cell of theirs only where Magic's generator gives the same name, which it
+    # gives for the same parameters
+    for sub in lay.cells:
+        lines += [f"addpath {sub.folder.as_posix()}", "box 0 0 0 0",
+                  f"getcell {sub.cell} child 0 0 parent {um(sub.ox)} {um(sub.oy)}", f"identify {sub.inst}"]
+        meant[sub.inst] = (sub.ox, sub.oy, sub.cell)
     for d in devices.values():
         if d.name in grouped:
             continue
@@ -239,8 +254,21 @@ def write_cell(devices, groups, lay, out, cell, title):
         lines.append(f"box {um(r.x1)} {um(r.y1)} {um(r.x2)} {um(r.y2)}")
         lines.append(f"label {text} c {layer}")
         lines.append(f"port make {index}")
-    lines += ["select top cell", f"gds write {gds.as_posix()}",
-              f"cd {out.as_posix()}", "writeall force", f"cd {os.path.relpath('.', out)}"]
+    lines += ["select top cell", f"gds write {gds.as_posix()}", f"cd {out.as_posix()}"]
+    if lay.cells:
+        # the placed blocks stay their generators' files: written are this cell and the cells
+        # it uses that are not theirs (nor used by theirs), and this cell's .mag names their
+        # folders from OUT
+        lines.append("set theirs {}")
+        for sub in lay.cells:
+            lines += [f"lappend theirs {sub.cell} {{*}}[cellname list children {sub.cell}]",
+                      f"cellname filepath {sub.cell} {os.path.relpath(sub.folder, out)}"]
+        lines += [f"set ours [list {cell}]",
+                  f"foreach c [cellname list children {cell}] {{ if {{[lsearch -exact $theirs $c] < 0}} {{ lappend ours $c }} }}",
+                  "writeall force {*}$ours"]
+    else:
+        lines.append("writeall force")
+    lines.append(f"cd {os.path.relpath('.', out)}")
     script = out / f"{cell}.tcl"
     script.write_text(tcl_file(f"{title}: written by layout/{cell}.py", lines))
     for old in (gds, out / f"{cell}.mag"):
@@ -255,16 +283,27 @@ def write_cell(devices, groups, lay, out, cell, title):
     if placed != set(meant):
         raise LayoutError(f"{cell}.mag holds {sorted(placed)}, not every device and piece; see {out / f'{cell}.log'}")
     for cell, inst, a, b, c, dd, e, f in re.findall(
-            r"^use (\S+)\s+(\S+)\n(?:timestamp \S+\n)?transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)", text, re.M):
+            r"^use (\S+)\s+(\S+)[^\n]*\n(?:timestamp \S+\n)?transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)", text, re.M):
         m = meant.get(inst)
         if m is None or (int(c), int(f), cell) != m:
             raise LayoutError(f"{inst} landed at {c} {f} in {cell}, meant {m}")
 
 
+def subcells(block, topo, out):
+    """The instances of the topology ({instance: subcell.Subcell}), each the layout that its
+    block's own generator left in OUT/../CELL/ (architecture 12.3); their cells are the
+    block's subcells (block.toml)."""
+    cells = {cell for cell, _ in topo["instances"].values()}
+    if cells != set(block["subcells"]):
+        raise LayoutError(f"{topo['path']} instantiates {sorted(cells)}, block.toml names the subcells {block['subcells']}")
+    return {inst: Subcell(out.parent / cell, cell, inst, nets) for inst, (cell, nets) in topo["instances"].items()}
+
+
 def main(argv, name, floorplan):
     """python3 layout/NAME.py SIZING.json OUTDIR: the devices of block NAME drawn and placed by
-    FLOORPLAN (an object with title, groups, ties and build(devices, groups, ports) -> Layout,
-    which may also check the devices, check(devices)), written as OUTDIR/NAME.gds."""
+    FLOORPLAN (an object with title, groups, ties, drawn, check(devices) and build(devices, groups,
+    ports) -> Layout; for a block with subcells build(devices, groups, ports, cells), which
+    places the cells), written as OUTDIR/NAME.gds."""
     if len(argv) != 3:
         print(f"usage: python3 layout/{name}.py SIZING.json OUTDIR", file=sys.stderr)
         return 2
@@ -276,11 +315,15 @@ def main(argv, name, floorplan):
         out = Path(os.path.relpath(argv[2]))
         out.mkdir(parents=True, exist_ok=True)
         topo = load_topology(name, ports=block["ports"])
-        devices = make_devices(sizing, topo, floorplan.ties)
+        devices = make_devices(sizing, topo, floorplan.ties, floorplan.drawn)
         floorplan.check(devices)
         groups = make_groups(devices, floorplan.groups)
         draw_devices(devices, groups, out, block["cell"])
-        lay = floorplan.build(devices, groups, block["ports"])
+        cells = subcells(block, topo, out)
+        if cells:
+            lay = floorplan.build(devices, groups, block["ports"], cells)
+        else:
+            lay = floorplan.build(devices, groups, block["ports"])
         write_cell(devices, groups, lay, out, block["cell"], floorplan.title)
     except (OSError, ValueError, KeyError, LayoutError, SizingError, DesignError) as err:
         print(f"layout: {err}", file=sys.stderr)

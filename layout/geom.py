@@ -119,6 +119,7 @@ class Layout:
     def __init__(self):
         self.shapes = []     # (layer, Rect)
         self.labels = []     # (text, layer, Rect)
+        self.cells = []      # subcell.Subcell: other blocks' layouts placed as subcells
 
     def paint(self, layer, r):
         self.shapes.append((layer, r))

@@ -41,6 +41,7 @@ class Plan:
         self.bias, self.zero, self.miller = bias, zero, miller
         # RB's ring is tied on its right side (the vss bar), Rz's at its foot (rail)
         self.ties = {bias: "viagr", **({zero: "viagb"} if zero else {})}
+        self.drawn = {}   # every device as its generator draws it by default
 
     def check(self, devices):
         """Every device placed once, each row of its own type."""

@@ -7,6 +7,11 @@
   `make views` and a commit fails here, before signoff's [[rebuilt]]);
 - xschem netlists tests/cases/views-ota-top.sch, one instance of it with a labelled pin on
   each terminal, to `x1 VDDA GND INP INN OUT EN ota`: each label reaches the port of its name.
+
+The integrator's box symbol views/integrator.sym (architecture 12.3) the same way: its pins are
+the ports of build/integrator/integrator.spice with the kinds of designs/integrator/block.toml,
+it equals a fresh one, and xschem netlists tests/cases/views-integrator-top.sch to
+`x1 VDDA GND VSTART RST RAMP EN integrator`; the box refuses a supply it has no side for.
 """
 import os
 import re
@@ -73,10 +78,15 @@ def test_symbol_refuses_an_unknown_port():
 
 
 def test_xschem_netlists_an_instance(tmp_path):
-    """xschem in batch (-n -s -q -x) with its own rcfile: xschem's devices library for the
-    pin symbols and tmp_path for ota.sym; HOME in tmp_path, so no user xschemrc is read."""
-    shutil.copy(SYM, tmp_path / "ota.sym")
-    shutil.copy(ROOT / "tests" / "cases" / "views-ota-top.sch", tmp_path / "top.sch")
+    assert xschem_instance(tmp_path, SYM, "views-ota-top.sch") == [["x1", "VDDA", "GND", "INP", "INN", "OUT", "EN", "ota"]]
+
+
+def xschem_instance(tmp_path, sym, case):
+    """The x1 lines that xschem in batch (-n -s -q -x) netlists from tests/cases/CASE, with
+    its own rcfile: xschem's devices library for the pin symbols and tmp_path for SYM; HOME
+    in tmp_path, so no user xschemrc is read."""
+    shutil.copy(sym, tmp_path / sym.name)
+    shutil.copy(ROOT / "tests" / "cases" / case, tmp_path / "top.sch")
     (tmp_path / "xschemrc").write_text(
         "set XSCHEM_LIBRARY_PATH {}\n"
         "append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices\n"
@@ -91,5 +101,51 @@ def test_xschem_netlists_an_instance(tmp_path):
     log = (tmp_path / "xschem.log").read_text() if (tmp_path / "xschem.log").is_file() else ""
     assert done.returncode == 0, f"xschem exited {done.returncode}: {log[-600:]}{done.stderr[-400:]}"
     netlist = (tmp_path / "net" / "top.spice").read_text()
-    lines = [line.split() for line in netlist.splitlines() if line.lower().startswith("x1 ")]
-    assert lines == [["x1", "VDDA", "GND", "INP", "INN", "OUT", "EN", "ota"]], netlist
+    return [line.split() for line in netlist.splitlines() if line.lower().startswith("x1 ")]
+
+
+# ---------------------------------------------------------------- the integrator's box
+
+INT_SYM = ROOT / "views" / "integrator.sym"
+INT_SPICE = ROOT / "build" / "integrator" / "integrator.spice"
+
+
+@pytest.fixture(scope="module")
+def int_ports():
+    if not INT_SPICE.is_file():
+        pytest.fail("build/integrator/integrator.spice is missing: run `make netlist` first")
+    return views.subckt_ports(INT_SPICE, "integrator")
+
+
+def test_integrator_symbol_pins_are_the_ports_with_their_kinds(int_ports):
+    assert int_ports == ["vdd", "vss", "vstart", "rst", "out", "en"]
+    kinds = {"vdd": ("inout", "supply"), "vss": ("inout", "supply"), "vstart": ("in", ""), "rst": ("in", ""),
+             "out": ("out", ""), "en": ("in", "")}
+    pins = views.symbol_pins(INT_SYM.read_text())
+    assert [p[0] for p in pins] == int_ports
+    for name, direction, kind in pins:
+        assert (direction, kind) == kinds[name], f"pin {name}: dir={direction} pintype={kind}"
+
+
+def test_committed_integrator_symbol_equals_a_fresh_one(int_ports):
+    fresh = views.symbol(int_ports, "build/integrator/integrator.spice", "integrator")
+    assert INT_SYM.read_text() == fresh, "views/integrator.sym is stale: make views, then copy build/views/integrator.sym"
+
+
+def test_box_puts_inputs_left_outputs_right_supplies_top_and_bottom():
+    kinds = {"vdd": "supply", "vss": "supply", "a": "in", "y": "out", "b": "in"}
+    place, body, _, _ = views.box(["vdd", "vss", "a", "y", "b"], kinds)
+    assert place["a"][0] < 0 and place["b"][0] < 0 and place["y"][0] > 0
+    assert place["a"][1] < place["b"][1], "inputs go down the side in port order"
+    assert place["vdd"][1] < 0 < place["vss"][1]
+    assert all(abs(body[p][0]) == 60 for p in ("a", "b", "y"))
+
+
+def test_box_refuses_a_supply_without_a_side():
+    with pytest.raises(views.ViewError, match="vref"):
+        views.box(["vdd", "vss", "vref", "a"], {"vdd": "supply", "vss": "supply", "vref": "supply", "a": "in"})
+
+
+def test_xschem_netlists_an_integrator_instance(tmp_path):
+    assert xschem_instance(tmp_path, INT_SYM, "views-integrator-top.sch") == [
+        ["x1", "VDDA", "GND", "VSTART", "RST", "RAMP", "EN", "integrator"]]

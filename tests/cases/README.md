@@ -25,6 +25,7 @@
 | spec-gmid24.toml | the sizer's spec with the pair at gm/ID = 24 /V (weak inversion, VGS - Vt < 0: DR-5) | size; predicted gain positive and within 3 dB of ngspice at tt |
 | spec-garbled.toml | the sizer's spec cut short, with an unclosed section header | fail saying garbled, write nothing |
 | views-ota-top.sch | an xschem schematic: one instance of views/ota.sym with a labelled pin (VDDA, GND, INP, INN, OUT, EN) on each of its pins | netlist to `x1 VDDA GND INP INN OUT EN ota` |
+| views-integrator-top.sch | an xschem schematic: one instance of views/integrator.sym with a labelled pin (VDDA, GND, VSTART, RST, RAMP, EN) on each of its pins | netlist to `x1 VDDA GND VSTART RST RAMP EN integrator` |
 | draw_layout_cases.py | script that draws small GDS cases for layout/check.py into a folder at test time: clean, ring_gap, swapped_finger, ring_unconnected, no_end_dummy, centroid_x_20nm, centroid_y_20nm, centroid_x_11nm, centroid_y_11nm, centroid_5nm, ntap_off_vdd, strap_off_vss (no GDS is committed; 1 nm database unit) | clean and centroid_5nm pass; the others fail naming the guard ring, the centroid and the axis past the 10 nm limit, the vss trace, the missing end dummy, the n-well tap off vdd, and the nmos source strap off vss; each of the new cases differs from clean in one feature and passes every other check |
 | spec-study-garbled.toml | the sizer's spec with study ss_cold's temp = -40 (no unit) | fail naming study[0] and temp, write nothing |
 | search-a.toml | a [search] section: l_pair 1 and 2 um, l_load 2 um, and gm_id_pair (not a length) | with search-b.toml, lengths 1, 2, 3 um, each naming its files and lists |

@@ -9,7 +9,7 @@ MAGIC ?= magic
 # The blocks built so far (architecture 12.5); each issue appends its own. A block's files are
 # designs/NAME/ (block.toml, spec.toml, topology.toml, NAME.sizing.json), layout/NAME.py and its
 # configuration signoff/NAME.toml: a block of BLOCKS without one of them is an error, not a skip.
-BLOCKS := ota comparator
+BLOCKS := ota comparator integrator
 BLOCK_FILES = signoff/$(1).toml designs/$(1)/block.toml designs/$(1)/spec.toml designs/$(1)/topology.toml \
 	designs/$(1)/$(1).sizing.json layout/$(1).py
 $(foreach b,$(BLOCKS),$(foreach f,$(call BLOCK_FILES,$(b)),$(if $(wildcard $(f)),,$(error block $(b) of BLOCKS has no $(f)))))
@@ -20,6 +20,9 @@ VIEWS_integrator := build/views/integrator.sym
 # adc8's convert and range benches run its sequencer (build/cosim/adc8_seq2, make cosim) through
 # d_cosim; signoff links the file into each run's folder.
 VIEWS_adc8 := build/cosim/adc8_seq2 build/views/adc8.sym
+# The blocks with an input pair of their own, which the own layout checks take (check-layout).
+# The integrator has none: the OTA inside it is the OTA's own layout, checked as the OTA's.
+PAIRED := ota comparator
 
 .PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report \
 	size proof mc study beyond datasheet check-layout lef sizer-study sizer-study-short cosim
@@ -52,6 +55,10 @@ build/%.spice: build/%.sizing.json designs/$$(notdir $$*)/block.toml designs/$$(
 build/%.gds: build/%.sizing.json designs/$$(notdir $$*)/block.toml designs/$$(notdir $$*)/topology.toml \
 		$(wildcard layout/*.py) bowgm/sizing.py bowgm/designs.py
 	$(PY) layout/$(NAME).py $< $(@D)
+
+# The integrator places the OTA's layout, as the OTA's generator left it in build/ota/, as a
+# subcell (layout/integrator.py).
+build/integrator/integrator.gds: build/ota/ota.gds
 
 # LEF view (architecture 5.8): Magic's lef write of the layout; lef/NAME.lef is the committed
 # copy, which signoff's [[rebuilt]] holds equal to this one.
@@ -92,7 +99,7 @@ sizer-study-short:
 # Own layout checks (architecture 5.6, design review case R2-1): KLayout Python on each block's
 # GDS, the input pair's labels from designs/NAME/block.toml; a line per check, 'MISS ...' for
 # each miss, and a non-zero exit on any. make check-layout-NAME checks one block.
-check-layout: $(foreach b,$(BLOCKS),check-layout-$(b))
+check-layout: $(foreach b,$(filter $(PAIRED),$(BLOCKS)),check-layout-$(b))
 check-layout-%: build/$$*/$$*.gds
 	$(PY) layout/check.py $* $<
 

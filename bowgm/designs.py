@@ -85,7 +85,8 @@ def load_block(name, root=ROOT):
     for fig, entry in data.get("proof", {}).items():
         where = f"proof.{fig}"
         if not isinstance(entry, dict) or not ({"bench", "simulated", "predicted", "kind", "tolerance"} <= set(entry)
-                                               <= {"bench", "simulated", "predicted", "kind", "tolerance", "nth"}):
+                                               <= {"bench", "simulated", "predicted", "kind", "tolerance", "nth",
+                                                   "netlist"}):
             raise DesignError(f"{path}: '{where}' must hold bench, simulated, predicted, kind and tolerance (and "
                               f"nth where the bench prints the figure more than once)")
         nth = entry.get("nth", 1)
@@ -98,7 +99,12 @@ def load_block(name, root=ROOT):
             raise DesignError(f"{path}: '{where}.tolerance' {tol!r} is not a positive number")
         # the n-th value the bench prints under the name: "NAME[n]" where the block names n
         simulated = _text(path, f"{where}.simulated", entry["simulated"]) + (f"[{nth}]" if "nth" in entry else "")
-        proof[fig] = (_text(path, f"{where}.bench", entry["bench"]), simulated,
+        netlist = entry.get("netlist", "schematic")
+        if netlist not in ("schematic", "layout"):
+            raise DesignError(f"{path}: '{where}.netlist' {netlist!r} is neither schematic nor layout")
+        # a figure on the extracted layout: its bench as "BENCH@layout"
+        bench = _text(path, f"{where}.bench", entry["bench"]) + ("@layout" if netlist == "layout" else "")
+        proof[fig] = (bench, simulated,
                       _text(path, f"{where}.predicted", entry["predicted"]), entry["kind"], float(tol))
     subcells = data.get("subcells", [])
     if not isinstance(subcells, list) or not all(isinstance(s, str) for s in subcells):

@@ -129,7 +129,8 @@ def run_proof(name, root="."):
         for corner in limits["corner"]:
             # the schematic has no wiring: its predictions leave the spec's wiring out
             pred = size.evaluate(sizing, corner, root / "tables", corner["params"]["cload"], wiring=False)
-            runs = {b: pool.submit(sim, b, corner["name"], names, config=block["config"], root=root, every=True)
+            runs = {b: pool.submit(sim, b.split("@")[0], corner["name"], names, config=block["config"], root=root,
+                                   every=True, schematic=not b.endswith("@layout"), samples=0)
                     for b, names in benches.items()}
             got = {b: r.result() for b, r in runs.items()}
             for fig, (bench, simulated, pname, kind, tol) in block["proof"].items():

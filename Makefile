@@ -151,8 +151,9 @@ beyond: build/ota/ota.spice build/ota/ota.gds
 	  echo "make: beyond took $$(( $$(date +%s) - t )) s"; exit $$s
 
 # The datasheets (architecture 5.8): doc/NAME-datasheet.md and its plots in doc/img/ from the
-# last signoff run of the block made by make signoff (its stamp names the commit) and make
-# beyond's report; commit them with the run that made them.
+# last signoff run of the block made by make signoff (its stamp names the commit) and the
+# reports that the [datasheet] table of designs/NAME/block.toml names (the OTA's: make beyond's;
+# the comparator's: its proof's); commit them with the run that made them.
 datasheet:
 	@for b in $(BLOCKS); do $(PY) -m bowgm datasheet $$b || exit 1; done
 

@@ -6,21 +6,31 @@ are that file's corners) from that run (build/signoff/NAME/spec/values.csv and r
 the command and commit of the run, from the stamp that the Makefile's signoff target seals
 beside it (bowgm.stamp: the tree at the run's start and end, and the sha256 of its
 report.json), checked against the run's own record of its inputs (report.json's sha256 of
-each, against the stamped commit's files); make beyond's report (doc/reports/beyond-NAME.md,
-the figures outside the specification's conditions, each with its run); the title and pins of
-designs/NAME/block.toml; the sizes (designs/NAME/NAME.sizing.json); and three
-plots at tt on the netlist signoff extracts from the layout (`signoff extract`): the loop gain
-(the loop bench with its two AC runs written out), the follower's step and the wake-up from
-power-down (the step and enable benches' transients), stamped with this writer's own commit.
-The conditions line and the three plots are the amplifier's (the OTA's benches loop, step and
-enable in benches/NAME/).
+each, against the stamped commit's files); the title and pins of designs/NAME/block.toml; the
+sizes (designs/NAME/NAME.sizing.json); the proof; and the block's plots at tt on the netlist
+signoff extracts from the layout (`signoff extract`), stamped with this writer's own commit.
+
+What is the block's own is the [datasheet] table of its block.toml (load_sheet): the
+conditions line (the corner's parameters by name, {NAME:UNIT} scaled into UNIT), the notes
+under the table, whether make beyond's report is copied in (the OTA's), whether the proof is
+named (with make mc's report) or its table copied, and the plots. Each [[datasheet.run]] runs
+one deck at tt on the extracted netlist, a bench's own deck with the vectors to plot written
+out (insert, before the first line `before`, writing the file `writes`) or a deck of the
+block's that prints its points; each [[datasheet.plot]] draws one PNG from one run, of kind
+bode (frequency, magnitude and phase in the written file), time (two waveforms in it) or xy
+(two figures printed a point at a time). The OTA's plots: the loop gain, the follower's step
+and the wake-up (its loop, step and enable benches); the comparator's: the delay against the
+overdrive and against the common mode (benches/comparator/delay_plot.sp).
 
 A row without a figure at one of the corners fails, naming the row and the corner, before any
-file is written; so does a garbled values.csv, a run without its stamp, and a missing beyond
-report.
+file is written; so does a garbled values.csv, a run without its stamp, a missing report that
+the block copies, a missing or garbled [datasheet] table, a plot run that fails or prints no
+point, a point at the deck's window (out never decided), and an xy plot's ends that differ
+from the row of the signoff run that they repeat (ends_are_row).
 """
 import hashlib
 import json
+import string
 import subprocess
 import sys
 from pathlib import Path
@@ -29,20 +39,24 @@ import numpy as np
 
 from bowgm import spice, stamp
 from bowgm.designs import DesignError, load_block
-from bowgm.sim import SimError, read_values
+from bowgm.proof import PENDING, listed_misses
+from bowgm.sim import SimError, parse_results, read_values
 from bowgm.sizing import SizingError, load_sizing
 
 COMMAND = "make datasheet"
 IMG = Path("doc/img")
 # pin kinds of block.toml as the datasheet names them
 KIND_WORDS = {"supply": "supply", "in": "input", "out": "output"}
-# Plot benches: each deck's body (benches/NAME/BENCH.sp) with the vectors to plot written out
-# before .endc.
-PLOTS = {
-    "loop": "wrdata loop.txt tmag_db tph_deg",
-    "step": "wrdata step.txt v(inp) v(out)",
-    "enable": None,
-}
+# {NAME:UNIT} in the conditions line and the plots' titles: the parameter scaled into UNIT
+UNITS = {"pF": 1e12, "fF": 1e15, "V": 1.0, "mV": 1e3, "V/us": 1e-6, "uA": 1e6, "ns": 1e9, "us": 1e6}
+SHEET_KEYS = {"conditions", "notes", "plots_from", "beyond", "proof", "mc", "run", "plot"}
+RUN_KEYS = {"name", "deck", "before", "insert", "writes"}
+PLOT_KEYS = {"bode": set(), "time": {"labels"},
+             "xy": {"x", "y", "xlabel", "ylabel", "logx", "window", "ends_are_row"}}
+PLOT_NEEDS = {"bode": set(), "time": {"labels"}, "xy": {"x", "y", "xlabel", "ylabel", "window"}}
+PLOT_COMMON = {"run", "kind", "image", "alt", "title"}
+# an xy plot's ends against the signoff run's figures of the row they repeat (tt, same netlist)
+ENDS_REL = 0.01
 
 
 def files(name):
@@ -158,6 +172,96 @@ def table(limits, rows, name):
     return out
 
 
+class _Units(string.Formatter):
+    def format_field(self, value, spec):
+        if spec in UNITS:
+            return f"{value * UNITS[spec]:g}"
+        return super().format_field(value, spec)
+
+
+def fill(template, params, where):
+    """TEMPLATE with {NAME} and {NAME:UNIT} filled from PARAMS (a corner's parameters); an
+    unknown name or unit fails naming WHERE."""
+    try:
+        return _Units().format(template, **params)
+    except (KeyError, IndexError, ValueError) as err:
+        raise DatasheetError(f"{where}: cannot fill {template!r} from the corner's parameters ({err!r})") from None
+
+
+def _need(cond, path, text):
+    if not cond:
+        raise DatasheetError(f"{path}: {text}")
+
+
+def _is_text(value):
+    return isinstance(value, str) and bool(value)
+
+
+def load_sheet(block):
+    """The [datasheet] table of BLOCK's block.toml, checked: conditions, plots_from, notes
+    (default none), beyond and mc (default false), proof ("named" or "copied"), run (a list
+    of {name, deck, and before, insert and writes together or none}) and plot (a list of
+    {run, kind, image, alt, title} and the kind's own keys). A missing or unknown key, a
+    plot of no run, an image twice or outside doc/img/, and an xy plot of a run that writes
+    a file, fail naming the file and the key."""
+    path, d = block["path"], block.get("datasheet")
+    _need(isinstance(d, dict), path, "no [datasheet] table")
+    for key in d:
+        _need(key in SHEET_KEYS, path, f"unknown key 'datasheet.{key}'")
+    for key in ("conditions", "plots_from", "proof", "run", "plot"):
+        _need(key in d, path, f"missing key 'datasheet.{key}'")
+    for key in ("conditions", "plots_from"):
+        _need(_is_text(d[key]), path, f"'datasheet.{key}' must be a text")
+    notes = d.get("notes", [])
+    _need(isinstance(notes, list) and all(_is_text(n) for n in notes), path, "'datasheet.notes' must be a list of texts")
+    for key in ("beyond", "mc"):
+        _need(isinstance(d.get(key, False), bool), path, f"'datasheet.{key}' must be true or false")
+    _need(d["proof"] in ("named", "copied"), path, f"'datasheet.proof' {d['proof']!r} is neither named nor copied")
+    _need(not (d.get("mc") and d["proof"] == "copied"), path, "'datasheet.mc' goes with proof = named")
+    runs = {}
+    _need(isinstance(d["run"], list) and d["run"], path, "'datasheet.run' must be a list of runs")
+    for i, r in enumerate(d["run"]):
+        where = f"datasheet.run[{i}]"
+        _need(isinstance(r, dict) and {"name", "deck"} <= set(r) <= RUN_KEYS, path,
+              f"'{where}' must hold name and deck, and may hold before, insert and writes")
+        _need(all(_is_text(r[k]) for k in r), path, f"'{where}': every value must be a text")
+        _need(len({"before", "insert", "writes"} & set(r)) in (0, 3), path,
+              f"'{where}': before, insert and writes go together")
+        _need(r["name"] not in runs, path, f"'{where}': run '{r['name']}' named twice")
+        runs[r["name"]] = dict(r)
+    plots, images = [], set()
+    _need(isinstance(d["plot"], list) and d["plot"], path, "'datasheet.plot' must be a list of plots")
+    for i, p in enumerate(d["plot"]):
+        where = f"datasheet.plot[{i}]"
+        _need(isinstance(p, dict) and p.get("kind") in PLOT_KEYS, path,
+              f"'{where}.kind' must be one of {', '.join(PLOT_KEYS)}")
+        kind = p["kind"]
+        missing = (PLOT_COMMON | PLOT_NEEDS[kind]) - set(p)
+        _need(not missing, path, f"'{where}' misses {', '.join(sorted(missing))}")
+        unknown = set(p) - PLOT_COMMON - PLOT_KEYS[kind]
+        _need(not unknown, path, f"'{where}': unknown key {', '.join(sorted(unknown))} for kind {kind}")
+        _need(p["run"] in runs, path, f"'{where}.run' {p['run']!r} is no [[datasheet.run]]")
+        _need(_is_text(p["image"]) and "/" not in p["image"] and p["image"].endswith(".png"), path,
+              f"'{where}.image' must be a .png file name (in doc/img/)")
+        _need(p["image"] not in images, path, f"'{where}.image' {p['image']} drawn twice")
+        images.add(p["image"])
+        writes = "writes" in runs[p["run"]]
+        _need(writes == (kind != "xy"), path, f"'{where}': a {kind} plot needs a run that "
+              + ("prints its points (no writes)" if kind == "xy" else "writes its vectors (writes)"))
+        if kind == "time":
+            _need(isinstance(p["labels"], list) and len(p["labels"]) == 2 and all(_is_text(x) for x in p["labels"]),
+                  path, f"'{where}.labels' must be two texts")
+        if kind == "xy":
+            window = p["window"]
+            _need(isinstance(window, (int, float)) and not isinstance(window, bool) and window > 0, path,
+                  f"'{where}.window' must be a positive number")
+            _need(isinstance(p.get("logx", False), bool), path, f"'{where}.logx' must be true or false")
+        plots.append(dict(p))
+    return {"conditions": d["conditions"], "plots_from": d["plots_from"], "notes": list(notes),
+            "beyond": d.get("beyond", False), "mc": d.get("mc", False), "proof": d["proof"],
+            "run": runs, "plot": plots}
+
+
 def beyond_section(path):
     """The lines of make beyond's report under this datasheet's heading: its title dropped, its
     sections one level down. A missing report, or one without its generated mark and its
@@ -175,65 +279,149 @@ def beyond_section(path):
     return ["#" + line if line.startswith("## ") else line for line in body]
 
 
-def plot_runs(block, extracted, runs):
-    """Run BLOCK's loop, step and enable decks at tt on the extracted netlist, writing the vectors."""
-    limits = spice.load_limits(files(block)["limits"])
+def proof_section(path, name, pending=PENDING):
+    """The line naming the proof's run and its table, from the report of `python -m bowgm
+    proof NAME`, and the proof's misses that signoff/pending lists with their reasons (the
+    proof fails on a miss it does not list). A missing report, one without its generated
+    mark, its run's line or its table, fails."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing: run `make proof-{name}` first")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("<!-- generated by bowgm proof"):
+        raise DatasheetError(f"{path}: not the report of bowgm proof")
+    made = [line for line in lines if line.startswith(f"Made by `python -m bowgm proof {name}` on commit ")]
+    if len(made) != 1:
+        raise DatasheetError(f"{path}: no line naming its run")
+    heads = [i for i, line in enumerate(lines) if line.startswith("| figure | corner |")]
+    if len(heads) != 1:
+        raise DatasheetError(f"{path}: no table of figures")
+    rows = []
+    for line in lines[heads[0]:]:
+        if not line.startswith("|"):
+            break
+        rows.append(line)
+    if len(rows) < 3:
+        raise DatasheetError(f"{path}: a table without rows")
+    out = made + [""] + rows
+    listed = listed_misses(name, pending)
+    if listed:
+        out += ["", f"The proof's misses that {pending} lists, with their reasons:", ""]
+        out += [f"- {line}" for line in listed.values()]
+    return out
+
+
+def plot_runs(block, sheet, extracted, folder):
+    """Run each [[datasheet.run]] of BLOCK at tt on the extracted netlist: {run: {"table": the
+    written file's columns or None, "printed": {name: [values]}}}."""
+    limits = spice.load_limits(files(block["name"])["limits"])
     head = spice.header(limits["kit"], spice.corner_of(limits, "tt"))
     data = {}
-    for name, write in PLOTS.items():
-        body = Path(f"benches/{block}/{name}.sp").read_text().split("\n", 1)[1]
-        if name == "enable":
-            # the first pass of the repeat (en rising from power-down) is the one to plot
-            body = body.replace("  linearize v(out) v(inp)", "  if $held = 0\n    wrdata enable.txt v(en) v(out)\n  end\n  linearize v(out) v(inp)", 1)
-            files = ("enable.txt",)
-        else:
-            body = body.replace(".endc", write + "\n.endc", 1)
-            files = (f"{name}.txt",)
-        got = spice.run(Path(runs) / name, f"datasheet plot: {name} at tt", head, f".include {extracted}\n" + body, files=files)
-        data[name] = np.loadtxt(got["files"][files[0]].splitlines())
+    for name, r in sheet["run"].items():
+        body = spice.deck_body(r["deck"])
+        written = ()
+        if "writes" in r:
+            if r["before"] not in body:
+                raise DatasheetError(f"{r['deck']}: no line {r['before']!r} to write the plot's vectors before")
+            body = body.replace(r["before"], r["insert"] + r["before"], 1)
+            written = (r["writes"],)
+        run_dir = Path(folder) / name
+        got = spice.run(run_dir, f"datasheet plot: {name} at tt", head, f".include {extracted}\n" + body, files=written)
+        log = run_dir / "run.log"
+        try:
+            printed = parse_results(log.read_text(errors="replace"), str(log))
+        except SimError as err:
+            raise DatasheetError(str(err)) from None
+        table = np.loadtxt(got["files"][written[0]].splitlines()) if written else None
+        data[name] = {"table": table, "printed": printed, "log": log}
     return data
 
 
-def plots(data):
+def xy_points(plot, run):
+    """(x, y) of an xy plot from its run's printed figures: as many of each, at least two, and
+    no y at the deck's window (out never decided there)."""
+    printed, log = run["printed"], run["log"]
+    xs, ys = printed.get(plot["x"], []), printed.get(plot["y"], [])
+    if len(xs) < 2 or len(xs) != len(ys):
+        raise DatasheetError(f"{log}: {len(xs)} values of {plot['x']} and {len(ys)} of {plot['y']}: "
+                             "not two or more points")
+    for x, y in zip(xs, ys):
+        if y >= plot["window"]:
+            raise DatasheetError(f"{log}: {plot['y']} = {y:g} at {plot['x']} = {x:g} is the deck's window: "
+                                 "out did not decide")
+    return xs, ys
+
+
+def ends_note(plot, run, rows):
+    """An xy plot whose first and last points repeat a row's runs (ends_are_row: the ramp
+    bench's delay at vlo and vhi) against that row's tt figures of the signoff run, in the
+    order printed: each within ENDS_REL, else a failure. Returns the line saying so."""
+    row = plot["ends_are_row"]
+    _, ys = xy_points(plot, run)
+    tt = [v for where, v, _, _ in rows.get(row, []) if where == "tt"]
+    if len(tt) != 2:
+        raise DatasheetError(f"row {row}: {len(tt)} figures at tt in the signoff run, not the 2 that the plot's ends repeat")
+    ends = [ys[0], ys[-1]]
+    for got, want in zip(ends, tt):
+        if want == 0 or abs(got - want) > ENDS_REL * abs(want):
+            raise DatasheetError(f"{plot['image']}: its ends {ends[0]:g} and {ends[1]:g} are not row {row}'s tt "
+                                 f"figures {tt[0]:g} and {tt[1]:g} of the signoff run (within {ENDS_REL:.0%})")
+    return (f"The ends of the plot of {plot['y']} against {plot['x']} repeat the runs of row {row}: "
+            f"{ends[0]:g} and {ends[1]:g} here, {tt[0]:g} and {tt[1]:g} in the signoff run at tt "
+            f"(within {ENDS_REL:.0%}, which this writer holds).")
+
+
+def draw(sheet, data, params):
+    """Each plot of the sheet into doc/img/ (small PNGs, no software stamp)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     IMG.mkdir(parents=True, exist_ok=True)
-    loop = data["loop"]
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=90, sharex=True)
-    a1.semilogx(loop[:, 0], loop[:, 1])
-    a1.axhline(0, color="grey", lw=0.5)
-    a1.set_ylabel("|T| (dB)")
-    a2.semilogx(loop[:, 2], loop[:, 3])
-    a2.axhline(-180, color="grey", lw=0.5)
-    a2.set_ylabel("arg T (deg)")
-    a2.set_xlabel("frequency (Hz)")
-    a1.set_title("loop gain of the follower, tt, extracted layout")
-    for a in (a1, a2):
-        a.grid(True, which="both", alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(IMG / "bode.png", metadata={"Software": None})
-    plt.close(fig)
-    for name, title, cols in (("step", "follower step vlo -> vhi -> vlo, tt, 2 pF", ("v(inp)", "v(out)")),
-                              ("enable", "wake-up from power-down, input at vcm, tt", ("v(en)", "v(out)"))):
-        d = data[name]
-        fig, ax = plt.subplots(figsize=(5, 2.8), dpi=90)
-        ax.plot(d[:, 0] * 1e6, d[:, 1], label=cols[0])
-        ax.plot(d[:, 2] * 1e6, d[:, 3], label=cols[1])
-        ax.set_xlabel("time (us)")
-        ax.set_ylabel("V")
-        ax.set_title(title)
-        ax.legend(fontsize=7)
-        ax.grid(True, alpha=0.3)
+    for plot in sheet["plot"]:
+        run, title = data[plot["run"]], fill(plot["title"], params, f"{plot['image']}: title")
+        if plot["kind"] == "bode":
+            loop = run["table"]
+            fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=90, sharex=True)
+            a1.semilogx(loop[:, 0], loop[:, 1])
+            a1.axhline(0, color="grey", lw=0.5)
+            a1.set_ylabel("|T| (dB)")
+            a2.semilogx(loop[:, 2], loop[:, 3])
+            a2.axhline(-180, color="grey", lw=0.5)
+            a2.set_ylabel("arg T (deg)")
+            a2.set_xlabel("frequency (Hz)")
+            a1.set_title(title)
+            for a in (a1, a2):
+                a.grid(True, which="both", alpha=0.3)
+        elif plot["kind"] == "time":
+            d = run["table"]
+            fig, ax = plt.subplots(figsize=(5, 2.8), dpi=90)
+            ax.plot(d[:, 0] * 1e6, d[:, 1], label=plot["labels"][0])
+            ax.plot(d[:, 2] * 1e6, d[:, 3], label=plot["labels"][1])
+            ax.set_xlabel("time (us)")
+            ax.set_ylabel("V")
+            ax.set_title(title)
+            ax.legend(fontsize=7)
+            ax.grid(True, alpha=0.3)
+        else:
+            xs, ys = xy_points(plot, run)
+            fig, ax = plt.subplots(figsize=(5, 2.8), dpi=90)
+            ax.plot(xs, ys, "o-")
+            if plot.get("logx"):
+                ax.set_xscale("log")
+            ax.set_xlabel(plot["xlabel"])
+            ax.set_ylabel(plot["ylabel"])
+            ax.set_title(title, fontsize=9)
+            ax.grid(True, which="both", alpha=0.3)
         fig.tight_layout()
-        fig.savefig(IMG / f"{name}.png", metadata={"Software": None})
+        fig.savefig(IMG / plot["image"], metadata={"Software": None})
         plt.close(fig)
 
 
-def text(block, limits, report, rows, sizing, run_line, compared, own_line, beyond):
-    """The datasheet's text of BLOCK (bowgm.designs.load_block). RUN_LINE names the signoff
-    run (its stamp), COMPARED the run's inputs held equal to its commit, OWN_LINE this
-    writer's run (the plots), BEYOND the lines of make beyond's report."""
+def text(block, sheet, limits, report, rows, sizing, run_line, compared, own_line, parts, plot_notes=()):
+    """The datasheet's text of BLOCK (bowgm.designs.load_block) and its SHEET (load_sheet).
+    RUN_LINE names the signoff run (its stamp), COMPARED the run's inputs held equal to its
+    commit, OWN_LINE this writer's run (the plots); PARTS the copied reports' lines ("beyond"
+    where the sheet copies make beyond's report, "proof" where it copies the proof's table);
+    PLOT_NOTES lines under the plots' heading."""
     name, f = block["name"], files(block["name"])
     dev = sizing["devices"]
     out = ["<!-- generated by make datasheet (python -m bowgm datasheet) from the signoff run; do not edit -->",
@@ -242,28 +430,42 @@ def text(block, limits, report, rows, sizing, run_line, compared, own_line, beyo
            f"{len(compared)} of the run's inputs are files of that commit, and the sha256 that the run recorded "
            "for each (report.json) equals that of the commit's file. Every figure is judged on the netlist extracted from the layout (R and C), at each corner "
            f"of {f['limits']}.", "",
-           f"Plots: tt, the same extracted netlist, the benches' own decks. {own_line}", "",
+           f"Plots: tt, the same extracted netlist, {sheet['plots_from']}. {own_line}", "",
            "## Pins", "", f"Subcircuit `{block['cell']} {' '.join(block['ports'])}` (this order in the schematic, the layout "
            f"labels, the LEF and views/{name}.sym).", "", "| pin | kind | use |", "|---|---|---|"]
     out += [f"| {p} | {KIND_WORDS[k]} | {u} |" for p, (k, u) in block["pins"].items()]
     out += ["", "## Conditions", "", "| corner | process | vdd (V) | temp (C) | res | cap |", "|---|---|---|---|---|---|"]
     for c in limits["corner"]:
         out.append(f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | {c.get('res', 'nom')} | {c.get('cap', 'nom')} |")
-    p = limits["corner"][0]["params"]
-    out += ["", f"Load {p['cload'] * 1e12:g} pF; input common mode {p['vcm']} V; follower step {p['vlo']} to {p['vhi']} V.",
+    out += ["", fill(sheet["conditions"], limits["corner"][0]["params"], f"{block['path']}: datasheet.conditions"),
             "", "## Specification and the signed-off figures", ""]
     out += table(limits, rows, name)
-    out += ["", "Two figures under one row (slew_rate) are the rising, then the falling edge.", "",
-            "## Beyond the specification", "",
-            "Copied from the report of `make beyond` (python -m bowgm beyond), which its own runs generate:", ""]
-    out += beyond
+    for note in sheet["notes"]:
+        out += ["", note]
+    if sheet["beyond"]:
+        out += ["", "## Beyond the specification", "",
+                "Copied from the report of `make beyond` (python -m bowgm beyond), which its own runs generate:", ""]
+        out += parts["beyond"]
     out += ["", "## Sizes", "", f"From {f['sizing']} (bowgm size):", "",
             "| device | model | W (um) | L (um) | fingers |", "|---|---|---|---|---|"]
-    for name, d in dev.items():
-        out.append(f"| {name} | {d['model'].replace('sky130_fd_pr__', '')} | {d['w_um']:g} | {d['l_um']:g} | {d.get('nf', '')} |")
-    out += ["", "## Proof", "", f"The sizer's predictions against ngspice on the schematic: {f['proof']} "
-            f"(make proof); offset over 300 mismatch samples: {f['mc']} (make mc).", "",
-            "## Plots", "", "![loop gain](img/bode.png)", "", "![step](img/step.png)", "", "![wake-up](img/enable.png)", ""]
+    for dname, d in dev.items():
+        out.append(f"| {dname} | {d['model'].replace('sky130_fd_pr__', '')} | {d['w_um']:g} | {d['l_um']:g} | {d.get('nf', '')} |")
+    out += ["", "## Proof", ""]
+    if sheet["proof"] == "named":
+        line = f"The sizer's predictions against ngspice on the schematic: {f['proof']} (make proof)"
+        if sheet["mc"]:
+            from bowgm.mc import SAMPLES
+            line += f"; offset over {SAMPLES} mismatch samples: {f['mc']} (make mc)"
+        out += [line + "."]
+    else:
+        out += [f"The sizer's predictions against ngspice on the schematic, copied from the report of "
+                f"`python -m bowgm proof {name}` ({f['proof']}, make proof-{name}):", ""]
+        out += parts["proof"]
+    out += ["", "## Plots", ""]
+    for note in plot_notes:
+        out += [note, ""]
+    for plot in sheet["plot"]:
+        out += [f"![{plot['alt']}](img/{plot['image']})", ""]
     return "\n".join(out)
 
 
@@ -277,6 +479,7 @@ def main(argv):
     try:
         before = stamp.tree()
         block = load_block(name)
+        sheet = load_sheet(block)
         limits = spice.load_limits(f["limits"])
         report, rows = read_run(name)
         made = read_stamp(f["report"], f["stamp"])
@@ -284,20 +487,24 @@ def main(argv):
                                 set(made["before"]["changed"]) | set(made["after"]["changed"]), git_blob, f["report"])
         run_line = stamp.line(made["command"], made["before"], made["after"])
         sizing = load_sizing(f["sizing"])
-        beyond = beyond_section(f["beyond"])
-        text(block, limits, report, rows, sizing, run_line, compared, "", beyond)  # a missing figure fails here, before any plot
-        done = subprocess.run(["signoff", "extract", block["config"], block["cell"]], capture_output=True, text=True)
+        parts = {"beyond": beyond_section(f["beyond"]) if sheet["beyond"] else None,
+                 "proof": proof_section(f["proof"], name) if sheet["proof"] == "copied" else None}
+        # a missing figure fails here, before any plot
+        text(block, sheet, limits, report, rows, sizing, run_line, compared, "", parts)
         extracted = Path(f"build/extracted/{block['cell']}.spice").resolve()
+        extracted.unlink(missing_ok=True)
+        done = subprocess.run(["signoff", "extract", block["config"], block["cell"]], capture_output=True, text=True)
         if done.returncode != 0 or not extracted.is_file():
             raise DatasheetError(f"signoff extract failed: {done.stdout[-300:]}{done.stderr[-300:]}")
-        data = plot_runs(name, extracted, "build/datasheet")
-        plots(data)
+        data = plot_runs(block, sheet, extracted, Path("build/datasheet") / name)
+        notes = [ends_note(p, data[p["run"]], rows) for p in sheet["plot"] if "ends_are_row" in p]
+        draw(sheet, data, spice.corner_of(limits, "tt")["params"])
         own_line = stamp.line(COMMAND, before, stamp.tree())
-        f["out"].write_text(text(block, limits, report, rows, sizing, run_line, compared, own_line, beyond))
+        f["out"].write_text(text(block, sheet, limits, report, rows, sizing, run_line, compared, own_line, parts, notes))
     except (DatasheetError, DesignError, SizingError, spice.SpiceError, stamp.StampError, OSError, ValueError) as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1
-    print(f"datasheet: {f['out']} and doc/img/bode.png, step.png, enable.png written")
+    print(f"datasheet: {f['out']} and {', '.join(str(IMG / p['image']) for p in sheet['plot'])} written")
     return 0
 
 

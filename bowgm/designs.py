@@ -53,10 +53,11 @@ def _text(path, where, value):
 def load_block(name, root=ROOT):
     """designs/NAME/block.toml, checked: a dict with cell, title, config, ports (names in
     port order), pins ({name: (kind, use)}), pair ({device: label}), proof ({figure: (bench,
-    simulated name, predicted name, kind, tolerance)}, in file order) and subcells."""
+    simulated name, predicted name, kind, tolerance)}, in file order), subcells and datasheet
+    (the [datasheet] table as written: bowgm.datasheet checks it)."""
     path = folder(name, root) / "block.toml"
     data = read_toml(path, DesignError)
-    known = {"cell", "title", "config", "pins", "pair", "proof", "subcells"}
+    known = {"cell", "title", "config", "pins", "pair", "proof", "subcells", "datasheet"}
     for key in data:
         if key not in known:
             raise DesignError(f"{path}: unknown key '{key}'")
@@ -105,7 +106,8 @@ def load_block(name, root=ROOT):
         raise DesignError(f"{path}: 'subcells' must be a list of block names")
     return {"name": name, "cell": cell, "title": _text(path, "title", data["title"]),
             "config": _text(path, "config", data["config"]), "ports": list(pins), "pins": pins,
-            "pair": dict(pair), "proof": proof, "subcells": list(subcells), "path": path}
+            "pair": dict(pair), "proof": proof, "subcells": list(subcells),
+            "datasheet": data.get("datasheet"), "path": path}
 
 
 def load_topology(name, root=ROOT, ports=None):

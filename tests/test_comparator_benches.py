@@ -166,8 +166,40 @@ def test_offset_without_a_trip_voids_the_run(stub, tmp_path):
         bench("offset.sp", stub, tmp_path)
 
 
-@pytest.mark.parametrize("deck", ["ramp.sp", "levels.sp", "enable.sp", "supply.sp", "offset.sp"])
+@pytest.mark.parametrize("deck", ["ramp.sp", "levels.sp", "enable.sp", "supply.sp", "offset.sp", "delay_plot.sp"])
 @pytest.mark.parametrize("cell", ["cmp-missing.sp", "cmp-five-ports.sp"])
 def test_a_missing_or_wrong_cell_fails(deck, cell, tmp_path):
     with pytest.raises(SpiceError):
         bench(deck, cell, tmp_path, **rc(1, 1))
+
+
+# ---- delay_plot.sp: the datasheet's delay against the common mode and the overdrive ------
+
+INN_V = [0.7, 0.8, 0.9, 1.0, 1.1]
+OVERDRIVE_MV = [1, 2, 5, 10, 20, 50]
+
+
+def test_delay_plot_is_the_hand_rc_figure(tmp_path):
+    """R goes linearly from 20 ns/(cload ln 2) at vlo to 40 at vhi: the ramp's delay at the five
+    values of inn is R(inn) cload ln 2, 20 to 40 ns in steps of 5; every step at the middle
+    of the span decides at once, and out crosses vdd/2 R(0.9 V) cload ln 2 = 30 ns later."""
+    got = bench("delay_plot.sp", "cmp-rc.sp", tmp_path, **rc(20, 40))
+    assert got["inn_v"] == pytest.approx(INN_V) and got["overdrive_mv"] == OVERDRIVE_MV
+    assert got["ramp_delay_ns"] == pytest.approx([20, 25, 30, 35, 40], abs=0.05)
+    assert got["step_delay_ns"] == pytest.approx([30] * 6, abs=0.05)
+
+
+@pytest.mark.parametrize("vos_mv, decided", [(1.9, [False, True]), (2.1, [False, False])])
+def test_delay_plot_steps_under_the_offset_print_the_window(vos_mv, decided, tmp_path):
+    """An offset just under and just over the 2 mV step: the 1 mV step never decides (2000,
+    the window), the 2 mV one decides only under it; the ramp's delay moves by vos/slope."""
+    got = bench("delay_plot.sp", "cmp-rc.sp", tmp_path, **rc(20, 20, vos_mv=vos_mv))
+    assert [d < 2000 for d in got["step_delay_ns"][:2]] == decided
+    assert [d == 2000 for d in got["step_delay_ns"][:2]] == [not d for d in decided]
+    assert got["step_delay_ns"][2:] == pytest.approx([20] * 4, abs=0.05)
+    assert got["ramp_delay_ns"] == pytest.approx([20 + vos_mv * 10] * 5, abs=0.05)
+
+
+def test_delay_plot_of_a_stuck_output_prints_the_window(tmp_path):
+    got = bench("delay_plot.sp", "cmp-stuck-low.sp", tmp_path)
+    assert got["ramp_delay_ns"] == [2000] * 5 and got["step_delay_ns"] == [2000] * 6

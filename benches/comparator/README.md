@@ -16,6 +16,13 @@ inp the moving one (its ramp).
 | supply.sp | op twice | idd_ua (en = vdd), ipd_na (en = 0) | inn at the middle, inp = inn + vod; current into the cell's vdd pin, positive when drawn |
 | offset.sp | dc twice | vos_mv | inn at the middle, inp swept: +-50 mV in 0.2 mV steps, then +-1 mV about the trip in 2 uV steps; vos = v(inp) - v(inn) where out first crosses vdd/2 upward (positive: inp must exceed inn by it). signoff runs it over 30 fixed-seed mismatch samples for the sigma. No upward crossing: an error line and no figure, so the run is void |
 
+Decks that no row reads (signoff run leaves them out):
+
+| deck | analysis | prints | method |
+|---|---|---|---|
+| op.sp | op | i6_ua, i7_ua, i8_ua, idd_ua | the supply bench's enabled state; the drain currents of M6, M7 and M8 (device readouts of schematic instances, so --schematic only); used by tests/test_comparator_tt.py (idd against the branch sum) |
+| delay_plot.sp | tran, a run a point | inn_v and ramp_delay_ns five times, then overdrive_mv and step_delay_ns six times | the datasheet's plots (python -m bowgm datasheet comparator, tt, extracted netlist). The ramp bench's run and delay at inn = vlo to vhi in four equal steps; then inn at the middle, inp held 30 mV below it and stepped in 0.1 ns at 100 ns to inn + 1, 2, 5, 10, 20, 50 mV, the delay from inp crossing inn on the edge to out's first upward crossing of vdd/2 (time points at most 0.1 ns apart); 2000 where out does not rise in the window |
+
 The rows each figure feeds: ramp_delay (each delay_ns), delay_spread, single_transition (each
 transitions), output_levels, enable_settle, supply_current, powerdown_current (stretch),
 offset_sigma (stretch). Crossing times are linear between time points; delays are rounded to
@@ -30,3 +37,7 @@ output (3 transitions), a stuck-low and an inverted output (the failing figures 
 output levels (each of the four margins 1 mV either side of 0, at tt and ss_hot), a known
 offset of either sign, a known supply current in each state, and a missing cell and a cell
 without en (the run fails).
+delay_plot.sp's measurements are tested there too: the RC stand-in's delay R(inn) cload ln 2
+at the five values of inn and R(middle) cload ln 2 after every step, an offset just under and
+just over the 2 mV step (the 1 and 2 mV steps print the window where they do not decide), and
+a stuck-low output (every point at the window).

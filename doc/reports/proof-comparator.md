@@ -5,7 +5,7 @@ Predictions recomputed from the equations, the device tables and designs/compara
 simulations by `signoff sim signoff/comparator.toml BENCH --schematic --corner NAME` (benches ac, slew, ramp, supply)
 on build/comparator/comparator.spice; figures and limits from designs/comparator/block.toml. `make check` runs make proof.
 
-Made by `python -m bowgm proof comparator` on commit e63fb1f WITH UNCOMMITTED CHANGES (Makefile, bowgm/__main__.py, bowgm/designs.py, bowgm/proof.py, bowgm/views.py, designs/comparator/block.toml and 5 more).
+Made by `python -m bowgm proof comparator` on commit 22b1235, with no uncommitted changes outside the generated reports of doc/.
 
 | figure | corner | predicted | simulated | deviation | agrees |
 |---|---|---|---|---|---|

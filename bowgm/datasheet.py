@@ -406,7 +406,10 @@ def draw(sheet, data, params):
             fig, ax = plt.subplots(figsize=(5, 2.8), dpi=90)
             ax.plot(xs, ys, "o-")
             if plot.get("logx"):
+                # a log axis labelled at the points themselves
                 ax.set_xscale("log")
+                ax.set_xticks(xs, [f"{x:g}" for x in xs])
+                ax.minorticks_off()
             ax.set_xlabel(plot["xlabel"])
             ax.set_ylabel(plot["ylabel"])
             ax.set_title(title, fontsize=9)

@@ -40,7 +40,7 @@ NAME = $(notdir $*)
 # equal to the committed copy ([[rebuilt]]).
 SIZINGS := $(foreach b,$(BLOCKS),build/$(b)/$(b).sizing.json)
 .NOTINTERMEDIATE: $(SIZINGS)
-SIZER_IN := $(wildcard signoff/*.limits.toml) $(wildcard tables/*.csv) bowgm/size.py bowgm/twostage.py \
+SIZER_IN := $(wildcard signoff/*.limits.toml) $(wildcard designs/*/*.sizing.json) $(wildcard tables/*.csv) bowgm/size.py bowgm/twostage.py \
 	bowgm/tables.py bowgm/kit.py $(wildcard bowgm/blocks/*.py) $(wildcard bowgm/equations/*.py)
 build/%.sizing.json: designs/$$(notdir $$*)/spec.toml signoff/$$(notdir $$*).limits.toml $(SIZER_IN)
 	@t=$$(date +%s); $(PY) -m bowgm size $(NAME) --out $@; s=$$?; \

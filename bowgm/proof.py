@@ -129,10 +129,13 @@ def run_proof(name, root="."):
         for corner in limits["corner"]:
             # the schematic has no wiring: its predictions leave the spec's wiring out
             pred = size.evaluate(sizing, corner, root / "tables", corner["params"]["cload"], wiring=False)
-            runs = {b: pool.submit(sim, b.split("@")[0], corner["name"], names, config=block["config"], root=root,
-                                   every=True, schematic=not b.endswith("@layout"), samples=0)
-                    for b, names in benches.items()}
-            got = {b: r.result() for b, r in runs.items()}
+            # the runs of one bench on both netlists share signoff's folder: one after the other
+            def runs_of(base):
+                return {b: sim(base, corner["name"], names, config=block["config"], root=root, every=True,
+                               schematic=not b.endswith("@layout"), samples=0)
+                        for b, names in benches.items() if b.split("@")[0] == base}
+            futures = [pool.submit(runs_of, base) for base in dict.fromkeys(b.split("@")[0] for b in benches)]
+            got = {b: v for f in futures for b, v in f.result().items()}
             for fig, (bench, simulated, pname, kind, tol) in block["proof"].items():
                 key = f"proof:{name}:{fig}:{corner['name']}"
                 if pname not in pred:

@@ -94,6 +94,11 @@ def sim(bench, corner, names, config="signoff/ota.toml", schematic=True, root=".
     if not log.is_file():
         raise SimError(f"{log}: no log of the run")
     found = parse_results(log.read_text(), str(log))
+    # a bench's post script (signoff's post =) prints its figures into post.log beside run.log
+    post = log.parent / "post.log"
+    if post.is_file():
+        for name, values in parse_results(post.read_text(), str(post)).items():
+            found.setdefault(name, []).extend(values)
     if every:
         require({n: v[:1] for n, v in found.items()}, names, str(log))
         return {n: found[n] for n in names}

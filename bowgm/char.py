@@ -140,8 +140,9 @@ def all_study(paths):
 def table_lengths(spec_paths=None):
     """{L in um: [(spec file, list name), ...]}, sorted by L: the union of every `l_*` list of
     the [search] sections of spec_paths (default every designs/*/spec.toml). Each entry reads
-    "N um"; a spec without [search] or without an l_* list, or a value that is not a positive
-    length in um, names the file and key."""
+    "N um". An empty [search] is a block that searches no device of its own (the integrator,
+    adc8) and adds no length; a spec without [search], a [search] with other keys but no l_*
+    list, or a value that is not a positive length in um, names the file and key."""
     found = {}
     for path in (spec_paths if spec_paths is not None else designs.spec_paths(".")):
         data = read_toml(path)
@@ -149,6 +150,8 @@ def table_lengths(spec_paths=None):
         if not isinstance(search, dict):
             raise SpiceError(f"{path}: no [search] section: make char takes its lengths from its l_* lists")
         keys = [k for k in search if k.startswith("l_")]
+        if not search:
+            continue
         if not keys:
             raise SpiceError(f"{path}: [search] lists no lengths (no l_* key)")
         for key in keys:

@@ -181,7 +181,8 @@ def test_second_simulation_of_a_table_without_a_column_fails_naming_it(tmp_path)
 def test_lengths_of_the_committed_spec():
     lengths = char.table_lengths()
     assert list(lengths) == [1.0, 1.5, 2.0, 3.0, 4.0]
-    assert lengths[3.0] == [("designs/ota/spec.toml", "l_pair"), ("designs/ota/spec.toml", "l_load"), ("designs/ota/spec.toml", "l_mirror")]
+    assert lengths[3.0] == [("designs/comparator/spec.toml", "l_pair"), ("designs/comparator/spec.toml", "l_mirror"),
+                            ("designs/ota/spec.toml", "l_pair"), ("designs/ota/spec.toml", "l_load"), ("designs/ota/spec.toml", "l_mirror")]
 
 
 def test_lengths_are_the_union_of_the_spec_files():
@@ -191,6 +192,12 @@ def test_lengths_are_the_union_of_the_spec_files():
     assert list(char.table_lengths((b, a))) == [1.0, 2.0, 3.0]
     assert char.length_line(1.0, lengths[1.0]) == (f"length: L = 1 um, listed by {a} [search] l_pair; "
                                                    f"{b} [search] l_tail")
+
+
+def test_an_empty_search_section_adds_no_length():
+    a, e = str(CASES / "search-a.toml"), str(CASES / "search-empty.toml")
+    assert char.table_lengths((a, e)) == char.table_lengths((a,))
+    assert char.table_lengths((e,)) == {}
 
 
 @pytest.mark.parametrize("case, words", [

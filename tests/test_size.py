@@ -240,7 +240,7 @@ def test_proof_stops_on_a_garbled_simulation(tmp_path, monkeypatch):
         (tmp_path / rel).write_text((ROOT / p["sizing"] if rel == p["built"] else ROOT / rel).read_text())
     (tmp_path / "build" / "ota" / "ota.spice").write_text("* stand-in: the benches are not run\n")
     (tmp_path / "tables").symlink_to(ROOT / "tables")
-    monkeypatch.setattr(proof, "sim", lambda bench, corner, names, config, root: {n: math.nan for n in names})
+    monkeypatch.setattr(proof, "sim", lambda bench, corner, names, config, root, **_: {n: [math.nan] for n in names})
     with pytest.raises(proof.ProofError, match=r"proof:ota:gain_db:tt: simulated nan is not a finite number"):
         proof.run_proof("ota", tmp_path)
 

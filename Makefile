@@ -190,7 +190,7 @@ pytest: netlist build/adc8/adc8.spice build/cosim/adc8_seq2
 	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m pytest -q tests; s=$$?; \
 	  echo "make: pytest took $$(( $$(date +%s) - t )) s"; exit $$s
 
-check: venvs netlist layout pytest check-tables check-layout proof mc study beyond signoff pending
+check: venvs netlist layout pytest check-tables check-layout proof mc study beyond sizer-study-short signoff pending
 
 # The venvs are built only when PY and PYHDL are the defaults.
 venvs: $(if $(filter .venv/bin/python,$(PY)),.venv/done) $(if $(filter .venv-hdl/bin/python,$(PYHDL)),.venv-hdl/done)

@@ -70,7 +70,7 @@ corners (loop, step, supply, enable); doc/reports/sizer-study.md; fails on a run
 signoff/pending and on a listed row that now holds; 178 to 206 s under `taskset -c 0,1` (four runs). Not part of `make check`.
 `make cosim`: adc8's sequencer and counter (rtl/adc8_seq.v, and rtl/adc8_seq2.v with two of them in one top) compiled by Icarus into build/cosim/ for ngspice's d_cosim; benches/adc8/README.md describes the count, the smoke deck and the linearity post script.
 `make sizer-study-short`: two of those cases (fast-1pf-20mhz, pm65-2pf-5mhz) at tt only, report in build/sizer-study/;
-26 s under `taskset -c 0,1`; the form meant for CI, which does not run it yet (`make check` calls neither).
+26 s under `taskset -c 0,1`; part of `make check`, which leaves out the whole study (thirteen cases, three corners) for its time.
 
 ## Layout of the repository
 

@@ -25,7 +25,7 @@ VIEWS_adc8 := build/cosim/adc8_seq2 build/views/adc8.sym
 PAIRED := ota comparator
 
 .PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report \
-	size proof mc study beyond datasheet check-layout lef sizer-study sizer-study-short cosim
+	size proof mc study study-integrator beyond datasheet check-layout lef sizer-study sizer-study-short cosim
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -155,6 +155,14 @@ study: build/ota/ota.spice build/ota/ota.gds
 	@t=$$(date +%s); $(PY) -m bowgm study; s=$$?; \
 	  echo "make: study took $$(( $$(date +%s) - t )) s"; exit $$s
 
+# make study-integrator: the integrator's OTA at the ramp's start, vstart = 0.68 V (the tail M7's
+# headroom Vds - Vdsat and the open-loop gain per corner), and the slope at ff, 1.98 V, 125 C, on
+# the integrator's schematic (bowgm/study_integrator.py, benches/integrator/headroom.sp and
+# ota_gain.sp); writes doc/reports/study-integrator.md and judges nothing.
+study-integrator: build/integrator/integrator.spice build/ota/ota.spice
+	@t=$$(date +%s); $(PY) -m bowgm study-integrator; s=$$?; \
+	  echo "make: study-integrator took $$(( $$(date +%s) - t )) s"; exit $$s
+
 # make beyond: the OTA outside the specification's conditions, figures only (PM at 1, 2 and 3 pF,
 # CMRR at vlo and vhi, ipd at ff 1.98 V 125 C), from signoff sim --at on the extracted layout;
 # writes doc/reports/beyond-ota.md, which the datasheet includes.
@@ -166,8 +174,13 @@ beyond: build/ota/ota.spice build/ota/ota.gds
 # last signoff run of the block made by make signoff (its stamp names the commit) and the
 # reports that the [datasheet] table of designs/NAME/block.toml names (the OTA's: make beyond's;
 # the comparator's: its proof's); commit them with the run that made them.
+# make datasheet-NAME writes one block's (the integrator's: its ramp plot at each corner and
+# the slope against adc8's window).
 datasheet:
 	@for b in $(BLOCKS); do $(PY) -m bowgm datasheet $$b || exit 1; done
+datasheet-%:
+	@t=$$(date +%s); $(PY) -m bowgm datasheet $*; s=$$?; \
+	  echo "make: datasheet $* took $$(( $$(date +%s) - t )) s"; exit $$s
 
 pending:
 	@echo "---- signoff/pending ----"
@@ -190,7 +203,7 @@ pytest: netlist build/adc8/adc8.spice build/cosim/adc8_seq2
 	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m pytest -q tests; s=$$?; \
 	  echo "make: pytest took $$(( $$(date +%s) - t )) s"; exit $$s
 
-check: venvs netlist layout pytest check-tables check-layout proof mc study beyond signoff pending
+check: venvs netlist layout pytest check-tables check-layout proof mc study study-integrator beyond signoff pending
 
 # The venvs are built only when PY and PYHDL are the defaults.
 venvs: $(if $(filter .venv/bin/python,$(PY)),.venv/done) $(if $(filter .venv-hdl/bin/python,$(PYHDL)),.venv-hdl/done)

@@ -1,4 +1,4 @@
-"""python -m bowgm char | check-tables | size NAME [--limits F] [--spec F] [--out F] | proof NAME | sizer-study [--short] | mc | study | beyond | datasheet NAME | views [OUTDIR]
+"""python -m bowgm char | check-tables | size NAME [--limits F] [--spec F] [--out F] | proof NAME | sizer-study [--short] | mc | study | study-integrator | beyond | datasheet NAME | views [OUTDIR]
 | stamp begin FILE COMMAND | stamp seal FILE RUNDIR (run from the project root)."""
 import shutil
 import sys
@@ -24,6 +24,9 @@ def main(argv):
     if len(argv) == 2 and argv[1] == "study":
         from bowgm import study
         return study.main(argv[1:])
+    if len(argv) == 2 and argv[1] == "study-integrator":
+        from bowgm import study_integrator
+        return study_integrator.main(argv[1:])
     if len(argv) == 2 and argv[1] == "beyond":
         from bowgm import beyond
         return beyond.main(argv[1:])
@@ -36,7 +39,7 @@ def main(argv):
     if len(argv) >= 2 and argv[1] == "views":
         return views_command(argv[2:])
     if len(argv) != 2 or argv[1] not in ("char", "check-tables"):
-        print("usage: python -m bowgm char|check-tables|size NAME|proof NAME|sizer-study [--short]|mc|study|beyond|datasheet NAME|views [OUTDIR]"
+        print("usage: python -m bowgm char|check-tables|size NAME|proof NAME|sizer-study [--short]|mc|study|study-integrator|beyond|datasheet NAME|views [OUTDIR]"
               "|stamp begin FILE COMMAND|stamp seal FILE RUNDIR", file=sys.stderr)
         return 2
     try:

@@ -7,29 +7,43 @@ the command and commit of the run, from the stamp that the Makefile's signoff ta
 beside it (bowgm.stamp: the tree at the run's start and end, and the sha256 of its
 report.json), checked against the run's own record of its inputs (report.json's sha256 of
 each, against the stamped commit's files); the title and pins of designs/NAME/block.toml; the
-sizes (designs/NAME/NAME.sizing.json); the proof; and the block's plots at tt on the netlist
-signoff extracts from the layout (`signoff extract`), stamped with this writer's own commit.
+sizes (designs/NAME/NAME.sizing.json); the proof; and the block's plots on the netlist signoff
+extracts from the layout (`signoff extract`), stamped with this writer's own commit.
 
 What is the block's own is the [datasheet] table of its block.toml (load_sheet): the
 conditions line (the corner's parameters by name, {NAME:UNIT} scaled into UNIT), the notes
 under the table, whether make beyond's report is copied in (the OTA's), whether the proof is
 named (with make mc's report) or its table copied, and the plots. Each [[datasheet.run]] runs
-one deck at tt on the extracted netlist, a bench's own deck with the vectors to plot written
-out (insert, before the first line `before`, writing the file `writes`) or a deck of the
-block's that prints its points; each [[datasheet.plot]] draws one PNG from one run, of kind
-bode (frequency, magnitude and phase in the written file), time (two waveforms in it) or xy
-(two figures printed a point at a time). The OTA's plots: the loop gain, the follower's step
-and the wake-up (its loop, step and enable benches); the comparator's: the delay against the
-overdrive and against the common mode (benches/comparator/delay_plot.sp).
+one deck on the extracted netlist at each of its corners (default tt; a run folder each), a
+bench's own deck with the vectors to plot written out (insert, before the first line `before`,
+writing the file `writes`) or a deck of the block's that prints its points, and, where it
+names a post script, that script run on the run's folder as signoff runs a bench's post (its
+"name = value" lines join the run's). Each [[datasheet.plot]] draws one PNG from one run at one
+of its corners (corner, default tt), of kind bode (frequency, magnitude and phase in the
+written file), time (two waveforms in it, and the corner's parameters `hlines` as lines) or
+xy (two figures printed a point at a time); repeats_row names a row of the signoff run whose
+figure at that corner the run's must repeat within ENDS_REL. The OTA's plots: the loop gain,
+the follower's step and the wake-up (its loop, step and enable benches); the comparator's: the
+delay against the overdrive and against the common mode (benches/comparator/delay_plot.sp);
+the integrator's: its ramp bench's run at each corner, each repeating the signoff run's slope.
+A [datasheet.window] table adds the block's own section, which the block's module computes
+(bowgm.blocks.NAME.datasheet_window from the sizing, the limits and the signoff run's rows), and
+its plot: the row's figure at each corner against the window (the integrator's slope against
+adc8's window, design review NR-1).
 
 A row without a figure at one of the corners fails, naming the row and the corner, before any
 file is written; so does a garbled values.csv, a run without its stamp, a missing report that
 the block copies, a missing or garbled [datasheet] table, a plot run that fails or prints no
-point, a point at the deck's window (out never decided), and an xy plot's ends that differ
-from the row of the signoff run that they repeat (ends_are_row).
+point, a point at the deck's window (out never decided), an xy plot's ends that differ
+from the row of the signoff run that they repeat (ends_are_row), a post script that fails, a
+plot's figure that differs from the row it repeats (repeats_row), and a window section that
+its block cannot compute.
 """
 import hashlib
+import importlib
 import json
+import os
+import shlex
 import string
 import subprocess
 import sys
@@ -39,22 +53,28 @@ import numpy as np
 
 from bowgm import spice, stamp
 from bowgm.designs import DesignError, load_block
+from bowgm.designs import ROOT
 from bowgm.proof import PENDING, listed_misses
 from bowgm.sim import SimError, parse_results, read_values
 from bowgm.sizing import SizingError, load_sizing
 
-COMMAND = "make datasheet"
 IMG = Path("doc/img")
 # pin kinds of block.toml as the datasheet names them
 KIND_WORDS = {"supply": "supply", "in": "input", "out": "output"}
 # {NAME:UNIT} in the conditions line and the plots' titles: the parameter scaled into UNIT
 UNITS = {"pF": 1e12, "fF": 1e15, "V": 1.0, "mV": 1e3, "V/us": 1e-6, "uA": 1e6, "ns": 1e9, "us": 1e6}
-SHEET_KEYS = {"conditions", "notes", "plots_from", "beyond", "proof", "mc", "run", "plot"}
-RUN_KEYS = {"name", "deck", "before", "insert", "writes"}
-PLOT_KEYS = {"bode": set(), "time": {"labels"},
+SHEET_KEYS = {"conditions", "notes", "plots_from", "beyond", "proof", "mc", "run", "plot", "window"}
+RUN_KEYS = {"name", "deck", "before", "insert", "writes", "corners", "post"}
+PLOT_KEYS = {"bode": set(), "time": {"labels", "hlines"},
              "xy": {"x", "y", "xlabel", "ylabel", "logx", "window", "ends_are_row"}}
 PLOT_NEEDS = {"bode": set(), "time": {"labels"}, "xy": {"x", "y", "xlabel", "ylabel", "window"}}
 PLOT_COMMON = {"run", "kind", "image", "alt", "title"}
+# keys any plot may hold: the corner of its run that it draws (default tt), and a row of the
+# signoff run whose figure at that corner the run's own figure must repeat
+PLOT_OPTIONAL = {"corner", "repeats_row"}
+WINDOW_KEYS = {"row", "image", "alt", "title", "ylabel"}
+# the extraction that the configuration's [[cell]] parasitics names
+EXTRACTED = {"rc": "R and C", "c": "C only: no wire resistance"}
 # an xy plot's ends against the signoff run's figures of the row they repeat (tt, same netlist)
 ENDS_REL = 0.01
 
@@ -200,10 +220,12 @@ def _is_text(value):
 def load_sheet(block):
     """The [datasheet] table of BLOCK's block.toml, checked: conditions, plots_from, notes
     (default none), beyond and mc (default false), proof ("named" or "copied"), run (a list
-    of {name, deck, and before, insert and writes together or none}) and plot (a list of
-    {run, kind, image, alt, title} and the kind's own keys). A missing or unknown key, a
-    plot of no run, an image twice or outside doc/img/, and an xy plot of a run that writes
-    a file, fail naming the file and the key."""
+    of {name, deck, and before, insert and writes together or none, corners (default ["tt"])
+    and post}), plot (a list of {run, kind, image, alt, title}, the kind's own keys, and corner
+    and repeats_row) and window (default none: {row, image, alt, title, ylabel}). A missing or
+    unknown key, a plot of no run or at a corner its run does not run, an image twice or
+    outside doc/img/, and an xy plot of a run that writes a file, fail naming the file and the
+    key."""
     path, d = block["path"], block.get("datasheet")
     _need(isinstance(d, dict), path, "no [datasheet] table")
     for key in d:
@@ -223,12 +245,15 @@ def load_sheet(block):
     for i, r in enumerate(d["run"]):
         where = f"datasheet.run[{i}]"
         _need(isinstance(r, dict) and {"name", "deck"} <= set(r) <= RUN_KEYS, path,
-              f"'{where}' must hold name and deck, and may hold before, insert and writes")
-        _need(all(_is_text(r[k]) for k in r), path, f"'{where}': every value must be a text")
+              f"'{where}' must hold name and deck, and may hold before, insert, writes, corners and post")
+        _need(all(_is_text(r[k]) for k in r if k != "corners"), path, f"'{where}': every value must be a text")
+        corners = r.get("corners", ["tt"])
+        _need(isinstance(corners, list) and corners and all(_is_text(c) for c in corners)
+              and len(set(corners)) == len(corners), path, f"'{where}.corners' must be a list of distinct corner names")
         _need(len({"before", "insert", "writes"} & set(r)) in (0, 3), path,
               f"'{where}': before, insert and writes go together")
         _need(r["name"] not in runs, path, f"'{where}': run '{r['name']}' named twice")
-        runs[r["name"]] = dict(r)
+        runs[r["name"]] = dict(r, corners=list(corners))
     plots, images = [], set()
     _need(isinstance(d["plot"], list) and d["plot"], path, "'datasheet.plot' must be a list of plots")
     for i, p in enumerate(d["plot"]):
@@ -238,9 +263,13 @@ def load_sheet(block):
         kind = p["kind"]
         missing = (PLOT_COMMON | PLOT_NEEDS[kind]) - set(p)
         _need(not missing, path, f"'{where}' misses {', '.join(sorted(missing))}")
-        unknown = set(p) - PLOT_COMMON - PLOT_KEYS[kind]
+        unknown = set(p) - PLOT_COMMON - PLOT_OPTIONAL - PLOT_KEYS[kind]
         _need(not unknown, path, f"'{where}': unknown key {', '.join(sorted(unknown))} for kind {kind}")
         _need(p["run"] in runs, path, f"'{where}.run' {p['run']!r} is no [[datasheet.run]]")
+        corner = p.get("corner", "tt")
+        _need(corner in runs[p["run"]]["corners"], path,
+              f"'{where}.corner' {corner!r} is not a corner of run '{p['run']}' ({', '.join(runs[p['run']]['corners'])})")
+        _need(_is_text(p.get("repeats_row", "x")), path, f"'{where}.repeats_row' must be a row's name")
         _need(_is_text(p["image"]) and "/" not in p["image"] and p["image"].endswith(".png"), path,
               f"'{where}.image' must be a .png file name (in doc/img/)")
         _need(p["image"] not in images, path, f"'{where}.image' {p['image']} drawn twice")
@@ -251,15 +280,27 @@ def load_sheet(block):
         if kind == "time":
             _need(isinstance(p["labels"], list) and len(p["labels"]) == 2 and all(_is_text(x) for x in p["labels"]),
                   path, f"'{where}.labels' must be two texts")
+            hlines = p.get("hlines", [])
+            _need(isinstance(hlines, list) and all(_is_text(x) for x in hlines), path,
+                  f"'{where}.hlines' must be a list of the corner's parameter names")
         if kind == "xy":
             window = p["window"]
             _need(isinstance(window, (int, float)) and not isinstance(window, bool) and window > 0, path,
                   f"'{where}.window' must be a positive number")
             _need(isinstance(p.get("logx", False), bool), path, f"'{where}.logx' must be true or false")
-        plots.append(dict(p))
+        plots.append(dict(p, corner=corner))
+    window = d.get("window")
+    if window is not None:
+        _need(isinstance(window, dict) and set(window) == WINDOW_KEYS, path,
+              f"'datasheet.window' must hold exactly {', '.join(sorted(WINDOW_KEYS))}")
+        _need(all(_is_text(v) for v in window.values()), path, "'datasheet.window': every value must be a text")
+        _need("/" not in window["image"] and window["image"].endswith(".png"), path,
+              "'datasheet.window.image' must be a .png file name (in doc/img/)")
+        _need(window["image"] not in images, path, f"'datasheet.window.image' {window['image']} drawn twice")
+        window = dict(window)
     return {"conditions": d["conditions"], "plots_from": d["plots_from"], "notes": list(notes),
             "beyond": d.get("beyond", False), "mc": d.get("mc", False), "proof": d["proof"],
-            "run": runs, "plot": plots}
+            "run": runs, "plot": plots, "window": window}
 
 
 def beyond_section(path):
@@ -310,11 +351,32 @@ def proof_section(path, name, pending=PENDING):
     return out
 
 
+def run_post(post, run_dir):
+    """A run's post script (a command, as a bench's post in signoff's configuration) on its
+    run folder: the folder as its one argument and as SIGNOFF_DIR, from the project's root.
+    Its output goes to post.log in the folder; its "name = value" lines are returned. A script
+    that cannot start, exits non-zero or prints an unparsed result line fails naming it."""
+    cmd = shlex.split(post) + [str(run_dir)]
+    try:
+        done = subprocess.run(cmd, capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(run_dir)))
+    except OSError as err:
+        raise DatasheetError(f"post script {post!r}: cannot start ({err})") from None
+    log = Path(run_dir) / "post.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise DatasheetError(f"post script {post!r} on {run_dir} exited {done.returncode}: "
+                             f"{(done.stdout + done.stderr).strip()[-300:]}")
+    try:
+        return parse_results(done.stdout, str(log))
+    except SimError as err:
+        raise DatasheetError(str(err)) from None
+
+
 def plot_runs(block, sheet, extracted, folder):
-    """Run each [[datasheet.run]] of BLOCK at tt on the extracted netlist: {run: {"table": the
-    written file's columns or None, "printed": {name: [values]}}}."""
+    """Run each [[datasheet.run]] of BLOCK at each of its corners on the extracted netlist, a
+    run folder each (FOLDER/RUN/CORNER): {run: {corner: {"table": the written file's columns
+    or None, "printed": {name: [values]} of the log and the post script}}}."""
     limits = spice.load_limits(files(block["name"])["limits"])
-    head = spice.header(limits["kit"], spice.corner_of(limits, "tt"))
     data = {}
     for name, r in sheet["run"].items():
         body = spice.deck_body(r["deck"])
@@ -324,15 +386,25 @@ def plot_runs(block, sheet, extracted, folder):
                 raise DatasheetError(f"{r['deck']}: no line {r['before']!r} to write the plot's vectors before")
             body = body.replace(r["before"], r["insert"] + r["before"], 1)
             written = (r["writes"],)
-        run_dir = Path(folder) / name
-        got = spice.run(run_dir, f"datasheet plot: {name} at tt", head, f".include {extracted}\n" + body, files=written)
-        log = run_dir / "run.log"
-        try:
-            printed = parse_results(log.read_text(errors="replace"), str(log))
-        except SimError as err:
-            raise DatasheetError(str(err)) from None
-        table = np.loadtxt(got["files"][written[0]].splitlines()) if written else None
-        data[name] = {"table": table, "printed": printed, "log": log}
+        data[name] = {}
+        for corner in r["corners"]:
+            try:
+                head = spice.header(limits["kit"], spice.corner_of(limits, corner))
+            except spice.SpiceError as err:
+                raise DatasheetError(f"run {name}: {err}") from None
+            run_dir = Path(folder) / name / corner
+            got = spice.run(run_dir, f"datasheet plot: {name} at {corner}", head, f".include {extracted}\n" + body,
+                            files=written)
+            log = run_dir / "run.log"
+            try:
+                printed = parse_results(log.read_text(errors="replace"), str(log))
+            except SimError as err:
+                raise DatasheetError(str(err)) from None
+            if "post" in r:
+                for key, values in run_post(r["post"], run_dir.resolve()).items():
+                    printed.setdefault(key, []).extend(values)
+            table = np.loadtxt(got["files"][written[0]].splitlines()) if written else None
+            data[name][corner] = {"table": table, "printed": printed, "log": log}
     return data
 
 
@@ -353,31 +425,89 @@ def xy_points(plot, run):
 
 def ends_note(plot, run, rows):
     """An xy plot whose first and last points repeat a row's runs (ends_are_row: the ramp
-    bench's delay at vlo and vhi) against that row's tt figures of the signoff run, in the
-    order printed: each within ENDS_REL, else a failure. Returns the line saying so."""
-    row = plot["ends_are_row"]
+    bench's delay at vlo and vhi) against that row's figures of the signoff run at the plot's
+    corner (default tt), in the order printed: each within ENDS_REL, else a failure. Returns
+    the line saying so."""
+    row, corner = plot["ends_are_row"], plot.get("corner", "tt")
     _, ys = xy_points(plot, run)
-    tt = [v for where, v, _, _ in rows.get(row, []) if where == "tt"]
+    tt = [v for where, v, _, _ in rows.get(row, []) if where == corner]
     if len(tt) != 2:
-        raise DatasheetError(f"row {row}: {len(tt)} figures at tt in the signoff run, not the 2 that the plot's ends repeat")
+        raise DatasheetError(f"row {row}: {len(tt)} figures at {corner} in the signoff run, not the 2 that the "
+                             "plot's ends repeat")
     ends = [ys[0], ys[-1]]
     for got, want in zip(ends, tt):
         if want == 0 or abs(got - want) > ENDS_REL * abs(want):
-            raise DatasheetError(f"{plot['image']}: its ends {ends[0]:g} and {ends[1]:g} are not row {row}'s tt "
+            raise DatasheetError(f"{plot['image']}: its ends {ends[0]:g} and {ends[1]:g} are not row {row}'s {corner} "
                                  f"figures {tt[0]:g} and {tt[1]:g} of the signoff run (within {ENDS_REL:.0%})")
     return (f"The ends of the plot of {plot['y']} against {plot['x']} repeat the runs of row {row}: "
-            f"{ends[0]:g} and {ends[1]:g} here, {tt[0]:g} and {tt[1]:g} in the signoff run at tt "
+            f"{ends[0]:g} and {ends[1]:g} here, {tt[0]:g} and {tt[1]:g} in the signoff run at {corner} "
             f"(within {ENDS_REL:.0%}, which this writer holds).")
 
 
-def draw(sheet, data, params):
-    """Each plot of the sheet into doc/img/ (small PNGs, no software stamp)."""
+def repeat_note(plot, run, rows, limits):
+    """A plot whose run repeats a row of the signoff run (repeats_row: the integrator's ramp
+    run and its slope) at the plot's corner: the run's one figure of the row's name (the part
+    of the row's figure after the bench's name) within ENDS_REL of the signoff run's one
+    figure there, else a failure. Returns the line saying so."""
+    row, corner = plot["repeats_row"], plot.get("corner", "tt")
+    spec = next((s for s in limits["spec"] if s["name"] == row), None)
+    if spec is None:
+        raise DatasheetError(f"{plot['image']}: repeats_row {row!r} is no row of the limits")
+    figure = spec["figure"].split(".", 1)[-1]
+    got = run["printed"].get(figure, [])
+    if len(got) != 1:
+        raise DatasheetError(f"{run['log']}: {len(got)} values of {figure}, not the one that repeats row {row}")
+    want = [v for where, v, _, _ in rows.get(row, []) if where == corner]
+    if len(want) != 1:
+        raise DatasheetError(f"row {row}: {len(want)} figures at {corner} in the signoff run, not one")
+    if want[0] == 0 or abs(got[0] - want[0]) > ENDS_REL * abs(want[0]):
+        raise DatasheetError(f"{plot['image']}: its run's {figure} {got[0]:g} is not row {row}'s {corner} figure "
+                             f"{want[0]:g} of the signoff run (within {ENDS_REL:.0%})")
+    return (f"The run of the plot at {corner} repeats row {row}: {figure} = {got[0]:.6g} here, {want[0]:.6g} in "
+            f"the signoff run at {corner} (within {ENDS_REL:.0%}, which this writer holds).")
+
+
+def block_window(block, sizing, limits, rows):
+    """The block's own window section (bowgm.blocks.NAME.datasheet_window): {heading, lines,
+    least, largest, own, points}. A block without that function, or one that cannot compute
+    it, fails naming the block."""
+    try:
+        module = importlib.import_module(f"bowgm.blocks.{block['name']}")
+    except ImportError:
+        module = None
+    compute = getattr(module, "datasheet_window", None)
+    if compute is None:
+        raise DatasheetError(f"{block['path']}: [datasheet.window], but bowgm.blocks.{block['name']} has no "
+                             "datasheet_window")
+    try:
+        return compute(sizing, limits, rows)
+    except (ValueError, KeyError, TypeError) as err:
+        raise DatasheetError(f"bowgm.blocks.{block['name']}.datasheet_window: {err}") from None
+
+
+def extraction(block, root=ROOT):
+    """What the block's configuration extracts: EXTRACTED's words for its [[cell]]'s
+    parasitics (default rc). A configuration without the block's cell, or another kind, fails."""
+    config = spice.read_toml(Path(root) / block["config"], DatasheetError)
+    cells = [c for c in config.get("cell", []) if c.get("name") == block["cell"]]
+    if len(cells) != 1:
+        raise DatasheetError(f"{block['config']}: {len(cells)} [[cell]] named {block['cell']}, not one")
+    kind = cells[0].get("parasitics", "rc")
+    if kind not in EXTRACTED:
+        raise DatasheetError(f"{block['config']}: parasitics {kind!r} is none of {', '.join(EXTRACTED)}")
+    return EXTRACTED[kind]
+
+
+def draw(sheet, data, limits, window=None):
+    """Each plot of the sheet into doc/img/ (small PNGs, no software stamp), titles filled from
+    the plot's corner's parameters; and the window's plot (block_window's WINDOW)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     IMG.mkdir(parents=True, exist_ok=True)
     for plot in sheet["plot"]:
-        run, title = data[plot["run"]], fill(plot["title"], params, f"{plot['image']}: title")
+        params = spice.corner_of(limits, plot["corner"])["params"]
+        run, title = data[plot["run"]][plot["corner"]], fill(plot["title"], params, f"{plot['image']}: title")
         if plot["kind"] == "bode":
             loop = run["table"]
             fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=90, sharex=True)
@@ -396,6 +526,12 @@ def draw(sheet, data, params):
             fig, ax = plt.subplots(figsize=(5, 2.8), dpi=90)
             ax.plot(d[:, 0] * 1e6, d[:, 1], label=plot["labels"][0])
             ax.plot(d[:, 2] * 1e6, d[:, 3], label=plot["labels"][1])
+            for name in plot.get("hlines", []):
+                if name not in params:
+                    raise DatasheetError(f"{plot['image']}: hlines {name!r} is no parameter of corner {plot['corner']}")
+                ax.axhline(params[name], color="grey", lw=0.6, ls="--")
+                ax.annotate(name, (d[0, 0] * 1e6, params[name]), fontsize=7, color="grey",
+                            xytext=(2, 2), textcoords="offset points")
             ax.set_xlabel("time (us)")
             ax.set_ylabel("V")
             ax.set_title(title)
@@ -417,23 +553,50 @@ def draw(sheet, data, params):
         fig.tight_layout()
         fig.savefig(IMG / plot["image"], metadata={"Software": None})
         plt.close(fig)
+    if window is not None:
+        w = sheet["window"]
+        names = [c for c, _ in window["points"]]
+        fig, ax = plt.subplots(figsize=(5, 2.8), dpi=90)
+        ax.axhspan(window["least"], window["largest"], color="tab:green", alpha=0.15, label="adc8's window")
+        for i, v in enumerate(window["own"]):
+            ax.axhline(v, color="grey", lw=0.6, ls="--", label="own row's limits" if i == 0 else None)
+        ax.plot(range(len(names)), [v for _, v in window["points"]], "o", label=w["row"])
+        ax.set_xticks(range(len(names)), names)
+        ax.set_xlim(-0.5, len(names) - 0.5)
+        ax.set_ylabel(w["ylabel"])
+        ax.set_title(fill(w["title"], limits["corner"][0]["params"], f"{w['image']}: title"), fontsize=9)
+        ax.legend(fontsize=7, loc="lower right")
+        ax.grid(True, axis="y", alpha=0.3)
+        fig.tight_layout()
+        fig.savefig(IMG / w["image"], metadata={"Software": None})
+        plt.close(fig)
 
 
-def text(block, sheet, limits, report, rows, sizing, run_line, compared, own_line, parts, plot_notes=()):
+def corners_words(sheet):
+    """The corners that the sheet's plots are drawn at, in the order of their runs."""
+    seen = []
+    for r in sheet["run"].values():
+        seen += [c for c in r["corners"] if c not in seen]
+    return seen[0] if len(seen) == 1 else ", ".join(seen[:-1]) + " and " + seen[-1]
+
+
+def text(block, sheet, limits, report, rows, sizing, run_line, compared, own_line, parts, plot_notes=(),
+         window=None):
     """The datasheet's text of BLOCK (bowgm.designs.load_block) and its SHEET (load_sheet).
     RUN_LINE names the signoff run (its stamp), COMPARED the run's inputs held equal to its
     commit, OWN_LINE this writer's run (the plots); PARTS the copied reports' lines ("beyond"
     where the sheet copies make beyond's report, "proof" where it copies the proof's table);
-    PLOT_NOTES lines under the plots' heading."""
+    PLOT_NOTES lines under the plots' heading; WINDOW the block's window section
+    (block_window), where the sheet has one."""
     name, f = block["name"], files(block["name"])
     dev = sizing["devices"]
     out = ["<!-- generated by make datasheet (python -m bowgm datasheet) from the signoff run; do not edit -->",
            f"# {block['cell']}: {block['title']} (SKY130)", "",
            f"Figures of the specification's rows: verdict {report['verdict']} of the signoff run. {run_line} "
            f"{len(compared)} of the run's inputs are files of that commit, and the sha256 that the run recorded "
-           "for each (report.json) equals that of the commit's file. Every figure is judged on the netlist extracted from the layout (R and C), at each corner "
+           f"for each (report.json) equals that of the commit's file. Every figure is judged on the netlist extracted from the layout ({extraction(block)}), at each corner "
            f"of {f['limits']}.", "",
-           f"Plots: tt, the same extracted netlist, {sheet['plots_from']}. {own_line}", "",
+           f"Plots: {corners_words(sheet)}, the same extracted netlist, {sheet['plots_from']}. {own_line}", "",
            "## Pins", "", f"Subcircuit `{block['cell']} {' '.join(block['ports'])}` (this order in the schematic, the layout "
            f"labels, the LEF and views/{name}.sym).", "", "| pin | kind | use |", "|---|---|---|"]
     out += [f"| {p} | {KIND_WORDS[k]} | {u} |" for p, (k, u) in block["pins"].items()]
@@ -445,6 +608,11 @@ def text(block, sheet, limits, report, rows, sizing, run_line, compared, own_lin
     out += table(limits, rows, name)
     for note in sheet["notes"]:
         out += ["", note]
+    if sheet["window"] is not None:
+        if window is None:
+            raise DatasheetError(f"{block['path']}: [datasheet.window] without its section")
+        out += ["", f"## {window['heading']}", ""] + window["lines"]
+        out += ["", f"![{sheet['window']['alt']}](img/{sheet['window']['image']})"]
     if sheet["beyond"]:
         out += ["", "## Beyond the specification", "",
                 "Copied from the report of `make beyond` (python -m bowgm beyond), which its own runs generate:", ""]
@@ -492,22 +660,26 @@ def main(argv):
         sizing = load_sizing(f["sizing"])
         parts = {"beyond": beyond_section(f["beyond"]) if sheet["beyond"] else None,
                  "proof": proof_section(f["proof"], name) if sheet["proof"] == "copied" else None}
+        window = block_window(block, sizing, limits, rows) if sheet["window"] is not None else None
         # a missing figure fails here, before any plot
-        text(block, sheet, limits, report, rows, sizing, run_line, compared, "", parts)
+        text(block, sheet, limits, report, rows, sizing, run_line, compared, "", parts, window=window)
         extracted = Path(f"build/extracted/{block['cell']}.spice").resolve()
         extracted.unlink(missing_ok=True)
         done = subprocess.run(["signoff", "extract", block["config"], block["cell"]], capture_output=True, text=True)
         if done.returncode != 0 or not extracted.is_file():
             raise DatasheetError(f"signoff extract failed: {done.stdout[-300:]}{done.stderr[-300:]}")
         data = plot_runs(block, sheet, extracted, Path("build/datasheet") / name)
-        notes = [ends_note(p, data[p["run"]], rows) for p in sheet["plot"] if "ends_are_row" in p]
-        draw(sheet, data, spice.corner_of(limits, "tt")["params"])
-        own_line = stamp.line(COMMAND, before, stamp.tree())
-        f["out"].write_text(text(block, sheet, limits, report, rows, sizing, run_line, compared, own_line, parts, notes))
+        notes = [ends_note(p, data[p["run"]][p["corner"]], rows) for p in sheet["plot"] if "ends_are_row" in p]
+        notes += [repeat_note(p, data[p["run"]][p["corner"]], rows, limits) for p in sheet["plot"] if "repeats_row" in p]
+        draw(sheet, data, limits, window)
+        own_line = stamp.line(f"python -m bowgm datasheet {name}", before, stamp.tree())
+        f["out"].write_text(text(block, sheet, limits, report, rows, sizing, run_line, compared, own_line, parts, notes,
+                                 window))
     except (DatasheetError, DesignError, SizingError, spice.SpiceError, stamp.StampError, OSError, ValueError) as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1
-    print(f"datasheet: {f['out']} and {', '.join(str(IMG / p['image']) for p in sheet['plot'])} written")
+    images = [p["image"] for p in sheet["plot"]] + ([sheet["window"]["image"]] if sheet["window"] else [])
+    print(f"datasheet: {f['out']} and {', '.join(str(IMG / i) for i in images)} written")
     return 0
 
 

@@ -76,7 +76,7 @@ def predict(sizing, corner, tables_root, wiring=True):
     # the OTA drives C into the virtual ground at x, and the load on out
     ota_pred = ota.predict(ota_sizing, {**corner, "params": {**p, "cload": c + p["cload"]}}, tables_root, wiring)
     lag = eq.ramp_lag(slope, ota_pred["ugf_mhz"] * 1e6)
-    code_vhi = ((p["vhi"] - p["vstart"] + lag) / slope + design["comparator_delay_ns"] * 1e-9) * p["fclk"]
+    code_vhi = adc8_code_vhi(p, slope, lag, design["comparator_delay_ns"])
     return {"slope_vus": slope / 1e6, "r_mohm": r / 1e6, "c_pf": c * 1e12, "start_mv": lag * 1e3,
             "offset_mv": -lag * 1e3, "idd_ua": ota_pred["idd_ua"] + p["vstart"] / r * 1e6,
             "ota_ugf_mhz": ota_pred["ugf_mhz"], "lsb_mv": slope / p["fclk"] * 1e3, "adc8_code_vhi": code_vhi,
@@ -95,10 +95,25 @@ def window(spec, ctx, delay_ns):
             else:
                 hi = n["need"] * 1e6
     e_start = ctx.needs.get("ramp.start_mv", {}).get("limit", 5.0) * 1e-3
-    codes = adc["span_covered"]["max"]
-    lo_adc = (p["vhi"] - p["vstart"] + e_start) / (codes / p["fclk"] - delay_ns * 1e-9)
-    hi_adc = adc["lsb"]["max"] * 1e-3 * p["fclk"]
+    lo_adc, hi_adc = adc8_window(p, adc, e_start, delay_ns)
     return max(lo or 0.0, lo_adc), min(hi or math.inf, hi_adc)
+
+
+def adc8_code_vhi(p, slope, e_start, delay_ns):
+    """adc8's code of vin = vhi (its span_covered row): the periods of fclk that the ramp,
+    starting E_START (V) below vstart, takes at SLOPE (V/s) from there to vhi, plus the
+    comparator's delay (architecture 12.1: code ~ (vin - vstart)/(slope/fclk) plus a constant)."""
+    return ((p["vhi"] - p["vstart"] + e_start) / slope + delay_ns * 1e-9) * p["fclk"]
+
+
+def adc8_window(p, adc, e_start, delay_ns):
+    """adc8's slope window (V/s) of its rows ADC ({name: row} of adc8's limits): least, the
+    slope whose code of vhi (adc8_code_vhi) is span_covered's max with the start error E_START
+    (V) and the comparator's delay; largest, the lsb row's max (mV) a period of fclk (design
+    review NR-1)."""
+    codes = adc["span_covered"]["max"]
+    least = (p["vhi"] - p["vstart"] + e_start) / (codes / p["fclk"] - delay_ns * 1e-9)
+    return least, adc["lsb"]["max"] * 1e-3 * p["fclk"]
 
 
 def design(spec, ctx, tables_root):
@@ -133,6 +148,89 @@ def design(spec, ctx, tables_root):
         raise DesignError(rec, summary)
     pred = {c["name"]: predict(body, c, tables_root) for c in ctx.corners}
     return body, pred, summary
+
+
+def _one(rows, row, corner):
+    got = [v for where, v, _, _ in rows.get(row, []) if where == corner]
+    if len(got) != 1:
+        raise ValueError(f"row {row}: {len(got)} figures at corner {corner} in the signoff run, not one")
+    return got[0]
+
+
+def datasheet_window(sizing, limits, rows, spec_path=ROOT / "designs/integrator/spec.toml"):
+    """The datasheet's section on the slope against adc8's window (bowgm.datasheet, the
+    [datasheet.window] table of designs/integrator/block.toml; design review NR-1).
+
+    adc8's window (adc8_window) with the start error at its row's limit and the comparator's
+    worst predicted delay over the corners (the comparator's committed sizing, which the spec
+    file names): the same window the sizer sizes R and C into, without the sizer's margins. At
+    each corner of LIMITS: the signoff run's slope and start error (ROWS, {row: [(where, value,
+    unit, netlist)]}), the code of vhi that they give with that corner's predicted delay (the
+    start error counted as lengthening the ramp: values.csv holds its magnitude), the LSB, and
+    the room to each end of the window. A corner without one figure of ramp_slope or
+    start_error, or a spec file, limits file or sizing that cannot be read, fails (ValueError)."""
+    from bowgm.size import SizeError, read_spec
+    try:
+        spec = read_spec(spec_path, sys.modules[__name__])
+    except SizeError as err:
+        raise ValueError(str(err)) from None
+    try:
+        adc = {r["name"]: r for r in load_limits(ROOT / spec["window_limits"])["spec"]}
+        adc["span_covered"]["max"], adc["lsb"]["max"]
+    except (OSError, KeyError, ValueError) as err:
+        raise ValueError(f"{spec['window_limits']}: no span_covered or lsb row with a max ({err!r})") from None
+    cmp_pred = _json(spec["comparator_sizing"]).get("predicted", {})
+    own = {r["name"]: r for r in limits["spec"]}
+    try:
+        e_limit, s_min, s_max = own["start_error"]["max"], own["ramp_slope"]["min"], own["ramp_slope"]["max"]
+    except KeyError as err:
+        raise ValueError(f"the integrator's limits: no {err} of start_error or ramp_slope") from None
+    delays = {}
+    for c in limits["corner"]:
+        try:
+            delays[c["name"]] = max(cmp_pred[c["name"]]["delay_vlo_ns"], cmp_pred[c["name"]]["delay_vhi_ns"])
+        except KeyError:
+            raise ValueError(f"{spec['comparator_sizing']}: no predicted delay_vlo_ns and delay_vhi_ns at "
+                             f"corner {c['name']}") from None
+    worst = max(delays.values())
+    p = limits["corner"][0]["params"]
+    least, largest = (v / 1e6 for v in adc8_window(p, adc, e_limit * 1e-3, worst))
+    table = ["| corner | slope (V/us) | start_mv | comparator delay (ns, predicted) | code of vhi | LSB (mV) "
+             "| room above the least slope | room below the largest | inside |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    points = []
+    for c in limits["corner"]:
+        name = c["name"]
+        slope, start = _one(rows, "ramp_slope", name), _one(rows, "start_error", name)
+        cp = c["params"]
+        code = adc8_code_vhi(cp, slope * 1e6, start * 1e-3, delays[name])
+        inside = least <= slope <= largest and code <= adc["span_covered"]["max"]
+        table.append(f"| {name} | {slope:.4g} | {start:.3g} | {delays[name]:.3g} | {code:.1f} | "
+                     f"{slope * 1e6 / cp['fclk'] * 1e3:.3g} | {(slope / least - 1) * 100:+.1f}% | "
+                     f"{(largest / slope - 1) * 100:+.1f}% | {'yes' if inside else 'no'} |")
+        points.append((name, slope))
+    tt_lo, tt_hi = sizing["search"]["window_tt_vus"]
+    middle = sizing["design"]["slope_tt_vus"]
+    tt = _one(rows, "ramp_slope", "tt") if any(c["name"] == "tt" for c in limits["corner"]) else None
+    lines = [f"adc8's window (design review NR-1): the least slope keeps adc8's code of vhi at most "
+             f"{adc['span_covered']['max']:g} (its span_covered row, fclk = {p['fclk'] / 1e6:g} MHz) with the "
+             f"start error at its limit, {e_limit:g} mV, and the comparator's worst predicted delay, "
+             f"{worst:.3g} ns (the comparator's committed sizing): (vhi - vstart + {e_limit:g} mV) / "
+             f"({adc['span_covered']['max']:g} / fclk - {worst:.3g} ns) = {least:.4g} V/us; the largest is adc8's "
+             f"lsb row, {adc['lsb']['max']:g} mV a period of fclk: {largest:.4g} V/us. The integrator's own "
+             f"ramp_slope row is {s_min:g} to {s_max:g} V/us.", "",
+             "Each corner's slope and start error are the signoff run's; the code of vhi counts the start error "
+             "as lengthening the ramp and that corner's predicted comparator delay; inside: the slope within "
+             "the window and the code of vhi within span_covered.", ""] + table
+    if tt is not None:
+        lines += ["", f"The sizer placed the slope at tt at {middle:g} V/us, the geometric middle of {tt_lo:g} to "
+                  f"{tt_hi:g} V/us: the slopes at tt for which every corner's slope, scaled by the corners' spread "
+                  f"of R and C (tables/passives.csv), stays inside the window less the sizer's margins "
+                  f"(designs/integrator/integrator.sizing.json). The signoff run's slope at tt, {tt:.4g} V/us, is "
+                  f"{(tt / middle - 1) * 100:+.1f}% from that middle, {(tt / tt_lo - 1) * 100:+.1f}% above its "
+                  f"lower end and {(tt_hi / tt - 1) * 100:+.1f}% below its upper end."]
+    return {"heading": "Slope against adc8's window", "lines": lines, "least": least, "largest": largest,
+            "own": (s_min, s_max), "points": points}
 
 
 def design_record(spec, x, rec):

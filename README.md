@@ -30,7 +30,8 @@ item is on signoff/pending, and is not a sign-off.
     make          # the main job: venvs, sizing, netlist and layout from source, proof,
                   # signoff run, make beyond and datasheet
     make check    # the test command: pytest, sizing, netlist and layout from source,
-                  # make check-tables, make proof, make mc, make study, make beyond,
+                  # make check-tables, make proof, make mc, make study,
+                  # make study-integrator, make beyond,
                   # signoff run signoff/NAME.toml for each block (its time printed),
                   # and signoff/pending printed
 
@@ -46,7 +47,8 @@ netlist/build.py), `make layout` (build/NAME/NAME.gds, from layout/NAME.py throu
 out; CI always sizes into build/ and signoff holds the committed copy equal to it), `make proof`
 (the sizer's predictions against ngspice at every corner, doc/reports/proof-NAME.md; `make
 proof-NAME` for one block), `make datasheet` (doc/NAME-datasheet.md and its plots, from the
-last `make signoff` run; part of `make`). The OTA's own: `make mc` (300 mismatch samples of the
+last `make signoff` run; part of `make`; `make datasheet-NAME` for one block; the integrator's
+has its ramp at each corner and its slope against adc8's window). The OTA's own: `make mc` (300 mismatch samples of the
 offset on the extracted layout against Pelgrom's estimate, doc/reports/mc-ota.md; part of
 `make check`). Shared: `make char` (device tables in tables/ and doc/reports/devices.md, from
 ngspice runs at the corners of every locked signoff/*.limits.toml and at the lengths that the
@@ -60,6 +62,11 @@ and a MIM outside the passives' fit; 12 to 15 s under `taskset -c 0,1`; part of 
 corners of designs/ota/spec.toml (ss 1.62 V -40 C and ff 1.62 V 125 C, outside the specification),
 after a tt run that must reproduce signoff's figures; doc/reports/study-ota.md, which judges
 nothing; part of `make check`.
+`make study-integrator`: the integrator's OTA at the ramp's start, vstart = 0.68 V (the tail M7's
+headroom Vds - Vdsat and the open-loop gain at each corner), and the slope at ff, 1.98 V, 125 C,
+on the integrator's schematic (benches/integrator/headroom.sp, ota_gain.sp and ramp.sp through
+bowgm/study_integrator.py), after two second computations that hold its corner header to
+signoff's; doc/reports/study-integrator.md, which judges nothing; part of `make check`.
 `make beyond`: the OTA outside the specification's conditions, figures only, through `signoff sim --at` on the extracted layout (phase margin at 1, 2 and 3 pF and CMRR at vlo and vhi at each corner, power-down current at ff 1.98 V 125 C), doc/reports/beyond-ota.md, which the datasheet includes; part of `make` and `make check`.
 The reports of make proof, mc, study and beyond, and the datasheet, name their run: a line with the command and the commit of the tree it ran from, and the uncommitted changes it held (bowgm/stamp.py; the flow's own reports in doc/ are not counted as changes). `make signoff` stamps each run the same way (build/signoff/NAME/stamp.json), and `make datasheet` takes the signoff run's commit from there and fails on a row without a figure at one of the limits file's corners.
 `make check-layout`: layout/check.py's own checks on the build/NAME/NAME.gds of each block with an input pair of its own (the OTA and the comparator; the integrator's OTA is the OTA's layout as a subcell) (pair guard ring closed, the pair's centroids, end dummies, vss and vdd traced through metal only; the pair's labels from designs/NAME/block.toml); `make check-layout-NAME` for one; part of `make check`.

@@ -15,6 +15,20 @@ analysis, so the control blocks read the parameters under other names (vstart_v,
 | enable.sp | tran, 7 us | settle_us, vend_v | rst high throughout; en low from the start (power-down operating point), rising at 1 us in 1 ns; settle: the last time out enters the band vstart +- 1% after the edge (linear between time points), from the edge; 0 if out is never outside it after the edge; 6 (the window after the edge, 3 x the limit) where out ends the window outside the band, as for a dead output; vend_v: out at the end, judged by no row |
 | supply.sp | tran 3.5 us, then op | idd_ua, ipd_na | idd: en high, rst falling at t0 = 1 us as in ramp.sp; the average current over t0 + 0.5 us to t0 + 2.5 us (trapezoid sum over the steps inside the window over their length). At every allowed slope (0.084 to 0.160 V/us) with a start error within 5 mV, out passes vlo before t0 + 0.30 us and vhi after t0 + 2.59 us, so the window lies in the ramp between vlo and vhi, clear of rst's edge; an average rather than one time point, so that a step's ripple does not set it. ipd: en = 0, rst high (the state between conversions), op. The current is the one into the cell's vdd pin, positive when drawn |
 
+Two decks serve make study-integrator (bowgm/study_integrator.py) and no row of the
+specification; signoff's configuration does not name them. They read device quantities by the
+schematic's instance names, so they run on the integrator's schematic (which holds the ota
+subcircuit), through bowgm/spice.py's run folders and corner header:
+
+| deck | analysis | prints | method |
+|---|---|---|---|
+| headroom.sp | op | vtail_v, vds7_v, vdsat7_v, headroom7_mv, id7_ua, vout_v | the integrator in reset (rst and en high), so out = x = vstart and the OTA's inputs sit at vstart; M7 (xint.xxota.xm7, the tail sink): Vds, the model's Vdsat, and the headroom Vds - Vdsat in mV; the tail node v(xint.xxota.tail), M7's current, out |
+| ota_gain.sp | op, then two ac runs 1 to 10 Hz | vout_v, gain_db | the subcircuit ota alone as a follower with inp at {vstart}, the loop broken by a probe between out and inn and measured by double injection as benches/ota/loop.sp does; gain_db is the loop gain at 1 Hz, the open-loop DC gain (beta = 1); vout_v the operating point of out |
+
+The study runs them with {vstart} at the ramp's start (0.68 V) and, for context, at the OTA's
+specification's vcm; tests/test_study_integrator.py runs both at tt on the schematic and the
+headroom deck on an integrator without the OTA, which must fail.
+
 The rows each figure feeds: ramp_slope (slope_vus), ramp_linearity (nonlin_mv), start_error
 (start_mv), start_sigma (offset_mv over signoff's 30 mismatch samples at tt, stretch),
 enable_settle (settle_us), supply_current (idd_ua), powerdown_current (ipd_na, stretch). In

@@ -217,7 +217,7 @@ def report(limits, ota_limits, figures, hot, cross, made, commands):
         for n in RAMP:
             if n not in f:
                 raise StudyError(f"no figure {n} of the ramp at {c['name']}")
-        out.append(f"| {c['name']} | {c['temp']:g} | {c.get('res', 'nom')} | " + " | ".join(f"{f[n]:.4g}" for n in RAMP)
+        out.append(f"| {c['name']} | {c['temp']:g} | {c.get('res', 'nom')} | " + " | ".join(f"{f[n]:.5g}" for n in RAMP)
                    + " |")
     out += ["", f"For context: the integrator's {limit_text(limits, 'ramp_slope')}; adc8's lsb row (3.2 mV a period "
             "of fclk) also caps the slope at 0.16 V/us (the integrator's datasheet gives adc8's window).", "",

@@ -120,7 +120,7 @@ def figures():
 
 
 def hot():
-    ramp = {"slope_vus": 0.1516, "nonlin_mv": 0.0126, "start_mv": 0.52, "offset_mv": -0.52}
+    ramp = {"slope_vus": 0.151562, "nonlin_mv": 0.0126, "start_mv": 0.52, "offset_mv": -0.52}
     return [(c, dict(ramp)) for c in si.hot_corners(LIMITS)]
 
 
@@ -133,8 +133,8 @@ def test_the_report_gives_every_figure_and_the_runs():
     assert "Made by `make study-integrator` on commit abc1234." in text
     assert "| headroom7_mv = vds7 - vdsat7, at 0.68 V | 128.3 | 128.3 | 128.3 | - |" in text
     assert "| gain_db at 0.68 V | 69.47 | 69.47 | 69.47 | the OTA's dc_gain >= 60 dB, judged at vcm 0.9 V |" in text
-    assert "| ff_1.98V_125C_rc_low | 125 | low | 0.1516 | 0.0126 | 0.52 | -0.52 |" in text
-    assert "| ff_cold | -40 | low | 0.1516 | 0.0126 | 0.52 | -0.52 |" in text
+    assert "| ff_1.98V_125C_rc_low | 125 | low | 0.15156 | 0.0126 | 0.52 | -0.52 |" in text
+    assert "| ff_cold | -40 | low | 0.15156 | 0.0126 | 0.52 | -0.52 |" in text
     assert "| ff_1.98V_125C_rc_nom | ff | 1.98 | 125 | nom | nom |" in text
     assert "- agrees: slope agrees" in text
     assert not any("verdict" in line.lower() and "no verdict" not in line.lower() for line in text)

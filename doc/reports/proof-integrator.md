@@ -5,7 +5,7 @@ Predictions recomputed from the equations, the device tables and designs/integra
 simulations by `signoff sim signoff/integrator.toml BENCH --schematic --corner NAME` (benches ramp, supply, ramp@layout)
 on build/integrator/integrator.spice; figures and limits from designs/integrator/block.toml. `make check` runs make proof.
 
-Made by `python -m bowgm proof integrator` on commit 5bfb4af WITH UNCOMMITTED CHANGES (Makefile, bowgm/proof.py, bowgm/sim.py, designs/adc8/adc8.sizing.json, designs/integrator/block.toml, designs/integrator/integrator.sizing.json and 1 more).
+Made by `python -m bowgm proof integrator` on commit 16b658a, with no uncommitted changes outside the generated reports of doc/.
 
 | figure | corner | predicted | simulated | deviation | agrees |
 |---|---|---|---|---|---|

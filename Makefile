@@ -9,7 +9,7 @@ MAGIC ?= magic
 # The blocks built so far (architecture 12.5); each issue appends its own. A block's files are
 # designs/NAME/ (block.toml, spec.toml, topology.toml, NAME.sizing.json), layout/NAME.py and its
 # configuration signoff/NAME.toml: a block of BLOCKS without one of them is an error, not a skip.
-BLOCKS := ota comparator integrator
+BLOCKS := ota comparator integrator adc8
 BLOCK_FILES = signoff/$(1).toml designs/$(1)/block.toml designs/$(1)/spec.toml designs/$(1)/topology.toml \
 	designs/$(1)/$(1).sizing.json layout/$(1).py
 $(foreach b,$(BLOCKS),$(foreach f,$(call BLOCK_FILES,$(b)),$(if $(wildcard $(f)),,$(error block $(b) of BLOCKS has no $(f)))))
@@ -21,7 +21,8 @@ VIEWS_integrator := build/views/integrator.sym
 # d_cosim; signoff links the file into each run's folder.
 VIEWS_adc8 := build/cosim/adc8_seq2 build/views/adc8.sym
 # The blocks with an input pair of their own, which the own layout checks take (check-layout).
-# The integrator has none: the OTA inside it is the OTA's own layout, checked as the OTA's.
+# The integrator and adc8 have none: the OTA inside the integrator and the comparator inside
+# adc8 are their own layouts, checked as theirs.
 PAIRED := ota comparator
 
 .PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report \
@@ -57,8 +58,10 @@ build/%.gds: build/%.sizing.json designs/$$(notdir $$*)/block.toml designs/$$(no
 	$(PY) layout/$(NAME).py $< $(@D)
 
 # The integrator places the OTA's layout, as the OTA's generator left it in build/ota/, as a
-# subcell (layout/integrator.py).
+# subcell (layout/integrator.py); adc8 places the integrator's and the comparator's
+# (layout/adc8.py).
 build/integrator/integrator.gds: build/ota/ota.gds
+build/adc8/adc8.gds: build/integrator/integrator.gds build/comparator/comparator.gds
 
 # LEF view (architecture 5.8): Magic's lef write of the layout; lef/NAME.lef is the committed
 # copy, which signoff's [[rebuilt]] holds equal to this one.
@@ -185,8 +188,8 @@ build/cosim/adc8_seq2: rtl/adc8_seq2.v rtl/adc8_seq.v
 	iverilog -g2012 -Wall -s adc8_seq2 -o $@ rtl/adc8_seq2.v rtl/adc8_seq.v
 
 # tests/test_adc8_second.py runs adc8's benches through signoff sim on its schematic, with its
-# sequencer: both are made here until adc8 is a block of BLOCKS.
-pytest: netlist build/adc8/adc8.spice build/cosim/adc8_seq2
+# sequencer (make cosim).
+pytest: netlist build/cosim/adc8_seq2
 	@t=$$(date +%s); PYHDL=$(PYHDL) $(PY) -m pytest -q tests; s=$$?; \
 	  echo "make: pytest took $$(( $$(date +%s) - t )) s"; exit $$s
 

@@ -26,7 +26,7 @@ from bowgm.sizing import SizingError, load_sizing  # noqa: E402  (one reader for
 
 from geom import Placed, LayoutError, Rect, bbox, components, read_mag, um  # noqa: E402
 from place import Group  # noqa: E402
-from subcell import Subcell  # noqa: E402
+from subcell import Subcell, same_cell  # noqa: E402
 
 RCFILE = "sky130A/libs.tech/magic/sky130A.magicrc"   # under $PDK_ROOT
 
@@ -181,6 +181,8 @@ def run_magic(script, log):
 def draw_devices(devices, groups, out, cell):
     """Pass 1: draw each device outside the groups and each group's piece cells once, and
     read the cells."""
+    if not devices and not groups:
+        return   # a block of subcells alone (adc8): nothing to draw
     folder = out / "devices"
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.mag"):
@@ -254,6 +256,10 @@ def write_cell(devices, groups, lay, out, cell, title):
         lines.append(f"box {um(r.x1)} {um(r.y1)} {um(r.x2)} {um(r.y2)}")
         lines.append(f"label {text} c {layer}")
         lines.append(f"port make {index}")
+    # an inner net named in this cell (adc8's ramp, which its benches probe): a label, no port
+    for text, layer, r in lay.names:
+        lines.append(f"box {um(r.x1)} {um(r.y1)} {um(r.x2)} {um(r.y2)}")
+        lines.append(f"label {text} c {layer}")
     lines += ["select top cell", f"gds write {gds.as_posix()}", f"cd {out.as_posix()}"]
     if lay.cells:
         # the placed blocks stay their generators' files: written are this cell and the cells
@@ -296,7 +302,16 @@ def subcells(block, topo, out):
     cells = {cell for cell, _ in topo["instances"].values()}
     if cells != set(block["subcells"]):
         raise LayoutError(f"{topo['path']} instantiates {sorted(cells)}, block.toml names the subcells {block['subcells']}")
-    return {inst: Subcell(out.parent / cell, cell, inst, nets) for inst, (cell, nets) in topo["instances"].items()}
+    subs = {inst: Subcell(out.parent / cell, cell, inst, nets) for inst, (cell, nets) in topo["instances"].items()}
+    # Magic holds one cell a name: a device cell that two subcells' generators both drew
+    # (the same parameters give the same name) must be the same cell in both folders
+    seen = {}
+    for sub in subs.values():
+        for name, path in sub.files.items():
+            if name in seen and not same_cell(seen[name], path):
+                raise LayoutError(f"cell {name} differs between {seen[name]} and {path}; Magic would read one for both")
+            seen.setdefault(name, path)
+    return subs
 
 
 def main(argv, name, floorplan):

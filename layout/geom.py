@@ -118,7 +118,8 @@ class Placed:
 class Layout:
     def __init__(self):
         self.shapes = []     # (layer, Rect)
-        self.labels = []     # (text, layer, Rect)
+        self.labels = []     # (text, layer, Rect): the ports, in port order
+        self.names = []      # (text, layer, Rect): inner nets named in this cell, no ports
         self.cells = []      # subcell.Subcell: other blocks' layouts placed as subcells
 
     def paint(self, layer, r):

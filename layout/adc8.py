@@ -164,7 +164,7 @@ class Floorplan:
         y_ramp = xi.box.y1 - BUS_PITCH
         y_en = y_ramp - BUS_PITCH
         y_edge = min(xi.box.y1, xc.box.y1, y_en - BUS_PITCH)
-        wires = []
+        wires, pins = [], []
 
         def pin_of(sub, port):
             """The x of a subcell's met4 pin at its lower edge (the integrator's); the pin's
@@ -174,8 +174,6 @@ class Floorplan:
                 raise LayoutError(f"{sub.cell}'s {port} is not a met4 pin at its lower edge")
             pins.append(r)
             return r.cx
-
-        pins = []
 
         ends = {}
         for port in ("vstart", "rst", "en"):

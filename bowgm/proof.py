@@ -128,7 +128,7 @@ def run_proof(name, root="."):
     with ThreadPoolExecutor(2) as pool:
         for corner in limits["corner"]:
             # the schematic has no wiring: its predictions leave the spec's wiring out
-            pred = size.evaluate(sizing, corner, root / "tables", corner["params"]["cload"], wiring=False)
+            pred = size.evaluate(sizing, corner, root / "tables", corner["params"].get("cload"), wiring=False)
             # the runs of one bench on both netlists share signoff's folder: one after the other
             def runs_of(base):
                 return {b: sim(base, corner["name"], names, config=block["config"], root=root, every=True,

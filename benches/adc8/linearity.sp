@@ -16,6 +16,11 @@
 * integrator's ramp_slope row allows, 0.084 V/us, takes the ramp from vstart to 1.11 V in 5.12 us,
 * plus the comparator's largest allowed delay (ramp_delay, 50 ns) and a 5 mV start error (60 ns)
 * is 5.23 us. A cell that has not tripped by then leaves a failed measure, which voids the run.
+* The operating point by source stepping, not gmin stepping: on the schematic at ss_hot, gmin
+* stepping ended on a false point (the integrator's x at 58 V, its output above vdd, no cell
+* tripped); with source stepping every ramp starts held at vstart (0.6807 V at ss_hot) and the
+* schematic meets its rows at the three corners.
+.option gminsteps=0
 .param t0=0.1u dly=1n tend={t0 + 5.25u}
 vsup sup 0 {vdd}
 vst vstart 0 {vstart}

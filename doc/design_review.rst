@@ -84,8 +84,8 @@ Round for the next release
      - what covers it
      - state
    * - NR-1 the slope window does not close once the comparator's delay and the start error are counted; the count wraps
-     - the sequencer (rtl/adc8_seq.v) samples cmp as a level, gives code 0 and the under-range flag for a cmp high when rst falls, saturates at 255 with the over-range flag and ends every conversion by 256 periods after rst falls: tests/test_adc8_seq.py runs its Icarus bench (cmp never rising ends at edge 256 with 255 and over; a planted count without an end is caught) and tests/test_adc8_smoke.py runs benches/adc8/smoke.sp through d_cosim on a behavioural stand-in of the cell (vin = 0.6 V: code 0 and under, en high 1.02 us; 1.55 V: 255 and over, en high 6.12 us). The integrator's sizer against adc8's window, the slope proof and these cases on the transistor-level cell: not built yet (signoff/pending: block:integrator, block:adc8)
-     - open: cell not built
+     - The window: bowgm/blocks/integrator.py sizes R and C so that the slope sits in the middle of adc8's window, with the comparator's predicted delay and the start error counted (doc/integrator-datasheet.md, its window section: 0.08581 to 0.16 V/us; signoff run slopes 0.1134, 0.08784, 0.1508 V/us at tt, ss_hot, ff_cold). The slope proof: make proof-integrator (doc/reports/proof-integrator.md) holds the predicted slope within 1% of ngspice on the schematic (+0.2 to +0.4%) and on the extracted layout (+0.8%) at the three corners. adc8's code of vhi on the extracted layout, make signoff-adc8: 187, 242, 140 (at most 250). The count: the sequencer (rtl/adc8_seq.v) samples cmp as a level, gives code 0 and the under-range flag for a cmp high when rst falls, saturates at 255 with the over-range flag and ends every conversion by 256 periods after rst falls: tests/test_adc8_seq.py runs its Icarus bench (cmp never rising ends at edge 256 with 255 and over; a planted count without an end is caught); tests/test_adc8_smoke.py runs benches/adc8/smoke.sp through d_cosim on a behavioural stand-in; tests/test_adc8_second.py runs benches/adc8/range.sp through signoff sim on the transistor-level schematic at tt, ss_hot and ff_cold: vin = 0.6 V gives code 0 with under set and en high for WAKE + 1 periods, 1.55 V gives 255 with over set and en high for WAKE + 256 periods, each within 8 us. The range bench is not run on the extracted layout (signoff/adc8.toml judges no row by it)
+     - covered
    * - NR-2 the ramp-delay model leaves out the first stage's dead zone
      - bowgm/blocks/comparator.py predicts the delay as the first stage's fall from vdd to its balance (first_stage_fall, whose R1 -> infinity limit is the review's dead zone, dead_zone, printed beside it) and the second stage's rise (second_stage_time), each with derive() and check(); the proof (make proof-comparator, doc/reports/proof-comparator.md) holds the delay at vlo and vhi within 30% at the three corners on the schematic; a first run found the dead zone alone 2 times the ramp bench's delay (102 against 50 ns at tt on a 10 uA sizing), which is why the finite R1 is in the model; tests/test_comparator_tt.py holds the prediction against a hand figure and shows a factor of 2 in C1 breaking the 30% agreement
      - covered
@@ -93,8 +93,8 @@ Round for the next release
      - the comparator's predictions take Cc = Cgd5 plus the wiring from n1 to out, GBW = A0 x f(-3 dB) from the model's transfer function, the falling slew I8/(C2 + Cc') and the rising from M5's tabled current; benches/comparator/ac.sp holds the open loop's DC point by the large-L feedback of the OTA's cmrr bench; tests/test_comparator_tt.py compares its gain with benches/comparator/dc.sp's steepest slope at tt (within 2 dB). The proof's misses stand on signoff/pending: the rising slew (47 to 69% high) at every corner, the gain (4.1 dB) and GBW (34%) at ss_hot
      - covered, with listed misses
    * - NR-4 two Icarus co-simulations in one deck; a shared supply in the energy
-     - rtl/adc8_seq2.v holds two sequencers in one Verilog top, and benches/adc8/smoke.sp has one d_cosim instance and a VDD source per cell; tests/test_adc8_smoke.py runs it on a behavioural stand-in of the cell: two conversions at once, each one's energy equal to vdd x idd x its en-high time within 0.1%. On the transistor-level cell: not built yet (signoff/pending: block:adc8)
-     - open: cell not built
+     - rtl/adc8_seq2.v holds two sequencers in one Verilog top, and benches/adc8/smoke.sp and benches/adc8/convert.sp each have one d_cosim instance and a VDD source per cell; tests/test_adc8_smoke.py runs the smoke deck on a behavioural stand-in of the cell (two conversions at once, each one's energy equal to vdd x idd x its en-high time within 0.1%); tests/test_adc8_second.py holds the transistor-level schematic's vhi energy at tt against vdd x the blocks' predicted idd x en's high time (0.449 against 0.522 nJ, 14% under, since the comparator draws 13.4 uA with its output low against 20.4 uA high; a 25% band that a factor of 2 either way fails), and the deck run once with the middle conversion on the same supply gave 0.729 nJ, 1.40 times the hand figure. make proof-adc8 (doc/reports/proof-adc8.md) holds the energy within 30% at the three corners (+14 to +20%). Energy on the extracted layout, make signoff-adc8: 0.453, 0.393, 0.525 nJ (at most 1)
+     - covered
    * - NR-5 the 45-minute CI budget is asserted, not counted
      - one run of each kind timed and counts x times per configuration in each closing note; not built yet (signoff/pending: block:comparator, block:integrator, block:adc8)
      - open: not built

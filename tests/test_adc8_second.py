@@ -10,8 +10,9 @@ makes both first). Times are single runs on one core of this machine.
   transitions are in linearity.csv of its run folder): the code of vin is the highest k whose
   transition lies at or below vin. The count n of each convert run (its own trip time, printed
   as n_hi and n_mid) lies within 0.02 periods of the transfer's n at that vin, so both benches
-  count from the same edge and the cells are awake alike after the sequencer's wake-up and after
-  an operating point. A vin within 0.05 LSB below a transition is undecidable (the convert deck's
+  count from the same edge and the cells wake alike (both decks raise en 50 periods before rst
+  falls; with the linearity deck's cells awake from its operating point instead, the count at
+  vhi lay 0.024 periods from the convert deck's at tt). A vin within 0.05 LSB below a transition is undecidable (the convert deck's
   adc_bridge sees cmp up to one 1 ns time point late) and fails as such. Architecture 12.4.
   linearity about 18 s, convert (no samples) about 6 s, run side by side.
 - The energy of the vhi conversion against vdd x (idd of the integrator + idd of the comparator)

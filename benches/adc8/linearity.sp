@@ -5,10 +5,11 @@
 * little past vlo and vhi, so that the transitions at both ends of the span lie between two cells.
 * One VDD source (node sup: the name vdd is kept for the parameter in the control block) feeds
 * them all, since no figure of this bench is a current.
-* en is high from the start, so the transient starts from the operating point with every ramp held
-* at vstart by rst. t0 = 0.1 us is clock edge 0. rst falls in all cells as the convert deck's
-* sequencer lets it fall from that edge: d_cosim's output delay (1 ns) after it, then vdd to 0 in
-* 1 ns (the dac_bridge's edge). So edge k is t0 + k/fclk in both benches.
+* The cells wake as in the convert deck: en rises (0 to vdd in 1 ns, dly after a clock edge) wake
+* = 50 periods (the sequencer's WAKE, rtl/adc8_seq.v) before t0, clock edge 0, and rst falls
+* dly after t0, vdd to 0 in 1 ns (d_cosim's output delay and the dac_bridge's edge). So edge k
+* is t0 + k/fclk in both benches, and the cells have been awake alike when the ramps start. The
+* transient starts from the operating point with every cell powered down (en = 0).
 * Trip: cmp's first rise through vdd/2 after t0 (the convert deck's adc_bridge threshold).
 * Time points at most 1 ns apart, as in the convert deck.
 * The run stops once the top cell's cmp passes 0.6 vdd (its trip lies inside the run, and its ramp
@@ -16,15 +17,14 @@
 * integrator's ramp_slope row allows, 0.084 V/us, takes the ramp from vstart to 1.11 V in 5.12 us,
 * plus the comparator's largest allowed delay (ramp_delay, 50 ns) and a 5 mV start error (60 ns)
 * is 5.23 us. A cell that has not tripped by then leaves a failed measure, which voids the run.
-* The operating point by source stepping, not gmin stepping: on the schematic at ss_hot, gmin
-* stepping ended on a false point (the integrator's x at 58 V, its output above vdd, no cell
-* tripped); with source stepping every ramp starts held at vstart (0.6807 V at ss_hot) and the
-* schematic meets its rows at the three corners.
-.option gminsteps=0
-.param t0=0.1u dly=1n tend={t0 + 5.25u}
+* A first form of this deck held en high from the start: its operating point, every cell awake
+* with the ramps held, ended on a false point by gmin stepping on the schematic at ss_hot (the
+* integrator's x at 58 V, no cell tripped), and source stepping's point at tt left the trips 1.9 ns
+* from gmin stepping's, 0.024 periods from the convert deck's count at vhi.
+.param wake=50 dly=1n t0={0.1u + wake/fclk} tend={t0 + 5.25u}
 vsup sup 0 {vdd}
 vst vstart 0 {vstart}
-ven en 0 {vdd}
+ven en 0 pwl(0 0 {t0 - wake/fclk + dly} 0 {t0 - wake/fclk + dly + 1n} {vdd})
 vrst rst 0 pwl(0 {vdd} {t0 + dly} {vdd} {t0 + dly + 1n} 0)
 vin1 in1 0 0.69
 vin2 in2 0 0.76

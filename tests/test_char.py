@@ -216,9 +216,11 @@ def test_bad_search_section_fails_naming_file_and_key(case, words):
 
 def test_each_table_says_where_its_length_came_from():
     head, _, _ = char.read_table(ROOT / "tables" / "nfet_01v8_l3_tt.csv")
-    assert "length: L = 3 um, listed by designs/ota/spec.toml [search] l_pair, l_load, l_mirror" in head
+    assert ("length: L = 3 um, listed by designs/comparator/spec.toml [search] l_pair, l_mirror; "
+            "designs/ota/spec.toml [search] l_pair, l_load, l_mirror") in head
     head, _, _ = char.read_table(ROOT / "tables" / "devices.csv")
-    assert "lengths: 1, 1.5, 2, 3, 4 um, the union of the l_* lists of [search] in designs/ota/spec.toml" in head
+    assert ("lengths: 1, 1.5, 2, 3, 4 um, the union of the l_* lists of [search] in designs/comparator/spec.toml, "
+            "designs/ota/spec.toml") in head
 
 
 def test_missing_table_fails_naming_it():

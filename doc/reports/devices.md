@@ -5,7 +5,7 @@ Made by `make char` (`python -m bowgm char`): one ngspice run per device, L and 
 corner composed from the locked specification as signoff composes it. `make check-tables`
 regenerates the tables in every CI run and compares them with the committed ones, then runs
 the second simulation below.
-Devices at W = 10 um, nf = 2; extraction rules in each table's header; lengths: 1, 1.5, 2, 3, 4 um, the union of the l_* lists of [search] in designs/ota/spec.toml.
+Devices at W = 10 um, nf = 2; extraction rules in each table's header; lengths: 1, 1.5, 2, 3, 4 um, the union of the l_* lists of [search] in designs/comparator/spec.toml, designs/ota/spec.toml.
 
 | device | L (um) | corner | Vt (V) | muCox (uA/V2) | lambda (1/V) | gamma (V^0.5) |
 |---|---|---|---|---|---|---|

@@ -181,7 +181,7 @@ def test_second_simulation_of_a_table_without_a_column_fails_naming_it(tmp_path)
 def test_lengths_of_the_committed_spec():
     lengths = char.table_lengths()
     assert list(lengths) == [1.0, 1.5, 2.0, 3.0, 4.0]
-    assert lengths[3.0] == [("designs/comparator/spec.toml", "l_pair"), ("designs/comparator/spec.toml", "l_mirror"),
+    assert lengths[3.0] == [("designs/comparator/spec.toml", "l_pair"),
                             ("designs/ota/spec.toml", "l_pair"), ("designs/ota/spec.toml", "l_load"), ("designs/ota/spec.toml", "l_mirror")]
 
 
@@ -216,7 +216,7 @@ def test_bad_search_section_fails_naming_file_and_key(case, words):
 
 def test_each_table_says_where_its_length_came_from():
     head, _, _ = char.read_table(ROOT / "tables" / "nfet_01v8_l3_tt.csv")
-    assert ("length: L = 3 um, listed by designs/comparator/spec.toml [search] l_pair, l_mirror; "
+    assert ("length: L = 3 um, listed by designs/comparator/spec.toml [search] l_pair; "
             "designs/ota/spec.toml [search] l_pair, l_load, l_mirror") in head
     head, _, _ = char.read_table(ROOT / "tables" / "devices.csv")
     assert ("lengths: 1, 1.5, 2, 3, 4 um, the union of the l_* lists of [search] in designs/comparator/spec.toml, "

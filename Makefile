@@ -26,7 +26,8 @@ VIEWS_adc8 := build/cosim/adc8_seq2 build/views/adc8.sym
 PAIRED := ota comparator
 
 .PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report \
-	size proof mc study study-integrator beyond datasheet check-layout lef sizer-study sizer-study-short cosim
+	size proof mc study study-integrator beyond datasheet check-layout lef sizer-study sizer-study-short cosim \
+	adc8-histogram adc8-mc
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -150,6 +151,27 @@ equations-report:
 mc: build/ota/ota.spice build/ota/ota.gds
 	@t=$$(date +%s); $(PY) -m bowgm mc; s=$$?; \
 	  echo "make: mc took $$(( $$(date +%s) - t )) s"; exit $$s
+
+# adc8's longer sweeps at tt (architecture 12.4 and 12.6), not part of make check: each writes a
+# report in doc/reports/ with its count and time. ADC8_JOBS runs at once (run the target under
+# taskset to hold it to as many cores).
+# make adc8-histogram: ADC8_POINTS inputs spread evenly over the span, each converted by a cell
+# of its own on the extracted layout, eight cells a transient (benches/adc8/histogram.sp,
+# bowgm/adc8_histogram.py): codes hit, the histogram's DNL, and INL and DNL from the transitions
+# between neighbouring inputs against the rows; doc/reports/histogram-adc8.md.
+# make adc8-mc: the convert bench over ADC8_MC_SAMPLES fixed-seed mismatch samples through
+# signoff sim on the extracted layout (bowgm/adc8_mc.py): the code of the middle of the span;
+# doc/reports/mc-adc8.md.
+ADC8_JOBS ?= 2
+ADC8_POINTS ?= 1024
+ADC8_MC_SAMPLES ?= 300
+adc8-histogram: build/adc8/adc8.gds
+	@t=$$(date +%s); $(PY) -m bowgm adc8-histogram --points $(ADC8_POINTS) --jobs $(ADC8_JOBS); s=$$?; \
+	  echo "make: adc8-histogram took $$(( $$(date +%s) - t )) s"; exit $$s
+
+adc8-mc: build/adc8/adc8.spice build/adc8/adc8.gds build/lef/adc8.lef $(VIEWS_adc8)
+	@t=$$(date +%s); $(PY) -m bowgm adc8-mc --samples $(ADC8_MC_SAMPLES) --jobs $(ADC8_JOBS); s=$$?; \
+	  echo "make: adc8-mc took $$(( $$(date +%s) - t )) s"; exit $$s
 
 # make study: the OTA's benches loop, step, enable and supply on the extracted layout at the
 # study corners of designs/ota/spec.toml (ss_cold, ff_hot), after a tt run that must reproduce

@@ -1,4 +1,5 @@
-"""python -m bowgm char | check-tables | size NAME [--limits F] [--spec F] [--out F] | proof NAME | sizer-study [--short] | mc | study | study-integrator | beyond | datasheet NAME | views [OUTDIR]
+"""python -m bowgm char | check-tables | size NAME [--limits F] [--spec F] [--out F] | proof NAME | sizer-study [--short] | mc | adc8-histogram [--points N] [--jobs J]
+| adc8-mc [--samples N] [--jobs J] [--report F] | study | study-integrator | beyond | datasheet NAME | views [OUTDIR]
 | stamp begin FILE COMMAND | stamp seal FILE RUNDIR (run from the project root)."""
 import shutil
 import sys
@@ -21,6 +22,12 @@ def main(argv):
     if len(argv) == 2 and argv[1] == "mc":
         from bowgm import mc
         return mc.main(argv[1:])
+    if len(argv) >= 2 and argv[1] == "adc8-histogram":
+        from bowgm import adc8_histogram
+        return adc8_histogram.main(argv[1:])
+    if len(argv) >= 2 and argv[1] == "adc8-mc":
+        from bowgm import adc8_mc
+        return adc8_mc.main(argv[1:])
     if len(argv) == 2 and argv[1] == "study":
         from bowgm import study
         return study.main(argv[1:])
@@ -39,7 +46,7 @@ def main(argv):
     if len(argv) >= 2 and argv[1] == "views":
         return views_command(argv[2:])
     if len(argv) != 2 or argv[1] not in ("char", "check-tables"):
-        print("usage: python -m bowgm char|check-tables|size NAME|proof NAME|sizer-study [--short]|mc|study|study-integrator|beyond|datasheet NAME|views [OUTDIR]"
+        print("usage: python -m bowgm char|check-tables|size NAME|proof NAME|sizer-study [--short]|mc|adc8-histogram|adc8-mc|study|study-integrator|beyond|datasheet NAME|views [OUTDIR]"
               "|stamp begin FILE COMMAND|stamp seal FILE RUNDIR", file=sys.stderr)
         return 2
     try:

@@ -271,6 +271,26 @@ class Transfer:
         return hi
 
 
+def endpoint(v):
+    """INL and DNL of the transitions V ({k: vin} for k = k_a .. k_b, consecutive, at least
+    two codes) against the line through the end transitions: (lsb_line, {k: INL_k},
+    {k: DNL_k} for k = k_a .. k_b - 1, the k of the largest INL magnitude, that of the largest
+    DNL magnitude; the lower k where two are equal). bowgm's histogram of adc8 (make
+    adc8-histogram) runs its transitions through this too."""
+    ks = sorted(v)
+    k_a, k_b = ks[0], ks[-1]
+    if len(ks) < 3 or ks != list(range(k_a, k_b + 1)):
+        raise LinearityError(f"transitions {k_a} .. {k_b}: need consecutive codes, at least two")
+    lsb_line = (v[k_b] - v[k_a]) / (k_b - k_a)
+    if not lsb_line > 0:
+        raise LinearityError(f"transitions {k_a} .. {k_b}: the end transitions do not rise ({v[k_a]:g} to {v[k_b]:g} V)")
+    inl = {k: (v[k] - v[k_a]) / lsb_line - (k - k_a) for k in range(k_a, k_b + 1)}
+    dnl = {k: (v[k + 1] - v[k]) / lsb_line - 1 for k in range(k_a, k_b)}
+    inl_k = max(inl, key=lambda k: (abs(inl[k]), -k))
+    dnl_k = max(dnl, key=lambda k: (abs(dnl[k]), -k))
+    return lsb_line, inl, dnl, inl_k, dnl_k
+
+
 def code_of(n):
     return min(max(math.floor(n), 0), CODES - 1)
 
@@ -307,11 +327,7 @@ def linearity(folder, fclk, vlo, vhi):
     lo = vlo
     for k in range(k_a, k_b + 1):
         v[k] = lo = transfer.transition(k, lo, vhi)
-    lsb_line = (v[k_b] - v[k_a]) / (k_b - k_a)
-    inl = {k: (v[k] - v[k_a]) / lsb_line - (k - k_a) for k in range(k_a, k_b + 1)}
-    dnl = {k: (v[k + 1] - v[k]) / lsb_line - 1 for k in range(k_a, k_b)}
-    inl_k = max(inl, key=lambda k: (abs(inl[k]), -k))
-    dnl_k = max(dnl, key=lambda k: (abs(dnl[k]), -k))
+    lsb_line, inl, dnl, inl_k, dnl_k = endpoint(v)
     figures = {
         "inl_lsb": abs(inl[inl_k]),
         "dnl_lsb": abs(dnl[dnl_k]),

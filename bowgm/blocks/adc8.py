@@ -8,6 +8,7 @@ after the deciding edge).
 """
 import json
 import sys
+from pathlib import Path
 
 from bowgm.designs import ROOT
 from bowgm.blocks import comparator, integrator
@@ -79,3 +80,16 @@ def study(body, spec_path, corners, tables_root):
     return {}
 
 
+
+
+def linearity_module(path=ROOT / "benches" / "adc8" / "linearity.py"):
+    """The linearity bench's post script as a module (its linearity, endpoint and
+    LinearityError), so that the datasheet and make adc8-histogram compute the transfer, INL
+    and DNL as signoff's run of it does. A missing script fails (ValueError)."""
+    import importlib.util
+    if not Path(path).is_file():
+        raise ValueError(f"{path}: no such file")
+    spec = importlib.util.spec_from_file_location("adc8_linearity", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -200,7 +200,9 @@ beyond: build/ota/ota.spice build/ota/ota.gds
 # reports that the [datasheet] table of designs/NAME/block.toml names (the OTA's: make beyond's;
 # the comparator's: its proof's); commit them with the run that made them.
 # make datasheet-NAME writes one block's (the integrator's: its ramp plot at each corner and
-# the slope against adc8's window).
+# the slope against adc8's window; adc8's: the transfer, INL and DNL of each corner from the
+# signoff run's own linearity runs, the conversion time, energy and Walden's figure, and no
+# plot run of its own).
 datasheet:
 	@for b in $(BLOCKS); do $(PY) -m bowgm datasheet $$b || exit 1; done
 datasheet-%:

@@ -118,7 +118,7 @@ def histogram(codes):
     inner = range(first + 1, last)
     mean = sum(hits[k] for k in inner) / len(inner)
     if mean < MIN_MEAN_HITS:
-        raise HistogramError(f"{mean:.3g} inputs a code between codes {first} and {last}: a histogram needs "
+        raise HistogramError(f"{mean:.4g} inputs a code between codes {first} and {last}: a histogram needs "
                              f"{MIN_MEAN_HITS:g} or more (a denser sweep)")
     dnl = {k: hits[k] / mean - 1 for k in inner}
     worst = max(dnl, key=lambda k: (abs(dnl[k]), -k))

@@ -29,15 +29,22 @@ the integrator's: its ramp bench's run at each corner, each repeating the signof
 A [datasheet.window] table adds the block's own section, which the block's module computes
 (bowgm.blocks.NAME.datasheet_window from the sizing, the limits and the signoff run's rows), and
 its plot: the row's figure at each corner against the window (the integrator's slope against
-adc8's window, design review NR-1).
+adc8's window, design review NR-1). A [datasheet.converter] table adds a converter's section
+(adc8's), which the block's module computes (bowgm.blocks.NAME.datasheet_converter) from the
+signoff run's own folders of the table's bench at each of its corners
+(build/signoff/NAME/spec/BENCH/CORNER): the transfer, INL and DNL, plotted a corner each
+(the transfer, INL and DNL one above the other), and the block's figures beside them; such a
+sheet may hold no [[datasheet.run]] and [[datasheet.plot]] of its own, and then nothing is
+extracted or run.
 
 A row without a figure at one of the corners fails, naming the row and the corner, before any
 file is written; so does a garbled values.csv, a run without its stamp, a missing report that
 the block copies, a missing or garbled [datasheet] table, a plot run that fails or prints no
 point, a point at the deck's window (out never decided), an xy plot's ends that differ
 from the row of the signoff run that they repeat (ends_are_row), a post script that fails, a
-plot's figure that differs from the row it repeats (repeats_row), and a window section that
-its block cannot compute.
+plot's figure that differs from the row it repeats (repeats_row), a window section that its
+block cannot compute, and a converter section whose run folder is missing or whose figures do
+not repeat the signoff run's rows.
 """
 import hashlib
 import importlib
@@ -62,8 +69,8 @@ IMG = Path("doc/img")
 # pin kinds of block.toml as the datasheet names them
 KIND_WORDS = {"supply": "supply", "in": "input", "out": "output"}
 # {NAME:UNIT} in the conditions line and the plots' titles: the parameter scaled into UNIT
-UNITS = {"pF": 1e12, "fF": 1e15, "V": 1.0, "mV": 1e3, "V/us": 1e-6, "uA": 1e6, "ns": 1e9, "us": 1e6}
-SHEET_KEYS = {"conditions", "notes", "plots_from", "beyond", "proof", "mc", "run", "plot", "window"}
+UNITS = {"pF": 1e12, "fF": 1e15, "V": 1.0, "mV": 1e3, "V/us": 1e-6, "uA": 1e6, "ns": 1e9, "us": 1e6, "MHz": 1e-6}
+SHEET_KEYS = {"conditions", "notes", "plots_from", "beyond", "proof", "mc", "run", "plot", "window", "converter"}
 RUN_KEYS = {"name", "deck", "before", "insert", "writes", "corners", "post"}
 PLOT_KEYS = {"bode": set(), "time": {"labels", "hlines"},
              "xy": {"x", "y", "xlabel", "ylabel", "logx", "window", "ends_are_row"}}
@@ -73,6 +80,9 @@ PLOT_COMMON = {"run", "kind", "image", "alt", "title"}
 # signoff run whose figure at that corner the run's own figure must repeat
 PLOT_OPTIONAL = {"corner", "repeats_row"}
 WINDOW_KEYS = {"row", "image", "alt", "title", "ylabel"}
+# a converter's section (adc8's): the signoff run's bench whose run folders hold the transfer, the
+# corners drawn, and the image, alt text and title of each corner's plot ({corner} in each)
+CONVERTER_KEYS = {"bench", "corners", "image", "alt", "title"}
 # the extraction that the configuration's [[cell]] parasitics names
 EXTRACTED = {"rc": "R and C", "c": "C only: no wire resistance"}
 # an xy plot's ends against the signoff run's figures of the row they repeat (tt, same netlist)
@@ -222,15 +232,19 @@ def load_sheet(block):
     (default none), beyond and mc (default false), proof ("named" or "copied"), run (a list
     of {name, deck, and before, insert and writes together or none, corners (default ["tt"])
     and post}), plot (a list of {run, kind, image, alt, title}, the kind's own keys, and corner
-    and repeats_row) and window (default none: {row, image, alt, title, ylabel}). A missing or
-    unknown key, a plot of no run or at a corner its run does not run, an image twice or
-    outside doc/img/, and an xy plot of a run that writes a file, fail naming the file and the
-    key."""
+    and repeats_row), window (default none: {row, image, alt, title, ylabel}) and converter
+    (default none: {bench, corners, image, alt, title}, {corner} in the last three). A sheet
+    with a converter may leave out run and plot together. A missing or unknown key, a plot of
+    no run or at a corner its run does not run, an image twice or outside doc/img/, and an xy
+    plot of a run that writes a file, fail naming the file and the key."""
     path, d = block["path"], block.get("datasheet")
     _need(isinstance(d, dict), path, "no [datasheet] table")
     for key in d:
         _need(key in SHEET_KEYS, path, f"unknown key 'datasheet.{key}'")
-    for key in ("conditions", "plots_from", "proof", "run", "plot"):
+    # a converter's section draws its plots from the signoff run's own folders: its sheet may
+    # hold no [[datasheet.run]] and [[datasheet.plot]] (both left out, or both given)
+    bare = "converter" in d and "run" not in d and "plot" not in d
+    for key in ("conditions", "plots_from", "proof") + (() if bare else ("run", "plot")):
         _need(key in d, path, f"missing key 'datasheet.{key}'")
     for key in ("conditions", "plots_from"):
         _need(_is_text(d[key]), path, f"'datasheet.{key}' must be a text")
@@ -241,8 +255,8 @@ def load_sheet(block):
     _need(d["proof"] in ("named", "copied"), path, f"'datasheet.proof' {d['proof']!r} is neither named nor copied")
     _need(not (d.get("mc") and d["proof"] == "copied"), path, "'datasheet.mc' goes with proof = named")
     runs = {}
-    _need(isinstance(d["run"], list) and d["run"], path, "'datasheet.run' must be a list of runs")
-    for i, r in enumerate(d["run"]):
+    _need(bare or (isinstance(d["run"], list) and d["run"]), path, "'datasheet.run' must be a list of runs")
+    for i, r in enumerate(d.get("run", [])):
         where = f"datasheet.run[{i}]"
         _need(isinstance(r, dict) and {"name", "deck"} <= set(r) <= RUN_KEYS, path,
               f"'{where}' must hold name and deck, and may hold before, insert, writes, corners and post")
@@ -255,8 +269,8 @@ def load_sheet(block):
         _need(r["name"] not in runs, path, f"'{where}': run '{r['name']}' named twice")
         runs[r["name"]] = dict(r, corners=list(corners))
     plots, images = [], set()
-    _need(isinstance(d["plot"], list) and d["plot"], path, "'datasheet.plot' must be a list of plots")
-    for i, p in enumerate(d["plot"]):
+    _need(bare or (isinstance(d["plot"], list) and d["plot"]), path, "'datasheet.plot' must be a list of plots")
+    for i, p in enumerate(d.get("plot", [])):
         where = f"datasheet.plot[{i}]"
         _need(isinstance(p, dict) and p.get("kind") in PLOT_KEYS, path,
               f"'{where}.kind' must be one of {', '.join(PLOT_KEYS)}")
@@ -297,10 +311,30 @@ def load_sheet(block):
         _need("/" not in window["image"] and window["image"].endswith(".png"), path,
               "'datasheet.window.image' must be a .png file name (in doc/img/)")
         _need(window["image"] not in images, path, f"'datasheet.window.image' {window['image']} drawn twice")
+        images.add(window["image"])
         window = dict(window)
+    converter = d.get("converter")
+    if converter is not None:
+        _need(isinstance(converter, dict) and set(converter) == CONVERTER_KEYS, path,
+              f"'datasheet.converter' must hold exactly {', '.join(sorted(CONVERTER_KEYS))}")
+        _need(all(_is_text(v) for k, v in converter.items() if k != "corners"), path,
+              "'datasheet.converter': every value but corners must be a text")
+        corners = converter["corners"]
+        _need(isinstance(corners, list) and corners and all(_is_text(c) for c in corners)
+              and len(set(corners)) == len(corners), path,
+              "'datasheet.converter.corners' must be a list of distinct corner names")
+        for key in ("image", "alt", "title"):
+            _need("{corner}" in converter[key], path, f"'datasheet.converter.{key}' must hold {{corner}}")
+        _need("/" not in converter["image"] and converter["image"].endswith(".png"), path,
+              "'datasheet.converter.image' must be a .png file name (in doc/img/)")
+        for c in corners:
+            image = converter["image"].replace("{corner}", c)
+            _need(image not in images, path, f"'datasheet.converter.image' {image} drawn twice")
+            images.add(image)
+        converter = dict(converter, corners=list(corners))
     return {"conditions": d["conditions"], "plots_from": d["plots_from"], "notes": list(notes),
             "beyond": d.get("beyond", False), "mc": d.get("mc", False), "proof": d["proof"],
-            "run": runs, "plot": plots, "window": window}
+            "run": runs, "plot": plots, "window": window, "converter": converter}
 
 
 def beyond_section(path):
@@ -485,6 +519,32 @@ def block_window(block, sizing, limits, rows):
         raise DatasheetError(f"bowgm.blocks.{block['name']}.datasheet_window: {err}") from None
 
 
+def block_converter(block, sheet, limits, rows, run_dir):
+    """The block's conversion section (bowgm.blocks.NAME.datasheet_converter) from the signoff
+    run's folders of the converter's bench, RUN_DIR/spec/BENCH/CORNER, at each of its corners:
+    {heading, lines, corners: {corner: {transitions, figures, vlo, vhi}}}. A folder that is
+    missing, a block without that function, and one that cannot compute it, fail naming it."""
+    conv = sheet["converter"]
+    folders = {}
+    for c in conv["corners"]:
+        folder = Path(run_dir) / "spec" / conv["bench"] / c
+        if not folder.is_dir():
+            raise DatasheetError(f"{folder} is missing: the signoff run has no {conv['bench']} run at {c}")
+        folders[c] = folder
+    try:
+        module = importlib.import_module(f"bowgm.blocks.{block['name']}")
+    except ImportError:
+        module = None
+    compute = getattr(module, "datasheet_converter", None)
+    if compute is None:
+        raise DatasheetError(f"{block['path']}: [datasheet.converter], but bowgm.blocks.{block['name']} has no "
+                             "datasheet_converter")
+    try:
+        return compute(folders, limits, rows, conv["bench"])
+    except (ValueError, KeyError, TypeError) as err:
+        raise DatasheetError(f"bowgm.blocks.{block['name']}.datasheet_converter: {err}") from None
+
+
 def extraction(block, root=ROOT):
     """What the block's configuration extracts: EXTRACTED's words for its [[cell]]'s
     parasitics (default rc). A configuration without the block's cell, or another kind, fails."""
@@ -498,9 +558,11 @@ def extraction(block, root=ROOT):
     return EXTRACTED[kind]
 
 
-def draw(sheet, data, limits, window=None):
+def draw(sheet, data, limits, window=None, converter=None):
     """Each plot of the sheet into doc/img/ (small PNGs, no software stamp), titles filled from
-    the plot's corner's parameters; and the window's plot (block_window's WINDOW)."""
+    the plot's corner's parameters; the window's plot (block_window's WINDOW); and the
+    converter's plot at each of its corners (block_converter's CONVERTER: the transfer, INL and
+    DNL)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -570,24 +632,62 @@ def draw(sheet, data, limits, window=None):
         fig.tight_layout()
         fig.savefig(IMG / w["image"], metadata={"Software": None})
         plt.close(fig)
+    if converter is not None:
+        conv = sheet["converter"]
+        for c in conv["corners"]:
+            draw_transfer(plt, converter["corners"][c], fill(conv["title"], dict(spice.corner_of(limits, c)["params"],
+                                                                                 corner=c), f"{conv['image']}: title"),
+                          IMG / conv["image"].replace("{corner}", c))
+
+
+def draw_transfer(plt, got, title, path):
+    """The transfer (code against vin: a step at each transition, the line through the end
+    transitions beside it), INL at each transition and DNL of each code, one above the other."""
+    ks = [k for k, _, _, _ in got["transitions"]]
+    vs = [v for _, v, _, _ in got["transitions"]]
+    inl = [i for _, _, i, _ in got["transitions"]]
+    dnl = [(k, d) for k, _, _, d in got["transitions"] if d is not None]
+    fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(5, 6.2), dpi=90)
+    xs = [got["vlo"]] + vs + [got["vhi"]]
+    a1.step(xs, [ks[0] - 1] + ks + [ks[-1]], where="post", lw=0.8, label="code")
+    a1.plot([vs[0], vs[-1]], [ks[0], ks[-1]], color="grey", lw=0.6, ls="--", label="line through the end transitions")
+    a1.set_xlabel("vin (V)")
+    a1.set_ylabel("code")
+    a1.legend(fontsize=7)
+    a1.set_title(title, fontsize=9)
+    a2.plot(ks, inl, ".-", ms=2, lw=0.6)
+    a2.set_xlabel("transition k")
+    a2.set_ylabel("INL (LSB)")
+    a3.plot([k for k, _ in dnl], [d for _, d in dnl], ".-", ms=2, lw=0.6)
+    a3.set_xlabel("code k")
+    a3.set_ylabel("DNL (LSB)")
+    for a in (a1, a2, a3):
+        a.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, metadata={"Software": None})
+    plt.close(fig)
 
 
 def corners_words(sheet):
-    """The corners that the sheet's plots are drawn at, in the order of their runs."""
+    """The corners that the sheet's plots are drawn at, in the order of their runs, then the
+    converter section's."""
     seen = []
     for r in sheet["run"].values():
         seen += [c for c in r["corners"] if c not in seen]
+    if sheet.get("converter"):
+        seen += [c for c in sheet["converter"]["corners"] if c not in seen]
     return seen[0] if len(seen) == 1 else ", ".join(seen[:-1]) + " and " + seen[-1]
 
 
 def text(block, sheet, limits, report, rows, sizing, run_line, compared, own_line, parts, plot_notes=(),
-         window=None):
+         window=None, converter=None):
     """The datasheet's text of BLOCK (bowgm.designs.load_block) and its SHEET (load_sheet).
     RUN_LINE names the signoff run (its stamp), COMPARED the run's inputs held equal to its
     commit, OWN_LINE this writer's run (the plots); PARTS the copied reports' lines ("beyond"
     where the sheet copies make beyond's report, "proof" where it copies the proof's table);
     PLOT_NOTES lines under the plots' heading; WINDOW the block's window section
-    (block_window), where the sheet has one."""
+    (block_window), where the sheet has one; CONVERTER the block's conversion section
+    (block_converter), where the sheet has one."""
     name, f = block["name"], files(block["name"])
     dev = sizing["devices"]
     out = ["<!-- generated by make datasheet (python -m bowgm datasheet) from the signoff run; do not edit -->",
@@ -613,14 +713,28 @@ def text(block, sheet, limits, report, rows, sizing, run_line, compared, own_lin
             raise DatasheetError(f"{block['path']}: [datasheet.window] without its section")
         out += ["", f"## {window['heading']}", ""] + window["lines"]
         out += ["", f"![{sheet['window']['alt']}](img/{sheet['window']['image']})"]
+    if sheet.get("converter") is not None:
+        if converter is None:
+            raise DatasheetError(f"{block['path']}: [datasheet.converter] without its section")
+        conv = sheet["converter"]
+        out += ["", f"## {converter['heading']}", ""] + converter["lines"]
+        for c in conv["corners"]:
+            out += ["", f"![{conv['alt'].replace('{corner}', c)}](img/{conv['image'].replace('{corner}', c)})"]
     if sheet["beyond"]:
         out += ["", "## Beyond the specification", "",
                 "Copied from the report of `make beyond` (python -m bowgm beyond), which its own runs generate:", ""]
         out += parts["beyond"]
-    out += ["", "## Sizes", "", f"From {f['sizing']} (bowgm size):", "",
-            "| device | model | W (um) | L (um) | fingers |", "|---|---|---|---|---|"]
-    for dname, d in dev.items():
-        out.append(f"| {dname} | {d['model'].replace('sky130_fd_pr__', '')} | {d['w_um']:g} | {d['l_um']:g} | {d.get('nf', '')} |")
+    if dev:
+        out += ["", "## Sizes", "", f"From {f['sizing']} (bowgm size):", "",
+                "| device | model | W (um) | L (um) | fingers |", "|---|---|---|---|---|"]
+        for dname, d in dev.items():
+            out.append(f"| {dname} | {d['model'].replace('sky130_fd_pr__', '')} | {d['w_um']:g} | {d['l_um']:g} | {d.get('nf', '')} |")
+    else:
+        # a block of subcells alone (adc8): its design's choices in place of devices
+        out += ["", "## Sizes", "", f"No devices of its own: its subcells ({', '.join(block.get('subcells', []))}) "
+                f"are sized by their own sizings. Its design, from {f['sizing']} (bowgm size):", "",
+                "| choice | value |", "|---|---|"]
+        out += [f"| {k} | {v} |" for k, v in sizing.get("design", {}).items()]
     out += ["", "## Proof", ""]
     if sheet["proof"] == "named":
         line = f"The sizer's predictions against ngspice on the schematic: {f['proof']} (make proof)"
@@ -632,12 +746,13 @@ def text(block, sheet, limits, report, rows, sizing, run_line, compared, own_lin
         out += [f"The sizer's predictions against ngspice on the schematic, copied from the report of "
                 f"`python -m bowgm proof {name}` ({f['proof']}, make proof-{name}):", ""]
         out += parts["proof"]
-    out += ["", "## Plots", ""]
+    if sheet["plot"] or plot_notes:
+        out += ["", "## Plots", ""]
     for note in plot_notes:
         out += [note, ""]
     for plot in sheet["plot"]:
         out += [f"![{plot['alt']}](img/{plot['image']})", ""]
-    return "\n".join(out)
+    return "\n".join(out) + ("" if sheet["plot"] or plot_notes else "\n")
 
 
 def main(argv):
@@ -661,24 +776,32 @@ def main(argv):
         parts = {"beyond": beyond_section(f["beyond"]) if sheet["beyond"] else None,
                  "proof": proof_section(f["proof"], name) if sheet["proof"] == "copied" else None}
         window = block_window(block, sizing, limits, rows) if sheet["window"] is not None else None
+        converter = (block_converter(block, sheet, limits, rows, f["report"].parent)
+                     if sheet["converter"] is not None else None)
         # a missing figure fails here, before any plot
-        text(block, sheet, limits, report, rows, sizing, run_line, compared, "", parts, window=window)
-        extracted = Path(f"build/extracted/{block['cell']}.spice").resolve()
-        extracted.unlink(missing_ok=True)
-        done = subprocess.run(["signoff", "extract", block["config"], block["cell"]], capture_output=True, text=True)
-        if done.returncode != 0 or not extracted.is_file():
-            raise DatasheetError(f"signoff extract failed: {done.stdout[-300:]}{done.stderr[-300:]}")
-        data = plot_runs(block, sheet, extracted, Path("build/datasheet") / name)
+        text(block, sheet, limits, report, rows, sizing, run_line, compared, "", parts, window=window,
+             converter=converter)
+        data = {}
+        if sheet["run"]:
+            extracted = Path(f"build/extracted/{block['cell']}.spice").resolve()
+            extracted.unlink(missing_ok=True)
+            done = subprocess.run(["signoff", "extract", block["config"], block["cell"]], capture_output=True,
+                                  text=True)
+            if done.returncode != 0 or not extracted.is_file():
+                raise DatasheetError(f"signoff extract failed: {done.stdout[-300:]}{done.stderr[-300:]}")
+            data = plot_runs(block, sheet, extracted, Path("build/datasheet") / name)
         notes = [ends_note(p, data[p["run"]][p["corner"]], rows) for p in sheet["plot"] if "ends_are_row" in p]
         notes += [repeat_note(p, data[p["run"]][p["corner"]], rows, limits) for p in sheet["plot"] if "repeats_row" in p]
-        draw(sheet, data, limits, window)
+        draw(sheet, data, limits, window, converter)
         own_line = stamp.line(f"python -m bowgm datasheet {name}", before, stamp.tree())
         f["out"].write_text(text(block, sheet, limits, report, rows, sizing, run_line, compared, own_line, parts, notes,
-                                 window))
+                                 window, converter))
     except (DatasheetError, DesignError, SizingError, spice.SpiceError, stamp.StampError, OSError, ValueError) as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1
     images = [p["image"] for p in sheet["plot"]] + ([sheet["window"]["image"]] if sheet["window"] else [])
+    if sheet["converter"]:
+        images += [sheet["converter"]["image"].replace("{corner}", c) for c in sheet["converter"]["corners"]]
     print(f"datasheet: {f['out']} and {', '.join(str(IMG / i) for i in images)} written")
     return 0
 

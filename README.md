@@ -48,7 +48,7 @@ out; CI always sizes into build/ and signoff holds the committed copy equal to i
 (the sizer's predictions against ngspice at every corner, doc/reports/proof-NAME.md; `make
 proof-NAME` for one block), `make datasheet` (doc/NAME-datasheet.md and its plots, from the
 last `make signoff` run; part of `make`; `make datasheet-NAME` for one block; the integrator's
-has its ramp at each corner and its slope against adc8's window). The OTA's own: `make mc` (300 mismatch samples of the
+has its ramp at each corner and its slope against adc8's window; adc8's its transfer, INL and DNL at each corner from the signoff run's linearity runs, conversion time, energy and Walden's figure with ENOB estimated from INL and DNL). The OTA's own: `make mc` (300 mismatch samples of the
 offset on the extracted layout against Pelgrom's estimate, doc/reports/mc-ota.md; part of
 `make check`). Shared: `make char` (device tables in tables/ and doc/reports/devices.md, from
 ngspice runs at the corners of every locked signoff/*.limits.toml and at the lengths that the
@@ -78,6 +78,16 @@ signoff/pending and on a listed row that now holds; 178 to 206 s under `taskset 
 `make cosim`: adc8's sequencer and counter (rtl/adc8_seq.v, and rtl/adc8_seq2.v with two of them in one top) compiled by Icarus into build/cosim/ for ngspice's d_cosim; benches/adc8/README.md describes the count, the smoke deck and the linearity post script.
 `make sizer-study-short`: two of those cases (fast-1pf-20mhz, pm65-2pf-5mhz) at tt only, report in build/sizer-study/;
 26 s under `taskset -c 0,1`; part of `make check`, which leaves out the whole study (thirteen cases, three corners) for its time.
+`make adc8-histogram` and `make adc8-mc`: adc8's longer sweeps at tt on the extracted layout, **not run by CI** (`make check`
+leaves both out for their time, architecture 12.6); each writes a report in doc/reports/ with its command, commit, count and
+time, and runs ADC8_JOBS (default 2) simulations at once. `make adc8-histogram`: ADC8_POINTS = 1024 inputs spread evenly over
+vlo to vhi, each converted by a cell of its own, eight cells a transient (benches/adc8/histogram.sp, bowgm/adc8_histogram.py):
+the codes hit, the histogram's DNL, and INL and DNL from the transitions between neighbouring inputs against the inl and dnl
+rows; doc/reports/histogram-adc8.md; 128 transients x 28.3 s on average (9 to 53 s, mostly longer for higher inputs), 1834 s under
+`taskset -c 4,5` on commit 8c04edd. `make adc8-mc`: the convert bench over ADC8_MC_SAMPLES = 300 fixed-seed mismatch samples
+through `signoff sim --samples` (bowgm/adc8_mc.py): the code of the middle of the span; doc/reports/mc-adc8.md; 301 runs
+(300 samples and the tt run) x 13.7 s, 2063 s under `taskset -c 6,7` on commit 8c04edd (`make adc8-mc ADC8_MC_SAMPLES=20`
+is a short form, which its report says it is).
 
 ## Layout of the repository
 

@@ -35,7 +35,8 @@ signed-off cells' own settle figures set the number (`iverilog -P adc8_seq2.WAKE
 | convert.sp | tran, at most 8.2 us, steps at most 1 ns, stopped once both codes are held, one d_cosim instance (adc8_seq2, delay 1 ns) | time_us, en_us, energy_nj, code_hi, over_hi, under_hi, n_hi; code_mid, over_mid, under_mid, time_mid_us, en_mid_us, energy_mid_nj, n_mid | smoke.sp's form at xhi (vin = vhi) and xmid ((vlo + vhi)/2), each from its own VDD source; time, en and energy as in smoke.sp; code and flags read 0.3 ns after done crosses vdd/2; n: the trip as a count from edge 0 (1.5 ns before rst falls through vdd/2), judged by no row. Steps no longer than d_cosim's delay, so d_cosim never shortens a step it has run Icarus through (2 ns steps stopped 5 of 40 runs on "time reversal ... in Icarus Shim VPI"); a trip up to one step before an edge may count at the next edge (at most 0.05 LSB) |
 | range.sp | as convert.sp | code, over, under, time_X_us, en_X_us for X = below, above | convert.sp at xbelow (vin = 0.6 V, under vstart: code 0, under, en high WAKE + 1 periods) and xabove (1.55 V, above vstart + 256 x 3.2 mV: code 255, over, en high WAKE + 256 periods); judged by no row, checked by tests/test_adc8_second.py at all three corners (design review NR-1) |
 | supply.sp | op | ipd_na | en = 0, rst high (the state between conversions), vin at the middle of the span; the current into the cell's vdd pin, positive when drawn |
-| linearity.py | post script of the linearity deck (written with the cell) | inl_lsb, dnl_lsb, code_vhi, lsb_mv; code_vlo, codes, lsb_line_mv, inl_k, dnl_k, delay_ns (one a cell), judged by no row; linearity.csv (k, vin_v, inl_lsb, dnl_lsb) | from trips.txt and ramps.txt in $SIGNOFF_DIR and $SIGNOFF_FCLK, $SIGNOFF_VLO, $SIGNOFF_VHI: each cell's delay is its trip time minus its ramp's crossing of its vin; between two cells the crossing is read on the upper cell's ramp and the delay is interpolated linearly; transition k where the trip time is edge k; INL and DNL of the codes between vlo and vhi against the line through the end transitions; its docstring gives the file formats and every rule |
+| linearity.py | post script of the linearity deck (written with the cell) | inl_lsb, dnl_lsb, code_vhi, lsb_mv; code_vlo, codes, lsb_line_mv, inl_k, dnl_k, delay_ns (one a cell), judged by no row; linearity.csv (k, vin_v, inl_lsb, dnl_lsb) | from trips.txt and ramps.txt in $SIGNOFF_DIR and $SIGNOFF_FCLK, $SIGNOFF_VLO, $SIGNOFF_VHI: each cell's delay is its trip time minus its ramp's crossing of its vin; between two cells the crossing is read on the upper cell's ramp and the delay is interpolated linearly; transition k where the trip time is edge k; INL and DNL of the codes between vlo and vhi against the line through the end transitions; its docstring gives the file formats and every rule. Its functions linearity and endpoint also serve the datasheet (the transfer, INL and DNL of the signoff run's folders) and make adc8-histogram |
+| histogram.sp | tran, at most t0 + 5.25 us, steps at most 2 ns, stopped once the top cell trips; not a bench of signoff/adc8.toml | t0, trip_1 .. trip_8 | make adc8-histogram (bowgm/adc8_histogram.py) runs it once for each eight consecutive inputs of its sweep at tt, with `.param vin_1=...` to `vin_8=...` (rising) and the extracted cell: the linearity deck's form with eight cells and no ramps written; 2 ns steps, not 1 ns: the seven trips of the linearity deck's inputs at tt moved by at most 21 ps (0.001 of a period) and the transient took half the time (46 s against 93 s, one core). A cell's code is floor((trip - t0) fclk) |
 
 ## What the linearity deck writes in $SIGNOFF_DIR
 
@@ -70,6 +71,12 @@ tests/cases/adc8-linearity-standin.sp writes both files in this form on the stan
   garbled or cut files, a missing variable, too few cells, cells that do not span the input
   range, a ramp that never reaches vhi, a trip before t0 and a falling transfer, each of which
   must fail naming the file or the cell.
+- tests/test_adc8_histogram.py and tests/test_adc8_mc.py: make adc8-histogram's and make adc8-mc's arithmetic on
+  hand cases (the sweep and its runs, a run's log, the histogram's DNL and missing codes, transitions between
+  neighbouring inputs, the rows just either side of their limits; samples read back, their statistics, the
+  stretch row), each missing or garbled input failing; no ngspice.
+- tests/test_datasheet_adc8.py: the datasheet's conversion section (ENOB and Walden's figure on hand transfers,
+  the recomputed figures against the signoff run's rows) and adc8's [datasheet] table.
 - tests/test_adc8_smoke.py: smoke.sp on the behavioural stand-in tests/cases/adc8-standin.sp
   in plain ngspice: the hand codes at the middle of the span and vhi (94 and 181 at 0.116
   V/us), the under- and over-range cases at 0.6 V and 1.55 V (en falling after 1.02 us and

@@ -2,12 +2,12 @@
 * Not a bench of signoff/adc8.toml: bowgm/adc8_histogram.py runs this deck once for each eight
 * consecutive inputs of its sweep, with `.param vin_1=...` to `.param vin_8=...` (rising: cell 8
 * holds the highest) and the extracted cell before it, and reads the trips from the log.
-* The linearity deck's form (benches/adc8/linearity.sp): en high from the start, so the
-* transient starts from the operating point with every ramp held at vstart by rst; t0 = 0.1 us is
-* clock edge 0; rst falls in all cells as the convert deck's sequencer lets it fall from that
-* edge (d_cosim's output delay, 1 ns, then vdd to 0 in 1 ns); trip: cmp's first rise through
-* vdd/2 after t0. The code of a cell is floor((trip - t0) fclk), the count of the edges after
-* t0 at which its cmp was still low (rtl/adc8_seq.v).
+* The linearity deck's form (benches/adc8/linearity.sp): the cells wake as in the convert deck,
+* en rising wake = 50 periods (the sequencer's WAKE) before t0, clock edge 0, from an operating
+* point with every cell powered down; rst falls in all cells as the convert deck's sequencer lets
+* it fall from t0 (d_cosim's output delay, 1 ns, then vdd to 0 in 1 ns); trip: cmp's first rise
+* through vdd/2 after t0. The code of a cell is floor((trip - t0) fclk), the count of the edges
+* after t0 at which its cmp was still low (rtl/adc8_seq.v).
 * Time points at most 2 ns apart, not the linearity deck's 1 ns: on the extracted cell at tt the
 * seven trips of the linearity deck's inputs moved by at most 21 ps (0.001 of a clock period)
 * from 1 ns to 2 ns steps, and the transient took 46 s against 93 s (one core each, commit
@@ -16,13 +16,10 @@
 * linearity deck's bound (the slowest slope the integrator's rows allow reaches 1.11 V in
 * 5.12 us, plus the comparator's largest allowed delay and a 5 mV start error). A cell that has
 * not tripped by then leaves a failed measure, which voids the run.
-* The operating point by source stepping, as in the linearity deck (gmin stepping ended on a
-* false point on the schematic at ss_hot).
-.option gminsteps=0
-.param t0=0.1u dly=1n tend={t0 + 5.25u}
+.param wake=50 dly=1n t0={0.1u + wake/fclk} tend={t0 + 5.25u}
 vsup sup 0 {vdd}
 vst vstart 0 {vstart}
-ven en 0 {vdd}
+ven en 0 pwl(0 0 {t0 - wake/fclk + dly} 0 {t0 - wake/fclk + dly + 1n} {vdd})
 vrst rst 0 pwl(0 {vdd} {t0 + dly} {vdd} {t0 + dly + 1n} 0)
 vin1 in1 0 {vin_1}
 vin2 in2 0 {vin_2}

@@ -20,6 +20,8 @@ VIEWS_integrator := build/views/integrator.sym
 # adc8's convert and range benches run its sequencer (build/cosim/adc8_seq2, make cosim) through
 # d_cosim; signoff links the file into each run's folder.
 VIEWS_adc8 := build/cosim/adc8_seq2 build/views/adc8.sym
+# What a block's proof needs beyond its schematic: adc8's convert bench runs the sequencer.
+PROOF_NEEDS_adc8 := build/cosim/adc8_seq2
 # The blocks with an input pair of their own, which the own layout checks take (check-layout).
 # The integrator and adc8 have none: the OTA inside the integrator and the comparator inside
 # adc8 are their own layouts, checked as theirs.
@@ -83,7 +85,7 @@ size:
 # signoff sim on the schematic (build/NAME/NAME.spice: make netlist first); fails on a miss not
 # listed in signoff/pending. make proof-NAME proves one block.
 proof: $(foreach b,$(BLOCKS),proof-$(b))
-proof-%:
+proof-%: $$(PROOF_NEEDS_$$*)
 	@t=$$(date +%s); $(PY) -m bowgm proof $*; s=$$?; \
 	  echo "make: proof $* took $$(( $$(date +%s) - t )) s"; exit $$s
 

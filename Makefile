@@ -160,7 +160,7 @@ mc: build/ota/ota.spice build/ota/ota.gds
 # make adc8-histogram: ADC8_POINTS inputs spread evenly over the span, each converted by a cell
 # of its own on the extracted layout, eight cells a transient (benches/adc8/histogram.sp,
 # bowgm/adc8_histogram.py): codes hit, the histogram's DNL, and INL and DNL from the transitions
-# between neighbouring inputs against the rows; doc/reports/histogram-adc8.md.
+# between neighbouring inputs beside the rows' limits (no verdict); doc/reports/histogram-adc8.md.
 # make adc8-mc: the convert bench over ADC8_MC_SAMPLES fixed-seed mismatch samples through
 # signoff sim on the extracted layout (bowgm/adc8_mc.py): the code of the middle of the span;
 # doc/reports/mc-adc8.md.

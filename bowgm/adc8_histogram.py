@@ -17,11 +17,12 @@ The figures (doc/reports/histogram-adc8.md and doc/img/adc8-histogram.png):
 - INL and DNL from transitions located between neighbouring inputs: transition k is the vin
   where n = k, linear in vin between the two inputs whose n bracket k, run through the
   endpoint line of the linearity bench's post script (benches/adc8/linearity.py, endpoint);
-  judged against the inl and dnl rows of signoff/adc8.limits.toml, as a second computation of
+  printed beside the limits of the inl and dnl rows of signoff/adc8.limits.toml with no verdict
+  (judging the rows is signoff's), as a second computation of
   the linearity bench's figures at tt (which interpolate the comparator's delay between seven
   cells).
 
-A MISS (exit status 1): a missing code, or an INL or DNL over its row's limit. A run that fails,
+The figures decide no exit status: once the report is written the target ends with 0. A run that fails,
 a cell without its trip, a trip at or before t0, a count that does not rise from one input to
 the next, and a sweep that is not a whole number of runs fail before any report is written.
 """
@@ -141,22 +142,18 @@ def transitions(vins, ns):
     return v
 
 
-def judge(inl, dnl, limits):
-    """INL and DNL (largest magnitudes, LSB) against the inl and dnl rows of LIMITS: the lines
-    saying so, and the misses."""
+def beside_rows(inl, dnl, limits):
+    """INL and DNL (largest magnitudes, LSB), each beside the limit of its row in LIMITS, with
+    no verdict: the report's lines."""
     rows = {r["name"]: r for r in limits["spec"]}
-    lines, misses = [], []
+    lines = []
     for name, got in (("inl", inl), ("dnl", dnl)):
         try:
             limit = rows[name]["max"]
         except KeyError:
             raise HistogramError(f"{LIMITS}: no row {name} with a max") from None
-        ok = got <= limit
-        line = f"{name}: {got:.4f} LSB, at most {limit:g}: {'met' if ok else 'MISS'}"
-        lines.append(line)
-        if not ok:
-            misses.append(line)
-    return lines, misses
+        lines.append(f"{name}: {got:.4f} LSB; the row's limit: at most {limit:g} LSB")
+    return lines
 
 
 def run_all(extracted, corner, limits, vins, jobs, folder=FOLDER):
@@ -196,7 +193,7 @@ def plot(h, image=IMAGE, title=""):
     plt.close(fig)
 
 
-def report(made, points, jobs, walls, total_s, h, v, lin, judged, vlo, vhi):
+def report(made, points, jobs, walls, total_s, h, v, lin, beside, vlo, vhi):
     lsb_line, inl, dnl, inl_k, dnl_k = lin
     hist_worst = h["dnl"][h["worst"]]
     runs = len(walls)
@@ -227,14 +224,14 @@ def report(made, points, jobs, walls, total_s, h, v, lin, judged, vlo, vhi):
              "## Transitions between neighbouring inputs", "",
              "Transition k is the vin where n = k, linear in vin between the two inputs whose counts bracket k "
              "(each input's own trip: no delay is interpolated between cells); INL and DNL against the line "
-             "through the end transitions (endpoint of benches/adc8/linearity.py), judged against the rows of "
+             "through the end transitions (endpoint of benches/adc8/linearity.py), beside the limits of the rows of "
              f"{LIMITS}:", "",
              "| figure | value |", "|---|---|",
              f"| transitions | {min(v)} to {max(v)} ({max(v) - min(v)} codes) |",
              f"| LSB of the line (mV) | {lsb_line * 1e3:.5g} |",
              f"| INL, largest magnitude (LSB) | {abs(inl[inl_k]):.4f} at transition {inl_k} |",
              f"| DNL, largest magnitude (LSB) | {abs(dnl[dnl_k]):.4f} at code {dnl_k} |", ""]
-    lines += [f"- {line}" for line in judged]
+    lines += [f"- {line}" for line in beside]
     return "\n".join(lines) + "\n"
 
 
@@ -265,23 +262,18 @@ def main(argv):
             result = lin.endpoint(v)
         except lin.LinearityError as err:
             raise HistogramError(str(err)) from None
-        judged, misses = judge(abs(result[1][result[3]]), abs(result[2][result[4]]), limits)
+        beside = beside_rows(abs(result[1][result[3]]), abs(result[2][result[4]]), limits)
         total = time.monotonic() - start
         made = stamp.line(f"make adc8-histogram (python -m bowgm adc8-histogram --points {args.points} "
                           f"--jobs {args.jobs})", before, stamp.tree())
         plot(h, IMAGE, f"hits per code, {args.points} inputs from vlo to vhi, tt, extracted layout")
-        REPORT.write_text(report(made, args.points, args.jobs, walls, total, h, v, result, judged, p["vlo"], p["vhi"]))
+        REPORT.write_text(report(made, args.points, args.jobs, walls, total, h, v, result, beside, p["vlo"], p["vhi"]))
     except (HistogramError, spice.SpiceError, stamp.StampError, OSError, ValueError) as err:
         print(f"adc8-histogram: {err}", file=sys.stderr)
         return 1
-    if h["missing"]:
-        misses.append(f"missing codes {', '.join(map(str, h['missing']))}")
     print(f"adc8-histogram: {REPORT} written; codes {h['first']} to {h['last']}, {len(h['missing'])} missing; "
-          f"{'; '.join(judged)}")
-    for m in misses:
-        print(f"MISS adc8-histogram: {m}")
-    return 1 if misses else 0
-
+          f"{'; '.join(beside)}")
+    return 0
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -84,7 +84,7 @@ Round for the next release
      - what covers it
      - state
    * - NR-1 the slope window does not close once the comparator's delay and the start error are counted; the count wraps
-     - The window: bowgm/blocks/integrator.py sizes R and C so that the slope sits in the middle of adc8's window, with the comparator's predicted delay and the start error counted (doc/integrator-datasheet.md, its window section: 0.08581 to 0.16 V/us; signoff run slopes 0.1134, 0.08784, 0.1508 V/us at tt, ss_hot, ff_cold). The slope proof: make proof-integrator (doc/reports/proof-integrator.md) holds the predicted slope within 1% of ngspice on the schematic (+0.2 to +0.4%) and on the extracted layout (+0.8%) at the three corners. adc8's code of vhi on the extracted layout, make signoff-adc8: 187, 242, 140 (at most 250). The count: the sequencer (rtl/adc8_seq.v) samples cmp as a level, gives code 0 and the under-range flag for a cmp high when rst falls, saturates at 255 with the over-range flag and ends every conversion by 256 periods after rst falls: tests/test_adc8_seq.py runs its Icarus bench (cmp never rising ends at edge 256 with 255 and over; a planted count without an end is caught); tests/test_adc8_smoke.py runs benches/adc8/smoke.sp through d_cosim on a behavioural stand-in; tests/test_adc8_second.py runs benches/adc8/range.sp through signoff sim on the transistor-level schematic at tt, ss_hot and ff_cold: vin = 0.6 V gives code 0 with under set and en high for WAKE + 1 periods, 1.55 V gives 255 with over set and en high for WAKE + 256 periods, each within 8 us. The range bench is not run on the extracted layout (signoff/adc8.toml judges no row by it)
+     - The window: bowgm/blocks/integrator.py sizes R and C so that the slope sits in the middle of adc8's window, with the comparator's predicted delay and the start error counted (doc/integrator-datasheet.md, its window section: 0.08581 to 0.16 V/us; signoff run slopes 0.1134, 0.08784, 0.1508 V/us at tt, ss_hot, ff_cold (make signoff-integrator on commit 9d40964)). The slope proof: make proof-integrator (doc/reports/proof-integrator.md) holds the predicted slope within 1% of ngspice on the schematic (+0.2 to +0.4%) and on the extracted layout (+0.8%) at the three corners. adc8's code of vhi on the extracted layout, make signoff-adc8 on commit 9d40964: 187, 242, 140 (at most 250). The count: the sequencer (rtl/adc8_seq.v) samples cmp as a level, gives code 0 and the under-range flag for a cmp high when rst falls, saturates at 255 with the over-range flag and ends every conversion by 256 periods after rst falls: tests/test_adc8_seq.py runs its Icarus bench (cmp never rising ends at edge 256 with 255 and over; a planted count without an end is caught); tests/test_adc8_smoke.py runs benches/adc8/smoke.sp through d_cosim on a behavioural stand-in; tests/test_adc8_second.py runs benches/adc8/range.sp through signoff sim on the transistor-level schematic at tt, ss_hot and ff_cold: vin = 0.6 V gives code 0 with under set and en high for WAKE + 1 periods, 1.55 V gives 255 with over set and en high for WAKE + 256 periods, each within 8 us. The range bench is not run on the extracted layout (signoff/adc8.toml judges no row by it)
      - covered
    * - NR-2 the ramp-delay model leaves out the first stage's dead zone
      - bowgm/blocks/comparator.py predicts the delay as the first stage's fall from vdd to its balance (first_stage_fall, whose R1 -> infinity limit is the review's dead zone, dead_zone, printed beside it) and the second stage's rise (second_stage_time), each with derive() and check(); the proof (make proof-comparator, doc/reports/proof-comparator.md) holds the delay at vlo and vhi within 30% at the three corners on the schematic; a first run found the dead zone alone 2 times the ramp bench's delay (102 against 50 ns at tt on a 10 uA sizing), which is why the finite R1 is in the model; tests/test_comparator_tt.py holds the prediction against a hand figure and shows a factor of 2 in C1 breaking the 30% agreement
@@ -93,11 +93,11 @@ Round for the next release
      - the comparator's predictions take Cc = Cgd5 plus the wiring from n1 to out, GBW = A0 x f(-3 dB) from the model's transfer function, the falling slew I8/(C2 + Cc') and the rising from M5's tabled current; benches/comparator/ac.sp holds the open loop's DC point by the large-L feedback of the OTA's cmrr bench; tests/test_comparator_tt.py compares its gain with benches/comparator/dc.sp's steepest slope at tt (within 2 dB). The proof's misses stand on signoff/pending (make proof-comparator, the sizing with the mirrors at 2 um): the rising slew (39 to 56% high) at every corner and the gain at ss_hot (3.95 dB over its 3 dB)
      - covered, with listed misses
    * - NR-4 two Icarus co-simulations in one deck; a shared supply in the energy
-     - rtl/adc8_seq2.v holds two sequencers in one Verilog top, and benches/adc8/smoke.sp and benches/adc8/convert.sp each have one d_cosim instance and a VDD source per cell; tests/test_adc8_smoke.py runs the smoke deck on a behavioural stand-in of the cell (two conversions at once, each one's energy equal to vdd x idd x its en-high time within 0.1%); tests/test_adc8_second.py holds the transistor-level schematic's vhi energy at tt against vdd x the blocks' predicted idd x en's high time (0.449 against 0.522 nJ, 14% under, since the comparator draws 13.4 uA with its output low against 20.4 uA high; a 25% band that a factor of 2 either way fails), and the deck run once with the middle conversion on the same supply gave 0.729 nJ, 1.40 times the hand figure. make proof-adc8 (doc/reports/proof-adc8.md) holds the energy within 30% at the three corners (+14 to +20%). Energy on the extracted layout, make signoff-adc8: 0.453, 0.393, 0.525 nJ (at most 1)
+     - rtl/adc8_seq2.v holds two sequencers in one Verilog top, and benches/adc8/smoke.sp and benches/adc8/convert.sp each have one d_cosim instance and a VDD source per cell; tests/test_adc8_smoke.py runs the smoke deck on a behavioural stand-in of the cell (two conversions at once, each one's energy equal to vdd x idd x its en-high time within 0.1%); tests/test_adc8_second.py holds the transistor-level schematic's vhi energy at tt against vdd x the blocks' predicted idd x en's high time (0.449 against 0.522 nJ, 14% under, since the comparator draws 13.4 uA with its output low against 20.4 uA high; a 25% band that a factor of 2 either way fails), and the deck run once with the middle conversion on the same supply gave 0.729 nJ, 1.40 times the hand figure. make proof-adc8 (doc/reports/proof-adc8.md, commit 53fe568) holds the energy within 30% at the three corners (+15.8 to +21.3%). Energy on the extracted layout, make signoff-adc8 on commit 9d40964: 0.451, 0.391, 0.522 nJ at tt, ss_hot, ff_cold (at most 1)
      - covered
    * - NR-5 the 45-minute CI budget is asserted, not counted
-     - one run of each kind timed and counts x times per configuration in each closing note; not built yet (signoff/pending: block:comparator, block:integrator, block:adc8)
-     - open: not built
+     - counted in bash .ci/run on a clean clone of commit 9d40964 under `taskset -c 0,1` (2606 s in all; the README lists each step): ngspice runs per configuration, counted as the run.sp folders under build/signoff/NAME, each timed from its deck's writing to its log's last write (two at once on the two cores). ota, 546 s: loop 3 x 3.7 s, step 3 x 40.7 s, enable 3 x 91.1 s, supply, cmrr, psrr and noise 3 each x 0.9 to 1.3 s, offset 30 x 0.9 s; faults 311 s (cc_third 3 x 8.5 s, enable_open 3 x 169.7 s, the others rebuild and run make proof, check-tables or check-layout). comparator, 411 s: ramp 3 x 26.3 s, enable 3 x 13.4 s, levels 3 x 0.9 s, supply 3 x 0.6 s, offset 30 x 19.9 s (up to 55.2 s); the fault gm_half (make proof-comparator) 41 s. integrator, 30 s: ramp 33 x 1.2 s (the corners and 30 samples), enable 3 x 1.4 s, supply 3 x 0.9 s. adc8, 378 s: linearity 3 x 94.9 s (five cells a transient, up to 104.9 s), convert 33 x 13.7 s (one d_cosim conversion pair a run; the corners and 30 samples), supply 3 x 0.4 s. Outside CI (README): make adc8-histogram 128 transients x 28.3 s, make adc8-mc 301 x 13.7 s, make sizer-study 189 s
+     - covered: 43.4 min of the 45 on 2 cores with all four configurations; nothing of the plan is left out of CI except the two adc8 sweeps and the whole sizer study (README)
 
 
 Review of the first release's code
@@ -152,7 +152,7 @@ Review of the sizer
      - what covers it
      - state
    * - SZ-1 the phase-margin estimate optimistic by 4 to 41 deg (C1 was M5's gate only; the design step ignored C1; the proof never checked PM)
-     - bowgm/twostage.py small_signal: C1 and C2 from the tables' capacitances (M5's gate with overlaps less its Cgd, M2's and M4's drains, M5's and M8's drains, the load, the wiring), Cc' = Cc + Cgd5, the loop gain as the lecture's transfer function with Rz (miller_rz_s1..s3), the mirror's pole and zero, the pair's right-half-plane zero (from the tables' cdg_f) and, in the follower, the pair's input capacitance on out; tests/test_size.py::test_phase_margin_against_the_nodal_solution_and_c1 (within 1 deg of a nodal solution; C1 doubled moves both by more than 3 deg); the proof's PM row (within 5 deg: make proof gave -0.26 to -0.05 deg on the re-sized OTA at the three corners); the sizer study's worst PM deviation -6.8 deg
+     - bowgm/twostage.py small_signal: C1 and C2 from the tables' capacitances (M5's gate with overlaps less its Cgd, M2's and M4's drains, M5's and M8's drains, the load, the wiring), Cc' = Cc + Cgd5, the loop gain as the lecture's transfer function with Rz (miller_rz_s1..s3), the mirror's pole and zero, the pair's right-half-plane zero (from the tables' cdg_f) and, in the follower, the pair's input capacitance on out; tests/test_size.py::test_phase_margin_against_the_nodal_solution_and_c1 (within 1 deg of a nodal solution; C1 doubled moves both by more than 3 deg); the proof's PM row (within 5 deg: make proof on commit 53fe568 gave -0.26 to -0.05 deg on the re-sized OTA at the three corners); the sizer study's worst PM deviation -6.8 deg
      - covered
    * - SZ-2 nothing searched: slew, idd and gain followed the fixed choices
      - bowgm/search.py: coordinate descent over the spec's [search] lists from five starts, each candidate at the least current (and for the OTA the Cc) that meets every row, then the quantised sizing from its own drawn sizes; tests/test_size.py::test_search_keeps_the_cheaper_of_two_candidates and test_quantised_choice_keeps_the_cheaper (both orders); the re-sized OTA signs off at 54.3 uA worst-corner supply against 72.4

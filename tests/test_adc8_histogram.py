@@ -12,7 +12,8 @@
 - Transitions between neighbouring inputs: a straight count gives the hand transitions and,
   through the linearity bench's endpoint line, INL = DNL = 0; one input moved gives the hand
   INL; a count that falls or stays fails naming the inputs.
-- The rows: INL and DNL just under and just over the inl and dnl rows' limits.
+- The rows: INL and DNL just over and just under the inl and dnl rows' limits, in both orders,
+  printed beside the limits with no verdict; limits without the rows fail.
 """
 import math
 import re
@@ -172,20 +173,20 @@ def test_a_count_that_stays_or_falls_fails_naming_the_inputs(bump):
         h.transitions(vins, ns)
 
 
-@pytest.mark.parametrize("inl, dnl, misses", [
-    (ROWS["inl"]["max"] * 0.999, ROWS["dnl"]["max"] * 0.999, []),
-    (ROWS["inl"]["max"] * 1.001, ROWS["dnl"]["max"] * 0.999, ["inl"]),
-    (ROWS["inl"]["max"] * 0.999, ROWS["dnl"]["max"] * 1.001, ["dnl"]),
+@pytest.mark.parametrize("inl, dnl", [
+    (ROWS["inl"]["max"] * 1.001, ROWS["dnl"]["max"] * 0.999),
+    (ROWS["inl"]["max"] * 0.999, ROWS["dnl"]["max"] * 1.001),
 ])
-def test_inl_and_dnl_just_either_side_of_the_rows(inl, dnl, misses):
-    lines, missed = h.judge(inl, dnl, LIMITS)
-    assert [m.split(":")[0] for m in missed] == misses
-    assert len(lines) == 2 and all(("MISS" in line) == (line.split(":")[0] in misses) for line in lines)
+def test_inl_and_dnl_are_printed_beside_the_rows_with_no_verdict(inl, dnl):
+    lines = h.beside_rows(inl, dnl, LIMITS)
+    assert lines == [f"inl: {inl:.4f} LSB; the row's limit: at most {ROWS['inl']['max']:g} LSB",
+                     f"dnl: {dnl:.4f} LSB; the row's limit: at most {ROWS['dnl']['max']:g} LSB"]
+    assert not any(w in line for line in lines for w in ("met", "MISS", "pass", "fail"))
 
 
 def test_limits_without_the_rows_fail():
     with pytest.raises(h.HistogramError, match="no row inl"):
-        h.judge(0.1, 0.1, {"spec": [{"name": "dnl", "max": 0.25}]})
+        h.beside_rows(0.1, 0.1, {"spec": [{"name": "dnl", "max": 0.25}]})
 
 
 def test_the_report_names_the_figures():
@@ -193,10 +194,10 @@ def test_the_report_names_the_figures():
     codes = [math.floor(n) for n in ns]
     hist, v = h.histogram(codes), h.transitions(vins, ns)
     lin = linearity_module().endpoint(v)
-    judged, _ = h.judge(0.01, 0.02, LIMITS)
+    beside = h.beside_rows(0.01, 0.02, LIMITS)
     text = h.report("Made by `make adc8-histogram` on commit abc1234.", 1024, 2, [20.0, 40.0] * 64, 1900.0, hist,
-                    v, lin, judged, 0.7, 1.1)
+                    v, lin, beside, 0.7, 1.1)
     assert "128 runs x 8 cells, 30.0 s a run on average (least 20.0 s, run 1; longest 40.0 s, run 2" in text
     assert f"| codes hit | {codes[0]} to {codes[-1]}, {codes[-1] - codes[0] + 1} codes |" in text
     assert "| missing codes between them | none |" in text
-    assert "- inl: 0.0100 LSB, at most 0.5: met" in text
+    assert "- inl: 0.0100 LSB; the row's limit: at most 0.5 LSB" in text

@@ -3,7 +3,7 @@
 - Samples read back from tt_sample_i/run.log; a missing log, a missing or garbled figure, a
   code that is no whole number and a sample with a range flag set fail naming the sample.
 - Mean and standard deviation (n - 1) of hand values; fewer than two samples fail.
-- The stretch row's words with a sigma just under, at and just over its limit.
+- The stretch row's limit printed beside a sigma just under and just over it, with no verdict.
 - The report: the first 30 samples beside all of them, the short form said as such.
 """
 import math
@@ -63,12 +63,14 @@ def test_fewer_than_two_samples_fail(values):
         mc.stats(values)
 
 
-@pytest.mark.parametrize("sigma, met", [(1.999, True), (2.0, True), (2.001, False)])
-def test_the_stretch_row_just_either_side_of_its_limit(sigma, met):
+@pytest.mark.parametrize("sigma", [1.999, 2.001])
+def test_the_stretch_row_is_printed_beside_the_sigma_with_no_verdict(sigma):
     limit = mc.row_limit(LIMITS)
     assert limit == 2
-    words, got = mc.against_row(sigma, limit, 300)
-    assert got == met and (("does not meet" in words) != met) and "gates nothing" in words
+    words = mc.beside_row(sigma, limit, 300)
+    assert words == (f"stretch row mid_code_sigma: at most 2 code over 30 samples; the 300 samples' sigma: "
+                     f"{sigma:.3f} code")
+    assert not any(w in words for w in ("meet", "met", "MISS", "pass", "fail"))
 
 
 def test_limits_without_the_row_fail():

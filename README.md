@@ -46,6 +46,14 @@ item is on signoff/pending, and is not a sign-off.
                   # make sizer-study-short, signoff run signoff/NAME.toml for each block (its time printed),
                   # and signoff/pending printed
 
+Times (bash .ci/run on a clean clone of commit 9d40964 with an empty HOME, under `taskset -c 0,1`,
+four other jobs on the machine's other cores): 2606 s in all, make check 2568 s of it. Its steps:
+venvs 38 s, sizing 62 s (ota 35, comparator 19, integrator 4, adc8 4), pytest 395 s (1168 tests),
+check-tables 11 s, proof 119 s (ota 10, comparator 20, integrator 18, adc8 71), mc 142 s, study
+227 s, study-integrator 7 s, beyond 51 s, sizer-study-short 31 s, views 146 s, signoff runs 1365 s
+(ota 546, comparator 411, integrator 30, adc8 378); netlist, layout, lef, check-layout, cosim and
+pending the rest. The project CI of the previous landing (the same commit) reported 1781 s.
+
 `make` builds the virtual environments .venv and .venv-hdl from the exact pins in
 requirements.txt and netlist/requirements.txt, unless they are given as `PY=` and `PYHDL=`
 (CI builds them once outside the tree, .ci/run). bowgm runs as `python -m bowgm` from this
@@ -93,8 +101,8 @@ signoff/pending and on a listed row that now holds; 178 to 206 s under `taskset 
 leaves both out for their time, architecture 12.6); each writes a report in doc/reports/ with its command, commit, count and
 time, and runs ADC8_JOBS (default 2) simulations at once. `make adc8-histogram`: ADC8_POINTS = 1024 inputs spread evenly over
 vlo to vhi, each converted by a cell of its own, eight cells a transient (benches/adc8/histogram.sp, bowgm/adc8_histogram.py):
-the codes hit, the histogram's DNL, and INL and DNL from the transitions between neighbouring inputs against the inl and dnl
-rows; doc/reports/histogram-adc8.md; 128 transients x 28.3 s on average (9 to 53 s, mostly longer for higher inputs), 1834 s under
+the codes hit, the histogram's DNL, and INL and DNL from the transitions between neighbouring inputs, printed beside the
+inl and dnl rows' limits with no verdict (judging the rows is signoff's); doc/reports/histogram-adc8.md; 128 transients x 28.3 s on average (9 to 53 s, mostly longer for higher inputs), 1834 s under
 `taskset -c 4,5` on commit 8c04edd. `make adc8-mc`: the convert bench over ADC8_MC_SAMPLES = 300 fixed-seed mismatch samples
 through `signoff sim --samples` (bowgm/adc8_mc.py): the code of the middle of the span; doc/reports/mc-adc8.md; 301 runs
 (300 samples and the tt run) x 13.7 s, 2063 s under `taskset -c 6,7` on commit 8c04edd (`make adc8-mc ADC8_MC_SAMPLES=20`

@@ -3,7 +3,7 @@
 
 The specification holds its rows at cload = 2 pF and vcm = 0.9 V at its corners tt, ss_hot, ff_cold. These figures move one condition each, on the netlist that signoff extracts from the layout, and judge nothing: they are for information, with no verdict.
 
-Made by `make beyond` on commit 0a1527c, with no uncommitted changes outside the generated reports of doc/.
+Made by `make beyond` on commit 53fe568, with no uncommitted changes outside the generated reports of doc/.
 
 ## Phase margin and unity-gain frequency against the load (loop bench)
 
@@ -11,9 +11,9 @@ Made by `make beyond` on commit 0a1527c, with no uncommitted changes outside the
 
 | cload (pF) | pm_deg tt | pm_deg ss_hot | pm_deg ff_cold | ugf_mhz tt | ugf_mhz ss_hot | ugf_mhz ff_cold |
 |---|---|---|---|---|---|---|
-| 1 | 79.21 | 79.94 | 75.78 | 10.87 | 6.393 | 18.1 |
-| 2 | 67.98 | 70.53 | 63.36 | 9.965 | 6.047 | 15.9 |
-| 3 | 60.06 | 63.26 | 55.43 | 9.114 | 5.669 | 14.14 |
+| 1 | 76.76 | 76.46 | 75.46 | 10.78 | 6.018 | 18.66 |
+| 2 | 67.4 | 68.69 | 65.15 | 9.995 | 5.742 | 16.67 |
+| 3 | 60.49 | 62.48 | 58.11 | 9.256 | 5.441 | 15.03 |
 
 ## Common-mode rejection at the ends of the follower's step (cmrr bench)
 
@@ -21,8 +21,8 @@ Made by `make beyond` on commit 0a1527c, with no uncommitted changes outside the
 
 | vcm (V) | cmrr_db tt | cmrr_db ss_hot | cmrr_db ff_cold |
 |---|---|---|---|
-| 0.7 (vlo) | 68.11 | 69.49 | 65.71 |
-| 1.1 (vhi) | 78.72 | 79.1 | 77.94 |
+| 0.7 (vlo) | 72.93 | 72.82 | 71.85 |
+| 1.1 (vhi) | 78.55 | 77.73 | 78.24 |
 
 ## Supply currents at 125 C on the fast corner (supply bench)
 
@@ -30,5 +30,5 @@ Made by `make beyond` on commit 0a1527c, with no uncommitted changes outside the
 
 | figure | value |
 |---|---|
-| ipd_na (en = 0) | 544.2 |
-| idd_ua (en = 1) | 77.44 |
+| ipd_na (en = 0) | 1004 |
+| idd_ua (en = 1) | 58.19 |

@@ -5,7 +5,7 @@ Predictions recomputed from the equations, the device tables and designs/ota/ota
 simulations by `signoff sim signoff/ota.toml BENCH --schematic --corner NAME` (benches loop, step, supply)
 on build/ota/ota.spice; figures and limits from designs/ota/block.toml. `make check` runs make proof.
 
-Made by `python -m bowgm proof ota` on commit b941682, with no uncommitted changes outside the generated reports of doc/.
+Made by `python -m bowgm proof ota` on commit 53fe568, with no uncommitted changes outside the generated reports of doc/.
 
 | figure | corner | predicted | simulated | deviation | agrees |
 |---|---|---|---|---|---|

@@ -3,7 +3,7 @@
 
 The ramp starts at vstart = 0.68 V, the lowest input common mode that the OTA meets in use; the OTA's specification judges it at vcm = 0.9 V. These runs judge nothing: the limits beside the figures are for context, and no verdict is given.
 
-Made by `make study-integrator` on commit 5f13adb, with no uncommitted changes outside the generated reports of doc/.
+Made by `make study-integrator` on commit 53fe568, with no uncommitted changes outside the generated reports of doc/.
 
 Netlist: the integrator's schematic (build/integrator/integrator.spice, which holds the ota subcircuit; the device readouts need its names), with the corner header of bowgm/spice.py and the specification's operating conditions (cload 100 fF). A run folder a run under build/study-integrator/, one thread each.
 
@@ -36,15 +36,15 @@ benches/integrator/ramp.sp with its post script benches/integrator/ramp_fit.py (
 
 | corner | temp (C) | res and cap | slope_vus | nonlin_mv | start_mv | offset_mv |
 |---|---|---|---|---|---|---|
-| ff_cold | -40 | low | 0.15164 | 0.0066373 | 0.41788 | -0.41788 |
-| ff_1.98V_125C_rc_low | 125 | low | 0.15156 | 0.012629 | 0.52 | -0.52 |
-| ff_1.98V_125C_rc_nom | 125 | nom | 0.11395 | 0.013092 | 0.5559 | -0.5559 |
+| ff_cold | -40 | low | 0.15162 | 0.0066357 | 0.41771 | -0.41771 |
+| ff_1.98V_125C_rc_low | 125 | low | 0.15154 | 0.012626 | 0.51978 | -0.51978 |
+| ff_1.98V_125C_rc_nom | 125 | nom | 0.11393 | 0.013089 | 0.55569 | -0.55569 |
 
 For context: the integrator's ramp_slope >= 0.084 and <= 0.16 V/us; adc8's lsb row (3.2 mV a period of fclk) also caps the slope at 0.16 V/us (the integrator's datasheet gives adc8's window).
 
 ## Second computations of the corner header
 
 - agrees: gain_db of the follower at the OTA's vcm at tt, own header against signoff's loop bench: 69.32 dB against 69.32 dB, 0 dB apart (limit 0.05 dB)
-- agrees: slope_vus at ff, 1.98 V, 125 C, R and C low, own header against signoff's ramp bench: 0.1516 against 0.1516, 0% apart (limit 0.1%)
+- agrees: slope_vus at ff, 1.98 V, 125 C, R and C low, own header against signoff's ramp bench: 0.1515 against 0.1515, 0% apart (limit 0.1%)
 
 Signoff's runs: `signoff sim signoff/ota.toml loop --schematic --corner tt`; `signoff sim signoff/integrator.toml ramp --corner ff_cold --schematic --samples 0 --at temp=125`.

@@ -4,11 +4,11 @@
 Benches loop, step, enable and supply on the extracted layout (the netlist of
 `signoff sim signoff/ota.toml loop --corner tt`), with the corner header of bowgm/spice.py
 and the specification's operating conditions. ss_cold and ff_hot are the study corners
-of specs/ota.toml, outside the specification, whose limits hold at its own corners: each
+of designs/ota/spec.toml, outside the specification, whose limits hold at its own corners: each
 limit is printed beside the figures for information, and nothing here is judged against
 it. `make check` runs make study.
 
-Made by `make study` on commit 0a1527c, with no uncommitted changes outside the generated reports of doc/.
+Made by `make study` on commit 53fe568, with no uncommitted changes outside the generated reports of doc/.
 
 | corner | process | vdd (V) | temp (C) |
 |---|---|---|---|
@@ -18,22 +18,22 @@ Made by `make study` on commit 0a1527c, with no uncommitted changes outside the 
 
 | figure | tt | ss_cold | ff_hot | limit of the specification's row |
 |---|---|---|---|---|
-| loop.gain_db | 73.48 | 72.87 | 68.24 | >= 60 |
-| loop.ugf_mhz | 9.965 | 9.659 | 7.304 | >= 5 |
-| loop.pm_deg | 67.98 | 72.28 | 62.59 | >= 55 |
-| step.slew_rise_vus | 6.466 | 5.214 | 5.723 | >= 3 |
-| step.slew_fall_vus | 5.738 | 4.646 | 4.915 | >= 3 |
-| step.overshoot_pct | 0.2352 | 0.0295 | 1.943 | - |
-| enable.settle_us | 0.35 | 0.444 | 0.352 | <= 2 |
-| enable.final_v | 0.8999 | 0.8999 | 0.8999 | - |
-| supply.idd_ua | 54.95 | 43.98 | 50.38 | <= 100 |
-| supply.ipd_na | 0.6477 | 0.04885 | 377.7 | <= 100 |
+| loop.gain_db | 69.31 | 68.46 | 61.53 | >= 60 |
+| loop.ugf_mhz | 9.995 | 9.345 | 7.027 | >= 5 |
+| loop.pm_deg | 67.4 | 68.73 | 63.69 | >= 55 |
+| step.slew_rise_vus | 5.235 | 4.252 | 4.697 | >= 3 |
+| step.slew_fall_vus | 4.669 | 3.753 | 3.864 | >= 3 |
+| step.overshoot_pct | 1.032 | 1.01 | 1.882 | - |
+| enable.settle_us | 0.434 | 0.58 | 0.416 | <= 2 |
+| enable.final_v | 0.9 | 0.8999 | 0.9002 | - |
+| supply.idd_ua | 41.2 | 32.98 | 37.85 | <= 100 |
+| supply.ipd_na | 1.725 | 0.1133 | 819.2 | <= 100 |
 
-Power-down current at ff_hot (ff, 1.62 V, 125 C): supply.ipd_na = 377.7 nA.
+Power-down current at ff_hot (ff, 1.62 V, 125 C): supply.ipd_na = 819.2 nA.
 
 Own header against signoff's at tt, on the same netlist:
 
-- agrees: loop.gain_db own header against signoff's at tt: 73.48 dB against 73.48 dB, 0 dB apart (limit 0.05 dB)
-- agrees: loop.ugf_mhz own header against signoff's at tt: 9.965 against 9.965, 0% apart (limit 0.5%)
-- agrees: loop.pm_deg own header against signoff's at tt: 67.98 against 67.98, 0% apart (limit 0.5%)
-- agrees: supply.idd_ua own header against signoff's at tt: 54.95 against 54.95, 0% apart (limit 0.5%)
+- agrees: loop.gain_db own header against signoff's at tt: 69.31 dB against 69.31 dB, 0 dB apart (limit 0.05 dB)
+- agrees: loop.ugf_mhz own header against signoff's at tt: 9.995 against 9.995, 0% apart (limit 0.5%)
+- agrees: loop.pm_deg own header against signoff's at tt: 67.4 against 67.4, 0% apart (limit 0.5%)
+- agrees: supply.idd_ua own header against signoff's at tt: 41.2 against 41.2, 0% apart (limit 0.5%)

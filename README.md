@@ -53,6 +53,8 @@ check-tables 11 s, proof 119 s (ota 10, comparator 20, integrator 18, adc8 71), 
 227 s, study-integrator 7 s, beyond 51 s, sizer-study-short 31 s, views 146 s, signoff runs 1365 s
 (ota 546, comparator 411, integrator 30, adc8 378); netlist, layout, lef, check-layout, cosim and
 pending the rest. The project CI of the previous landing (the same commit) reported 1781 s.
+`make` alone on a clean clone of commit 4677537 (PY and PYHDL given, so no venv build), `taskset -c 0,1`
+with other jobs on the other cores: 2339 s, its four signoff runs 496, 420, 29 and 392 s.
 
 `make` builds the virtual environments .venv and .venv-hdl from the exact pins in
 requirements.txt and netlist/requirements.txt, unless they are given as `PY=` and `PYHDL=`
@@ -102,10 +104,10 @@ leaves both out for their time, architecture 12.6); each writes a report in doc/
 time, and runs ADC8_JOBS (default 2) simulations at once. `make adc8-histogram`: ADC8_POINTS = 1024 inputs spread evenly over
 vlo to vhi, each converted by a cell of its own, eight cells a transient (benches/adc8/histogram.sp, bowgm/adc8_histogram.py):
 the codes hit, the histogram's DNL, and INL and DNL from the transitions between neighbouring inputs, printed beside the
-inl and dnl rows' limits with no verdict (judging the rows is signoff's); doc/reports/histogram-adc8.md; 128 transients x 28.3 s on average (9 to 53 s, mostly longer for higher inputs), 1834 s under
-`taskset -c 4,5` on commit 8c04edd. `make adc8-mc`: the convert bench over ADC8_MC_SAMPLES = 300 fixed-seed mismatch samples
+inl and dnl rows' limits with no verdict (judging the rows is signoff's); doc/reports/histogram-adc8.md; 128 transients x 34.1 s on average (18 to 61 s, mostly longer for higher inputs), 2197 s under
+`taskset -c 4,5` on commit 4677537. `make adc8-mc`: the convert bench over ADC8_MC_SAMPLES = 300 fixed-seed mismatch samples
 through `signoff sim --samples` (bowgm/adc8_mc.py): the code of the middle of the span; doc/reports/mc-adc8.md; 301 runs
-(300 samples and the tt run) x 13.7 s, 2063 s under `taskset -c 6,7` on commit 8c04edd (`make adc8-mc ADC8_MC_SAMPLES=20`
+(300 samples and the tt run) x 13.9 s, 2097 s under `taskset -c 6,7` on commit 4677537 (`make adc8-mc ADC8_MC_SAMPLES=20`
 is a short form, which its report says it is).
 
 ## Layout of the repository

@@ -3,9 +3,9 @@
 
 1024 inputs spread evenly over vlo 0.7 V to vhi 1.1 V, vin_j = vlo + (j + 1/2) x 0.3906 mV, each converted by a cell of its own on the extracted layout (`signoff extract signoff/adc8.toml adc8`) at tt: 128 transients of benches/adc8/histogram.sp with 8 cells each (bowgm/adc8_histogram.py). A cell's code is floor((trip - t0) fclk). Not run by CI (`make check`): make adc8-histogram.
 
-Made by `make adc8-histogram (python -m bowgm adc8-histogram --points 1024 --jobs 2)` on commit 8c04edd, with no uncommitted changes outside the generated reports of doc/.
+Made by `make adc8-histogram (python -m bowgm adc8-histogram --points 1024 --jobs 2)` on commit 4677537, with no uncommitted changes outside the generated reports of doc/.
 
-Time: 128 runs x 8 cells, 28.3 s a run on average (least 9.1 s, run 4; longest 52.8 s, run 124; run i holds inputs 8(i - 1) + 1 to 8i, rising), 2 at once: 1834 s in all, with the extraction.
+Time: 128 runs x 8 cells, 34.1 s a run on average (least 17.7 s, run 24; longest 60.7 s, run 118; run i holds inputs 8(i - 1) + 1 to 8i, rising), 2 at once: 2197 s in all, with the extraction.
 
 ## Codes hit
 
@@ -15,7 +15,7 @@ Time: 128 runs x 8 cells, 28.3 s a run on average (least 9.1 s, run 4; longest 5
 | missing codes between them | none |
 | mean hits a code (codes 12 to 186) | 5.811 |
 | least, most hits (same codes) | 5, 6 |
-| histogram DNL, largest magnitude | 0.140 LSB at code 15 |
+| histogram DNL, largest magnitude | 0.140 LSB at code 13 |
 | its resolution, one hit | 0.172 LSB |
 
 The end codes are left out of the histogram's DNL: the sweep covers them only in part. With 5.81 inputs a code, one hit more or less is 0.17 LSB: the histogram shows whether every code is hit, not DNL at the rows' 0.25 LSB; the transitions below do.
@@ -24,14 +24,14 @@ The end codes are left out of the histogram's DNL: the sweep covers them only in
 
 ## Transitions between neighbouring inputs
 
-Transition k is the vin where n = k, linear in vin between the two inputs whose counts bracket k (each input's own trip: no delay is interpolated between cells); INL and DNL against the line through the end transitions (endpoint of benches/adc8/linearity.py), judged against the rows of signoff/adc8.limits.toml:
+Transition k is the vin where n = k, linear in vin between the two inputs whose counts bracket k (each input's own trip: no delay is interpolated between cells); INL and DNL against the line through the end transitions (endpoint of benches/adc8/linearity.py), beside the limits of the rows of signoff/adc8.limits.toml:
 
 | figure | value |
 |---|---|
 | transitions | 12 to 187 (175 codes) |
-| LSB of the line (mV) | 2.2703 |
-| INL, largest magnitude (LSB) | 0.0304 at transition 78 |
-| DNL, largest magnitude (LSB) | 0.0020 at code 15 |
+| LSB of the line (mV) | 2.2695 |
+| INL, largest magnitude (LSB) | 0.0310 at transition 76 |
+| DNL, largest magnitude (LSB) | 0.0018 at code 13 |
 
-- inl: 0.0304 LSB, at most 0.5: met
-- dnl: 0.0020 LSB, at most 0.25: met
+- inl: 0.0310 LSB; the row's limit: at most 0.5 LSB
+- dnl: 0.0018 LSB; the row's limit: at most 0.25 LSB

@@ -275,5 +275,6 @@ def main(argv):
           f"{'; '.join(beside)}")
     return 0
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -105,6 +105,16 @@ class Tables:
             raise TableLookupError(f"VGS = {vgs:.3g} V is outside the table of {flavour} L={l_um:g} {self.corner}")
         return float(np.interp(vgs, t["vgs_v"], t["id_a"])) * w_um / char.W_UM
 
+    def sweep_at_vgs(self, flavour, l_um, w_um, vgs):
+        """ID and gm/ID of a device of width w_um at each VGS of an array (magnitudes for the
+        pfets), from the sweep at VDS = 0.9 V: (id array, gm/ID array)."""
+        t = self.lookup(flavour, l_um)
+        vgs = np.asarray(vgs, dtype=float)
+        if vgs.size == 0 or not (t["vgs_v"][0] <= vgs.min() and vgs.max() <= t["vgs_v"][-1]):
+            raise TableLookupError(f"VGS {vgs.min() if vgs.size else 'none'} to {vgs.max() if vgs.size else 'none'} V "
+                                   f"is outside the table of {flavour} L={l_um:g} {self.corner}")
+        return np.interp(vgs, t["vgs_v"], t["id_a"]) * w_um / char.W_UM, np.interp(vgs, t["vgs_v"], t["gm_per_id"])
+
     def density_at_gm_id(self, flavour, l_um, gm_id):
         """ID/(W/L) where gm/ID falls to gm_id (on the side above weak inversion's plateau)."""
         t = self.lookup(flavour, l_um)

@@ -9,8 +9,16 @@ Predictions per corner (design reviews NR-2 and NR-3):
   the wiring from n1 to out: with no Cc, M5's gate-drain capacitance is the Miller
   capacitor; the -3 dB frequency from the model's transfer function, and GBW = A0 x f(-3 dB).
 - Slew per edge: falling I8/(C2 + Cc'); rising from M5's tabled large-signal current less
-  I8 into C2 + Cc', while n1 falls at I7/C1 from its balance to the tail (the pair fully
-  switched at the middle of the span), between 20% and 80% of vdd (rise_slew).
+  M8's into C2 + Cc', between 20% and 80% of vdd (rise_slew), while n1 falls from its
+  balance to the tail at (I2 - I1)/(C1 + Cc): the proof's 100 mV step does not switch the
+  pair fully (Operational Amplifier, section IV: the tail's whole current only past V'),
+  so I2 and I1 are the pair's split at that step (pair_split). M5's current is cut by the
+  square law below saturation as out nears vdd (triode_fraction), and M8's rises with the
+  bias line nb, kicked up by out's rise through M8 (bias_kick). A first run on the
+  schematic at tt, ss_hot and ff_cold showed all three: n1 falling at 0.39, 0.28 and 0.52
+  V/ns (I7/(C1 + Cc) gives 0.68, 0.53 and 0.89), I1 of 1.4, 1.5 and 1.3 uA through the
+  step, M5 at 35 uA where its table gives 57 (tt, out at 80%), nb 30 mV over its DC value
+  and M8 at 9.5 to 11.6 uA against I8 = 6.6 uA (tt).
 - The delay under the ramp: the first stage's fall from vdd to its balance (first_stage_fall,
   with the dead zone of design review NR-2 as its R1 -> infinity limit, dead_zone, printed
   beside it), then the second stage's rise to vdd/2 (second_stage_time); at vlo and at vhi,
@@ -46,7 +54,8 @@ SCHEMA = {
 }
 WHOLE = ("i7_over_i6", "pair_fingers_multiple")
 PARAMS = ("cload", "vlo", "vhi", "slope", "vod")
-FORMULAS = twostage.FORMULAS + ("dead_zone", "first_stage_fall", "second_stage_time", "cm_offset")
+FORMULAS = twostage.FORMULAS + ("dead_zone", "first_stage_fall", "second_stage_time", "cm_offset", "triode_fraction",
+                                  "bias_kick")
 HINTS = {"cmir_low": "a higher gm_id_pair or gm_id_mirror (less Veff1 and Veff7), or an lvt pair",
          "cmir_high": "lvt loads (choices.load), or a higher gm_id_out (less Veff3)"}
 DIMS = tuple(SCHEMA["search"])
@@ -67,6 +76,7 @@ ALLOW = {"ramp.delay_ns": 0.5, "levels.margin_v": 0.02}
 SCALE_MOVES = ("ramp.delay_ns", "offset.vos_mv")                     # rows that more current mends
 S_LO, S_HI = 0.2e-6, 200e-6                                          # I7 the bisection runs over, A
 VGS_TABLE_MAX = 1.8                                                  # the tables sweep VGS to 1.8 V
+STEP_V = 0.1                                                         # the slew bench's step of inp over inn
 T_MAX = 2e-6                                                         # the delay's search window, s
 
 
@@ -87,32 +97,63 @@ def f3db(a0_unused, s1, s2):
     return math.sqrt(lo * hi)
 
 
-def rise_slew(tab, m5_kind, w5, i8, vsg0, vsg_max, r_n1, c_out, vdd, steps=400):
-    """The rising edge's slope between 20% and 80% of vdd under a large input step: the pair
-    fully switched pulls n1 down at I7/C1, so M5's VSG rises from its balance (where it
-    carries I8) to its largest (n1 at the tail); M5's tabled current less I8 charges out.
-    Stepped in VSG (the current from M5's table at each step), then at the largest VSG's
-    current; out's 20% and 80% crossings are interpolated within a step."""
-    t = v = 0.0
-    marks = {}
+def pair_split(tab, m1_dev, i7, vid):
+    """M2's current when inp stands vid over inn with the tail at I7: VGS2(I2) - VGS1(I7 - I2)
+    = vid on the pair's table (bisection). Operational Amplifier, section IV: the pair gives
+    the tail's whole current to one side only past V'."""
+    fl, l_um, w_um = m1_dev
+    def vgs(i):
+        return tab.at_density(fl, l_um, i / (w_um / l_um))["vgs"]
+    lo, hi = i7 / 2, i7
+    for _ in range(40):
+        mid = (lo + hi) / 2
+        if vgs(mid) - vgs(i7 - mid) > vid:
+            hi = mid
+        else:
+            lo = mid
+    return lo
+
+
+def rise_slew(tab, m5_kind, w5, vsg0, vsg_max, r_n1, c_out, vdd, sink, steps=400):
+    """The rising edge's slope between 20% and 80% of vdd under a large input step: n1 falls
+    at r_n1, so M5's VSG rises from its balance to its largest (n1 at the tail); M5's tabled
+    current, cut by the square law where out leaves it less than Vdsat = 2 ID/gm
+    (triode_fraction), less the sink's current sink(v) with out at v, charges out. Stepped
+    in VSG, then at the largest VSG in steps of out of at most 0.5% of vdd (the time as the
+    integral of c_out/I over out); out's 20% and 80% crossings are interpolated within a
+    step. A net current that stops out short of 80% is an error."""
     levels = (0.2 * vdd, 0.8 * vdd)
     dvs = (vsg_max - vsg0) / steps if vsg_max > vsg0 else 0.0
-    vsg = vsg0
-    for _ in range(100000):
-        if dvs > 0 and vsg < vsg_max:
-            dt = dvs / r_n1
-            vsg = min(vsg + dvs, vsg_max)
-        else:
-            dt = 0.01 * vdd * c_out / max(tab.current_at_vgs(*m5_kind, w5, vsg_max) - i8, 1e-12)
-        i = tab.current_at_vgs(*m5_kind, w5, vsg) - i8
-        dv = max(i, 0.0) * dt / c_out
+    grid = [vsg0 + k * dvs for k in range(1, steps + 1)] if dvs else []
+    i5, gm_id5 = tab.sweep_at_vgs(*m5_kind, w5, grid + [vsg_max])
+    vdsat = [eq.veff_from_gm_id(float(g)) for g in gm_id5]
+    def net(k, v):
+        vds = vdd - v
+        cut = 1.0 if vds >= vdsat[k] else eq.triode_fraction(vds, vdsat[k])
+        return float(i5[k]) * cut - sink(v)
+    t = v = 0.0
+    marks = {}
+    for k in range(len(grid)):
+        dt = dvs / r_n1
+        dv = max(net(k, v), 0.0) * dt / c_out
         for lv in levels:
             if lv not in marks and v < lv <= v + dv:
                 marks[lv] = t + dt * (lv - v) / dv
         t, v = t + dt, v + dv
         if len(marks) == 2:
             return (levels[1] - levels[0]) / (marks[levels[1]] - marks[levels[0]])
-    raise ValueError("the rising edge did not reach 80% of vdd")
+    for lv in levels:
+        if lv in marks:
+            continue
+        n = max(1, math.ceil((lv - v) / (0.005 * vdd)))
+        dv = (lv - v) / n
+        for _ in range(n):
+            i = net(-1, v + dv / 2)
+            if i <= 0:
+                raise ValueError(f"the rising edge stops near {v + dv / 2:.3g} V, short of 80% of vdd")
+            t, v = t + c_out * dv / i, v + dv
+        marks[lv] = t
+    return (levels[1] - levels[0]) / (marks[levels[1]] - marks[levels[0]])
 
 
 def first_stage_time(a1, slope, tau, y0):
@@ -147,13 +188,23 @@ def figures(tab, pts, m1_dev, m4_dev, avt, wires, corner, currents):
     s1 = eq.miller_rz_s1(m5["gm"], r1, r2, c1, c2, cc, 0.0)
     s2 = eq.miller_rz_s2(m5["gm"], r1, r2, c1, c2, cc, 0.0)
     w3 = f3db(a0, s1, s2)
-    # the large-signal rise: n1 falls to the tail when the pair is fully switched at the
-    # middle of the span, so M5's VSG reaches vdd - (vmid - VGS1 at I7)
+    # the large-signal rise at the middle of the span: the bench's step splits the tail as
+    # I2 and I1 = I7 - I2, so n1 falls at (I2 - I1)/(C1 + Cc) to the tail, where M5's VSG
+    # reaches vdd - (vmid - VGS2 at I2); M8's gate line (C_nb: M6, M7 and M8's gates, M6 at
+    # M7's density) is kicked by out's rise, and M8's current follows by gm8 (M6's diode,
+    # some tens of ns on that line, is too slow to act within the edge)
     vmid = (p["vlo"] + p["vhi"]) / 2
-    vgs_pair = tab.at_density(m1_dev[0], m1_dev[1], i7 / (m1_dev[2] / m1_dev[1]))["vgs"]
+    i2 = pair_split(tab, m1_dev, i7, STEP_V)
+    vgs_pair = tab.at_density(m1_dev[0], m1_dev[1], i2 / (m1_dev[2] / m1_dev[1]))["vgs"]
     c_out = c2 + cc
     vsg_max = min(vdd - (vmid - vgs_pair), VGS_TABLE_MAX)
-    rise = rise_slew(tab, m4_dev[:2], m5["w"], i8, m5["vgs"], vsg_max, i7 / (c1 + cc), c_out, vdd)
+    c_nb = m7["cgg"] * (1 + i6 / i7) + m8["cgg"]
+    cgg8 = m8["cgg"] - 2 * m8["cgd"]             # intrinsic: less both overlaps (Cgs0 = Cgd0)
+    kick0 = eq.bias_kick(0.0, m8["cgd"], cgg8, m8["veff"], c_nb)
+    kick_v = (eq.bias_kick(vdd, m8["cgd"], cgg8, m8["veff"], c_nb) - kick0) / vdd    # bias_kick is linear in out
+    def sink(v):
+        return i8 + m8["gm"] * (kick0 + kick_v * v)
+    rise = rise_slew(tab, m4_dev[:2], m5["w"], m5["vgs"], vsg_max, (2 * i2 - i7) / (c1 + cc), c_out, vdd, sink)
     fall = i8 / c_out
     # the delay at each end of the span: the tail current moves with the tail node, which
     # follows the common mode: I7 +- gds7 (vhi - vlo)/2 about the middle; gm1 and the pair's

@@ -25,7 +25,7 @@ import sympy as sp
 from . import device, cs, cg, sf, pair, cmrr, miller, slew, offset, noise, comparator, integrator  # noqa: F401,I001 (they register)
 from .cg import cg_gain, cg_rin, cg_rin_full
 from .cmrr import cmrr_first_stage
-from .comparator import cm_offset, dead_zone, first_stage_fall, second_stage_time
+from .comparator import bias_kick, cm_offset, dead_zone, first_stage_fall, second_stage_time, triode_fraction
 from .integrator import integrator_slope, ramp_lag
 from .core import FORMULAS
 from .cs import cs_mirror_gain

@@ -141,3 +141,73 @@ def cm_offset(dvcm, gds_per_i, gm_id5, a1):
     """
     args("cm_offset", dvcm=dvcm, gds_per_i=gds_per_i, gm_id5=gm_id5, a1=a1)
     return dvcm * gds_per_i / (gm_id5 * a1)
+
+
+def derive_triode_fraction():
+    """The square law's drain current below saturation over its current in saturation at the
+    same VGS: (k/2)(2 Veff VDS - VDS^2) over (k/2) Veff^2, with Vdsat = Veff."""
+    vds, vdsat = symbols("vds vdsat")
+    k = sp.Symbol("k", positive=True)
+    return sp.simplify(k / 2 * (2 * vdsat * vds - vds ** 2) / (k / 2 * vdsat ** 2))
+
+
+@formula(derive_triode_fraction, [
+    {"vds": 0.37, "vdsat": 0.82},
+    {"vds": 0.1, "vdsat": 0.2},
+    {"vds": 0.5, "vdsat": 0.51},
+])
+def triode_fraction(vds, vdsat):
+    """The fraction of its saturated current a device carries at VDS (1 at and past Vdsat).
+
+    Formula: ID/ID,sat = (VDS/Vdsat)(2 - VDS/Vdsat) for VDS < Vdsat, else 1
+    Seed: One- and Two-Transistor Amplifiers, differential input stage (the square law,
+        Veff = sqrt(2 ID/(mun Cox W/L)), and its condition that every device stays in
+        saturation, VDS > Veff); M5 leaves saturation as out nears vdd on the comparator's
+        rising edge (a first run on the schematic: at tt M5 carried 35 uA at VSD = 0.37 V
+        where its table at VDS = 0.9 V gives 57 uA).
+    Names: any device; vds its VDS (VSD for M5), vdsat = Veff = 2 ID/gm at its VGS.
+    Derive: (k/2)(2 Veff VDS - VDS^2)/((k/2) Veff^2), simplified.
+    """
+    args("triode_fraction", vds=vds, vdsat=vdsat)
+    if vds >= vdsat:
+        return 1.0
+    x = vds / vdsat
+    return x * (2 - x)
+
+
+def derive_bias_kick():
+    """Charge on the bias line nb (M6, M7 and M8's gates; M6's diode too slow to act within
+    an edge) is kept: M8's gate gives up (1/3) Cox W L Veff8 as its channel goes from VDS = 0
+    (Cox W L Veff8) to saturation ((2/3) Cox W L Veff8, where its intrinsic Cgg = (2/3) Cox
+    W L), and its gate-drain overlap Cgd8 couples out's rise to v_out: C_nb dVnb = Cgd8 v_out +
+    (Q_triode - Q_sat)."""
+    v_out, cgd8, cgg8, veff8, c_nb = symbols("v_out cgd8 cgg8 veff8 c_nb")
+    dvnb = sp.Symbol("dvnb")
+    cox_wl = sp.Rational(3, 2) * cgg8
+    q_triode, q_sat = cox_wl * veff8, sp.Rational(2, 3) * cox_wl * veff8
+    return sp.solve(sp.Eq(c_nb * dvnb, cgd8 * v_out + (q_triode - q_sat)), dvnb)[0]
+
+
+@formula(derive_bias_kick, [
+    {"v_out": 0.9, "cgd8": 4e-15, "cgg8": 161e-15, "veff8": 0.109, "c_nb": 530e-15},
+    {"v_out": 0.3, "cgd8": 3.85e-15, "cgg8": 155e-15, "veff8": 0.131, "c_nb": 510e-15},
+    {"v_out": 1.9, "cgd8": 1e-14, "cgg8": 4e-13, "veff8": 0.2, "c_nb": 2e-12},
+])
+def bias_kick(v_out, cgd8, cgg8, veff8, c_nb):
+    """How far the bias line nb rises, in V, once out has risen from 0 to v_out (M8 held in its
+    triode region at VDS = 0 before the edge, saturated after it).
+
+    Formula: dVnb = (Cgd8 v_out + Cgg8 Veff8/2)/C_nb
+    Seed: Operational Amplifier, section IV (the slew of out is the source's current less
+        the sink's I8 into the load; here the sink's current moves with its gate); the gate
+        charge of the square law, as in One- and Two-Transistor Amplifiers (Veff). A first
+        run on the schematic (tt) had nb 30 mV over its DC value after the rise, M8 carrying
+        11.6 uA against its 7.2 uA at DC, the line settling back over tens of ns.
+    Names: cgd8 M8's gate-drain capacitance with the overlap; cgg8 M8's intrinsic gate
+        capacitance in saturation (without the overlaps); veff8 = 2 ID/gm of M8; c_nb the
+        line's capacitance (the gates of M6, M7 and M8 with their overlaps).
+    Derive: C_nb dVnb = Cgd8 v_out + (Cox W L - (2/3) Cox W L) Veff8 with Cox W L = (3/2) Cgg8,
+        solved for dVnb.
+    """
+    args("bias_kick", v_out=v_out, cgd8=cgd8, cgg8=cgg8, veff8=veff8, c_nb=c_nb)
+    return (cgd8 * v_out + cgg8 * veff8 / 2) / c_nb

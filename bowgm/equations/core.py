@@ -32,11 +32,13 @@ UNITS = {
     "dvcm": "V", "gds_per_i": "1/V", "gm_id5": "1/V",
     "v_in": "V", "r_int": "Ohm", "c_int": "F", "ugf_hz": "Hz",
     "dv": "V", "slope": "V/s", "t": "s", "tau": "s", "y0": "V", "a1": "V/V",
+    "vds": "V", "vdsat": "V", "v_out": "V", "cgd8": "F", "cgg8": "F", "veff8": "V", "c_nb": "F",
 }
 # Threshold voltages take any finite value (the lecture writes |Vtp| where it means the
-# magnitude, and the functions take abs() there). Rz = 0 is the plain Miller capacitor.
+# magnitude, and the functions take abs() there). Rz = 0 is the plain Miller capacitor;
+# v_out = 0 is out at ground, where a rising edge starts.
 SIGNED = {"vtn", "vtp"}
-NON_NEGATIVE = {"rz"}
+NON_NEGATIVE = {"rz", "v_out"}
 
 
 class Formula:

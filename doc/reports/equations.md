@@ -52,6 +52,8 @@ Role names: gm_in = gm1 = gm2 (the input pair), gm_out = gm5 (the second stage);
 | first_stage_fall | comparator | y = A1 slope [(t - tau) + tau exp(-(t - t0)/tau)], t0 = -Y0/(A1 slope), tau = R1 C1 | The fall of n1 below its balance, in V, at a time t after the ramp crosses inn (it reaches 0, the balance, at the first stage's delay; negative before). | One- and Two-Transistor Amplifiers, differential input stage (A1 = gm1 (rds2 // rds4)); Operational Amplifier, section III (R1 and C1 of node 1); the ramp drive and the start from vdd are design review NR-2's dead zone, of which dead_zone is the R1 -> infinity limit. |
 | second_stage_time | comparator | t2 = sqrt(C2 vdd/(gm2 A1 slope)) | The time from the first stage's balance until out reaches vdd/2, in s. | One- and Two-Transistor Amplifiers, common source (the second stage's gm2 into its load); Operational Amplifier, section III (C2 on out); the ramp drive is design review NR-2's. |
 | cm_offset | comparator | dvos = dvcm (gds7/I7)/((gm/ID)5 A1) | How far the comparator's input offset moves, in V, when the common mode moves by dvcm. | Operational Amplifier, section II (systematic offset: ID4 = ID7/2 and ID5 = ID8 hold only while M7 and M8 carry their mirrored currents) and section VI (the tail's finite output resistance as the common mode moves). |
+| triode_fraction | comparator | ID/ID,sat = (VDS/Vdsat)(2 - VDS/Vdsat) for VDS < Vdsat, else 1 | The fraction of its saturated current a device carries at VDS (1 at and past Vdsat). | One- and Two-Transistor Amplifiers, differential input stage (the square law, Veff = sqrt(2 ID/(mun Cox W/L)), and its condition that every device stays in saturation, VDS > Veff); M5 leaves saturation as out nears vdd on the comparator's rising edge (a first run on the schematic: at tt M5 carried 35 uA at VSD = 0.37 V where its table at VDS = 0.9 V gives 57 uA). |
+| bias_kick | comparator | dVnb = (Cgd8 v_out + Cgg8 Veff8/2)/C_nb | How far the bias line nb rises, in V, once out has risen from 0 to v_out (M8 held in its triode region at VDS = 0 before the edge, saturated after it). | Operational Amplifier, section IV (the slew of out is the source's current less the sink's I8 into the load; here the sink's current moves with its gate); the gate charge of the square law, as in One- and Two-Transistor Amplifiers (Veff). A first run on the schematic (tt) had nb 30 mV over its DC value after the rise, M8 carrying 11.6 uA against its 7.2 uA at DC, the line settling back over tens of ns. |
 | integrator_slope | integrator | slope = vstart/(R C) | The ramp's slope, in V/s. | Operational Amplifier, section I (the op amp in negative feedback holds its inputs together); the integrator is a textbook circuit beyond the lecture's text. |
 | ramp_lag | integrator | e = slope/(2 pi UGF) | How far a ramp followed by a single-pole loop lags it, in V: the line through the ramp sits this far under vstart at the falling edge of rst. | Operational Amplifier, section III (the dominant pole: the loop's gain falls as UGF/f); the ramp's tracking error is a textbook result beyond the lecture's text. |
 
@@ -97,6 +99,8 @@ Role names: gm_in = gm1 = gm2 (the input pair), gm_out = gm5 (the second stage);
 | first_stage_fall | t (s), a1 (V/V), slope (V/s), tau (s), y0 (V) | A1 the first stage's gain (pair_gain), tau = R1 C1 with R1 = 1/(gds2 + gds4) and C1 everything on n1 while out is low; Y0 the fall from vdd to the balance (M5's VSG at I8 less M4's Veff: M4 leaves the triode region there); slope the ramp's, V/s. |
 | second_stage_time | c2 (F), vdd (V), gm_out (S), a1 (V/V), slope (V/s) | gm2 = gm_out = gm5 (M5); C2 on out (the load, the drains, the wiring); A1 the first stage's gain, so that n1 falls at A1 slope past its balance. |
 | cm_offset | dvcm (V), gds_per_i (1/V), gm_id5 (1/V), a1 (V/V) | gds_per_i = gds7/I7 of the tail M7 (its drain follows the common mode); gm_id5 the gm/ID of M5 (its VSG must move by dI/I over it); a1 the first stage's gain. |
+| triode_fraction | vds (V), vdsat (V) | any device; vds its VDS (VSD for M5), vdsat = Veff = 2 ID/gm at its VGS. |
+| bias_kick | v_out (V), cgd8 (F), cgg8 (F), veff8 (V), c_nb (F) | cgd8 M8's gate-drain capacitance with the overlap; cgg8 M8's intrinsic gate capacitance in saturation (without the overlaps); veff8 = 2 ID/gm of M8; c_nb the line's capacitance (the gates of M6, M7 and M8 with their overlaps). |
 | integrator_slope | v_in (V), r_int (Ohm), c_int (F) | v_in the voltage on the inverting input (vstart, held by the OTA), R from it to vss, C from out to it. |
 | ramp_lag | slope (V/s), ugf_hz (Hz) | slope the ramp's, V/s; ugf_hz the OTA's unity-gain frequency in this loop. |
 
@@ -146,5 +150,7 @@ three points (SI units) and stops, naming the formula, if they differ by more th
 | first_stage_fall | tau dy/dt + y = A1 slope t with y(t0) = -Y0, solved by sympy's dsolve. | t = 2e-08, a1 = 80, slope = 100000, tau = 7e-08, y0 = 0.4 | t = 5e-09, a1 = 57, slope = 100000, tau = 1.2e-08, y0 = 0.43 | t = 1e-07, a1 = 200, slope = 1e+06, tau = 1e-07, y0 = 0.6 |
 | second_stage_time | the integral of gm2 A1 slope t/C2 over [0, t2] set equal to vdd/2, solved for t2. | c2 = 2.7e-14, vdd = 1.8, gm_out = 5.2e-05, a1 = 80, slope = 100000 | c2 = 3e-14, vdd = 1.62, gm_out = 0.0001, a1 = 57, slope = 100000 | c2 = 1e-12, vdd = 1.98, gm_out = 0.001, a1 = 200, slope = 1e+06 |
 | cm_offset | n1's balance moves by dvcm gds7/I7/(gm/ID)5, referred to the input over A1. | dvcm = 0.4, gds_per_i = 0.146, gm_id5 = 6, a1 = 61 | dvcm = 0.4, gds_per_i = 0.09, gm_id5 = 10, a1 = 100 | dvcm = 0.2, gds_per_i = 0.3, gm_id5 = 4, a1 = 40 |
+| triode_fraction | (k/2)(2 Veff VDS - VDS^2)/((k/2) Veff^2), simplified. | vds = 0.37, vdsat = 0.82 | vds = 0.1, vdsat = 0.2 | vds = 0.5, vdsat = 0.51 |
+| bias_kick | C_nb dVnb = Cgd8 v_out + (Cox W L - (2/3) Cox W L) Veff8 with Cox W L = (3/2) Cgg8, solved for dVnb. | v_out = 0.9, cgd8 = 4e-15, cgg8 = 1.61e-13, veff8 = 0.109, c_nb = 5.3e-13 | v_out = 0.3, cgd8 = 3.85e-15, cgg8 = 1.55e-13, veff8 = 0.131, c_nb = 5.1e-13 | v_out = 1.9, cgd8 = 1e-14, cgg8 = 4e-13, veff8 = 0.2, c_nb = 2e-12 |
 | integrator_slope | C d(out)/dt = vstart/R at the inverting input, solved for the slope. | v_in = 0.68, r_int = 3.2e+06, c_int = 1.8e-12 | v_in = 0.5, r_int = 1e+06, c_int = 4e-12 | v_in = 1, r_int = 100000, c_int = 1e-11 |
 | ramp_lag | de/dt = slope - 2 pi UGF e at its steady state, solved for e. | slope = 116000, ugf_hz = 1e+07 | slope = 100000, ugf_hz = 5e+06 | slope = 160000, ugf_hz = 2e+07 |

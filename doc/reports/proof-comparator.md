@@ -5,27 +5,27 @@ Predictions recomputed from the equations, the device tables and designs/compara
 simulations by `signoff sim signoff/comparator.toml BENCH --schematic --corner NAME` (benches ac, slew, ramp, supply)
 on build/comparator/comparator.spice; figures and limits from designs/comparator/block.toml. `make check` runs make proof.
 
-Made by `python -m bowgm proof comparator` on commit 53fe568, with no uncommitted changes outside the generated reports of doc/.
+Made by `python -m bowgm proof comparator` on commit cb6b85c, with no uncommitted changes outside the generated reports of doc/.
 
 | figure | corner | predicted | simulated | deviation | agrees |
 |---|---|---|---|---|---|
 | gain_db | tt | 65.42 | 63.72 | +1.70 dB (limit 3 dB) | yes |
 | gbw_mhz | tt | 1.118e+04 | 9397 | +19.0% (limit 30%) | yes |
-| slew_rise_vus | tt | 1729 | 1131 | +52.9% (limit 30%) | no |
+| slew_rise_vus | tt | 1422 | 1131 | +25.7% (limit 30%) | yes |
 | slew_fall_vus | tt | 227.6 | 204.5 | +11.3% (limit 30%) | yes |
 | delay_vlo_ns | tt | 23.91 | 22.18 | +7.8% (limit 30%) | yes |
 | delay_vhi_ns | tt | 23.58 | 19.61 | +20.2% (limit 30%) | yes |
 | idd_ua | tt | 20.62 | 20.72 | -0.5% (limit 10%) | yes |
 | gain_db | ss_hot | 65.47 | 61.52 | +3.95 dB (limit 3 dB) | no |
 | gbw_mhz | ss_hot | 7806 | 6010 | +29.9% (limit 30%) | yes |
-| slew_rise_vus | ss_hot | 880.9 | 564.1 | +56.2% (limit 30%) | no |
+| slew_rise_vus | ss_hot | 707.9 | 564.1 | +25.5% (limit 30%) | yes |
 | slew_fall_vus | ss_hot | 173.8 | 161.5 | +7.6% (limit 30%) | yes |
 | delay_vlo_ns | ss_hot | 29.85 | 26.44 | +12.9% (limit 30%) | yes |
 | delay_vhi_ns | ss_hot | 29.45 | 24.09 | +22.2% (limit 30%) | yes |
 | idd_ua | ss_hot | 16.09 | 16.6 | -3.1% (limit 10%) | yes |
 | gain_db | ff_cold | 65.02 | 64.17 | +0.85 dB (limit 3 dB) | yes |
 | gbw_mhz | ff_cold | 1.539e+04 | 1.324e+04 | +16.2% (limit 30%) | yes |
-| slew_rise_vus | ff_cold | 2873 | 2062 | +39.3% (limit 30%) | no |
+| slew_rise_vus | ff_cold | 2318 | 2062 | +12.4% (limit 30%) | yes |
 | slew_fall_vus | ff_cold | 306.6 | 264 | +16.1% (limit 30%) | yes |
 | delay_vlo_ns | ff_cold | 19.59 | 18.94 | +3.5% (limit 30%) | yes |
 | delay_vhi_ns | ff_cold | 19.33 | 16.3 | +18.6% (limit 30%) | yes |

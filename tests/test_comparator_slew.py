@@ -1,6 +1,7 @@
 """The comparator's rising-slew model (bowgm.blocks.comparator.rise_slew, pair_split; the
 formulas triode_fraction and bias_kick) against hand figures, each of which a factor of 2
-fails; a current that stops out short of 80% and garbled arguments must fail; the model's
+fails; a current that stops out short of 80% and garbled arguments must fail (and predict()
+gives such an edge no slope, 0, with its other figures unchanged); the model's
 step equals the slew bench's.
 """
 import math
@@ -14,6 +15,7 @@ from pytest import approx
 from bowgm import search
 from bowgm.blocks import comparator
 from bowgm.equations import bias_kick, triode_fraction
+from bowgm.size import read_limits
 from bowgm.sizing import load_sizing
 from bowgm.tables import Tables
 
@@ -144,3 +146,19 @@ def test_the_model_steps_as_the_slew_bench_does():
     levels = [float(x) for x in m.group(1).split()[1::2]]
     # held below, then the rising edge's level over inn
     assert levels[0] < 0 and levels[2] == comparator.STEP_V
+
+
+def test_an_edge_stopped_short_is_predicted_as_no_slope_and_keeps_the_other_figures(monkeypatch):
+    # no row reads the rising slew: a stopped edge gives 0 there and leaves the search's figures
+    sizing = load_sizing(ROOT / "designs/comparator/comparator.sizing.json")
+    corner = next(c for c in read_limits(ROOT / "signoff/comparator.limits.toml")["corner"] if c["name"] == "tt")
+    kept = comparator.predict(sizing, corner, ROOT / "tables")
+
+    def stops(*args, **kwargs):
+        raise ValueError("the rising edge stops near 1.2 V, short of 80% of vdd")
+
+    monkeypatch.setattr(comparator, "rise_slew", stops)
+    got = comparator.predict(sizing, corner, ROOT / "tables")
+    assert kept["slew_rise_vus"] > 100 and got["slew_rise_vus"] == 0.0
+    assert {k: v for k, v in got.items() if k != "slew_rise_vus"} == {k: v for k, v in kept.items()
+                                                                       if k != "slew_rise_vus"}

@@ -204,7 +204,13 @@ def figures(tab, pts, m1_dev, m4_dev, avt, wires, corner, currents):
     kick_v = (eq.bias_kick(vdd, m8["cgd"], cgg8, m8["veff"], c_nb) - kick0) / vdd    # bias_kick is linear in out
     def sink(v):
         return i8 + m8["gm"] * (kick0 + kick_v * v)
-    rise = rise_slew(tab, m4_dev[:2], m5["w"], m5["vgs"], vsg_max, (2 * i2 - i7) / (c1 + cc), c_out, vdd, sink)
+    try:
+        rise = rise_slew(tab, m4_dev[:2], m5["w"], m5["vgs"], vsg_max, (2 * i2 - i7) / (c1 + cc), c_out, vdd, sink)
+    except ValueError:
+        # an edge that stops short of 80% of vdd has no 20-80% slope: predicted as 0, which
+        # the proof reports against the bench; no row of the specification reads the rising
+        # slew, so it must not take a candidate out of the search
+        rise = 0.0
     fall = i8 / c_out
     # the delay at each end of the span: the tail current moves with the tail node, which
     # follows the common mode: I7 +- gds7 (vhi - vlo)/2 about the middle; gm1 and the pair's

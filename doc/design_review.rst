@@ -90,7 +90,7 @@ Round for the next release
      - bowgm/blocks/comparator.py predicts the delay as the first stage's fall from vdd to its balance (first_stage_fall, whose R1 -> infinity limit is the review's dead zone, dead_zone, printed beside it) and the second stage's rise (second_stage_time), each with derive() and check(); the proof (make proof-comparator, doc/reports/proof-comparator.md) holds the delay at vlo and vhi within 30% at the three corners on the schematic; a first run found the dead zone alone 2 times the ramp bench's delay (102 against 50 ns at tt on a 10 uA sizing), which is why the finite R1 is in the model; tests/test_comparator_tt.py holds the prediction against a hand figure and shows a factor of 2 in C1 breaking the 30% agreement
      - covered
    * - NR-3 the comparator proof's formulas do not describe an uncompensated stage
-     - the comparator's predictions take Cc = Cgd5 plus the wiring from n1 to out, GBW = A0 x f(-3 dB) from the model's transfer function, the falling slew I8/(C2 + Cc') and the rising from M5's tabled current; benches/comparator/ac.sp holds the open loop's DC point by the large-L feedback of the OTA's cmrr bench; tests/test_comparator_tt.py compares its gain with benches/comparator/dc.sp's steepest slope at tt (within 2 dB). The proof's misses stand on signoff/pending (make proof-comparator, the sizing with the mirrors at 2 um): the rising slew (39 to 56% high) at every corner and the gain at ss_hot (3.95 dB over its 3 dB)
+     - the comparator's predictions take Cc = Cgd5 plus the wiring from n1 to out, GBW = A0 x f(-3 dB) from the model's transfer function, the falling slew I8/(C2 + Cc') and the rising from M5's tabled current; benches/comparator/ac.sp holds the open loop's DC point by the large-L feedback of the OTA's cmrr bench; tests/test_comparator_tt.py compares its gain with benches/comparator/dc.sp's steepest slope at tt (within 2 dB). The rising slew's model takes the pair's split at the slew bench's 100 mV step, M5's square-law cut below saturation and M8's current raised by the kick on its bias line (triode_fraction, bias_kick; tests/test_comparator_slew.py), from a run of the slew bench that printed n1, nb and the drain currents at the three corners; make proof-comparator (commit cb6b85c) holds it within 30% (+25.7, +25.5, +12.4%; the first model was 39 to 56% high). The proof's miss stands on signoff/pending: the gain at ss_hot (3.95 dB over its 3 dB)
      - covered, with listed misses
    * - NR-4 two Icarus co-simulations in one deck; a shared supply in the energy
      - rtl/adc8_seq2.v holds two sequencers in one Verilog top, and benches/adc8/smoke.sp and benches/adc8/convert.sp each have one d_cosim instance and a VDD source per cell; tests/test_adc8_smoke.py runs the smoke deck on a behavioural stand-in of the cell (two conversions at once, each one's energy equal to vdd x idd x its en-high time within 0.1%); tests/test_adc8_second.py holds the transistor-level schematic's vhi energy at tt against vdd x the blocks' predicted idd x en's high time (0.449 against 0.522 nJ, 14% under, since the comparator draws 13.4 uA with its output low against 20.4 uA high; a 25% band that a factor of 2 either way fails), and the deck run once with the middle conversion on the same supply gave 0.729 nJ, 1.40 times the hand figure. make proof-adc8 (doc/reports/proof-adc8.md, commit 53fe568) holds the energy within 30% at the three corners (+15.8 to +21.3%). Energy on the extracted layout, make signoff-adc8 on commit 9d40964: 0.451, 0.391, 0.522 nJ at tt, ss_hot, ff_cold (at most 1)

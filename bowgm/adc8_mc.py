@@ -23,7 +23,8 @@ import time
 from pathlib import Path
 
 from bowgm import stamp
-from bowgm.sim import SimError, outcome, parse_results, require
+from bowgm.mc import McError, sample_figures, stats
+from bowgm.sim import SimError, outcome
 from bowgm.spice import SpiceError, load_limits
 
 SAMPLES = 300
@@ -37,38 +38,18 @@ REPORT = Path("doc/reports/mc-adc8.md")
 NAMES = ["code_mid", "n_mid", "over_mid", "under_mid"]
 
 
-class McError(Exception):
-    pass
-
-
 def read_samples(folder, count):
     """[{code_mid, n_mid}] of samples 1 .. COUNT (folder/tt_sample_i/run.log). A missing log,
     a missing or garbled figure, a code that is no whole number, and a sample whose under- or
     over-range flag is set fail naming the sample."""
     out = []
-    for i in range(1, count + 1):
-        log = Path(folder) / f"tt_sample_{i}" / "run.log"
-        if not log.is_file():
-            raise McError(f"{log}: no log for sample {i}")
-        try:
-            got = require(parse_results(log.read_text(errors="replace"), str(log)), NAMES, str(log))
-        except SimError as err:
-            raise McError(str(err)) from None
+    for i, log, got in sample_figures(folder, count, NAMES):
         if got["code_mid"] != math.floor(got["code_mid"]):
             raise McError(f"{log}: code_mid = {got['code_mid']:g} is no code")
         if got["over_mid"] or got["under_mid"]:
             raise McError(f"{log}: sample {i} out of range (over {got['over_mid']:g}, under {got['under_mid']:g})")
         out.append({"code_mid": int(got["code_mid"]), "n_mid": got["n_mid"]})
     return out
-
-
-def stats(values):
-    """Mean and standard deviation (n - 1) of VALUES; fewer than two fail."""
-    n = len(values)
-    if n < 2:
-        raise McError(f"{n} samples: no sigma")
-    mean = sum(values) / n
-    return mean, math.sqrt(sum((v - mean) ** 2 for v in values) / (n - 1))
 
 
 def row_limit(limits):

@@ -505,18 +505,25 @@ def block_window(block, sizing, limits, rows):
     """The block's own window section (bowgm.blocks.NAME.datasheet_window): {heading, lines,
     least, largest, own, points}. A block without that function, or one that cannot compute
     it, fails naming the block."""
+    return block_hook(block, "window", sizing, limits, rows)
+
+
+def block_hook(block, section, *args):
+    """bowgm.blocks.NAME.datasheet_SECTION(*ARGS), the block's own [datasheet.SECTION]. A block
+    without that function, and one that cannot compute it, fail naming the block."""
+    func = f"datasheet_{section}"
     try:
         module = importlib.import_module(f"bowgm.blocks.{block['name']}")
     except ImportError:
         module = None
-    compute = getattr(module, "datasheet_window", None)
+    compute = getattr(module, func, None)
     if compute is None:
-        raise DatasheetError(f"{block['path']}: [datasheet.window], but bowgm.blocks.{block['name']} has no "
-                             "datasheet_window")
+        raise DatasheetError(f"{block['path']}: [datasheet.{section}], but bowgm.blocks.{block['name']} has no "
+                             f"{func}")
     try:
-        return compute(sizing, limits, rows)
+        return compute(*args)
     except (ValueError, KeyError, TypeError) as err:
-        raise DatasheetError(f"bowgm.blocks.{block['name']}.datasheet_window: {err}") from None
+        raise DatasheetError(f"bowgm.blocks.{block['name']}.{func}: {err}") from None
 
 
 def block_converter(block, sheet, limits, rows, run_dir):
@@ -531,18 +538,7 @@ def block_converter(block, sheet, limits, rows, run_dir):
         if not folder.is_dir():
             raise DatasheetError(f"{folder} is missing: the signoff run has no {conv['bench']} run at {c}")
         folders[c] = folder
-    try:
-        module = importlib.import_module(f"bowgm.blocks.{block['name']}")
-    except ImportError:
-        module = None
-    compute = getattr(module, "datasheet_converter", None)
-    if compute is None:
-        raise DatasheetError(f"{block['path']}: [datasheet.converter], but bowgm.blocks.{block['name']} has no "
-                             "datasheet_converter")
-    try:
-        return compute(folders, limits, rows, conv["bench"])
-    except (ValueError, KeyError, TypeError) as err:
-        raise DatasheetError(f"bowgm.blocks.{block['name']}.datasheet_converter: {err}") from None
+    return block_hook(block, "converter", folders, limits, rows, conv["bench"])
 
 
 def extraction(block, root=ROOT):

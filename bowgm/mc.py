@@ -61,21 +61,29 @@ def pelgrom(sizing, corner, tables, kit):
                      "gm1_us": pred["gm1_us"], "gm3_us": gm3}
 
 
-def read_samples(folder, count):
-    """vos_mv of each sample run; a missing or garbled sample fails naming it."""
-    values = []
+def sample_figures(folder, count, names):
+    """The figures NAMES of samples 1 .. COUNT of a signoff sim --samples run, in order
+    (folder/tt_sample_i/run.log): a missing log or a missing or garbled figure fails naming
+    the sample."""
+    out = []
     for i in range(1, count + 1):
         log = Path(folder) / f"tt_sample_{i}" / "run.log"
         if not log.is_file():
             raise McError(f"{log}: no log for sample {i}")
         try:
-            values.append(require(parse_results(log.read_text(), str(log)), ["vos_mv"], str(log))["vos_mv"])
+            out.append((i, log, require(parse_results(log.read_text(errors="replace"), str(log)), names, str(log))))
         except SimError as err:
             raise McError(str(err)) from None
-    return values
+    return out
+
+
+def read_samples(folder, count):
+    """vos_mv of each sample run; a missing or garbled sample fails naming it."""
+    return [got["vos_mv"] for _, _, got in sample_figures(folder, count, ["vos_mv"])]
 
 
 def stats(values):
+    """Mean and standard deviation (n - 1) of VALUES; fewer than two fail."""
     n = len(values)
     if n < 2:
         raise McError(f"{n} samples: no sigma")

@@ -167,6 +167,12 @@ def test_a_folder_without_the_decks_files_fails(tmp_path):
         adc8.datasheet_converter({"tt": tmp_path / "tt"}, LIMITS, {})
 
 
+def test_a_corner_that_the_limits_do_not_name_fails(tmp_path):
+    (tmp_path / "ss_cold").mkdir()
+    with pytest.raises(ValueError, match="no corner named ss_cold"):
+        adc8.datasheet_converter({"ss_cold": tmp_path / "ss_cold"}, LIMITS, {})
+
+
 def test_the_writer_names_a_missing_corner_folder(tmp_path):
     block = load_block("adc8")
     sheet = datasheet.load_sheet(block)

@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 from bowgm.designs import ROOT
+from bowgm.spice import SpiceError, corner_of
 from bowgm.blocks import comparator, integrator
 from bowgm.search import DesignError  # noqa: F401 (the block's API)
 
@@ -79,8 +80,6 @@ def design_record(spec, x, rec):
 
 def study(body, spec_path, corners, tables_root):
     return {}
-
-
 
 
 def linearity_module(path=ROOT / "benches" / "adc8" / "linearity.py"):
@@ -177,7 +176,10 @@ def datasheet_converter(folders, limits, rows, bench="linearity", lin=None):
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     out = {}
     for corner, folder in folders.items():
-        p = spice_corner(limits, corner)["params"]
+        try:
+            p = corner_of(limits, corner)["params"]
+        except SpiceError as err:
+            raise ValueError(str(err)) from None
         try:
             figures, transitions = lin.linearity(Path(folder), p["fclk"], p["vlo"], p["vhi"])
         except lin.LinearityError as err:
@@ -217,10 +219,3 @@ def datasheet_converter(folders, limits, rows, bench="linearity", lin=None):
         "cover quantisation noise; the formula is derived in bowgm/blocks/adc8.py (error_power)."]
     return {"heading": "Conversion: transfer, linearity, time, energy and figure of merit", "lines": lines,
             "corners": out}
-
-
-def spice_corner(limits, name):
-    for c in limits["corner"]:
-        if c.get("name") == name:
-            return c
-    raise ValueError(f"no corner named {name} in the limits")

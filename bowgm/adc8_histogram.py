@@ -96,10 +96,15 @@ def read_trips(text, where, cells=CELLS):
     return t0, trips
 
 
+def code_of(n):
+    """The counter's code of a count n: floor(n) held within 0 .. 255."""
+    return min(max(math.floor(n), 0), CODES - 1)
+
+
 def counts(t0, trips, fclk):
-    """n = (trip - t0) fclk of each cell, and its code floor(n) held within 0 .. 255."""
+    """n = (trip - t0) fclk of each cell, and its code (code_of)."""
     ns = [(trip - t0) * fclk for trip in trips]
-    return ns, [min(max(math.floor(n), 0), CODES - 1) for n in ns]
+    return ns, [code_of(n) for n in ns]
 
 
 def histogram(codes):
@@ -254,7 +259,7 @@ def main(argv):
         if done.returncode != 0 or not extracted.is_file():
             raise HistogramError(f"signoff extract failed: {done.stdout[-300:]}{done.stderr[-300:]}")
         ns, walls = run_all(extracted, corner, limits, vins, args.jobs)
-        codes = [min(max(math.floor(n), 0), CODES - 1) for n in ns]
+        codes = [code_of(n) for n in ns]
         h = histogram(codes)
         v = transitions(vins, ns)
         lin = linearity_module()

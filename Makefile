@@ -28,7 +28,7 @@ PROOF_NEEDS_adc8 := build/cosim/adc8_seq2
 PAIRED := ota comparator
 
 .PHONY: all check venvs netlist layout views signoff pending pytest clean char check-tables equations-report \
-	size proof mc study study-integrator beyond datasheet check-layout lef sizer-study sizer-study-short cosim \
+	size proof mc study study-integrator beyond crossings datasheet check-layout lef sizer-study sizer-study-short cosim \
 	adc8-histogram adc8-mc
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -174,6 +174,17 @@ adc8-histogram: build/adc8/adc8.gds
 adc8-mc: build/adc8/adc8.spice build/adc8/adc8.gds build/lef/adc8.lef $(VIEWS_adc8)
 	@t=$$(date +%s); $(PY) -m bowgm adc8-mc --samples $(ADC8_MC_SAMPLES) --jobs $(ADC8_JOBS); s=$$?; \
 	  echo "make: adc8-mc took $$(( $$(date +%s) - t )) s"; exit $$s
+
+# ---- crossings (outside CI) ---------------------------------------------------
+# Every row without mismatch samples, judged by signoff sim at the corners of
+# signoff/crossings/NAME.toml that the specification does not name; a miss must stand on
+# signoff/pending as crossings:NAME:ROW:CORNER. Writes doc/reports/crossings-NAME.md.
+CROSSINGS_JOBS ?= 2
+CROSSED := $(basename $(notdir $(wildcard signoff/crossings/*.toml)))
+crossings: $(foreach b,$(CROSSED),crossings-$(b))
+crossings-%: build/$$*/$$*.spice build/$$*/$$*.gds $$(VIEWS_$$*)
+	@t=$$(date +%s); $(PY) -m bowgm crossings $* --jobs $(CROSSINGS_JOBS); s=$$?; \
+	  echo "make: crossings $* took $$(( $$(date +%s) - t )) s"; exit $$s
 
 # make study: the OTA's benches loop, step, enable and supply on the extracted layout at the
 # study corners of designs/ota/spec.toml (ss_cold, ff_hot), after a tt run that must reproduce

@@ -1,5 +1,5 @@
 """python -m bowgm char | check-tables | size NAME [--limits F] [--spec F] [--out F] | proof NAME | sizer-study [--short] | mc | adc8-histogram [--points N] [--jobs J]
-| adc8-mc [--samples N] [--jobs J] [--report F] | study | study-integrator | beyond | datasheet NAME | views [OUTDIR]
+| adc8-mc [--samples N] [--jobs J] [--report F] | study | study-integrator | beyond | crossings NAME [--jobs N] | datasheet NAME | views [OUTDIR]
 | stamp begin FILE COMMAND | stamp seal FILE RUNDIR (run from the project root)."""
 import shutil
 import sys
@@ -37,6 +37,9 @@ def main(argv):
     if len(argv) == 2 and argv[1] == "beyond":
         from bowgm import beyond
         return beyond.main(argv[1:])
+    if len(argv) >= 2 and argv[1] == "crossings":
+        from bowgm import crossings
+        return crossings.main(argv[1:])
     if len(argv) >= 2 and argv[1] == "stamp":
         from bowgm import stamp
         return stamp.main(argv[1:])
@@ -46,7 +49,7 @@ def main(argv):
     if len(argv) >= 2 and argv[1] == "views":
         return views_command(argv[2:])
     if len(argv) != 2 or argv[1] not in ("char", "check-tables"):
-        print("usage: python -m bowgm char|check-tables|size NAME|proof NAME|sizer-study [--short]|mc|adc8-histogram|adc8-mc|study|study-integrator|beyond|datasheet NAME|views [OUTDIR]"
+        print("usage: python -m bowgm char|check-tables|size NAME|proof NAME|sizer-study [--short]|mc|adc8-histogram|adc8-mc|study|study-integrator|beyond|crossings NAME|datasheet NAME|views [OUTDIR]"
               "|stamp begin FILE COMMAND|stamp seal FILE RUNDIR", file=sys.stderr)
         return 2
     try:

@@ -74,7 +74,7 @@ def parse(text, where):
         elif BENCH_LINE.match(line) and "=" in line:
             figures.append(line)
     if not rows:
-        raise CrossingsError(f"{where}: signoff judged no row")
+        raise CrossingsError(f"{where}: signoff judged no row; its output ends: {text.strip()[-300:]}")
     return rows, figures
 
 

@@ -178,7 +178,8 @@ adc8-mc: build/adc8/adc8.spice build/adc8/adc8.gds build/lef/adc8.lef $(VIEWS_ad
 # ---- crossings (outside CI) ---------------------------------------------------
 # Every row without mismatch samples, judged by signoff sim at the corners of
 # signoff/crossings/NAME.toml that the specification does not name; a miss must stand on
-# signoff/pending as crossings:NAME:ROW:CORNER. Writes doc/reports/crossings-NAME.md.
+# signoff/pending as crossings:NAME:ROW:CORNER. Writes doc/reports/crossings-NAME.md. One
+# signoff sim at a time, on CROSSINGS_JOBS cores.
 CROSSINGS_JOBS ?= 2
 CROSSED := $(basename $(notdir $(wildcard signoff/crossings/*.toml)))
 crossings: $(foreach b,$(CROSSED),crossings-$(b))

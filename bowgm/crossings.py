@@ -4,7 +4,6 @@
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bowgm import stamp
@@ -78,10 +77,10 @@ def parse(text, where):
     return rows, figures
 
 
-def run_corner(info, corner, runs):
+def run_corner(info, corner, runs, cores=1):
     out = runs / corner
     cmd = ["signoff", "sim", info["config"], *info["benches"], "--corner", corner, "--samples", "0",
-           "-j", "1", "--out", str(out)]
+           "-j", str(cores), "--out", str(out)]
     try:
         done = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
@@ -139,6 +138,8 @@ def report(name, info, results, made):
 
 def main(argv):
     """python -m bowgm crossings NAME [--jobs N]"""
+    # One signoff sim at a time, its benches on N cores: of five run at once on one
+    # configuration, one printed no row, and alone it printed all seven.
     if len(argv) not in (2, 4) or (len(argv) == 4 and argv[2] != "--jobs"):
         print("usage: python -m bowgm crossings NAME [--jobs N]", file=sys.stderr)
         return 2
@@ -149,8 +150,7 @@ def main(argv):
         info = load(name)
         before = stamp.tree()
         runs = RUNS / name
-        with ThreadPoolExecutor(jobs) as pool:
-            results = list(pool.map(lambda c: run_corner(info, c["name"], runs), info["corners"]))
+        results = [run_corner(info, c["name"], runs, jobs) for c in info["corners"]]
         made = stamp.line(command, before, stamp.tree())
         Path(files(name)["report"]).write_text(report(name, info, results, made))
         problems = against_pending(name, results, pending_keys(name))

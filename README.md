@@ -89,7 +89,7 @@ on the integrator's schematic (benches/integrator/headroom.sp, ota_gain.sp and r
 bowgm/study_integrator.py), after two second computations that hold its corner header to
 signoff's; doc/reports/study-integrator.md, which judges nothing; part of `make check`.
 `make beyond`: the OTA outside the specification's conditions, figures only, through `signoff sim --at` on the extracted layout (phase margin at 1, 2 and 3 pF and CMRR at vlo and vhi at each corner, power-down current at ff 1.98 V 125 C), doc/reports/beyond-ota.md, which the datasheet includes; part of `make` and `make check`.
-`make crossings` (`make crossings-NAME` for one block), **not run by CI**: every row of a block's specification without mismatch samples, judged by `signoff sim` on the extracted layout at the crossings of process, supply, temperature and passives in signoff/crossings/NAME.toml, the corners that the specification's ranges allow but its three corners do not name (CROSSINGS_JOBS corners at once, default 2). The words met and missed are signoff's. A miss must stand on signoff/pending as crossings:NAME:ROW:CORNER, and a listed row that holds fails the target. Each block's report is doc/reports/crossings-NAME.md.
+`make crossings` (`make crossings-NAME` for one block), **not run by CI**: every row of a block's specification without mismatch samples, judged by `signoff sim` on the extracted layout at the crossings of process, supply, temperature and passives in signoff/crossings/NAME.toml, the corners that the specification's ranges allow but its three corners do not name (one corner at a time, on CROSSINGS_JOBS cores, default 2). The words met and missed are signoff's. A miss must stand on signoff/pending as crossings:NAME:ROW:CORNER, and a listed row that holds fails the target. Each block's report is doc/reports/crossings-NAME.md.
 The reports of make proof, mc, study and beyond, and the datasheet, name their run: a line with the command and the commit of the tree it ran from, and the uncommitted changes it held (bowgm/stamp.py; the flow's own reports in doc/ are not counted as changes). `make signoff` stamps each run the same way (build/signoff/NAME/stamp.json), and `make datasheet` takes the signoff run's commit from there and fails on a row without a figure at one of the limits file's corners.
 `make check-layout`: layout/check.py's own checks on the build/NAME/NAME.gds of each block with an input pair of its own (the OTA and the comparator; the integrator's OTA and adc8's integrator and comparator are those blocks' own layouts as subcells) (pair guard ring closed, the pair's centroids, end dummies, vss and vdd traced through metal only; the pair's labels from designs/NAME/block.toml); `make check-layout-NAME` for one; part of `make check`.
 `make lef`: build/lef/NAME.lef by Magic's `lef write`; lef/NAME.lef is its committed copy, which signoff holds equal.

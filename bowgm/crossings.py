@@ -40,7 +40,8 @@ def load(name):
     corners = [c for c in config.get("corner", []) if c.get("name") not in named]
     if not corners:
         raise CrossingsError(f"{f['config']}: no corner outside the specification's")
-    return {"corners": corners, "benches": row_benches(limits, block), "config": f["config"]}
+    stretch = {r["name"] for r in limits.get("spec", []) if r.get("stretch")}
+    return {"corners": corners, "benches": row_benches(limits, block), "config": f["config"], "stretch": stretch}
 
 
 def row_benches(limits, block):
@@ -87,7 +88,8 @@ def run_corner(info, corner, runs, cores=1):
         raise CrossingsError("signoff is not on PATH") from None
     text = done.stdout + done.stderr
     rows, figures = parse(text, f"{' '.join(cmd)}")
-    missed = any(r["word"] == "missed" for r in rows)
+    # a stretch row's miss gates nothing, so signoff then exits 0
+    missed = any(r["word"] == "missed" and r["row"] not in info["stretch"] for r in rows)
     if done.returncode not in (0, 1) or (done.returncode == 1) != missed:
         raise CrossingsError(f"{' '.join(cmd)} exited {done.returncode}: {text.strip()[-400:]}")
     return {"corner": corner, "rows": rows, "figures": figures}

@@ -131,3 +131,40 @@ def test_pending_keys_take_only_the_blocks_crossing_rows(tmp_path):
     path = tmp_path / "pending"
     path.write_text("crossings:cmp:delay_spread:ss_cold 5.57 ns\ncrossings:other:x:y z\nstretch:cmp:area a\n")
     assert crossings.pending_keys("cmp", path) == {"crossings:cmp:delay_spread:ss_cold"}
+
+
+def fake_signoff(tmp_path, monkeypatch, text, code):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "out.txt").write_text(text)
+    script = folder / "signoff"
+    script.write_text(f"#!/bin/sh\ncat {folder / 'out.txt'}\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+
+
+INFO = {"config": "signoff/crossings/cmp.toml", "benches": ["ramp"], "stretch": {"powerdown_current"}}
+STRETCH_MISS = "row ramp_delay, met: 40 ns (at most 50) at ss_cold\nrow powerdown_current, missed: 177 nA (at most 100) at ss_cold\n"
+
+
+def test_a_binding_miss_exits_1_and_a_stretch_miss_exits_0(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, SIM, 1)
+    got = crossings.run_corner(INFO, "ss_cold", tmp_path / "runs")
+    assert [r["word"] for r in got["rows"]] == ["met", "missed"]
+    monkeypatch.undo()
+    (tmp_path / "second").mkdir()
+    fake_signoff(tmp_path / "second", monkeypatch, STRETCH_MISS, 0)
+    got = crossings.run_corner(INFO, "ss_cold", tmp_path / "runs")
+    assert got["rows"][1] == {"row": "powerdown_current", "word": "missed", "text": "177 nA (at most 100) at ss_cold"}
+
+
+def test_an_exit_code_that_disagrees_with_the_rows_fails(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, SIM, 0)
+    with pytest.raises(CrossingsError, match="exited 0"):
+        crossings.run_corner(INFO, "ss_cold", tmp_path / "runs")
+
+
+def test_a_crash_fails_even_with_rows_printed(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, STRETCH_MISS, 2)
+    with pytest.raises(CrossingsError, match="exited 2"):
+        crossings.run_corner(INFO, "ss_cold", tmp_path / "runs")

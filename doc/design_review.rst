@@ -7,7 +7,8 @@ the plan (Design review of the plan, round 1: DR-1 to DR-12); round 2 holds the 
 second review of the plan (R2-1, R2-2), each written up below the tables; the round for the
 next release (NR-1 to NR-5) is the plan's review of the comparator, integrator and adc8
 (Design review of the plan, round for the next release); the review of the first release's
-code (RV-1 to RV-10) and of the sizer (SZ-1 to SZ-7) are the rounds that followed.
+code (RV-1 to RV-10) and of the sizer (SZ-1 to SZ-7) are the rounds that followed. The
+defects filed against the second release (CX-1, CX-2, DOC-1) close the table.
 
 Round 1
 -------
@@ -173,6 +174,26 @@ Review of the sizer
      - bowgm/kit.py reads the generators' smallest and largest W and L from Magic's sky130 device generators; every drawn size is checked and a candidate the kit cannot draw gives way to the next; resistors are drawn at least at the smallest length; tests/test_kit.py
      - covered
 
+
+Defects of the second release
+-----------------------------
+
+.. list-table:: Defects filed against the second release
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - finding
+     - what covers it
+     - state
+   * - CX-1 comparator: spread 4.84 to 5.57 ns at ss, 1.98 V, -40 C; output high 7 mV short at ss, 1.62 V, 125 C, R and C low
+     - make crossings-comparator judges both; three attempts through the sizer failed on its delay and supply rows (signoff/pending)
+     - listed
+   * - CX-2 OTA falling slew 2.99 V/us at ss, 1.62 V, -40 C, R and C high
+     - the sizer's slew margin, 45%; make crossings-ota judges that crossing
+     - covered
+   * - DOC-1 the source that vstart needs is not named
+     - the integrator's and adc8's pin tables and Conditions name a source of at most 20 kohm and the ramp_linearity failure above it
+     - covered
 
 The cases of round 2
 --------------------

@@ -321,7 +321,9 @@ def test_the_comparators_text(tmp_path):
     got = datasheet.text(block, sheet, CMP_LIMITS, REPORT, rows_of(tmp_path, CMP_LIMITS, "comparator"), SIZING,
                          RUN_LINE, COMPARED, OWN_LINE, parts, ["The ends of the plot repeat the runs."]).splitlines()
     assert ("Load 20 fF on out; the ramp span vlo 0.7 V to vhi 1.1 V, the ramp on inp rising at 0.1 V/us; "
-            "static overdrive vod 10 mV.") in got
+            "static overdrive vod 10 mV. Outside these three corners the delay_spread row fails at ss, 1.98 V, -40 C "
+            "(with R and C high and low), and the output_levels row fails at ss, 1.62 V, 125 C with R and C low "
+            "(doc/reports/crossings-comparator.md).") in got
     assert "| single_transition | ramp.transitions | min 1, max 1 | count | 12 | 12.1 | 12.2 | binding |" in got
     assert "## Beyond the specification" not in got
     i = got.index("## Proof")

@@ -249,7 +249,10 @@ def test_adc8s_text():
     assert any(line.startswith("Plots: tt, ss_hot and ff_cold, the same extracted netlist, the signoff run's own "
                                "linearity transient") for line in got)
     assert ("The ramp starts at vstart 0.68 V; the input span is vlo 0.7 V to vhi 1.1 V; the sequencer and counter "
-            "(rtl/adc8_seq.v, behavioural Verilog through d_cosim in the convert bench) count a 50 MHz clock.") in got
+            "(rtl/adc8_seq.v, behavioural Verilog through d_cosim in the convert bench) count a 50 MHz clock. A "
+            "high-impedance source on vstart (a divider of about 1 Mohm) fails the integrator's ramp_linearity row, "
+            "because the OTA's input pair kicks vstart at wake-up and as rst falls.") in got
+    assert "| vstart | input | the ramp's start, 0.68 V, from a source of at most 20 kohm |" in got
     i = got.index("## Conversion")
     assert got[i + 2:i + 9] == ["the section's lines", "", "![transfer, INL and DNL at tt](img/adc8-transfer-tt.png)",
                                 "", "![transfer, INL and DNL at ss_hot](img/adc8-transfer-ss_hot.png)", "",

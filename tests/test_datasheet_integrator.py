@@ -315,7 +315,10 @@ def test_the_integrators_text(tmp_path):
     assert any(line.startswith("Plots: tt, ss_hot and ff_cold, the same extracted netlist, the ramp bench's deck")
                for line in got)
     assert ("Load 100 fF on out; the ramp starts at vstart 0.68 V and must cross the converter's span vlo 0.7 V "
-            "to vhi 1.1 V; the converter counts fclk = 50 MHz.") in got
+            "to vhi 1.1 V; the converter counts fclk = 50 MHz. A high-impedance source on vstart (a divider of about "
+            "1 Mohm) fails the ramp_linearity row, because the OTA's input pair kicks vstart at wake-up and as rst "
+            "falls.") in got
+    assert "| vstart | input | the ramp's start, 0.68 V, from a source of at most 20 kohm |" in got
     assert "| ramp_slope | ramp.slope_vus | min 0.084, max 0.16 | V/us | 0.1134 | 0.0878 | 0.1508 | binding |" in got
     i = got.index("## Slope against adc8's window")
     assert got[i + 2:i + 5] == ["the window's lines", "", "![slope against adc8's window](img/integrator-slope-window.png)"]

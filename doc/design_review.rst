@@ -189,7 +189,7 @@ Defects of the second release
      - make crossings-comparator judges both; three attempts through the sizer failed on its delay and supply rows (signoff/pending)
      - listed
    * - CX-2 OTA falling slew 2.99 V/us at ss, 1.62 V, -40 C, R and C high
-     - the sizer's UGF margin, 25%, adds the current; make crossings-ota judges that crossing
+     - the sizer's UGF margin, 25%, adds the current, and the sizer study then refuses pm65-2pf-5mhz (listed); make crossings-ota judges that crossing
      - covered
    * - DOC-1 the source that vstart needs is not named
      - the integrator's and adc8's pin tables and Conditions name a source of at most 20 kohm and the ramp_linearity failure above it

@@ -3,7 +3,7 @@
 
 The specification holds its rows at cload = 2 pF and vcm = 0.9 V at its corners tt, ss_hot, ff_cold. These figures move one condition each, on the netlist that signoff extracts from the layout, and judge nothing: they are for information, with no verdict.
 
-Made by `make beyond` on commit 53fe568, with no uncommitted changes outside the generated reports of doc/.
+Made by `make beyond` on commit c8a8cb8, with no uncommitted changes outside the generated reports of doc/.
 
 ## Phase margin and unity-gain frequency against the load (loop bench)
 
@@ -11,9 +11,9 @@ Made by `make beyond` on commit 53fe568, with no uncommitted changes outside the
 
 | cload (pF) | pm_deg tt | pm_deg ss_hot | pm_deg ff_cold | ugf_mhz tt | ugf_mhz ss_hot | ugf_mhz ff_cold |
 |---|---|---|---|---|---|---|
-| 1 | 76.76 | 76.46 | 75.46 | 10.78 | 6.018 | 18.66 |
-| 2 | 67.4 | 68.69 | 65.15 | 9.995 | 5.742 | 16.67 |
-| 3 | 60.49 | 62.48 | 58.11 | 9.256 | 5.441 | 15.03 |
+| 1 | 78.01 | 77.42 | 77.18 | 11.07 | 6.2 | 19.1 |
+| 2 | 68.98 | 70.02 | 67.03 | 10.35 | 5.943 | 17.25 |
+| 3 | 62.16 | 63.99 | 59.94 | 9.638 | 5.659 | 15.66 |
 
 ## Common-mode rejection at the ends of the follower's step (cmrr bench)
 
@@ -21,8 +21,8 @@ Made by `make beyond` on commit 53fe568, with no uncommitted changes outside the
 
 | vcm (V) | cmrr_db tt | cmrr_db ss_hot | cmrr_db ff_cold |
 |---|---|---|---|
-| 0.7 (vlo) | 72.93 | 72.82 | 71.85 |
-| 1.1 (vhi) | 78.55 | 77.73 | 78.24 |
+| 0.7 (vlo) | 72.39 | 72.44 | 71.16 |
+| 1.1 (vhi) | 78.67 | 77.91 | 78.32 |
 
 ## Supply currents at 125 C on the fast corner (supply bench)
 
@@ -30,5 +30,5 @@ Made by `make beyond` on commit 53fe568, with no uncommitted changes outside the
 
 | figure | value |
 |---|---|
-| ipd_na (en = 0) | 1004 |
-| idd_ua (en = 1) | 58.19 |
+| ipd_na (en = 0) | 1011 |
+| idd_ua (en = 1) | 65.74 |

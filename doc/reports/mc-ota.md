@@ -5,20 +5,20 @@
 (signoff's fixed seeds), against Pelgrom's estimate from the kit's threshold mismatch
 parameters (bowgm/mc.py). `make check` runs make mc.
 
-Made by `make mc` on commit 53fe568, with no uncommitted changes outside the generated reports of doc/.
+Made by `make mc` on commit c8a8cb8, with no uncommitted changes outside the generated reports of doc/.
 
 | figure | value |
 |---|---|
 | samples | 300 |
-| mean vos (mV) | -0.160 |
-| sigma vos (mV) | 2.018 |
-| least, greatest (mV) | -5.845, 5.977 |
-| Pelgrom sigma (mV) | 2.311 |
+| mean vos (mV) | -0.252 |
+| sigma vos (mV) | 2.028 |
+| least, greatest (mV) | -6.841, 7.058 |
+| Pelgrom sigma (mV) | 2.262 |
 | avt_pair_mv_um | 5.456 |
 | avt_load_mv_um | 10.89 |
 | sigma_vt1_mv | 0.4981 |
 | sigma_vt3_mv | 3.144 |
-| gm1_us | 116.8 |
-| gm3_us | 57.82 |
+| gm1_us | 131 |
+| gm3_us | 63.35 |
 
-Agreement: sigma of the samples 2.018 mV against Pelgrom 2.311 mV: -12.7% (limit 30%).
+Agreement: sigma of the samples 2.028 mV against Pelgrom 2.262 mV: -10.3% (limit 30%).

@@ -5,19 +5,19 @@ Predictions recomputed from the equations, the device tables and designs/adc8/ad
 simulations by `signoff sim signoff/adc8.toml BENCH --schematic --corner NAME` (benches linearity, convert)
 on build/adc8/adc8.spice; figures and limits from designs/adc8/block.toml. `make check` runs make proof.
 
-Made by `python -m bowgm proof adc8` on commit 53fe568, with no uncommitted changes outside the generated reports of doc/.
+Made by `python -m bowgm proof adc8` on commit c8a8cb8, with no uncommitted changes outside the generated reports of doc/.
 
 | figure | corner | predicted | simulated | deviation | agrees |
 |---|---|---|---|---|---|
 | code_vhi | tt | 185.7 | 185 | +0.4% (limit 2%) | yes |
 | lsb_mv | tt | 2.285 | 2.286 | -0.0% (limit 2%) | yes |
-| time_us | tt | 4.734 | 4.72 | +0.3% (limit 5%) | yes |
-| energy_nj | tt | 0.5298 | 0.4474 | +18.4% (limit 30%) | yes |
+| time_us | tt | 4.733 | 4.72 | +0.3% (limit 5%) | yes |
+| energy_nj | tt | 0.5766 | 0.4922 | +17.2% (limit 30%) | yes |
 | code_vhi | ss_hot | 240 | 239 | +0.4% (limit 2%) | yes |
 | lsb_mv | ss_hot | 1.771 | 1.77 | +0.0% (limit 2%) | yes |
-| time_us | ss_hot | 5.82 | 5.8 | +0.4% (limit 5%) | yes |
-| energy_nj | ss_hot | 0.4557 | 0.3934 | +15.8% (limit 30%) | yes |
+| time_us | ss_hot | 5.819 | 5.8 | +0.3% (limit 5%) | yes |
+| energy_nj | ss_hot | 0.4951 | 0.4316 | +14.7% (limit 30%) | yes |
 | code_vhi | ff_cold | 139.4 | 139 | +0.3% (limit 2%) | yes |
 | lsb_mv | ff_cold | 3.039 | 3.03 | +0.3% (limit 2%) | yes |
 | time_us | ff_cold | 3.809 | 3.8 | +0.2% (limit 5%) | yes |
-| energy_nj | ff_cold | 0.6186 | 0.5101 | +21.3% (limit 30%) | yes |
+| energy_nj | ff_cold | 0.6739 | 0.5623 | +19.8% (limit 30%) | yes |

@@ -5,7 +5,7 @@ Predictions recomputed from the equations, the device tables and designs/compara
 simulations by `signoff sim signoff/comparator.toml BENCH --schematic --corner NAME` (benches ac, slew, ramp, supply)
 on build/comparator/comparator.spice; figures and limits from designs/comparator/block.toml. `make check` runs make proof.
 
-Made by `python -m bowgm proof comparator` on commit 28def4f, with no uncommitted changes outside the generated reports of doc/.
+Made by `python -m bowgm proof comparator` on commit c8a8cb8, with no uncommitted changes outside the generated reports of doc/.
 
 | figure | corner | predicted | simulated | deviation | agrees |
 |---|---|---|---|---|---|

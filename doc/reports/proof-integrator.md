@@ -5,19 +5,19 @@ Predictions recomputed from the equations, the device tables and designs/integra
 simulations by `signoff sim signoff/integrator.toml BENCH --schematic --corner NAME` (benches ramp, supply, ramp@layout)
 on build/integrator/integrator.spice; figures and limits from designs/integrator/block.toml. `make check` runs make proof.
 
-Made by `python -m bowgm proof integrator` on commit 53fe568, with no uncommitted changes outside the generated reports of doc/.
+Made by `python -m bowgm proof integrator` on commit c8a8cb8, with no uncommitted changes outside the generated reports of doc/.
 
 | figure | corner | predicted | simulated | deviation | agrees |
 |---|---|---|---|---|---|
 | slope_vus | tt | 0.1142 | 0.1139 | +0.3% (limit 1%) | yes |
-| start_mv | tt | 1.646 | 0.9356 | +75.9% (limit 50%) | no |
-| idd_ua | tt | 41.3 | 41.12 | +0.4% (limit 10%) | yes |
+| start_mv | tt | 1.595 | 0.8942 | +78.4% (limit 50%) | no |
+| idd_ua | tt | 46.78 | 46.49 | +0.6% (limit 10%) | yes |
 | slope_vus_layout | tt | 0.1142 | 0.1134 | +0.8% (limit 1%) | yes |
-| slope_vus | ss_hot | 0.08854 | 0.08823 | +0.4% (limit 1%) | yes |
-| start_mv | ss_hot | 2.312 | 1.345 | +72.0% (limit 50%) | no |
-| idd_ua | ss_hot | 32.08 | 32.38 | -0.9% (limit 10%) | yes |
-| slope_vus_layout | ss_hot | 0.08854 | 0.08784 | +0.8% (limit 1%) | yes |
+| slope_vus | ss_hot | 0.08854 | 0.08824 | +0.3% (limit 1%) | yes |
+| start_mv | ss_hot | 2.234 | 1.285 | +73.8% (limit 50%) | no |
+| idd_ua | ss_hot | 36.25 | 36.52 | -0.7% (limit 10%) | yes |
+| slope_vus_layout | ss_hot | 0.08854 | 0.08785 | +0.8% (limit 1%) | yes |
 | slope_vus | ff_cold | 0.152 | 0.1516 | +0.2% (limit 1%) | yes |
-| start_mv | ff_cold | 1.237 | 0.4177 | +196.0% (limit 50%) | no |
-| idd_ua | ff_cold | 54.48 | 53.42 | +2.0% (limit 10%) | yes |
+| start_mv | ff_cold | 1.206 | 0.3877 | +211.1% (limit 50%) | no |
+| idd_ua | ff_cold | 61.77 | 60.49 | +2.1% (limit 10%) | yes |
 | slope_vus_layout | ff_cold | 0.152 | 0.1508 | +0.8% (limit 1%) | yes |

@@ -5,25 +5,25 @@ Predictions recomputed from the equations, the device tables and designs/ota/ota
 simulations by `signoff sim signoff/ota.toml BENCH --schematic --corner NAME` (benches loop, step, supply)
 on build/ota/ota.spice; figures and limits from designs/ota/block.toml. `make check` runs make proof.
 
-Made by `python -m bowgm proof ota` on commit 53fe568, with no uncommitted changes outside the generated reports of doc/.
+Made by `python -m bowgm proof ota` on commit c8a8cb8, with no uncommitted changes outside the generated reports of doc/.
 
 | figure | corner | predicted | simulated | deviation | agrees |
 |---|---|---|---|---|---|
-| gain_db | tt | 67.68 | 69.32 | -1.65 dB (limit 3 dB) | yes |
-| ugf_mhz | tt | 10.97 | 10.76 | +1.9% (limit 30%) | yes |
-| pm_deg | tt | 69.66 | 69.8 | -0.15 deg (limit 5 deg) | yes |
-| slew_rise_vus | tt | 6.161 | 5.485 | +12.3% (limit 30%) | yes |
-| slew_fall_vus | tt | 6.161 | 5.138 | +19.9% (limit 30%) | yes |
-| idd_ua | tt | 41.1 | 41.25 | -0.4% (limit 10%) | yes |
-| gain_db | ss_hot | 67.41 | 67.5 | -0.09 dB (limit 3 dB) | yes |
-| ugf_mhz | ss_hot | 6.142 | 6.192 | -0.8% (limit 30%) | yes |
-| pm_deg | ss_hot | 70.8 | 71.05 | -0.26 deg (limit 5 deg) | yes |
-| slew_rise_vus | ss_hot | 4.26 | 3.806 | +11.9% (limit 30%) | yes |
-| slew_fall_vus | ss_hot | 4.26 | 3.572 | +19.3% (limit 30%) | yes |
-| idd_ua | ss_hot | 31.89 | 32.48 | -1.8% (limit 10%) | yes |
-| gain_db | ff_cold | 67.86 | 69.83 | -1.97 dB (limit 3 dB) | yes |
-| ugf_mhz | ff_cold | 18.83 | 17.82 | +5.7% (limit 30%) | yes |
-| pm_deg | ff_cold | 67.38 | 67.43 | -0.05 deg (limit 5 deg) | yes |
-| slew_rise_vus | ff_cold | 9.198 | 8.04 | +14.4% (limit 30%) | yes |
-| slew_fall_vus | ff_cold | 9.198 | 7.479 | +23.0% (limit 30%) | yes |
-| idd_ua | ff_cold | 54.24 | 53.47 | +1.4% (limit 10%) | yes |
+| gain_db | tt | 67.88 | 69.5 | -1.62 dB (limit 3 dB) | yes |
+| ugf_mhz | tt | 11.32 | 11.1 | +2.0% (limit 30%) | yes |
+| pm_deg | tt | 70.89 | 71.05 | -0.17 deg (limit 5 deg) | yes |
+| slew_rise_vus | tt | 6.396 | 5.707 | +12.1% (limit 30%) | yes |
+| slew_fall_vus | tt | 6.396 | 5.384 | +18.8% (limit 30%) | yes |
+| idd_ua | tt | 46.57 | 46.66 | -0.2% (limit 10%) | yes |
+| gain_db | ss_hot | 67.62 | 67.7 | -0.08 dB (limit 3 dB) | yes |
+| ugf_mhz | ss_hot | 6.351 | 6.392 | -0.6% (limit 30%) | yes |
+| pm_deg | ss_hot | 71.76 | 72.09 | -0.33 deg (limit 5 deg) | yes |
+| slew_rise_vus | ss_hot | 4.415 | 3.951 | +11.8% (limit 30%) | yes |
+| slew_fall_vus | ss_hot | 4.415 | 3.727 | +18.4% (limit 30%) | yes |
+| idd_ua | ss_hot | 36.07 | 36.65 | -1.6% (limit 10%) | yes |
+| gain_db | ff_cold | 68.01 | 69.98 | -1.97 dB (limit 3 dB) | yes |
+| ugf_mhz | ff_cold | 19.37 | 18.37 | +5.5% (limit 30%) | yes |
+| pm_deg | ff_cold | 68.86 | 68.97 | -0.11 deg (limit 5 deg) | yes |
+| slew_rise_vus | ff_cold | 9.556 | 8.378 | +14.1% (limit 30%) | yes |
+| slew_fall_vus | ff_cold | 9.556 | 7.873 | +21.4% (limit 30%) | yes |
+| idd_ua | ff_cold | 61.53 | 60.6 | +1.5% (limit 10%) | yes |

@@ -3,7 +3,7 @@
 
 The ramp starts at vstart = 0.68 V, the lowest input common mode that the OTA meets in use; the OTA's specification judges it at vcm = 0.9 V. These runs judge nothing: the limits beside the figures are for context, and no verdict is given.
 
-Made by `make study-integrator` on commit 53fe568, with no uncommitted changes outside the generated reports of doc/.
+Made by `make study-integrator` on commit c8a8cb8, with no uncommitted changes outside the generated reports of doc/.
 
 Netlist: the integrator's schematic (build/integrator/integrator.spice, which holds the ota subcircuit; the device readouts need its names), with the corner header of bowgm/spice.py and the specification's operating conditions (cload 100 fF). A run folder a run under build/study-integrator/, one thread each.
 
@@ -21,14 +21,14 @@ Tail headroom: the integrator in reset (rst and en high, out = x = vstart), an o
 
 | figure | tt | ss_hot | ff_cold | for context |
 |---|---|---|---|---|
-| vtail_v (M7's drain) | 0.2289 | 0.2815 | 0.195 | - |
-| vds7_v | 0.2287 | 0.2814 | 0.1948 | - |
-| vdsat7_v | 0.1004 | 0.119 | 0.08765 | - |
-| headroom7_mv = vds7 - vdsat7, at 0.68 V | 128.3 | 162.4 | 107.1 | - |
-| headroom7_mv at the OTA's vcm 0.9 V | 314.2 | 348 | 293 | - |
-| id7_ua (the tail current) | 9.154 | 7.288 | 11.75 | - |
-| gain_db at 0.68 V | 69.47 | 67.86 | 69.96 | the OTA's dc_gain >= 60 dB, judged at vcm 0.9 V |
-| gain_db at the OTA's vcm 0.9 V | 69.32 | 67.5 | 69.83 | dc_gain >= 60 dB |
+| vtail_v (M7's drain) | 0.2246 | 0.2763 | 0.191 | - |
+| vds7_v | 0.2244 | 0.2762 | 0.1908 | - |
+| vdsat7_v | 0.1053 | 0.1244 | 0.09221 | - |
+| headroom7_mv = vds7 - vdsat7, at 0.68 V | 119 | 151.8 | 98.62 | - |
+| headroom7_mv at the OTA's vcm 0.9 V | 304.9 | 337.4 | 284.5 | - |
+| id7_ua (the tail current) | 10.36 | 8.226 | 13.32 | - |
+| gain_db at 0.68 V | 69.66 | 68.09 | 70.1 | the OTA's dc_gain >= 60 dB, judged at vcm 0.9 V |
+| gain_db at the OTA's vcm 0.9 V | 69.5 | 67.7 | 69.98 | dc_gain >= 60 dB |
 
 ## The slope at ff, 1.98 V, 125 C
 
@@ -36,15 +36,15 @@ benches/integrator/ramp.sp with its post script benches/integrator/ramp_fit.py (
 
 | corner | temp (C) | res and cap | slope_vus | nonlin_mv | start_mv | offset_mv |
 |---|---|---|---|---|---|---|
-| ff_cold | -40 | low | 0.15162 | 0.0066357 | 0.41771 | -0.41771 |
-| ff_1.98V_125C_rc_low | 125 | low | 0.15154 | 0.012626 | 0.51978 | -0.51978 |
-| ff_1.98V_125C_rc_nom | 125 | nom | 0.11393 | 0.013089 | 0.55569 | -0.55569 |
+| ff_cold | -40 | low | 0.15163 | 0.00656 | 0.38774 | -0.38774 |
+| ff_1.98V_125C_rc_low | 125 | low | 0.15156 | 0.012271 | 0.4923 | -0.4923 |
+| ff_1.98V_125C_rc_nom | 125 | nom | 0.11394 | 0.012701 | 0.52894 | -0.52894 |
 
 For context: the integrator's ramp_slope >= 0.084 and <= 0.16 V/us; adc8's lsb row (3.2 mV a period of fclk) also caps the slope at 0.16 V/us (the integrator's datasheet gives adc8's window).
 
 ## Second computations of the corner header
 
-- agrees: gain_db of the follower at the OTA's vcm at tt, own header against signoff's loop bench: 69.32 dB against 69.32 dB, 0 dB apart (limit 0.05 dB)
-- agrees: slope_vus at ff, 1.98 V, 125 C, R and C low, own header against signoff's ramp bench: 0.1515 against 0.1515, 0% apart (limit 0.1%)
+- agrees: gain_db of the follower at the OTA's vcm at tt, own header against signoff's loop bench: 69.5 dB against 69.5 dB, 0 dB apart (limit 0.05 dB)
+- agrees: slope_vus at ff, 1.98 V, 125 C, R and C low, own header against signoff's ramp bench: 0.1516 against 0.1516, 0% apart (limit 0.1%)
 
 Signoff's runs: `signoff sim signoff/ota.toml loop --schematic --corner tt`; `signoff sim signoff/integrator.toml ramp --corner ff_cold --schematic --samples 0 --at temp=125`.

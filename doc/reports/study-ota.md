@@ -8,7 +8,7 @@ of designs/ota/spec.toml, outside the specification, whose limits hold at its ow
 limit is printed beside the figures for information, and nothing here is judged against
 it. `make check` runs make study.
 
-Made by `make study` on commit 53fe568, with no uncommitted changes outside the generated reports of doc/.
+Made by `make study` on commit c8a8cb8, with no uncommitted changes outside the generated reports of doc/.
 
 | corner | process | vdd (V) | temp (C) |
 |---|---|---|---|
@@ -18,22 +18,22 @@ Made by `make study` on commit 53fe568, with no uncommitted changes outside the 
 
 | figure | tt | ss_cold | ff_hot | limit of the specification's row |
 |---|---|---|---|---|
-| loop.gain_db | 69.31 | 68.46 | 61.53 | >= 60 |
-| loop.ugf_mhz | 9.995 | 9.345 | 7.027 | >= 5 |
-| loop.pm_deg | 67.4 | 68.73 | 63.69 | >= 55 |
-| step.slew_rise_vus | 5.235 | 4.252 | 4.697 | >= 3 |
-| step.slew_fall_vus | 4.669 | 3.753 | 3.864 | >= 3 |
-| step.overshoot_pct | 1.032 | 1.01 | 1.882 | - |
-| enable.settle_us | 0.434 | 0.58 | 0.416 | <= 2 |
+| loop.gain_db | 69.49 | 68.64 | 61.9 | >= 60 |
+| loop.ugf_mhz | 10.35 | 9.668 | 7.295 | >= 5 |
+| loop.pm_deg | 68.98 | 70.38 | 64.96 | >= 55 |
+| step.slew_rise_vus | 5.454 | 4.424 | 4.881 | >= 3 |
+| step.slew_fall_vus | 4.906 | 3.942 | 4.073 | >= 3 |
+| step.overshoot_pct | 0.5035 | 0.4803 | 1.479 | - |
+| enable.settle_us | 0.408 | 0.544 | 0.392 | <= 2 |
 | enable.final_v | 0.9 | 0.8999 | 0.9002 | - |
-| supply.idd_ua | 41.2 | 32.98 | 37.85 | <= 100 |
-| supply.ipd_na | 1.725 | 0.1133 | 819.2 | <= 100 |
+| supply.idd_ua | 46.61 | 37.31 | 42.72 | <= 100 |
+| supply.ipd_na | 1.725 | 0.1133 | 821.8 | <= 100 |
 
-Power-down current at ff_hot (ff, 1.62 V, 125 C): supply.ipd_na = 819.2 nA.
+Power-down current at ff_hot (ff, 1.62 V, 125 C): supply.ipd_na = 821.8 nA.
 
 Own header against signoff's at tt, on the same netlist:
 
-- agrees: loop.gain_db own header against signoff's at tt: 69.31 dB against 69.31 dB, 0 dB apart (limit 0.05 dB)
-- agrees: loop.ugf_mhz own header against signoff's at tt: 9.995 against 9.995, 0% apart (limit 0.5%)
-- agrees: loop.pm_deg own header against signoff's at tt: 67.4 against 67.4, 0% apart (limit 0.5%)
-- agrees: supply.idd_ua own header against signoff's at tt: 41.2 against 41.2, 0% apart (limit 0.5%)
+- agrees: loop.gain_db own header against signoff's at tt: 69.49 dB against 69.49 dB, 0 dB apart (limit 0.05 dB)
+- agrees: loop.ugf_mhz own header against signoff's at tt: 10.35 against 10.35, 0% apart (limit 0.5%)
+- agrees: loop.pm_deg own header against signoff's at tt: 68.98 against 68.98, 0% apart (limit 0.5%)
+- agrees: supply.idd_ua own header against signoff's at tt: 46.61 against 46.61, 0% apart (limit 0.5%)

@@ -185,8 +185,8 @@ Defects of the second release
    * - finding
      - what covers it
      - state
-   * - CX-1 comparator: spread 4.84 to 5.57 ns at ss, 1.98 V, -40 C; output high 7 mV short at ss, 1.62 V, 125 C, R and C low
-     - make crossings-comparator judges both; three attempts through the sizer failed on its delay and supply rows (signoff/pending)
+   * - CX-1 comparator: delay spread at ss, 1.98 V, -40 C; output high level at ss, 1.62 V, 125 C, R and C low
+     - make crossings-comparator judges both; three sizer attempts each failed (signoff/pending)
      - listed
    * - CX-2 OTA falling slew 2.99 V/us at ss, 1.62 V, -40 C, R and C high
      - the sizer's UGF margin, 25%, adds the current, and the sizer study then refuses pm65-2pf-5mhz (listed); make crossings-ota judges that crossing

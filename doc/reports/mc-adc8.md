@@ -3,25 +3,25 @@
 
 `signoff sim signoff/adc8.toml convert --corner tt --samples 300 -j 2 --out build/adc8-mc` on the extracted layout (signoff's fixed seeds; bowgm/adc8_mc.py): the convert bench (benches/adc8/convert.sp, the cell with the Verilog sequencer and counter through d_cosim) once a sample, and once without mismatch for the tt rows. Not run by CI (`make check`): make adc8-mc.
 
-Made by `make adc8-mc (python -m bowgm adc8-mc --samples 300 --jobs 2)` on commit 4677537, with no uncommitted changes outside the generated reports of doc/.
+Made by `make adc8-mc (python -m bowgm adc8-mc --samples 300 --jobs 2)` on commit c8a8cb8, with no uncommitted changes outside the generated reports of doc/.
 
-Time: 301 runs (300 samples and the tt run) in 2097 s, 2 at once: 13.9 s a run.
+Time: 301 runs (300 samples and the tt run) in 6020 s, 2 at once: 40.0 s a run.
 
 | figure | all 300 samples | the first 30 (the row's count) |
 |---|---|---|
 | samples | 300 | 30 |
-| mean code | 98.720 | 98.733 |
-| sigma of the code | 1.849 | 2.083 |
-| least, greatest code | 93, 104 | 94, 102 |
-| mean n_mid (periods) | 99.207 | 99.303 |
-| sigma of n_mid (periods) | 1.851 | 2.160 |
+| mean code | 98.713 | 99.267 |
+| sigma of the code | 1.819 | 1.660 |
+| least, greatest code | 93, 104 | 95, 102 |
+| mean n_mid (periods) | 99.199 | 99.788 |
+| sigma of n_mid (periods) | 1.814 | 1.662 |
 
 n_mid is the trip as a count from clock edge 0, (trip - t0) fclk, before the counter floors it: its sigma is the mismatch's without the code's quantisation.
 
-Stretch row mid_code_sigma: at most 2 code over 30 samples; the 300 samples' sigma: 1.849 code.
+Stretch row mid_code_sigma: at most 2 code over 30 samples; the 300 samples' sigma: 1.819 code.
 
 Codes of the samples:
 
 | code | 93 | 94 | 95 | 96 | 97 | 98 | 99 | 100 | 101 | 102 | 103 | 104 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| samples | 2 | 2 | 6 | 28 | 34 | 57 | 72 | 52 | 30 | 10 | 6 | 1 |
+| samples | 2 | 1 | 7 | 19 | 52 | 55 | 56 | 65 | 25 | 13 | 4 | 1 |

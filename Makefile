@@ -1,3 +1,6 @@
+# ==============================================================================
+# Makefile   bowgm flow: build, check and sign off
+# ==============================================================================
 # bowgm flow (architecture 3, 4 and 12.5). `make` builds every block of BLOCKS from source and
 # signs it off; `make check` is the test command. Virtual environments are made here unless
 # given as PY= and PYHDL= (CI builds them once, outside the tree: design review DR-12).

@@ -1,3 +1,6 @@
+# ==============================================================================
+# __main__.py   the bowgm command line
+# ==============================================================================
 """python -m bowgm char | check-tables | size NAME [--limits F] [--spec F] [--out F] | proof NAME | sizer-study [--short] | mc | adc8-histogram [--points N] [--jobs J]
 | adc8-mc [--samples N] [--jobs J] [--report F] | study | study-integrator | beyond | crossings NAME [--jobs N] | datasheet NAME | views [OUTDIR]
 | stamp begin FILE COMMAND | stamp seal FILE RUNDIR (run from the project root)."""

@@ -1,3 +1,6 @@
+# ==============================================================================
+# test_datasheet.py   the datasheet writer's text and checks
+# ==============================================================================
 """The datasheet's reading of the signoff run (bowgm.datasheet): a missing or garbled run
 fails naming the file; the table's columns are the corners of the limits file, each corner's
 figures under its column, both slew edges in the order printed; a row without a figure at one

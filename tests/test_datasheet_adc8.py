@@ -1,3 +1,6 @@
+# ==============================================================================
+# test_datasheet_adc8.py   adc8's datasheet sections
+# ==============================================================================
 """adc8's datasheet (bowgm.datasheet with the [datasheet] table of designs/adc8/block.toml, and
 bowgm.blocks.adc8: error_power, enob, walden_pj, datasheet_converter).
 

@@ -1,3 +1,6 @@
+# ==============================================================================
+# test_datasheet_integrator.py   the integrator's datasheet sections
+# ==============================================================================
 """The integrator's datasheet (bowgm.datasheet with the [datasheet] table of
 designs/integrator/block.toml, and bowgm.blocks.integrator.datasheet_window).
 
